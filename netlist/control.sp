@@ -1,0 +1,63 @@
+* control: clock gating, input registers and the self-timed access pulse, of kit standard cells
+* on the logic supply (VDD port = VDDL at the top).
+* Ports: CLK CE WE A0..A3 D0..D15 RDY RSTN DONE | AR0..AR3 DR0..DR15 DRB0..DRB15 PRE_N WLEN WEN SAE
+*        | VDD VSS
+* An access is taken at a CLK edge where CE = 1 and RDY was already 1 (R4): the core clock GCLK
+* goes through a latch-based gate (sg13g2_lgcp_1), so an enable from a flip-flop makes no runt.
+* The 16 D registers have their own gate, open on writes only (R8).
+* The pulse P: set by GCLK, ended by END. PRE_N = P (precharge off during the access); WLEN =
+* P and P delayed (rises once the address has settled, falls with P); WEN = WLEN and a write;
+* SAE = DONE on a read. END = DONE on a read, DONE delayed by a write delay on a write, so reads
+* and writes end WLEN, WEN and PRE_N from one event (R2). RSTN (the keeper's wake reset) holds
+* the pulse idle (second review, case 1).
+
+.subckt control CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RDY RSTN DONE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 DRB0 DRB1 DRB2 DRB3 DRB4 DRB5 DRB6 DRB7 DRB8 DRB9 DRB10 DRB11 DRB12 DRB13 DRB14 DRB15 PRE_N WLEN WEN SAE VDD VSS
+* clock gates
+xga GATE CE RDY VDD VSS sg13g2_and2_1
+xicg GCLK CLK GATE VDD VSS sg13g2_lgcp_1
+xgw WGATE CE RDY WE VDD VSS sg13g2_and3_1
+xicgw DCLK CLK WGATE VDD VSS sg13g2_lgcp_1
+* input registers: address and WE on GCLK
+xra0 AR0 GCLK A0 RSTN VDD VSS sg13g2_dfrbpq_1
+xra1 AR1 GCLK A1 RSTN VDD VSS sg13g2_dfrbpq_1
+xra2 AR2 GCLK A2 RSTN VDD VSS sg13g2_dfrbpq_1
+xra3 AR3 GCLK A3 RSTN VDD VSS sg13g2_dfrbpq_1
+xrwe WER WERN GCLK WE RSTN VDD VSS sg13g2_dfrbp_1
+* data registers on the write-only clock DCLK; Q and Q_N drive the column's write driver
+xrd0 DR0 DRB0 DCLK D0 RSTN VDD VSS sg13g2_dfrbp_1
+xrd1 DR1 DRB1 DCLK D1 RSTN VDD VSS sg13g2_dfrbp_1
+xrd2 DR2 DRB2 DCLK D2 RSTN VDD VSS sg13g2_dfrbp_1
+xrd3 DR3 DRB3 DCLK D3 RSTN VDD VSS sg13g2_dfrbp_1
+xrd4 DR4 DRB4 DCLK D4 RSTN VDD VSS sg13g2_dfrbp_1
+xrd5 DR5 DRB5 DCLK D5 RSTN VDD VSS sg13g2_dfrbp_1
+xrd6 DR6 DRB6 DCLK D6 RSTN VDD VSS sg13g2_dfrbp_1
+xrd7 DR7 DRB7 DCLK D7 RSTN VDD VSS sg13g2_dfrbp_1
+xrd8 DR8 DRB8 DCLK D8 RSTN VDD VSS sg13g2_dfrbp_1
+xrd9 DR9 DRB9 DCLK D9 RSTN VDD VSS sg13g2_dfrbp_1
+xrd10 DR10 DRB10 DCLK D10 RSTN VDD VSS sg13g2_dfrbp_1
+xrd11 DR11 DRB11 DCLK D11 RSTN VDD VSS sg13g2_dfrbp_1
+xrd12 DR12 DRB12 DCLK D12 RSTN VDD VSS sg13g2_dfrbp_1
+xrd13 DR13 DRB13 DCLK D13 RSTN VDD VSS sg13g2_dfrbp_1
+xrd14 DR14 DRB14 DCLK D14 RSTN VDD VSS sg13g2_dfrbp_1
+xrd15 DR15 DRB15 DCLK D15 RSTN VDD VSS sg13g2_dfrbp_1
+* the pulse flop: D tied high, clocked by GCLK, reset by END or the wake reset
+xth ONE VDD VSS sg13g2_tiehi
+xp P GCLK ONE PRSTN VDD VSS sg13g2_dfrbpq_1
+* END: ENDN = not(DONE and (not WE or DONE_D)); the write delay is a 4-stage delay cell,
+* about 0.5 ns at typical and 0.9 ns at slow: at least three cell flip times at sf_cold (R2)
+xdw DONE_D DONE VDD VSS sg13g2_dlygate4sd3_1
+xen ENDN WERN DONE_D DONE VDD VSS sg13g2_o21ai_1
+xpr PRSTN RSTN ENDN VDD VSS sg13g2_and2_1
+* PRE_N: 16 precharge-equalizers, the replica's and the keeper's park drain, about 50 fF
+xpre PRE_N P VDD VSS sg13g2_buf_8
+* WLEN: P and P delayed by one buffer, about 0.1 ns after the address registers settle
+xwd0 PD1 P VDD VSS sg13g2_buf_1
+xwd1 PD2 PD1 VDD VSS sg13g2_buf_1
+xwl WLEN P PD2 VDD VSS sg13g2_and2_2
+* WEN: 16 write drivers' two 0.8u gates and the wire, about 40 fF
+xwe0 WENP WLEN WER VDD VSS sg13g2_and2_1
+xwe1 WEN WENP VDD VSS sg13g2_buf_8
+* SAE: 16 sense-amplifier tails and the wire, about 60 fF
+xsa0 SAEP DONE WERN VDD VSS sg13g2_and2_1
+xsa1 SAE SAEP VDD VSS sg13g2_buf_8
+.ends control

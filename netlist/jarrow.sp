@@ -1,0 +1,137 @@
+* jarrow: the top of the macro. Ports: CLK CE WE A0..A3 D0..D15 PD RST_N Q0..Q15 RDY VDD VSS.
+* One supply VDD (VSS is also the substrate). Inside: VDDL, the logic domain behind the PMOS
+* header (off in retention); VVSS, the array's virtual ground on the retention rail.
+* Domains (architecture, Domains and modes): array on VDD/VVSS with bodies on VSS; control,
+* decoder, sense amplifiers, output latches and sequencer on VDDL/VSS; keeper on VDD/VSS.
+* Estimated wire loads (the kit's cparasitic, which follows the cap corner) are placed here,
+* the level above each leaf; the bitline wires are inside the column until it is drawn.
+.subckt jarrow CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PD RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY VDD VSS
+* supplies
+xhdr VDDL SLEEP VDD VSS header
+xrail VVSS AWAKE VSS rail
+* the sequencer (kit cells, generated from the RTL) on VDDL
+xseq CLK PD RSTN_SEQ RDY_SEQ ISO_SEQ PARK VDDL VSS seq
+* the always-on keeper
+xkeep PD RST_N PARK ISO_SEQ RDY_SEQ QN0 QN1 QN2 QN3 QN4 QN5 QN6 QN7 QN8 QN9 QN10 QN11 QN12 QN13 QN14 QN15 VDDL SLEEP AWAKE RSTN_SEQ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N VDD VSS keeper
+* control
+xctl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RDY_SEQ RSTN_SEQ DONE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 DRB0 DRB1 DRB2 DRB3 DRB4 DRB5 DRB6 DRB7 DRB8 DRB9 DRB10 DRB11 DRB12 DRB13 DRB14 DRB15 PRE_N WLEN WEN SAE VDDL VSS control
+* row decoder and wordline drivers
+xdec AR0 AR1 AR2 AR3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDL VSS row_decoder
+* replica column and DONE detector
+xrep WLEN PRE_N DONE VDD VDDL VVSS VSS replica
+* 16 columns and their output latches
+xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR0 DRB0 SAE SO0 SOB0 VDD VDDL VVSS VSS column
+xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR1 DRB1 SAE SO1 SOB1 VDD VDDL VVSS VSS column
+xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR2 DRB2 SAE SO2 SOB2 VDD VDDL VVSS VSS column
+xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR3 DRB3 SAE SO3 SOB3 VDD VDDL VVSS VSS column
+xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR4 DRB4 SAE SO4 SOB4 VDD VDDL VVSS VSS column
+xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR5 DRB5 SAE SO5 SOB5 VDD VDDL VVSS VSS column
+xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR6 DRB6 SAE SO6 SOB6 VDD VDDL VVSS VSS column
+xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR7 DRB7 SAE SO7 SOB7 VDD VDDL VVSS VSS column
+xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR8 DRB8 SAE SO8 SOB8 VDD VDDL VVSS VSS column
+xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR9 DRB9 SAE SO9 SOB9 VDD VDDL VVSS VSS column
+xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR10 DRB10 SAE SO10 SOB10 VDD VDDL VVSS VSS column
+xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR11 DRB11 SAE SO11 SOB11 VDD VDDL VVSS VSS column
+xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR12 DRB12 SAE SO12 SOB12 VDD VDDL VVSS VSS column
+xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR13 DRB13 SAE SO13 SOB13 VDD VDDL VVSS VSS column
+xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR14 DRB14 SAE SO14 SOB14 VDD VDDL VVSS VSS column
+xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR15 DRB15 SAE SO15 SOB15 VDD VDDL VVSS VSS column
+xol0 SO0 SOB0 RSTN_SEQ QN0 VDDL VSS output_latch
+xol1 SO1 SOB1 RSTN_SEQ QN1 VDDL VSS output_latch
+xol2 SO2 SOB2 RSTN_SEQ QN2 VDDL VSS output_latch
+xol3 SO3 SOB3 RSTN_SEQ QN3 VDDL VSS output_latch
+xol4 SO4 SOB4 RSTN_SEQ QN4 VDDL VSS output_latch
+xol5 SO5 SOB5 RSTN_SEQ QN5 VDDL VSS output_latch
+xol6 SO6 SOB6 RSTN_SEQ QN6 VDDL VSS output_latch
+xol7 SO7 SOB7 RSTN_SEQ QN7 VDDL VSS output_latch
+xol8 SO8 SOB8 RSTN_SEQ QN8 VDDL VSS output_latch
+xol9 SO9 SOB9 RSTN_SEQ QN9 VDDL VSS output_latch
+xol10 SO10 SOB10 RSTN_SEQ QN10 VDDL VSS output_latch
+xol11 SO11 SOB11 RSTN_SEQ QN11 VDDL VSS output_latch
+xol12 SO12 SOB12 RSTN_SEQ QN12 VDDL VSS output_latch
+xol13 SO13 SOB13 RSTN_SEQ QN13 VDDL VSS output_latch
+xol14 SO14 SOB14 RSTN_SEQ QN14 VDDL VSS output_latch
+xol15 SO15 SOB15 RSTN_SEQ QN15 VDDL VSS output_latch
+* estimated wire loads, on Metal2/Metal3 at about 0.2 fF/um
+* wordlines: 16 columns of about 2.2 um, 35 um: 7 fF each
+xwwl0 WL0 VSS cparasitic c=7f
+xwwl1 WL1 VSS cparasitic c=7f
+xwwl2 WL2 VSS cparasitic c=7f
+xwwl3 WL3 VSS cparasitic c=7f
+xwwl4 WL4 VSS cparasitic c=7f
+xwwl5 WL5 VSS cparasitic c=7f
+xwwl6 WL6 VSS cparasitic c=7f
+xwwl7 WL7 VSS cparasitic c=7f
+xwwl8 WL8 VSS cparasitic c=7f
+xwwl9 WL9 VSS cparasitic c=7f
+xwwl10 WL10 VSS cparasitic c=7f
+xwwl11 WL11 VSS cparasitic c=7f
+xwwl12 WL12 VSS cparasitic c=7f
+xwwl13 WL13 VSS cparasitic c=7f
+xwwl14 WL14 VSS cparasitic c=7f
+xwwl15 WL15 VSS cparasitic c=7f
+* PRE_N, WEN, SAE run across the 16 columns and to the replica: 40 um, 8 fF each
+xwpre PRE_N VSS cparasitic c=8f
+xwwen WEN VSS cparasitic c=8f
+xwsae SAE VSS cparasitic c=8f
+* WLEN to the 4 predecoders and the replica: 20 um
+xwwlen WLEN VSS cparasitic c=4f
+* DONE from the replica to the control block: 20 um
+xwdone DONE VSS cparasitic c=4f
+* registered address to the decoder: 15 um each
+xwa0 AR0 VSS cparasitic c=3f
+xwa1 AR1 VSS cparasitic c=3f
+xwa2 AR2 VSS cparasitic c=3f
+xwa3 AR3 VSS cparasitic c=3f
+* wake reset to the sequencer, the pulse flop and 16 output latches: 60 um
+xwrst RSTN_SEQ VSS cparasitic c=12f
+* each column's data pair from the control block, and each QN to the keeper: about 25 um, 5 fF
+xwdr0 DR0 VSS cparasitic c=5f
+xwdrb0 DRB0 VSS cparasitic c=5f
+xwqn0 QN0 VSS cparasitic c=5f
+xwdr1 DR1 VSS cparasitic c=5f
+xwdrb1 DRB1 VSS cparasitic c=5f
+xwqn1 QN1 VSS cparasitic c=5f
+xwdr2 DR2 VSS cparasitic c=5f
+xwdrb2 DRB2 VSS cparasitic c=5f
+xwqn2 QN2 VSS cparasitic c=5f
+xwdr3 DR3 VSS cparasitic c=5f
+xwdrb3 DRB3 VSS cparasitic c=5f
+xwqn3 QN3 VSS cparasitic c=5f
+xwdr4 DR4 VSS cparasitic c=5f
+xwdrb4 DRB4 VSS cparasitic c=5f
+xwqn4 QN4 VSS cparasitic c=5f
+xwdr5 DR5 VSS cparasitic c=5f
+xwdrb5 DRB5 VSS cparasitic c=5f
+xwqn5 QN5 VSS cparasitic c=5f
+xwdr6 DR6 VSS cparasitic c=5f
+xwdrb6 DRB6 VSS cparasitic c=5f
+xwqn6 QN6 VSS cparasitic c=5f
+xwdr7 DR7 VSS cparasitic c=5f
+xwdrb7 DRB7 VSS cparasitic c=5f
+xwqn7 QN7 VSS cparasitic c=5f
+xwdr8 DR8 VSS cparasitic c=5f
+xwdrb8 DRB8 VSS cparasitic c=5f
+xwqn8 QN8 VSS cparasitic c=5f
+xwdr9 DR9 VSS cparasitic c=5f
+xwdrb9 DRB9 VSS cparasitic c=5f
+xwqn9 QN9 VSS cparasitic c=5f
+xwdr10 DR10 VSS cparasitic c=5f
+xwdrb10 DRB10 VSS cparasitic c=5f
+xwqn10 QN10 VSS cparasitic c=5f
+xwdr11 DR11 VSS cparasitic c=5f
+xwdrb11 DRB11 VSS cparasitic c=5f
+xwqn11 QN11 VSS cparasitic c=5f
+xwdr12 DR12 VSS cparasitic c=5f
+xwdrb12 DRB12 VSS cparasitic c=5f
+xwqn12 QN12 VSS cparasitic c=5f
+xwdr13 DR13 VSS cparasitic c=5f
+xwdrb13 DRB13 VSS cparasitic c=5f
+xwqn13 QN13 VSS cparasitic c=5f
+xwdr14 DR14 VSS cparasitic c=5f
+xwdrb14 DRB14 VSS cparasitic c=5f
+xwqn14 QN14 VSS cparasitic c=5f
+xwdr15 DR15 VSS cparasitic c=5f
+xwdrb15 DRB15 VSS cparasitic c=5f
+xwqn15 QN15 VSS cparasitic c=5f
+.ends jarrow

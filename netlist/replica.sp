@@ -1,0 +1,102 @@
+* replica: the replica column and its DONE detector (architecture, block 3; design review R1).
+* Ports: WLEN PRE_N DONE VDD VDDL VVSS VSS.
+* RWL is driven from WLEN through copies of a row's gates (the row decoder's NAND3, inverter,
+* NAND2 and wordline driver, same sizes) and carries a full row's gate
+* load: the replica cells' access gates plus dummy access gates, 32 in all, and a row's wire
+* (at the top). RBL carries a real bitline's loads: 16 cells' access drains, a precharge-equalize,
+* a write driver's drains, a sense-amplifier input gate, and a bitline's wire.
+* K replica cells on RWL, each with q tied low, discharge RBL K times faster than a cell discharges
+* its bitline; the detector fires DONE when RBL has fallen by about 0.4 V, so a real bitline has
+* split by about 0.4/K V plus what the detector and sense-enable delays add.
+.subckt rp_inv A Y VDD VSS wp=0.6u wn=0.3u
+xp Y A VDD VDD sg13_lv_pmos w=wp l=0.13u
+xn Y A VSS VSS sg13_lv_nmos w=wn l=0.13u
+.ends rp_inv
+.subckt rp_nand2 A B Y VDD VSS
+xpa Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xpb Y B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xna Y A m VSS sg13_lv_nmos w=0.6u l=0.13u
+xnb m B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+.ends rp_nand2
+.subckt rp_nand3 A B C Y VDD VSS
+xpa Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xpb Y B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xpc Y C VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xna Y A m1 VSS sg13_lv_nmos w=0.9u l=0.13u
+xnb m1 B m2 VSS sg13_lv_nmos w=0.9u l=0.13u
+xnc m2 C VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+.ends rp_nand3
+* NOR2 of the replica precharge's delay: 1u series pull-ups, 0.3u pull-downs
+.subckt rp_nor2 A B Y VDD VSS
+xpa m A VDD VDD sg13_lv_pmos w=1u l=0.13u
+xpb Y B m VDD sg13_lv_pmos w=1u l=0.13u
+xna Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xnb Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends rp_nor2
+.subckt rep_cell RBL RBLB RWL VDD VVSS VSUB
+* the bitcell's devices and sizes, with qb tied to VDD so that q is held at 0
+xpd0 q   VDD VVSS VSUB sg13_lv_nmos w=0.36u l=0.13u
+xpd1 VDD q   VVSS VSUB sg13_lv_nmos w=0.36u l=0.13u
+xpg0 RBL  RWL q   VSUB sg13_lv_nmos w=0.2u l=0.13u
+xpg1 RBLB RWL VDD VSUB sg13_lv_nmos w=0.2u l=0.13u
+xpu0 q   VDD VDD VDD sg13_lv_pmos w=0.15u l=1u
+xpu1 VDD q   VDD VDD sg13_lv_pmos w=0.15u l=1u
+.ends rep_cell
+.subckt replica WLEN PRE_N DONE VDD VDDL VVSS VSS
+* RWL path: the row path's gates, with the address inputs held true
+xr0 WLEN VDDL VDDL RPAN VDDL VSS rp_nand3
+xr1 RPAN RPA VDDL VSS rp_inv wp=1.2u wn=0.6u
+xr2 RPA VDDL RWLN VDDL VSS rp_nand2
+xr3 RWLN RWL VDDL VSS rp_inv wp=1.5u wn=0.6u
+* K = 4 active replica cells (sets the split at sense enable: R1, tuned by simulation)
+xa0 RBL RBLB RWL VDD VVSS VSS rep_cell
+xa1 RBL RBLB RWL VDD VVSS VSS rep_cell
+xa2 RBL RBLB RWL VDD VVSS VSS rep_cell
+xa3 RBL RBLB RWL VDD VVSS VSS rep_cell
+* 12 idle replica cells: their access drains load RBL as the other cells of a column do
+xi0  RBL RBLB VSS VDD VVSS VSS rep_cell
+xi1  RBL RBLB VSS VDD VVSS VSS rep_cell
+xi2  RBL RBLB VSS VDD VVSS VSS rep_cell
+xi3  RBL RBLB VSS VDD VVSS VSS rep_cell
+xi4  RBL RBLB VSS VDD VVSS VSS rep_cell
+xi5  RBL RBLB VSS VDD VVSS VSS rep_cell
+xi6  RBL RBLB VSS VDD VVSS VSS rep_cell
+xi7  RBL RBLB VSS VDD VVSS VSS rep_cell
+xi8  RBL RBLB VSS VDD VVSS VSS rep_cell
+xi9  RBL RBLB VSS VDD VVSS VSS rep_cell
+xi10 RBL RBLB VSS VDD VVSS VSS rep_cell
+xi11 RBL RBLB VSS VDD VVSS VSS rep_cell
+* the rest of a row's gate load: 24 access gates (the active cells give 8 of 32)
+xgl VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u m=24
+* RWL wire: a row's, 16 columns of about 2.2 um: 7 fF
+xwrwl RWL VSS cparasitic c=7f
+* RBL loads as a real bitline's: precharge-equalize, write driver (idle), sense-amplifier input
+* the precharge-equalize's devices and sizes (its gate on the replica's PRE_NR)
+xpp0 RBL  PRE_NR VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xpp1 RBLB PRE_NR VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xpeq RBL  PRE_NR RBLB VDD sg13_lv_pmos w=0.4u l=0.13u
+* the write driver's drain devices, held off
+xwn0 RBL  VSS wn0 VSS sg13_lv_nmos w=0.8u l=0.13u
+xwn1 wn0  VSS VVSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xwn2 RBLB VSS wn1 VSS sg13_lv_nmos w=0.8u l=0.13u
+xwn3 wn1  VSS VVSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xsal VSS RBL VSS VSS sg13_lv_nmos w=2.4u l=0.24u ng=2
+xsalb VSS RBLB VSS VSS sg13_lv_nmos w=2.4u l=0.24u ng=2
+* bitline wire, as a column's (16 cells of about 1.6 um, 0.2 fF/um on Metal2): 5 fF
+xwr RBL VSS cparasitic c=5f
+xwrb RBLB VSS cparasitic c=5f
+* replica precharge: PRE_NR rises with PRE_N but falls about 0.4 ns after it, so that DONE
+* (and the sense enable it makes) stays up while the sense amplifiers resolve and the output
+* latches take the result
+xd0 PRE_N PD1 VDDL VSS rp_inv wp=0.3u wn=0.15u
+xd1 PD1 PD2 VDDL VSS rp_inv wp=0.3u wn=0.15u
+xd2 PD2 PD3 VDDL VSS rp_inv wp=0.3u wn=0.15u
+xd3 PD3 PD4 VDDL VSS rp_inv wp=0.3u wn=0.15u
+xo0 PRE_N PD4 PRNN VDDL VSS rp_nor2
+xo1 PRNN PRE_NR VDDL VSS rp_inv
+* detector: a high-threshold inverter (1u PMOS against 0.3u NMOS) trips when RBL has fallen
+* by about 0.4 V; then two stages (0.6u/0.3u, 1.2u/0.6u) drive DONE, high when RBL is low
+xdt0 RBL DN VDDL VSS rp_inv wp=1u wn=0.3u
+xdt1 DN DNN VDDL VSS rp_inv
+xdt2 DNN DONE VDDL VSS rp_inv wp=1.2u wn=0.6u
+.ends replica

@@ -1,0 +1,48 @@
+* sense_amp: StrongARM latch sense amplifier for one column of Jarrow.
+* Logic supply: VDD is VDDL at the top. INP is BL, INN is BLB; both are precharged to VDD and
+* split downward, so the input common mode is VDD down to VDD - 0.2 V: an NMOS input pair.
+* SAE low: the four reset PMOS hold SO, SOB, p and q at VDD. SAE high: the tail conducts; the
+* input on the higher bitline discharges its drain node faster (INP: p), the cross-coupled NMOS
+* above it pulls the opposite output down first (p: SOB), and the latch regenerates.
+* INP > INN: SO stays high, SOB falls.
+*
+* Offset. With its gates near VDD the input pair falls into triode as soon as p and q drop, and
+* the cross-coupled NMOS then steer the output currents. In a first sizing (cross-coupled NMOS
+* 1 um x 0.13 um, tail 2 um, no p and q capacitors) a threshold step on xn1 moved the trip
+* point 2.06 times as far as the same step on the input: 33 mV sigma estimated at typ. The
+* input's lead is built while p and q still hold their first drop, so p and q carry NMOS
+* capacitors (xc1, xc2) and the tail is kept moderate: xn1's weight is now 0.81 at typ (1.57
+* without xc1, xc2) and 1.05 at fast. Weights from single threshold steps, nominal models,
+* sa_offset bench; the offset sigma itself from that bench's mismatch runs.
+.subckt sense_amp INP INN SAE SO SOB VDD VSS
+* tail: 1 um at minimum L; 2 um made SO and SOB 50% apart 76 ps sooner at slow but raised xn1's
+* weight from 0.81 to 0.94 at typ
+xtail tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u
+* input pair: 3 um x 0.2 um = 0.6 um2 each, the largest area the plan allows; its threshold
+* term alone is 7.1 mV sigma for the pair. A 2 nm longer channel moved the trip point under
+* 0.1 mV at typ. Two fingers, drain on the shared middle diffusion at the tail and sources on
+* the outer (larger) ones at p and q: capacitance moved from the tail node to p and q
+xin1 tail INP p VSS sg13_lv_nmos w=3u l=0.2u ng=2
+xin2 tail INN q VSS sg13_lv_nmos w=3u l=0.2u ng=2
+* cross-coupled NMOS: 2 um x 0.25 um = 0.5 um2, the second-largest offset term (6.4 mV sigma
+* for the pair at typ, 8.3 mV at fast); two fingers, outer diffusions on p and q
+xn1 SOB SO p VSS sg13_lv_nmos w=2u l=0.25u ng=2
+xn2 SO SOB q VSS sg13_lv_nmos w=2u l=0.25u ng=2
+* cross-coupled PMOS: 0.6 um x 0.2 um; at 0.13 um their 2 nm length term alone was 2.1 mV per
+* device at fast; now 0.8 mV sigma for the pair at typ
+xp1 SOB SO VDD VDD sg13_lv_pmos w=0.6u l=0.2u
+xp2 SO SOB VDD VDD sg13_lv_pmos w=0.6u l=0.2u
+* output reset: 0.4 um brings an output back to 95% of VDD 0.42 ns after SAE falls, at slow;
+* 0.3 um here with 0.25 um on p and q changed the charge by under 1 fC and raised xn1's
+* weight from 0.81 to 0.86
+xr1 SOB SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+xr2 SO SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+* internal-node reset: 0.3 um brings p and q (with xc1, xc2) back to 95% in 0.67 ns at slow
+xr3 p SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xr4 q SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* p and q capacitors: NMOS gates, 1 um x 0.8 um, about 10 fF while p is above 0.8 V, which is
+* when the input's lead is built; they cost about 18 fC a decision at typ (with the output
+* latch, 66 fC against 48 fC without them)
+xc1 VSS p VSS VSS sg13_lv_nmos w=1u l=0.8u
+xc2 VSS q VSS VSS sg13_lv_nmos w=1u l=0.8u
+.ends sense_amp

@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+"""Writes Jarrow's whole-macro bench decks (bench/macro.sp) from the access sequences in
+scripts/pattern.py. The decks are plain ngspice; this generator only spells out their PWL tables.
+Run: python3 scripts/gen_benches.py  (make benches)."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pattern as P  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+PINS_A = [f"A{b}" for b in range(4)]
+PINS_D = [f"D{b}" for b in range(P.BITS)]
+PINS_Q = [f"Q{b}" for b in range(P.BITS)]
+
+
+def pwl(changes, t_end):
+    """changes: [(t_ns, level 0/1)] with the first at t=0. Returns a PWL source body in {vdd} units."""
+    pts, level = [], changes[0][1]
+    pts.append(f"0 {{{level}*vdd}}")
+    for t, new in changes[1:]:
+        if new != level:
+            pts.append(f"{t:.3f}n {{{level}*vdd}}")
+            pts.append(f"{t + P.EDGE_NS:.3f}n {{{new}*vdd}}")
+            level = new
+    pts.append(f"{t_end:.3f}n {{{level}*vdd}}")
+    body, line = [], "+ "
+    for p in pts:
+        if len(line) + len(p) > 95:
+            body.append(line)
+            line = "+ "
+        line += p + " "
+    body.append(line)
+    return "pwl(\n" + "\n".join(body) + ")"
+
+
+def drivers(seq, t_end, rst_release_ns, pd_changes=None, clock=True):
+    """PWL sources and kit buffers (on the bench supply vddb) for every input pin."""
+    waves = {p: [(0.0, 0)] for p in ["CE", "WE", *PINS_A, *PINS_D]}
+    for k, op, row, word in seq:
+        t = k * P.T_NS
+        waves["CE"].append((t, 1))
+        waves["WE"].append((t, int(op == "W")))
+        for b in range(4):
+            waves[f"A{b}"].append((t, (row >> b) & 1))
+        if op == "W":
+            for b in range(P.BITS):
+                waves[f"D{b}"].append((t, (word >> b) & 1))
+        waves["CE"].append((t + P.T_NS, 0))  # dropped again at the next change unless re-set
+    for p in waves:  # keep the last value set at each time
+        merged = {}
+        for t, v in waves[p]:
+            merged[round(t, 6)] = v
+        waves[p] = sorted(merged.items())
+    waves["RST_N"] = [(0.0, 0), (rst_release_ns, 1)] if rst_release_ns else [(0.0, 1)]
+    waves["PD"] = pd_changes or [(0.0, 0)]
+    out = ["* inputs: PWL sources through kit buffers on the bench's own supply vddb (real edges,",
+           "* real source impedance); the macro's VDD carries only the macro"]
+    for p, ch in waves.items():
+        out.append(f"v{p.lower()}s {p.lower()}s 0 {pwl(ch, t_end)}")
+        out.append(f"xb{p.lower()} {p} {p.lower()}s vddb 0 sg13g2_buf_2")
+    if clock:
+        out.append(f"vclks clks 0 pulse(0 {{vdd}} {P.T_NS/2 - P.EDGE_NS/2}n {P.EDGE_NS}n {P.EDGE_NS}n "
+                   f"{P.T_NS/2 - P.EDGE_NS}n {P.T_NS}n)")
+    else:
+        out.append("vclks clks 0 0")
+    out.append("xbclk CLK clks vddb 0 sg13g2_buf_4")
+    return out
+
+
+def cell_state(words):
+    """.ic lines giving every bitcell a defined start: an operating point leaves the symmetric
+    cells metastable (all 512 nodes at mid-supply, 0.45 mA of crowbar current), and a nodeset
+    is lost in gmin stepping. Only each cell's high node is set, to VDD, where its pull-up holds
+    it anyway; the low node is left to the cell, so that in retention it sits at VVSS and the
+    operating point is not pulled. words[row] is the row's 16-bit content."""
+    out = ["* a defined start for every bitcell: its high node at VDD"]
+    for row, word in enumerate(words):
+        line = ".ic"
+        for b in range(P.BITS):
+            node = "q" if (word >> b) & 1 else "qb"
+            line += f" v(xdut.xcol{b}.xc{row}.{node})={{vdd}}"
+        out.append(line)
+    return out
+
+
+AWAKE_IC = [
+    "* the logic domain's supply already up and VVSS at VSS (a transient ramp of VDDL from 0",
+    "* through the header stalled the solver: design notes)",
+    ".ic v(xdut.vddl)={vdd} v(xdut.vvss)=0",
+]
+
+RETENTION_IC = [
+    "* the keeper's state latch set and its park latch set: the parked state",
+    ".ic v(xdut.xkeep.s)={vdd} v(xdut.xkeep.sn)=0 v(xdut.xkeep.i)={vdd} v(xdut.xkeep.in)=0",
+]
+
+
+def retention_state():
+    """The settled retention state: .ic on every cell and the keeper's latches only; the
+    transient's initial operating point then solves VVSS, VDDL and every other node at DC with
+    those held (design review R5; second review, case 3)."""
+    return cell_state([P.checker(r) for r in range(P.WORDS)]) + RETENTION_IC
+
+
+def loads():
+    out = ["* each Q and RDY loaded by a kit inverter and 5 fF of wire"]
+    for q in PINS_Q + ["RDY"]:
+        out.append(f"xl{q.lower()} l{q.lower()} {q} vddb 0 sg13g2_inv_1")
+        out.append(f"xw{q.lower()} {q} 0 cparasitic c=5f")
+    return out
+
+
+def macro_lines(seq=None, name="macro"):
+    seq = seq or P.macro_sequence()
+    last = seq[-1][0]
+    t_end = (last + 1) * P.T_NS + 2
+    reads = [s for s in seq if s[1] == "R"]
+    r0, r1 = P.edge_time(reads[0][0]), P.edge_time(reads[-1][0]) + P.T_NS
+    lines = [
+        "* macro: Jarrow's whole-macro bench at 100 MHz. GENERATED by scripts/gen_benches.py from",
+        "* scripts/pattern.py; edit those, not this file.",
+        "* Writes the checkerboard, reads it, writes the inverse, reads it twice (design review R11).",
+        "* Prints errors (post-processing: bench/macro_post.py), t_access_ns (worst read, CLK 50% to",
+        "* Q 50% into its load), bl_split_mv (far column 15 at SAE 50%, worst read: R1), i_read_ua",
+        "* (the macro's VDD current averaged over the read cycles).",
+        ".include netlist/column.sp",
+        ".include netlist/jarrow.sp",
+        "vdd vdd 0 {vdd}",
+        "vddb vddb 0 {vdd}",
+        "xdut CLK CE WE " + " ".join(PINS_A + PINS_D) + " PD RST_N " + " ".join(PINS_Q) + " RDY vdd 0 jarrow",
+        "* the sequencer needs a defined start: RST_N is low for the first edge",
+        *drivers(seq, t_end, rst_release_ns=P.T_NS),
+        *loads(),
+        *cell_state([P.checker(r, inverse=True) for r in range(P.WORDS)]),
+        *AWAKE_IC,
+        ".save v(clk) v(rdy) " + " ".join(f"v({q.lower()})" for q in PINS_Q)
+        + " v(xdut.sae) v(xdut.xcol15.bl) v(xdut.xcol15.blb) i(vdd)",
+        f".tran 25p {t_end:.1f}n 0 1n uic",
+        ".control",
+        "run",
+        f"meas tran iavg avg i(vdd) from={r0:.1f}n to={r1:.1f}n",
+        "let i_read_ua = -iavg*1e6",
+        "print i_read_ua",
+        "linearize v(clk) v(rdy) " + " ".join(f"v({q.lower()})" for q in PINS_Q)
+        + " v(xdut.sae) v(xdut.xcol15.bl) v(xdut.xcol15.blb)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=5",
+        f"wrdata {name}.dat v(clk) v(rdy) " + " ".join(f"v({q.lower()})" for q in PINS_Q)
+        + " v(xdut.sae) v(xdut.xcol15.bl) v(xdut.xcol15.blb)",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+HEADER = [
+    ".include netlist/column.sp",
+    ".include netlist/jarrow.sp",
+    "vdd vdd 0 {vdd}",
+    "vddb vddb 0 {vdd}",
+    "xdut CLK CE WE " + " ".join(PINS_A + PINS_D) + " PD RST_N " + " ".join(PINS_Q) + " RDY vdd 0 jarrow",
+]
+# currents of the retention rail's and the header's devices, for the split by domain
+SPLIT = ["@n.xdut.xhdr.xh.nsg13_lv_pmos[ids]", "@n.xdut.xrail.xf0.nsg13_lv_nmos[ids]",
+         "@n.xdut.xrail.xcl.nsg13_lv_nmos[ids]"]
+
+
+def retention_lines():
+    t_end = 300
+    lines = [
+        "* retention: Jarrow's retention current, clock stopped. GENERATED by scripts/gen_benches.py.",
+        "* The macro parked (PD = 1, the keeper latched), inputs at the rails through the bench's",
+        "* buffers on their own supply vddb, so only the macro's VDD is measured (R6).",
+        "* Starts settled: .ic holds every cell and the keeper's latches, and the transient's initial",
+        "* operating point solves VVSS and VDDL at DC (R5; second review, case 3). The current is the",
+        "* average over 200 ns to 300 ns; the bench checks that VVSS and VDDL stay within 2% of their",
+        "* DC values and otherwise prints no current (a note says why).",
+        "* Prints i_ret_na, vvss_mv, vddl_mv, and the split: i_hdr_na (into the logic domain through",
+        "* the header), i_rail_na (out of VVSS through footer and clamp: the array's current).",
+        *HEADER,
+        *drivers([], t_end, rst_release_ns=0, pd_changes=[(0.0, 1)], clock=False),
+        *loads(),
+        *retention_state(),
+        ".save v(xdut.vvss) v(xdut.vddl) i(vdd) " + " ".join(SPLIT),
+        f".tran 1n {t_end}n 0 5n",
+        ".control",
+        "run",
+        "meas tran iavg avg i(vdd) from=200n to=300n",
+        "meas tran ihdr avg @n.xdut.xhdr.xh.nsg13_lv_pmos[ids] from=200n to=300n",
+        "meas tran ifoot avg @n.xdut.xrail.xf0.nsg13_lv_nmos[ids] from=200n to=300n",
+        "meas tran iclamp avg @n.xdut.xrail.xcl.nsg13_lv_nmos[ids] from=200n to=300n",
+        "meas tran vv0 find v(xdut.vvss) at=0",
+        "meas tran vv1 find v(xdut.vvss) at=299n",
+        "meas tran vl0 find v(xdut.vddl) at=0",
+        "meas tran vl1 find v(xdut.vddl) at=299n",
+        "let vvss_mv = vv1*1e3",
+        "let vddl_mv = vl1*1e3",
+        "let dvv = abs(vv1 - vv0)/vv0",
+        "let dvl = abs(vl1 - vl0)/max(vl0, 0.05)",
+        "print vvss_mv vddl_mv",
+        "if dvv gt 0.02 or dvl gt 0.02",
+        "  echo note: VVSS or VDDL moved more than 2% from its DC value: not settled, no current printed",
+        "  print dvv dvl",
+        "else",
+        "  let i_ret_na = -iavg*1e9",
+        "  let i_hdr_na = abs(ihdr)*1e9",
+        "  let i_rail_na = (abs(ifoot) + abs(iclamp))*1e9",
+        "  print i_ret_na i_hdr_na i_rail_na",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def wake():
+    """From the settled retention state through wake-up to reading the whole array."""
+    pd_fall = 2 * P.T_NS + 1.0          # 1 ns after edge 2 (PD is synchronous to CLK)
+    first = P.WAKE_FIRST_READ_EDGE
+    seq = P.wake_sequence(first)
+    t_end = (seq[-1][0] + 1) * P.T_NS + 2
+    lines = [
+        "* wake: Jarrow's wake-up bench. GENERATED by scripts/gen_benches.py from scripts/pattern.py.",
+        "* Starts in the settled retention state (as the retention bench: .ic on the cells and the",
+        "* keeper's latches, the initial operating point solving VVSS and VDDL at DC; R5 and the",
+        "* second review's case 3), the array holding the checkerboard. PD falls 1 ns after edge 2;",
+        f"* the sequencer counts its wake edges and raises RDY; reads start at edge {first}, the first",
+        "* edge at which RDY is planned to be 1 already (R4), and read all 16 words. Q is 0 before the",
+        "* first read (the output latches start from the wake reset), and consecutive words are",
+        "* complements, so a dropped read shows as errors.",
+        "* Prints t_wake_ns (PD falling through 50% to the first read's Q fully correct) and errors",
+        "* (bits read wrong over the 16 words), through bench/wake_post.py; vvss_pd_mv and",
+        "* vddl_pd_mv (the rails when PD falls, against their DC values at time 0).",
+        *HEADER,
+        *drivers(seq, t_end, rst_release_ns=0, pd_changes=[(0.0, 1), (pd_fall, 0)]),
+        *loads(),
+        *retention_state(),
+        ".save v(clk) v(pd) v(rdy) " + " ".join(f"v({q.lower()})" for q in PINS_Q)
+        + " v(xdut.vvss) v(xdut.vddl)",
+        f".tran 25p {t_end:.1f}n 0 1n",
+        ".control",
+        "run",
+        "meas tran vv0 find v(xdut.vvss) at=0",
+        f"meas tran vvpd find v(xdut.vvss) at={pd_fall:.1f}n",
+        "meas tran vl0 find v(xdut.vddl) at=0",
+        f"meas tran vlpd find v(xdut.vddl) at={pd_fall:.1f}n",
+        "let vvss_pd_mv = vvpd*1e3",
+        "let vvss_dc_mv = vv0*1e3",
+        "let vddl_pd_mv = vlpd*1e3",
+        "let vddl_dc_mv = vl0*1e3",
+        "print vvss_dc_mv vvss_pd_mv vddl_dc_mv vddl_pd_mv",
+        "linearize v(clk) v(pd) v(rdy) " + " ".join(f"v({q.lower()})" for q in PINS_Q),
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=5",
+        "wrdata wake.dat v(clk) v(pd) v(rdy) " + " ".join(f"v({q.lower()})" for q in PINS_Q),
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+SNM_CELLS = 4
+SNM_RAMP_NS = 200
+
+
+def hold_snm():
+    """Hold SNM of bitcells in retention, VVSS from the whole array's retention DC point."""
+    t1, t2 = SNM_RAMP_NS, 2 * SNM_RAMP_NS
+    lines = [
+        "* hold_snm: hold static noise margin of bitcells in retention. GENERATED by",
+        "* scripts/gen_benches.py. The whole macro is parked as in the retention bench (settled:",
+        "* .ic on the cells and the keeper, the initial operating point solving VVSS at DC; R5);",
+        f"* {SNM_CELLS} more bitcells, each its own mismatch draw, sit on the macro's own VDD and VVSS",
+        "* (wordline at VSS, bitlines at VDD as the parked array's), so VVSS is the whole array's",
+        "* retention DC point with them. Butterfly: for the first ramp a 100 ohm conductance (a",
+        "* bench-only controlled source) forces each test cell's q from 0 to VDD while qb answers; for",
+        "* the second it forces qb while q answers. bench/hold_snm_post.py takes the largest square",
+        "* in each lobe (rotated-axes method) and prints snm_mv, the worst over the cells, and",
+        "* vvss_mv.",
+        *HEADER,
+        *drivers([], t2 + 5, rst_release_ns=0, pd_changes=[(0.0, 1)], clock=False),
+        *loads(),
+        *retention_state(),
+        "* the forcing: ramps and the conductances' time windows (values in siemens)",
+        f"vfr fr 0 pwl(0 0 {t1}n {{vdd}} {t1 + 1}n 0 {t2}n {{vdd}})",
+        f"vgq gq 0 pwl(0 0.01 {t1}n 0.01 {t1 + 0.5}n 0)",
+        f"vgqb gqb 0 pwl(0 0 {t1}n 0 {t1 + 0.5}n 0.01)",
+    ]
+    for c in range(SNM_CELLS):
+        lines += [
+            f"xt{c} vdd vdd 0 vdd xdut.vvss 0 bitcell",
+            f"bq{c} xt{c}.q 0 i = (v(xt{c}.q) - v(fr)) * v(gq)",
+            f"bqb{c} xt{c}.qb 0 i = (v(xt{c}.qb) - v(fr)) * v(gqb)",
+        ]
+    vecs = " ".join(f"v(xt{c}.q) v(xt{c}.qb)" for c in range(SNM_CELLS))
+    lines += [
+        ".save v(xdut.vvss) v(gq) " + vecs,
+        f".tran 1n {t2}n 0 1n",
+        ".control",
+        "run",
+        "meas tran vv find v(xdut.vvss) at=1n",
+        "let vvss_mv = vv*1e3",
+        "print vvss_mv",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=6",
+        "wrdata hold_snm.dat v(gq) " + vecs,
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+DECKS = {"macro": lambda: macro_lines(), "retention": lambda: retention_lines(), "wake": wake, "hold_snm": hold_snm}
+
+
+def main(argv):
+    stale = []
+    for name, make in DECKS.items():
+        path = ROOT / "bench" / f"{name}.sp"
+        text = "\n".join(make()) + "\n"
+        if "--check" in argv:
+            if not path.exists() or path.read_text() != text:
+                stale.append(str(path.relative_to(ROOT)))
+        else:
+            path.write_text(text)
+    if stale:
+        print("generated decks differ from scripts/gen_benches.py: " + ", ".join(stale))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,7 @@
+* ngspice init for the sequencer's quick benches (found through SPICE_USERINIT_DIR=tests/seq).
+osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+set num_threads=1
+set ngbehavior=hsa

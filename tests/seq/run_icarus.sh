@@ -1,0 +1,20 @@
+#!/bin/sh
+# Icarus runs of the sequencer bench: the RTL, then the synthesised netlist/seq.sp
+# on the kit's standard-cell Verilog models. Runs from the project's root wherever it is called.
+# Exits non-zero if either run fails.
+set -e
+cd "$(dirname "$0")/../.."
+V=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+W=$(mktemp -d /tmp/seq_icarus.XXXXXX)
+trap 'rm -rf "$W"' EXIT
+echo "== RTL"
+iverilog -g2012 -o "$W/rtl.vvp" rtl/jarrow_seq.sv tests/seq/tb_jarrow_seq.sv
+vvp -n "$W/rtl.vvp"
+echo "== gate level (netlist/seq.sp)"
+python3 tests/seq/sp2v.py netlist/seq.sp "$W/seq_gate.v"
+# The kit models' conditional edge paths draw "sorry: ifnone" notes from Icarus;
+# specify blocks are not used (zero-delay run).
+iverilog -g2012 -DGATE -o "$W/gate.vvp" rtl/jarrow_seq.sv "$W/seq_gate.v" \
+  "$V/sg13g2_udp.v" "$V/sg13g2_stdcell.v" tests/seq/tb_jarrow_seq.sv 2>"$W/iverilog.log" ||
+  { cat "$W/iverilog.log"; exit 1; }
+vvp -n "$W/gate.vvp"

@@ -1,0 +1,25 @@
+# highsigma
+
+Importance sampling for Jarrow's high-sigma read failure (architecture, section Importance
+sampling; design review R10).
+
+- `estimator.py`: `highsigma.estimate(limit_state, dim, seed=..., **options)` returns a
+  `Result` with `pf`, `cv`, `n_sims`, `n_fail`, `ess`, `converged`, `upper_bound`, `center`,
+  `tail_k` and the per-round `history`. A sample fails where its margin is `<= 0`. The method
+  and every option are described at the top of the file.
+- `column.py`: `ColumnEvaluator`, the limit state of one read through the transistor column
+  in ngspice, one standard-normal threshold variable per sg13_lv device under `column`.
+- `scripts/yield.py`: the command behind `make yield` and the sign-off bench `yield`.
+
+Run by hand:
+
+    python3 scripts/yield.py --corner slow --vdd 1.08     # records in runs/yield.csv
+    python3 scripts/yield.py --corner slow --tlim 0.064 --max-sims 8000 --seed 2
+
+Exit status: 0 converged; 3 not converged or no failure seen (then `pfail` is a 95% upper
+bound); 2 a bad corner or argument; 1 a garbled simulator result or too many aborted reads.
+
+Tests: `tests/test_highsigma_estimator.py` (exact references: a linear state and quadratic
+states in the column's dimension, zero failures, non-finite margins) and
+`tests/test_highsigma_column.py` (netlist parsing, garbled ngspice output, and one ngspice
+run on the stand-in column in `tests/cases/highsigma_column/`, a test input).

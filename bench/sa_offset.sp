@@ -9,8 +9,12 @@
 * VDD, the other below 20%) and the output latch has taken it (SOB low sets Q = 1, so QN low;
 * SO low leaves QN high). Otherwise the deck prints an Error line, which voids the run.
 * Each transient: RSTN rises at 0.3 ns, SAE's PWL edge starts at 1 ns, the outputs are read at
-* the end, 2.5 ns, about five times the slowest resolve seen at slow for a 100 mV split.
+* the end, 4 ns. A 100 mV split resolves within 0.53 ns at slow (outputs 90% apart), but a
+* step close to the trip point regenerates from a small difference and takes longer: with the
+* read at 2.5 ns, 10 of 50 samples at slow had a step still undecided.
 * dv is set with alter from a vector, not with $&, which would round it to six digits.
+* Run time: 13 to 16 s a sample (14 transients, ngspice 45, one thread), signoff sim at typ,
+* slow and fast on an idle machine; 50 samples at one corner took 3 to 5 minutes under load.
 .param vcm={vdd-0.03}
 .param tsae=1n
 
@@ -61,7 +65,7 @@ repeat $&steps
   let vnv = vcmv - x / 2
   alter vp dc = vpv
   alter vn dc = vnv
-  tran 2p 2.5n
+  tran 2p 4n
   let n = length(time) - 1
   let vso = v(so)[n]
   let vsob = v(sob)[n]

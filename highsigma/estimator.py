@@ -89,7 +89,7 @@ class Options:
     fd_step: float = 1.0
     fit_exact_r2: float = 0.999      # a fit this good needs no refinement
     refine_iters: int = 4
-    refine_radius: float = 1.0
+    refine_radius: float = 0.5
     refine_gain: float = 0.005       # refinement stops once the norm shrinks less than this
     pool_search: bool = True         # the last line search's points join the scored pool
     score_width: float = 0.1         # failure score Phi(-g / sigma_g), sigma_g = the margin's

@@ -80,8 +80,8 @@ xwn0 RBL  VSS wn0 VSS sg13_lv_nmos w=0.8u l=0.13u
 xwn1 wn0  VSS VVSS VSS sg13_lv_nmos w=0.8u l=0.13u
 xwn2 RBLB VSS wn1 VSS sg13_lv_nmos w=0.8u l=0.13u
 xwn3 wn1  VSS VVSS VSS sg13_lv_nmos w=0.8u l=0.13u
-xsal VSS RBL VSS VSS sg13_lv_nmos w=2.4u l=0.24u ng=2
-xsalb VSS RBLB VSS VSS sg13_lv_nmos w=2.4u l=0.24u ng=2
+xsal VSS RBL VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2
+xsalb VSS RBLB VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2
 * bitline wire, as a column's (16 cells of about 1.6 um, 0.2 fF/um on Metal2): 5 fF
 xwr RBL VSS cparasitic c=5f
 xwrb RBLB VSS cparasitic c=5f

@@ -78,8 +78,9 @@ def test_anisotropic_quadratic(beta, kappa, k, seed):
 @pytest.mark.xfail(strict=False, reason=(
     "known limit: the failure set bulges so far toward the origin that its conditional "
     "spread along the curved directions (variance 1/(1 - 2 beta kappa) = 5) is over twice "
-    "the identity proposal's; the top 50 stay below the SVD noise edge, the weights are "
-    "heavy-tailed and the estimate runs low (about 0.9 of exact over ten seeds)"))
+    "the identity proposal's; the top 50 stay below the SVD noise edge and the weights are "
+    "heavy-tailed: over seeds 0 to 19, 14 runs converged, 14 of 20 estimates fell within "
+    "30% of exact, and the weights' Pareto k averaged 0.76"))
 def test_anisotropic_strong_bulge():
     beta, kappa, k = 5.0, 0.08, 3
     exact = quadratic_exact(beta, kappa, k)

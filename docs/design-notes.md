@@ -1,0 +1,85 @@
+# Design notes
+
+Each design failure met while building Jarrow: what failed, its cause, its fix. Figures name
+the run that made them; all are from the schematic unless marked otherwise.
+
+## Issue 2: the first circuit
+
+1. **Every bitcell started metastable.** The macro bench's first operating point put all 512
+   cell nodes at 0.52 V (typical), 0.45 mA of crowbar current, and they stayed there through
+   the transient. Cause: a symmetric latch has an exact metastable solution, and gmin stepping
+   finds it; `.nodeset` hints are lost in gmin stepping (tried: still 0.518 V). Fix: `.ic` on
+   each cell's high node only, at VDD, with `uic` in the awake benches and through the initial
+   operating point in the retention benches; only the high node, so that a parked cell's low
+   node stays free to sit at VVSS.
+2. **The replica's DONE had the wrong polarity.** The detector was two inverters, so DONE was
+   high with RBL precharged, and SAE stayed on. Fix: three stages.
+3. **The transient stalled on VDDL ("timestep too small", trouble with node VDDL).** Cause
+   found in steps (macro bench, typical): with `reltol=1e-3` the run stopped at 2.4 ns with the
+   kit's MIM decap on VDDL (its 55 mOhm series resistance), at 3.6 ns with a MOS decap instead,
+   and at 11 ns when VDDL had to ramp through the header; without any decap it ran. With
+   `reltol=1e-4` (as the tool notes advise for SG13G2's MOS) every variant ran. Fix:
+   `reltol=1e-4` for all runs, a MOS decap (the MIM left out), and VDDL started at VDD by `.ic`
+   in the awake benches. Cost: the whole-macro transient is several times slower.
+4. **The wake reset's edge was slow (about 1 ns through 40 reset pins).** First taken for the
+   cause of failure 3, and sharpened with a 4u minimum-L driver; the retention run then showed
+   that driver's off PMOS leaking about 48 nA at fast. Fix: 2u at L 0.5u, an edge of about
+   0.5 ns, since the reset is released once a wake-up.
+5. **The retention current is about three times the limit** (retention bench, fast: 540 nA with
+   a 0.3u clamp, 486 nA with a 0.15u clamp; limit 150 nA). Cause: VVSS settles near 0.27 V at
+   ff, 125 C, far below the 0.6 V planned, because the diode clamp conducts about 0.3 uA there
+   (a minimum sg13_lv NMOS diode carries 0.46 uA at 0.3 V at that corner, and a longer one
+   more), so the cells' pull-downs still leak; the cells' pull-up floor (0.24 nA a cell at L 1u)
+   and the keeper's off devices add. Open: see signoff/pending.
+
+### Sense amplifier and output latch (first cut, sa_offset bench)
+
+6. **The output latch skewed the offset.** The first latch, driven straight from SO and SOB,
+   loaded one side with an inverted NMOS channel: a 44 mV offset with nominal models. Fix: two
+   identical NAND2 input gates, so SO and SOB see equal loads.
+7. **The first sizing's offset was about 33 mV sigma.** With the input common mode at VDD the
+   input pair drops into triode and the cross-coupled NMOS dominate (a shift on them counted 2.06
+   times an input shift). Fix: NMOS gate capacitors on the internal nodes p and q, a moderate tail,
+   larger cross-coupled NMOS, the PMOS at L 0.2u and the input pair at 0.6 um2. Cost: 53.7 fC a
+   decision at typical against about 40 fC budgeted (R8), and 0.52 ns to 90% output separation at
+   slow against 0.35 ns.
+8. **The offset bench read too early.** Reading at 2.5 ns left 10 of 50 slow samples undecided
+   near the trip point; the bench reads at 4 ns and voids a run whose outputs have not separated.
+9. **`alter` with `$&` rounds to six digits** in ngspice's control language; the bench sets the
+   input from a vector.
+
+### Sequencer (tests/seq)
+
+10. **Over its charge budget.** The first RTL had separate output registers (8 flip-flops,
+    42 cells) and drew 156 fC a Ready cycle from VDDL against 0.1 pC. Fix: outputs taken from the
+    state code, 5 flip-flops, 88.6 fC (one transistor-level run at typical).
+11. **Yosys recoded the state one-hot** and dropped the way out of unused codes. Fix: `synth -nofsm`.
+12. **Outputs reported undriven** because the kit flip-flops were unknown cells to Yosys. Fix:
+    `read_liberty -lib` first.
+13. **ngspice took `>` inside `let` as an output redirect** (a bench, not the design): use `gt`.
+
+### Sequencer flow (flow/seq_flow.sh)
+
+14. **`check_setup` returns 1 when clean.** The first script took 1 for a failure and failed a
+    clean design; the test is inverted.
+15. **The router's DRC report is empty when there are no violations**, so it cannot tell zero
+    from "did not run"; the count is read from `detailedroute__route__drc_errors` in the route
+    step's JSON, and a missing key stops the script.
+16. **The kit's Liberty differs from the platform's copy** (footprint names and pin capacitance
+    ranges); all three corners now come from the kit's libs.ref so that resizing matches cells.
+17. **Extraction order:** `extract_parasitics` only fills the database; timing needs
+    `write_spef`/`read_spef`, and the SDC is read after, so port budgets see the built tree.
+
+### Importance sampling (highsigma/, make yield)
+
+18. **The margin read 0.35 ns after SAE was saturated near VDD**, so the fitted direction pointed
+    nowhere. Fix: the margin is read when the nominal outputs are VDD/2 apart.
+19. **WL stayed on through the sense amplifier's decision**, so the split kept growing. Fix: WL
+    falls after SAE in the evaluator's read (0.1 ns, an estimate that should come from the macro
+    bench: open).
+20. **The cv came from squared weights that underflowed** at pf about 1e-195 and read 0; only the
+    ESS check stopped a false convergence. Fix: computed in scaled units, with a test.
+21. **The paper's z-normalised score let prior draws into the top 50** and put a false stretch
+    direction in the proposal. Fix: score = log p + log Phi(-g/sigma_g), not normalised.
+22. **ngspice's 6-digit echo of the end time made finished transients look aborted.** Fix: a
+    relative tolerance of 2e-5.

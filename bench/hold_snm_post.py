@@ -6,8 +6,7 @@ Each cell gives two curves in the (q, qb) plane: A while q is forced (qb = f2(q)
 is forced (q = f1(qb)). In axes rotated by 45 degrees, u = (q - qb)/sqrt2 and w = (q + qb)/sqrt2,
 the largest square in a lobe has its diagonal along w at one u, so its side is the largest
 w-distance between the curves in that lobe over sqrt2 (the rotated-axes method). The cell's SNM
-is the smaller lobe's; a cell whose curves do not cross three times (a monostable cell) has no
-margin and counts as 0.
+is the smaller lobe's; a cell with no metastable crossing (a monostable cell) counts as 0.
 """
 import os
 import sys
@@ -20,19 +19,27 @@ from macro_post import load  # noqa: E402
 
 
 def snm(qa, qba, qb_b, q_b):
-    """qa, qba: curve A points (q forced, qb answer); qb_b, q_b: curve B (qb forced, q answer)."""
+    """qa, qba: curve A points (q forced, qb answer); qb_b, q_b: curve B (qb forced, q answer).
+
+    In rotated axes a bistable cell's curves meet at the two stable corners and cross once in
+    between, at the metastable point, where w_B - w_A goes from negative (the lobe on the q-low
+    side) to positive (the lobe on the q-high side). Each lobe's square has the side
+    max|w_B - w_A| / sqrt2 over its side of that crossing; the cell's SNM is the smaller. With no
+    such crossing (a monostable cell) the margin is 0.
+    """
     s2 = np.sqrt(2.0)
     ua, wa = (qa - qba) / s2, (qa + qba) / s2
     ub, wb = (q_b - qb_b) / s2, (q_b + qb_b) / s2
     oa, ob = np.argsort(ua), np.argsort(ub)
     ua, wa, ub, wb = ua[oa], wa[oa], ub[ob], wb[ob]
-    lo, hi = max(ua[0], ub[0]), min(ua[-1], ub[-1])
-    u = np.linspace(lo, hi, 2000)
+    u = np.linspace(max(ua[0], ub[0]), min(ua[-1], ub[-1]), 4000)
     diff = np.interp(u, ub, wb) - np.interp(u, ua, wa)
-    sign = np.sign(diff[np.abs(diff) > 1e-6])
-    if len(sign) == 0 or np.count_nonzero(np.diff(sign)) < 2:
+    up = np.flatnonzero((diff[:-1] < 0) & (diff[1:] >= 0))
+    if not len(up):
         return 0.0
-    return min(diff.max(), (-diff).max()) / s2
+    meta = up[np.argmin(np.abs(u[up]))]      # the crossing nearest the diagonal's middle
+    low, high = (-diff[:meta + 1]).max(), diff[meta + 1:].max()
+    return max(0.0, min(low, high)) / s2
 
 
 def main():

@@ -90,6 +90,13 @@ AWAKE_IC = [
     ".ic v(xdut.vddl)={vdd} v(xdut.vvss)=0",
 ]
 
+RETENTION_OPTIONS = [
+    "* a 1 TOhm shunt on every node: in retention the logic domain's nodes float on fA at -40 C,",
+    "* and the operating point failed gmin stepping there (sf_cold; design notes). It adds about",
+    "* 1 pA a node, under 2 nA in all",
+    ".options rshunt=1e12",
+]
+
 RETENTION_IC = [
     "* the keeper's state latch set and its park latch set: the parked state",
     ".ic v(xdut.xkeep.s)={vdd} v(xdut.xkeep.sn)=0 v(xdut.xkeep.i)={vdd} v(xdut.xkeep.in)=0",
@@ -100,7 +107,7 @@ def retention_state():
     """The settled retention state: .ic on every cell and the keeper's latches only; the
     transient's initial operating point then solves VVSS, VDDL and every other node at DC with
     those held (design review R5; second review, case 3)."""
-    return cell_state([P.checker(r) for r in range(P.WORDS)]) + RETENTION_IC
+    return cell_state([P.checker(r) for r in range(P.WORDS)]) + RETENTION_IC + RETENTION_OPTIONS
 
 
 def loads():

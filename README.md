@@ -30,7 +30,36 @@ sampling on the transistor column (highsigma/).
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the **schematic** (transistor netlists with estimated wire loads); no
+layout is drawn yet and there is no model. They come from two sources, named per row:
+**CI-6ea4599**: `.ci/run` on a clean clone of commit 6ea4599 (2026-12-24, 05:40 to 06:53, stopped
+by hand after the macro and sa_offset benches at every corner and hold_snm at typ, slow and fast,
+when hold_snm at sf_cold stalled in its operating point; fixed since); **sim**: `signoff sim` of
+the named bench on the submitted commit's netlists and benches. The CI run of the submitted
+commit, which `signoff run` makes whole, is the one that signs; only SIGNOFF PASS is signed off.
+
+| Row (limit) | typ | slow | fast | sf_cold | fs_hot | Source |
+|---|---|---|---|---|---|---|
+| function_typ / function: bits read wrong (0) | 0 | 0 | 0 | 0 | 0 | CI-6ea4599 macro |
+| access_time, ns (at most 4) | 2.106 | 3.605 | 1.548 | 2.638 | 2.879 | CI-6ea4599 macro |
+| bitline_split at SAE, far column, mV (at least 100) | 1097 | 950 | 1123 | 948 | 991 | CI-6ea4599 macro |
+| read_current, uA (at most 250, typ) | 248.5 | | | | | CI-6ea4599 macro |
+| sa_offset_sigma, mV, 50 samples (at most 15) | 9.33 | 9.31 | 11.03 | 8.58 | 10.13 | CI-6ea4599 sa_offset (population sigma of the 50 offsets) |
+| retention_hold_snm, worst mV (at least 60) | 329.2 | 219.8 | 316.0 | 191.9 (2 samples) | 290.3 (2 samples) | typ, slow, fast: CI-6ea4599 hold_snm data (30 samples) re-read with the fixed post-processing (design notes 26); sf_cold, fs_hot: sim hold_snm --samples 2 |
+| wake_up, ns (at most 50) | WAKE_T | | | | | sim wake |
+| retention_data, bits (0) | WAKE_E | | | | | sim wake |
+| retention_current, nA (at most 150, fast) | | | 486.9 (unmet) | | | sim retention |
+| model_access | not built | | | | | pending |
+| seq_bench, seq_reset (0) | 0, 0 | | | | | sim seq (Icarus, RTL and netlist) |
+| seq_route, seq_slack_slow, seq_slack_fast | 0, 0.352 ns, 0.104 ns | | | | | sim seq_flow |
+| read_fail_prob (stretch, at most 1e-6, slow) | | 5.4e-42 at a 30 ps timing limit, converged | | | | make yield, runs/yield.csv |
+
+Retention current split at fast (sim retention): 19.9 nA into the logic domain through the
+header, 291.5 nA out of VVSS through the footer (19.9) and the clamp (271.6), 175.5 nA by other
+paths (keeper and junctions); VVSS settles at 272 mV, VDDL at 7 mV.
+
+Plots: docs/read_typ.png and docs/read_slow.png (one read, CI-6ea4599 macro runs; made by
+scripts/plot_read.py).
 
 ## Sign-off
 

@@ -83,3 +83,30 @@ the run that made them; all are from the schematic unless marked otherwise.
     direction in the proposal. Fix: score = log p + log Phi(-g/sigma_g), not normalised.
 22. **ngspice's 6-digit echo of the end time made finished transients look aborted.** Fix: a
     relative tolerance of 2e-5.
+
+### Whole macro (CI run of commit 6ea4599)
+
+23. **The replica fires late: the bitlines are almost fully split at SAE** (bl_split about 1.1 V
+    at typical, 0.95 V at slow, far column; docs/read_slow.png). Cause: the detector, the control's
+    AND gate and the 16-way SAE buffer add about 0.3 ns after RBL trips, while one cell discharges
+    its bitline at about 3 V/ns at typical. The row (at least 100 mV) is met with a wide margin,
+    but the extra swing costs bitline-restore charge and access time. Open: fire earlier (a
+    faster detector path, or SAE taken from the replica without the control's gate) and check
+    the split at every corner with mismatch.
+24. **The read current is at its limit** (macro bench, typical: 248.5 uA against 250 uA). Causes:
+    the full bitline swing (item 23), the sense amplifiers' 54 fC decisions with their p/q
+    capacitors (item 7), and the clock tree of 22 registers. Open with item 23.
+25. **Q rises slowly** (about 1.5 ns from 10% to 90% at slow): the Q driver's isolation PMOS is
+    0.3u at L 0.5u to cut its retention leakage, in series with the data PMOS. The access time
+    still meets its row (3.60 ns at slow); a stronger driver is traded against the keeper's share
+    of the retention current.
+26. **The hold-SNM post-processing returned 0 for healthy cells** (12 of 30 typical samples in
+    the CI run of commit 6ea4599). Cause: it demanded three sign changes of the curves'
+    distance, but the two stable crossings sit at the ends of the forced range, where the
+    distance is zero and has no sign. Fix: split the lobes at the metastable crossing (the one
+    where w_B - w_A turns positive) and take each lobe's largest distance on its side; the
+    zero cells now read 370 to 390 mV, and fast and slow samples moved by up to 10 mV.
+27. **The retention operating point failed at sf_cold** (gmin stepping, dynamic and true, then
+    source stepping running over 10 minutes a sample, CI run of commit 6ea4599): at -40 C the
+    parked logic domain's nodes float on fA. Fix: `.options rshunt=1e12` in the retention,
+    wake and hold-SNM benches, under 2 nA of added current.

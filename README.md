@@ -46,8 +46,8 @@ commit, which `signoff run` makes whole, is the one that signs; only SIGNOFF PAS
 | read_current, uA (at most 250, typ) | 248.5 | | | | | CI-6ea4599 macro |
 | sa_offset_sigma, mV, 50 samples (at most 15) | 9.33 | 9.31 | 11.03 | 8.58 | 10.13 | CI-6ea4599 sa_offset (population sigma of the 50 offsets) |
 | retention_hold_snm, worst mV (at least 60) | 329.2 | 219.8 | 316.0 | 191.9 (2 samples) | 290.3 (2 samples) | typ, slow, fast: CI-6ea4599 hold_snm data (30 samples) re-read with the fixed post-processing (design notes 26); sf_cold, fs_hot: sim hold_snm --samples 2 |
-| wake_up, ns (at most 50) | WAKE_T | | | | | sim wake |
-| retention_data, bits (0) | WAKE_E | | | | | sim wake |
+| wake_up, ns (at most 50) | 46.01 | 47.31 | 45.48 | 46.52 | 46.69 | sim wake |
+| retention_data, bits (0) | 0 | 0 | 0 | 0 | 0 | sim wake |
 | retention_current, nA (at most 150, fast) | | | 486.9 (unmet) | | | sim retention |
 | model_access | not built | | | | | pending |
 | seq_bench, seq_reset (0) | 0, 0 | | | | | sim seq (Icarus, RTL and netlist) |
@@ -57,6 +57,11 @@ commit, which `signoff run` makes whole, is the one that signs; only SIGNOFF PAS
 Retention current split at fast (sim retention): 19.9 nA into the logic domain through the
 header, 291.5 nA out of VVSS through the footer (19.9) and the clamp (271.6), 175.5 nA by other
 paths (keeper and junctions); VVSS settles at 272 mV, VDDL at 7 mV.
+
+Run times (signoff sim and CI-6ea4599, 8 cores): macro 50 to 54 min a corner, wake 10 to 41 min
+(41 at fast), hold_snm 40 to 60 s a sample, sa_offset about 15 s a sample, retention 1.2 min,
+seq 2 s, seq_flow about 1 min; a whole CI run is estimated at about 100 minutes on 8 cores,
+over the 30-minute aim (R7, open).
 
 Plots: docs/read_typ.png and docs/read_slow.png (one read, CI-6ea4599 macro runs; made by
 scripts/plot_read.py).

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet plot: one read through the whole macro at a corner, from the macro bench's run
-folder (macro.dat, written by bench/macro.sp). Writes docs/read_CORNER.png.
+folder (macro.dat, written by bench/macro.sp). Writes doc/read_CORNER.png.
 Usage: python3 scripts/plot_read.py RUN_FOLDER CORNER [EDGE]"""
 import sys
 from pathlib import Path
@@ -39,7 +39,7 @@ def main(folder, corner, edge=None):
     ax[2].set_xlabel("time, ns")
     ax[0].set_title(f"Jarrow read at edge {k}, {corner} corner (schematic, macro bench)", fontsize=10)
     fig.tight_layout()
-    out = Path(__file__).resolve().parent.parent / "docs" / f"read_{corner}.png"
+    out = Path(__file__).resolve().parent.parent / "doc" / f"read_{corner}.png"
     fig.savefig(out, dpi=90)
     print(out)
 

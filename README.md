@@ -63,7 +63,7 @@ Run times (signoff sim and CI-6ea4599, 8 cores): macro 50 to 54 min a corner, wa
 seq 2 s, seq_flow about 1 min; a whole CI run is estimated at about 100 minutes on 8 cores,
 over the 30-minute aim (R7, open).
 
-Plots: docs/read_typ.png and docs/read_slow.png (one read, CI-6ea4599 macro runs; made by
+Plots: doc/read_typ.png and doc/read_slow.png (one read, CI-6ea4599 macro runs; made by
 scripts/plot_read.py).
 
 ## Sign-off

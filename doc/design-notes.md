@@ -87,7 +87,7 @@ the run that made them; all are from the schematic unless marked otherwise.
 ### Whole macro (CI run of commit 6ea4599)
 
 23. **The replica fires late: the bitlines are almost fully split at SAE** (bl_split about 1.1 V
-    at typical, 0.95 V at slow, far column; docs/read_slow.png). Cause: the detector, the control's
+    at typical, 0.95 V at slow, far column; doc/read_slow.png). Cause: the detector, the control's
     AND gate and the 16-way SAE buffer add about 0.3 ns after RBL trips, while one cell discharges
     its bitline at about 3 V/ns at typical. The row (at least 100 mV) is met with a wide margin,
     but the extra swing costs bitline-restore charge and access time. Open: fire earlier (a

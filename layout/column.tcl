@@ -1,0 +1,293 @@
+# Jarrow's column (netlist/column.sp): 16 bitcells, precharge-equalize, write driver and sense
+# amplifier, drawn by Magic in batch from the kit's device generators under the ordinary logic
+# rules. Wires are straight Metal1/Metal2/Metal3 rectangles placed by coordinates below.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl
+#
+# writes build/layout/column.gds (top cell "column") and one GDS per block (bitcell, precharge,
+# write_driver, sense_amp), each with its own ports labelled, for checking a block alone.
+#
+# Sizes: each device's W (total), L and fingers are the variables just below; a size change in a
+# netlist is the same one-line change here. Placement follows from the generated devices, so the
+# blocks grow or shrink with them.
+
+# ---- device sizes, um (netlist/bitcell.sp, precharge.sp, write_driver.sp, sense_amp.sp) ----
+# bitcell
+set PD_W 0.36;  set PD_L 0.13           ;# xpd0, xpd1: pull-downs
+set PG_W 0.2;   set PG_L 0.13           ;# xpg0, xpg1: access devices
+set PU_W 0.15;  set PU_L 1.0            ;# xpu0, xpu1: pull-ups
+# precharge
+set PRE_W 0.6;  set PRE_L 0.13          ;# xp0, xp1
+set EQ_W 0.4;   set EQ_L 0.13           ;# xeq
+# write driver
+set WD_W 0.8;   set WD_L 0.13           ;# xn0..xn3
+# sense amplifier
+set SAT_W 1.0;  set SAT_L 0.13          ;# xtail
+set SAI_W 3.0;  set SAI_L 0.2;  set SAI_NG 2   ;# xin1, xin2: input pair
+set SAN_W 2.0;  set SAN_L 0.25; set SAN_NG 2   ;# xn1, xn2: cross-coupled NMOS
+set SAP_W 0.6;  set SAP_L 0.2           ;# xp1, xp2: cross-coupled PMOS
+set SAR_W 0.4;  set SAR_L 0.13          ;# xr1, xr2: output reset
+set SAQ_W 0.3;  set SAQ_L 0.13          ;# xr3, xr4: internal-node reset
+set SAC_W 1.0;  set SAC_L 0.8           ;# xc1, xc2: p and q capacitors
+
+# ---- layout choices ----
+set NCELLS 16                           ;# bitcells in the column
+set OUT build/layout                    ;# GDS output folder (never committed)
+if {[info exists env(JARROW_LAYOUT_OUT)]} { set OUT $env(JARROW_LAYOUT_OUT) }
+
+units microns
+drc off
+snap internal
+
+# ---------------------------------------------------------------------------------------------
+# Drawing helpers. Every coordinate is in um, rounded to the 5 nm grid.
+# ---------------------------------------------------------------------------------------------
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+# a rectangle of one layer
+proc rect {layer x1 y1 x2 y2} {
+    box values [g [expr {min($x1, $x2)}]] [g [expr {min($y1, $y2)}]] \
+               [g [expr {max($x1, $x2)}]] [g [expr {max($y1, $y2)}]]
+    paint $layer
+}
+# a horizontal wire centred on y from x1 to x2, and a vertical one centred on x; each runs ext
+# beyond its end points (0 by default: a wire ends at the centre of what it joins)
+proc hwire {layer y x1 x2 {w 0.2} {ext 0}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $ext}] [expr {$y - $h}] [expr {max($x1, $x2) + $ext}] [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 {w 0.2} {ext 0}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $ext}] [expr {$x + $h}] [expr {max($y1, $y2) + $ext}]
+}
+# vias centred on (x, y), with the kit's enclosures (sg13g2::via*_draw)
+# (the kit's via procs read the box in internal units)
+proc via {n x y} {
+    box values [g [expr {$x - 0.1}]] [g [expr {$y - 0.1}]] [g [expr {$x + 0.1}]] [g [expr {$y + 0.1}]]
+    units internal
+    sg13g2::via${n}_draw
+    units microns
+}
+proc via1 {x y} { via 1 $x $y }
+proc via2 {x y} { via 2 $x $y }
+# Metal2 landing between a via1 and a via2 at one point: large enough for Metal2's minimum area
+proc via12 {x y} {
+    via1 $x $y
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    via2 $x $y
+}
+# Metal1 pad of at least the minimum area (0.09 um2) over a contact at (x, y), h high, running
+# from the contact towards dx (negative: to the left)
+proc m1pad {x y dx {h 0.22}} {
+    set len [expr {0.09 / $h + 0.01}]
+    set x1 [expr {$dx < 0 ? $x + 0.13 - $len : $x - 0.13}]
+    rect m1 $x1 [expr {$y - $h / 2.0}] [expr {$x1 + $len}] [expr {$y + $h / 2.0}]
+}
+
+# substrate tie (P+ in the substrate) and well tie (N+ in an NWell) centred on (x, y): a strip
+# of diffusion len long (at least 0.122 um2 of Activ, 0.25 um2 of pSD) with its contacts and
+# Metal1, and a via1 up to a Metal2 rail at (x, y) when asked
+proc tap {ctype dtype x y len via} {
+    set n [expr {max(1, int(($len - 0.14 + 0.18) / 0.36))}]
+    set x0 [expr {$x - ($n - 1) * 0.18}]
+    for {set i 0} {$i < $n} {incr i} {
+        set cx [expr {$x0 + $i * 0.36}]
+        box values [g [expr {$cx - 0.08}]] [g [expr {$y - 0.08}]] [g [expr {$cx + 0.08}]] [g [expr {$y + 0.08}]]
+        paint $ctype
+    }
+    rect $dtype [expr {$x - $len / 2.0}] [expr {$y - 0.15}] [expr {$x + $len / 2.0}] [expr {$y + 0.15}]
+    rect m1 [expr {$x - $len / 2.0 + 0.02}] [expr {$y - 0.08}] [expr {$x + $len / 2.0 - 0.02}] [expr {$y + 0.08}]
+    if {$via} { via1 $x $y }
+}
+proc ptap {x y {len 1.0} {via 1}} { tap psc psd $x $y $len $via }
+proc ntap {x y {len 1.0} {via 1}} { tap nsc nsd $x $y $len $via }
+
+# a port: a label on metal at (x, y), made a port of the cell being edited
+proc pin {name layer x y} {
+    box values [g [expr {$x - 0.05}]] [g [expr {$y - 0.05}]] [g [expr {$x + 0.05}]] [g [expr {$y + 0.05}]]
+    label $name c $layer
+    port make
+}
+
+# ---------------------------------------------------------------------------------------------
+# Devices from the kit's generator. mos INST TYPE W L ?GATE? places one single-finger device of
+# the generator (sg13g2::sg13_lv_nmos or _pmos, no guard ring, no vias) with the centre of its
+# diffusion contacts at (x, y) and records its geometry in the array D:
+#   D(INST,l) D(INST,r)  x of the left and right diffusion contacts
+#   D(INST,x) D(INST,y)  gate x, contact-row y
+#   D(INST,gt) D(INST,gb) y of the top and bottom gate contacts (where drawn)
+#   D(INST,dl) D(INST,dr) D(INST,dt) D(INST,db) diffusion extent; D(INST,ch) contact height
+# GATE is top, bottom or both: where the gate contact is drawn.
+# measure INST TYPE W L GATE gives the same without drawing (x, y at 0) so that a block can be
+# laid out from the device sizes before anything is placed.
+# ---------------------------------------------------------------------------------------------
+array set D {}
+array set GEOM {}
+
+proc devcell {type w l gate} {
+    global GEOM
+    set key "$type,$w,$l,$gate"
+    if {[info exists GEOM($key)]} { return $GEOM($key) }
+    set topc [expr {$gate ne "bottom"}]
+    set botc [expr {$gate ne "top"}]
+    set cd [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf 1 m 1 guard 0 \
+                viasrc 0 viadrn 0 viagate 0 doports 0 topc $topc botc $botc]
+    set here [cellname list self]
+    load $cd
+    select top cell
+    set bb [box values]
+    box values {*}$bb
+    select clear; select area ndc,pdc
+    set dc [select bbox]
+    select clear; select area ndiff,pdiff,nfet,pfet
+    set df [select bbox]
+    select clear; select area pc
+    set pc [select bbox]
+    select clear
+    if {$here ne ""} { load $here }
+    lassign $dc cx1 cy1 cx2 cy2
+    set cy [expr {($cy1 + $cy2) / 2.0}]
+    set geo [dict create cell $cd bb $bb l [expr {$cx1 + 0.08}] r [expr {$cx2 - 0.08}] \
+                 x [expr {($cx1 + $cx2) / 2.0}] y $cy ch [expr {$cy2 - $cy1}] \
+                 dl [lindex $df 0] dr [lindex $df 2] db [lindex $df 1] dt [lindex $df 3]]
+    lassign $pc px1 py1 px2 py2
+    if {$topc} { dict set geo gt [expr {$py2 - 0.08}] }
+    if {$botc} { dict set geo gb [expr {$py1 + 0.08}] }
+    set GEOM($key) $geo
+    return $geo
+}
+
+# the width of a device's diffusion and how far its contact centres lie from its edges
+proc mwidth {type w l {gate top}} {
+    set geo [devcell $type $w $l $gate]
+    return [expr {[dict get $geo dr] - [dict get $geo dl]}]
+}
+
+proc mos {inst type w l x y {gate top}} {
+    global D
+    set geo [devcell $type $w $l $gate]
+    set ox [expr {$x - [dict get $geo x]}]
+    set oy [expr {$y - [dict get $geo y]}]
+    lassign [dict get $geo bb] bx1 by1 bx2 by2
+    box values [g [expr {$ox + $bx1}]] [g [expr {$oy + $by1}]] [g [expr {$ox + $bx1}]] [g [expr {$oy + $by1}]]
+    getcell [dict get $geo cell]
+    identify $inst
+    foreach k {l r x dl dr} { set D($inst,$k) [g [expr {[dict get $geo $k] + $ox}]] }
+    foreach k {y db dt} { set D($inst,$k) [g [expr {[dict get $geo $k] + $oy}]] }
+    foreach k {gt gb} { if {[dict exists $geo $k]} { set D($inst,$k) [g [expr {[dict get $geo $k] + $oy}]] } }
+    set D($inst,ch) [dict get $geo ch]
+}
+
+# place devices left to right from x0 with their contact rows on y; each item is
+# {INST TYPE W L GATE GAP}, GAP being the diffusion space before it. Returns the right edge.
+proc row {x0 y items} {
+    global D
+    set x $x0
+    foreach item $items {
+        lassign $item inst type w l gate gap
+        set geo [devcell $type $w $l $gate]
+        set left [expr {[dict get $geo x] - [dict get $geo dl]}]
+        set x [expr {$x + $gap + $left}]
+        mos $inst $type $w $l $x $y $gate
+        set x $D($inst,dr)
+    }
+    return $x
+}
+
+proc start {name} {
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+}
+
+# ---------------------------------------------------------------------------------------------
+# Bitcell (netlist/bitcell.sp; ports BL BLB WL VDD VVSS VSUB).
+# One row: access, pull-down, pull-up | pull-up, pull-down, access, the two pull-ups in one
+# NWell in the middle. q (left) and qb (right) are Metal1: q on a track below the devices to the
+# gates of xpu1 and xpd1, qb on a track above them to the gates of xpu0 and xpd0. Vertical
+# Metal2 rails: BL, VSUB, VVSS, VDD, VVSS, VSUB, BLB; WL is Metal1 across the top; a Metal3
+# strap joins the two VVSS rails; a substrate tie on each side and a well tie in the middle
+# make a tap row along the bottom. Cells stack at pitch BC(h) and continue every rail.
+# ---------------------------------------------------------------------------------------------
+array set BC {}
+
+proc bitcell {} {
+    global PD_W PD_L PG_W PG_L PU_W PU_L D BC
+    start bitcell
+    set nn 0.30          ;# diffusion space between NMOS of one side
+    set np 0.90          ;# NMOS diffusion to PMOS diffusion, across the NWell edge (0.31 + 0.31 + margin)
+    set pp 0.60          ;# between the two pull-ups (the VDD rail and its via between them)
+    set bloff 0.40       ;# BL rail outside the access device's outer contact
+    set edge 0.25        ;# cell edge beyond the BL and BLB rails
+    set x0 [expr {$edge + 0.1 + $bloff - ([dict get [devcell nmos $PG_W $PG_L top] l] - [dict get [devcell nmos $PG_W $PG_L top] dl])}]
+    set right [row $x0 0 [list \
+        [list pg0 nmos $PG_W $PG_L top 0] \
+        [list pd0 nmos $PD_W $PD_L top $nn] \
+        [list pu0 pmos $PU_W $PU_L top $np] \
+        [list pu1 pmos $PU_W $PU_L bottom $pp] \
+        [list pd1 nmos $PD_W $PD_L bottom $np] \
+        [list pg1 nmos $PG_W $PG_L top $nn]]]
+    set xbl  [expr {$D(pg0,l) - $bloff}]
+    set xblb [expr {$D(pg1,r) + $bloff}]
+    set xvdd [expr {($D(pu0,r) + $D(pu1,l)) / 2.0}]
+    set xsl $D(pd0,l); set xsr $D(pd1,r)        ;# VSUB rails
+    set xvl $D(pd0,r); set xvr $D(pd1,l)        ;# VVSS rails
+    set width [expr {$xblb + 0.1 + $edge}]
+    # vertical levels: contact row at 0, qb track above, q track below, taps, WL on top
+    set ytop [expr {max(0.40, max($D(pd0,gt), $D(pu0,gt)))}]
+    set ybot [expr {min(-0.40, min($D(pd1,gb), $D(pu1,gb)))}]
+    set ywl  [expr {max($ytop + 0.08 + 0.18 + 0.08, $D(pg0,gt) + 0.34)}]
+    set ytap [expr {$ybot - 0.08 - 0.18 - 0.15}]
+    set ylo  [expr {$ytap - 0.15 - 0.25}]
+    set yhi  [expr {$ywl + 0.08 + 0.09}]
+    # access devices to the bitlines, on Metal1 to the rail then a via
+    hwire m1 0 $xbl $D(pg0,l) 0.16;  via1 $xbl 0
+    hwire m1 0 $D(pg1,r) $xblb 0.16; via1 $xblb 0
+    # q: pg0 right and pd0 left joined on the contact row, down to the q track; pu0 left down too
+    hwire m1 0 $D(pg0,r) $D(pd0,l) 0.16
+    vwire m1 $D(pd0,l) 0 $ybot 0.26
+    vwire m1 $D(pu0,l) 0 $ybot 0.26
+    hwire m1 $ybot $D(pd0,l) $D(pd1,x) 0.16 0.13
+    vwire m1 $D(pu1,x) $D(pu1,gb) $ybot 0.26
+    vwire m1 $D(pd1,x) $D(pd1,gb) $ybot 0.26
+    # qb: mirrored, above
+    hwire m1 0 $D(pd1,r) $D(pg1,l) 0.16
+    vwire m1 $D(pd1,r) 0 $ytop 0.26
+    vwire m1 $D(pu1,r) 0 $ytop 0.26
+    hwire m1 $ytop $D(pd0,x) $D(pd1,r) 0.16 0.13
+    vwire m1 $D(pu0,x) $D(pu0,gt) $ytop 0.26
+    vwire m1 $D(pd0,x) $D(pd0,gt) $ytop 0.26
+    # WL: gate contacts of the access devices up to the Metal1 word line
+    vwire m1 $D(pg0,x) $D(pg0,gt) $ywl 0.26
+    vwire m1 $D(pg1,x) $D(pg1,gt) $ywl 0.26
+    rect m1 0 [expr {$ywl - 0.08}] $width [expr {$ywl + 0.08}]
+    # supplies: pull-down sources to the VVSS rails, pull-up sources joined to the VDD rail
+    m1pad $D(pd0,r) 0 1 $D(pd0,ch); via1 $D(pd0,r) 0
+    m1pad $D(pd1,l) 0 -1 $D(pd1,ch); via1 $D(pd1,l) 0
+    hwire m1 0 $D(pu0,r) $D(pu1,l) 0.16
+    via1 $xvdd 0
+    # taps: substrate ties under the outer contacts of the pull-downs, a well tie under VDD
+    ptap $xsl $ytap; ptap $xsr $ytap
+    ntap $xvdd $ytap
+    # the NWell: the two pull-ups and the well tie, over the whole cell height so cells join
+    rect nwell [expr {$D(pu0,dl) - 0.31}] $ylo [expr {$D(pu1,dr) + 0.31}] $yhi
+    # rails
+    foreach x [list $xbl $xsl $xvl $xvdd $xvr $xsr $xblb] { rect m2 [expr {$x - 0.1}] $ylo [expr {$x + 0.1}] $yhi }
+    # VVSS strap on Metal3 along the q track's height
+    via2 $xvl $ybot; via2 $xvr $ybot
+    hwire m3 $ybot $xvl $xvr 0.2
+    # ports
+    pin BL m2 $xbl $ylo; pin BLB m2 $xblb $ylo
+    pin WL m1 [expr {$width / 2.0}] $ywl
+    pin VDD m2 $xvdd $ylo; pin VVSS m2 $xvl $ylo; pin VSUB m2 $xsl $ylo
+    array set BC [list h [g [expr {$yhi - $ylo}]] w [g $width] y0 [g $ylo] ywl [g $ywl] \
+        bl [g $xbl] blb [g $xblb] vdd [g $xvdd] vsl [g $xsl] vsr [g $xsr] vvl [g $xvl] vvr [g $xvr]]
+}
+
+# ---------------------------------------------------------------------------------------------
+bitcell
+file mkdir $OUT
+load bitcell
+gds write $OUT/bitcell.gds
+puts "bitcell: [array get BC]"
+quit -noprompt

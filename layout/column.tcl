@@ -84,6 +84,11 @@ proc m1pad {x y dx {h 0.22}} {
     rect m1 $x1 [expr {$y - $h / 2.0}] [expr {$x1 + $len}] [expr {$y + $h / 2.0}]
 }
 
+# Metal1 joining two contacts of one row (the right contact of a, the left of b, or any two x)
+# over the height of the smaller contact
+proc join {y x1 x2 h} { rect m1 [expr {min($x1, $x2) - 0.13}] [expr {$y - $h / 2.0}] [expr {max($x1, $x2) + 0.13}] [expr {$y + $h / 2.0}] }
+proc chmin {a b} { global D; return [expr {min($D($a,ch), $D($b,ch))}] }
+
 # substrate tie (P+ in the substrate) and well tie (N+ in an NWell) centred on (x, y): a strip
 # of diffusion len long (at least 0.122 um2 of Activ, 0.25 um2 of pSD) with its contacts and
 # Metal1, and a via1 up to a Metal2 rail at (x, y) when asked
@@ -281,13 +286,142 @@ proc bitcell {} {
     pin WL m1 [expr {$width / 2.0}] $ywl
     pin VDD m2 $xvdd $ylo; pin VVSS m2 $xvl $ylo; pin VSUB m2 $xsl $ylo
     array set BC [list h [g [expr {$yhi - $ylo}]] w [g $width] y0 [g $ylo] ywl [g $ywl] \
-        bl [g $xbl] blb [g $xblb] vdd [g $xvdd] vsl [g $xsl] vsr [g $xsr] vvl [g $xvl] vvr [g $xvr]]
+        bl [g $xbl] blb [g $xblb] vdd [g $xvdd] vsl [g $xsl] vsr [g $xsr] vvl [g $xvl] vvr [g $xvr] \
+        nwl [g [expr {$D(pu0,dl) - 0.31}]] nwr [g [expr {$D(pu1,dr) + 0.31}]]]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Periphery blocks. Each is a cell of the column's width with its origin at its bottom left; the
+# column stacks them under the array. They keep the bitcell's rail positions (BC): BL and BLB
+# come down on Metal2 at BC(bl) and BC(blb), VDD at BC(vdd), VVSS at BC(vvl) and BC(vvr), VSS
+# (the substrate) at BC(vsl) and BC(vsr); each block draws the Metal2 of the rails it uses over
+# its own height. Control ports (PRE_N, WEN, DW, DWB, SAE) and VDDL are Metal3 lines across the
+# whole width. A via stack to Metal3 is placed where no rail runs (stackx).
+# ---------------------------------------------------------------------------------------------
+set MARGIN 0.40          ;# empty band at the top and bottom of each periphery block
+
+proc railseg {x y1 y2} { rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2 }
+# Metal1 from a gate contact (x, yg) along y to yline, then a via stack to the Metal3 line there
+proc gate_to_m3 {x yg yline} {
+    vwire m1 $x $yg $yline 0.26
+    rect m1 [expr {$x - 0.13}] [expr {$yg - 0.08}] [expr {$x + 0.13}] [expr {$yg + 0.08}]
+    rect m1 [expr {$x - 0.13}] [expr {$yline - 0.13}] [expr {$x + 0.13}] [expr {$yline + 0.13}]
+    via12 $x $yline
+}
+# a free x for a via stack between two rails a and b
+proc stackx {a b} { return [g [expr {($a + $b) / 2.0}]] }
+
+# Precharge-equalize (netlist/precharge.sp; ports BL BLB PRE_N VDD), in one NWell on VDD.
+# Row B: xp0 (BL | VDD) and xp1 (VDD | BLB) about the VDD rail, gates up to the PRE_N track;
+# row A: xeq (BL | BLB), its gate down to the same track; a well tie on VDD above.
+array set PC {}
+proc precharge {} {
+    global PRE_W PRE_L EQ_W EQ_L D BC PC MARGIN
+    start precharge
+    set xc $BC(vdd)
+    set geo [devcell pmos $PRE_W $PRE_L top]
+    set wd [expr {[dict get $geo dr] - [dict get $geo dl]}]
+    set gap 0.30
+    set yB [expr {$MARGIN + 0.31 + ([dict get $geo y] - [dict get $geo db])}]
+    row [expr {$xc - $wd - $gap / 2.0}] $yB [list [list xp0 pmos $PRE_W $PRE_L top 0] [list xp1 pmos $PRE_W $PRE_L top $gap]]
+    set yP $D(xp0,gt)
+    set geq [devcell pmos $EQ_W $EQ_L bottom]
+    set yA [expr {$yP + [dict get $geq y] - [dict get $geq gb]}]
+    mos xeq pmos $EQ_W $EQ_L $xc $yA bottom
+    set yT [expr {$D(xeq,dt) + 0.60}]
+    set h [expr {$yT + 0.15 + 0.24 + $MARGIN}]
+    # bitlines: Metal1 from each device to its rail, a via there
+    hwire m1 $yB $BC(bl) $D(xp0,l) 0.16; via1 $BC(bl) $yB
+    hwire m1 $yA $BC(bl) $D(xeq,l) 0.16; via1 $BC(bl) $yA
+    hwire m1 $yB $D(xp1,r) $BC(blb) 0.16; via1 $BC(blb) $yB
+    hwire m1 $yA $D(xeq,r) $BC(blb) 0.16; via1 $BC(blb) $yA
+    # VDD: the sources joined on the VDD rail; the well tie above
+    join $yB $D(xp0,r) $D(xp1,l) [chmin xp0 xp1]; via1 $xc $yB
+    ntap $xc $yT
+    # PRE_N: gate track, a via stack left of the VDD rail, the Metal3 port line
+    set xs [stackx $BC(vvl) $BC(vdd)]
+    hwire m1 $yP $xs $D(xp1,x) 0.16
+    gate_to_m3 $xs $yP $yP
+    hwire m3 $yP 0 $BC(w) 0.2 0
+    # NWell over the block, as wide as the array's
+    rect nwell $BC(nwl) 0 $BC(nwr) $h
+    # the rails this block uses
+    railseg $BC(bl) 0 $h; railseg $BC(blb) 0 $h; railseg $xc 0 $h
+    pin BL m2 $BC(bl) [expr {$h / 2.0}]; pin BLB m2 $BC(blb) [expr {$h / 2.0}]
+    pin VDD m2 $xc [expr {$h / 2.0}]; pin PRE_N m3 [expr {$BC(w) - 0.2}] $yP
+    array set PC [list h [g $h] pre_n [g $yP]]
+}
+
+# Write driver (netlist/write_driver.sp; ports BL BLB WEN DW DWB VVSS VSUB), NMOS on the VSS
+# substrate. Left stack xn0 (BL | n0), xn1 (n0 | VVSS) with xn1's source on the left VVSS
+# rail; the right stack mirrors it (xn3 on the right VVSS rail, xn2 to BLB). Gates go up to the
+# Metal3 lines WEN, DWB, DW; substrate ties below on the VSS rails; a Metal3 strap joins VVSS.
+array set WC {}
+proc write_driver {} {
+    global WD_W WD_L D BC WC MARGIN
+    start write_driver
+    set geo [devcell nmos $WD_W $WD_L top]
+    set half [expr {[dict get $geo x] - [dict get $geo dl]}]   ;# diffusion edge to gate
+    set cd [expr {[dict get $geo r] - [dict get $geo x]}]      ;# gate to contact
+    set gap 0.21
+    set ytap [expr {$MARGIN + 0.15}]
+    set yR [expr {$ytap + 0.15 + 0.45 + ([dict get $geo y] - [dict get $geo db])}]
+    # xn1's right contact on the left VVSS rail, xn3's left contact on the right one
+    set x1 [expr {$BC(vvl) - $cd}]
+    set x0 [expr {$x1 - 2 * $half - $gap}]
+    set x3 [expr {$BC(vvr) + $cd}]
+    set x2 [expr {$x3 + 2 * $half + $gap}]
+    mos xn0 nmos $WD_W $WD_L $x0 $yR top
+    mos xn1 nmos $WD_W $WD_L $x1 $yR top
+    mos xn3 nmos $WD_W $WD_L $x3 $yR top
+    mos xn2 nmos $WD_W $WD_L $x2 $yR top
+    set yg $D(xn0,gt)
+    set yDWB [expr {$yg + 0.50}]
+    set yDW  [expr {$yg + 1.00}]
+    set yWEN [expr {$yg + 1.50}]
+    set yVV  [expr {$yg + 2.00}]
+    set h [expr {$yVV + 0.2 + $MARGIN}]
+    # bitlines and the stacks' middle nodes
+    hwire m1 $yR $BC(bl) $D(xn0,l) 0.16;  via1 $BC(bl) $yR
+    hwire m1 $yR $D(xn2,r) $BC(blb) 0.16; via1 $BC(blb) $yR
+    join $yR $D(xn0,r) $D(xn1,l) [chmin xn0 xn1]
+    join $yR $D(xn3,r) $D(xn2,l) [chmin xn3 xn2]
+    # sources on the VVSS rails, joined by a Metal3 strap above the gates
+    m1pad $D(xn1,r) $yR 1 $D(xn1,ch); via1 $D(xn1,r) $yR
+    m1pad $D(xn3,l) $yR -1 $D(xn3,ch); via1 $D(xn3,l) $yR
+    railseg $BC(vvl) $yR $h; railseg $BC(vvr) $yR $h
+    via2 $BC(vvl) $yVV; via2 $BC(vvr) $yVV
+    hwire m3 $yVV $BC(vvl) $BC(vvr) 0.2
+    # gates: WEN straight up; DWB and DW along the gate row to a free place, then up
+    gate_to_m3 $D(xn0,x) $yg $yWEN
+    gate_to_m3 $D(xn2,x) $yg $yWEN
+    set xb [stackx $BC(vvl) $BC(vdd)]
+    set xw [stackx $BC(vdd) $BC(vvr)]
+    hwire m1 $yg $D(xn1,x) $xb 0.16
+    gate_to_m3 $xb $yg $yDWB
+    hwire m1 $yg $xw $D(xn3,x) 0.16
+    gate_to_m3 $xw $yg $yDW
+    foreach {y} [list $yDWB $yDW $yWEN] { hwire m3 $y 0 $BC(w) 0.2 }
+    # substrate ties under the devices, on the VSS rails
+    ptap $BC(vsl) $ytap; ptap $BC(vsr) $ytap
+    railseg $BC(vsl) 0 $h; railseg $BC(vsr) 0 $h
+    railseg $BC(bl) 0 $h; railseg $BC(blb) 0 $h
+    pin BL m2 $BC(bl) [expr {$h / 2.0}]; pin BLB m2 $BC(blb) [expr {$h / 2.0}]
+    pin WEN m3 [expr {$BC(w) - 0.2}] $yWEN; pin DW m3 [expr {$BC(w) - 0.2}] $yDW; pin DWB m3 [expr {$BC(w) - 0.2}] $yDWB
+    pin VVSS m2 $BC(vvl) [expr {$h - 0.1}]; pin VSUB m2 $BC(vsl) [expr {$h / 2.0}]
+    array set WC [list h [g $h] wen [g $yWEN] dw [g $yDW] dwb [g $yDWB] vvss [g $yVV]]
 }
 
 # ---------------------------------------------------------------------------------------------
 bitcell
+precharge
+write_driver
 file mkdir $OUT
-load bitcell
-gds write $OUT/bitcell.gds
+foreach c {bitcell precharge write_driver} {
+    load $c
+    gds write $OUT/$c.gds
+}
 puts "bitcell: [array get BC]"
+puts "precharge: [array get PC]"
+puts "write_driver: [array get WC]"
 quit -noprompt

@@ -412,16 +412,208 @@ proc write_driver {} {
     array set WC [list h [g $h] wen [g $yWEN] dw [g $yDW] dwb [g $yDWB] vvss [g $yVV]]
 }
 
+# Sense amplifier (netlist/sense_amp.sp; ports INP INN SAE SO SOB VDD VSS; in the column INP
+# is BL, INN is BLB, VDD is VDDL). Rows from the top:
+#   R0  xc1 (gate p), xtail, xc2 (gate q), under a substrate-tie strip (VSS)
+#   R1  input pair, common centroid: dummy A1 B1 B2 A2 dummy (A = xin1 on INP, B = xin2 on INN);
+#       contacts p | tail | q | tail | p, the tails up to a Metal3 line to xtail
+#   R2  cross-coupled NMOS on the same gate pitch: dummy C1 D1 D2 C2 dummy (C = xn1, D = xn2);
+#       contacts p | SOB, SO | q | SO, SOB | p
+#   R3a cross-coupled PMOS between dummies (xp1 | xp2), gates crossed to the other's drain
+#   R3b resets xr3 (p), xr1 (SOB), xr2 (SO), xr4 (q) on SAE; a well tie strip between R3a and R3b
+# Metal2 verticals carry p (outer), q (centre), SO, SOB and SAE between the rows; Metal3 lines
+# join p's and q's verticals; the dummies (all terminals on VSS, or VDD for the PMOS) are dropped
+# by LVS as shorted devices.
+array set SC {}
+proc sense_amp {} {
+    global SAT_W SAT_L SAI_W SAI_L SAI_NG SAN_W SAN_L SAN_NG SAP_W SAP_L SAR_W SAR_L SAQ_W SAQ_L \
+        SAC_W SAC_L D BC SC MARGIN
+    if {$SAI_NG != 2 || $SAN_NG != 2} {
+        error "sense_amp: the matched rows are drawn for two fingers a device (A B B A); SAI_NG $SAI_NG SAN_NG $SAN_NG"
+    }
+    start sense_amp
+    set xc $BC(vdd)
+    set wi [expr {$SAI_W / $SAI_NG}]
+    set wn [expr {$SAN_W / $SAN_NG}]
+    set gi [devcell nmos $wi $SAI_L top]
+    set gn [devcell nmos $wn $SAN_L top]
+    set cdi [expr {[dict get $gi r] - [dict get $gi x]}]
+    set cdn [expr {[dict get $gn r] - [dict get $gn x]}]
+    set pitch [expr {max([dict get $gi dr] - [dict get $gi dl], [dict get $gn dr] - [dict get $gn dl]) + 0.25}]
+    for {set k 0} {$k < 6} {incr k} { set gx($k) [g [expr {$xc + ($k - 2.5) * $pitch}]] }
+    set xpv $gx(0)                       ;# p's vertical to xc1 and xr3, over the left dummies
+    set xqv $gx(5)                       ;# q's vertical to xc2 and xr4, over the right dummies
+    set xsae [stackx $BC(bl) $BC(vsl)]   ;# SAE's vertical, left of the rows
+    set xsob [g [expr {$gx(2) - $cdn}]]  ;# SOB's vertical (D1's outer contact x)
+    set xso  [g [expr {$gx(3) + $cdn}]]  ;# SO's vertical (D2's outer contact)
+    set xpl  [g [expr {$gx(1) - $cdi}]]  ;# p's verticals between R1 and R2
+    set xpr  [g [expr {$gx(4) + $cdi}]]
+    set xt1  [g [expr {($gx(1) + $gx(2)) / 2.0}]]
+    set xt2  [g [expr {($gx(3) + $gx(4)) / 2.0}]]
+
+    # ---- R3b: resets, gates down to the SAE track ----
+    set gq [devcell pmos $SAQ_W $SAQ_L bottom]
+    set gr [devcell pmos $SAR_W $SAR_L bottom]
+    set cdq [expr {[dict get $gq r] - [dict get $gq x]}]
+    set cdr [expr {[dict get $gr r] - [dict get $gr x]}]
+    set lo [expr {min([dict get $gq gb], [dict get $gr gb]) - [dict get $gr y]}]
+    set y3b [expr {$MARGIN + 0.5 - $lo}]
+    mos xr3 pmos $SAQ_W $SAQ_L [expr {$xpv + $cdq}] $y3b bottom
+    mos xr1 pmos $SAR_W $SAR_L [expr {$xsob - $cdr}] $y3b bottom
+    mos xr2 pmos $SAR_W $SAR_L [expr {$xso + $cdr}] $y3b bottom
+    mos xr4 pmos $SAQ_W $SAQ_L [expr {$xqv - $cdq}] $y3b bottom
+    set ysae [expr {min($D(xr3,gb), $D(xr1,gb))}]
+    foreach d {xr3 xr1 xr2 xr4} { vwire m1 $D($d,x) $D($d,gb) $ysae 0.26 }
+    hwire m1 $ysae $xsae $D(xr4,x) 0.16 0.13
+    rect m1 [expr {$xsae - 0.15}] [expr {$ysae - 0.105}] [expr {$xsae + 0.15}] [expr {$ysae + 0.105}]
+    via1 $xsae $ysae; via2 $xsae $ysae
+    hwire m3 $ysae 0 $BC(w) 0.2
+    # drains on the verticals
+    foreach {d side dir} {xr3 l -1 xr1 r 1 xr2 l -1 xr4 r 1} {
+        via1 $D($d,$side) $y3b
+        m1pad $D($d,$side) $y3b $dir $D($d,ch)
+    }
+    # ---- well-tie strip (VDD) ----
+    set ynt [expr {max($D(xr3,dt), $D(xr1,dt)) + 0.60}]
+    # ---- R3a: cross-coupled PMOS and dummies ----
+    set gp [devcell pmos $SAP_W $SAP_L top]
+    set gpb [devcell pmos $SAP_W $SAP_L bottom]
+    set cdp [expr {[dict get $gp r] - [dict get $gp x]}]
+    set wdp [expr {[dict get $gp dr] - [dict get $gp dl]}]
+    set y3a [expr {$ynt + 0.15 + 0.45 + [dict get $gpb y] - [dict get $gpb gb]}]
+    mos xp1 pmos $SAP_W $SAP_L [expr {$xsob + $cdp}] $y3a top
+    mos xp2 pmos $SAP_W $SAP_L [expr {$xso - $cdp}] $y3a bottom
+    if {$D(xp2,dl) - $D(xp1,dr) < 0.21} { error "sense_amp: xp1 and xp2 overlap; widen the gate pitch" }
+    mos dpl pmos $SAP_W $SAP_L [expr {$D(xp1,x) - $wdp - 0.25}] $y3a top
+    mos dpr pmos $SAP_W $SAP_L [expr {$D(xp2,x) + $wdp + 0.25}] $y3a top
+    # crossed gates: xp1's (SO) over to xp2's drain, xp2's (SOB) under to xp1's drain
+    hwire m1 $D(xp1,gt) $D(xp1,x) $xso 0.16 0.13
+    vwire m1 $xso $y3a $D(xp1,gt) 0.26
+    hwire m1 $D(xp2,gb) $xsob $D(xp2,x) 0.16 0.13
+    vwire m1 $xsob $y3a $D(xp2,gb) 0.26
+    via1 $xsob $y3a; via1 $xso $y3a
+    # sources joined at the centre, down to the well tie
+    join $y3a $D(xp1,r) $D(xp2,l) [chmin xp1 xp2]
+    via1 $xc $y3a
+    # dummies: every terminal on VDD, down to the well tie
+    foreach d {dpl dpr} {
+        join $y3a $D($d,l) $D($d,r) $D($d,ch)
+        vwire m1 $D($d,r) $y3a $D($d,gt) 0.26
+        rect m1 [expr {min($D($d,r), $D($d,x)) - 0.13}] [expr {$D($d,gt) - 0.08}] [expr {max($D($d,r), $D($d,x)) + 0.13}] [expr {$D($d,gt) + 0.08}]
+        vwire m1 $D($d,l) $y3a $ynt 0.26
+    }
+    # resets' sources up to the well tie
+    foreach {d side} {xr3 r xr1 l xr2 r xr4 l} { vwire m1 $D($d,$side) $y3b $ynt 0.26 }
+    set x1 [expr {$D(xr3,r) - 0.3}]; set x2 [expr {$D(xr4,l) + 0.3}]
+    ntap [expr {($x1 + $x2) / 2.0}] $ynt [expr {$x2 - $x1}] 0
+    vwire m2 $xc $ynt $y3a 0.2
+    via1 $xc $ynt; via2 $xc $ynt
+    hwire m3 $ynt 0 $BC(w) 0.2
+    set nwlo [expr {min($D(xr3,db), $D(xr1,db)) - 0.41}]
+    set nwhi [expr {$D(xp1,dt) + 0.41}]
+    rect nwell [expr {min($D(xr3,dl), $D(dpl,dl)) - 0.41}] $nwlo [expr {max($D(xr4,dr), $D(dpr,dr)) + 0.41}] $nwhi
+
+    # ---- R2: cross-coupled NMOS, C1 D1 D2 C2 between dummies ----
+    set gnb [devcell nmos $wn $SAN_L bottom]
+    set y2 [expr {$nwhi + 0.31 + 0.1 + [dict get $gnb y] - min([dict get $gnb db], [dict get $gnb gb] - 0.15)}]
+    foreach {k name gate} {0 n2dl top 1 c1 top 2 d1 bottom 3 d2 bottom 4 c2 top 5 n2dr top} {
+        mos $name nmos $wn $SAN_L $gx($k) $y2 $gate
+    }
+    # q at the centre, SO's contacts up to the SO track (C gates), SOB's down to the SOB track (D gates)
+    join $y2 $D(d1,r) $D(d2,l) [chmin d1 d2]; via1 $xc $y2
+    set yso $D(c1,gt); set ysob $D(d1,gb)
+    hwire m1 $yso $D(c1,x) $D(c2,x) 0.16 0.13
+    vwire m1 $D(d1,l) $y2 $yso 0.26; vwire m1 $D(d2,r) $y2 $yso 0.26
+    hwire m1 $ysob $D(c1,r) $D(c2,l) 0.16 0.13
+    vwire m1 $D(c1,r) $y2 $ysob 0.26; vwire m1 $D(c2,l) $y2 $ysob 0.26
+    via1 $xso $y2; via1 $xsob $ysob
+    vwire m2 $xso $y2 $y3b 0.2; vwire m2 $xsob $ysob 0 0.2; vwire m2 $xso $y3b 0 0.2
+    # p's outer contacts (on R1's verticals)
+    via1 $xpl $y2; via1 $xpr $y2
+
+    # ---- R1: input pair, A1 B1 B2 A2 between dummies; A gates up to INP, B gates down to INN ----
+    set gib [devcell nmos $wi $SAI_L bottom]
+    set y1 [expr {$D(c1,gt) + 0.6 + [dict get $gib y] - [dict get $gib gb]}]
+    foreach {k name gate} {0 n1dl bottom 1 a1 top 2 b1 bottom 3 b2 bottom 4 a2 top 5 n1dr top} {
+        mos $name nmos $wi $SAI_L $gx($k) $y1 $gate
+    }
+    join $y1 $D(a1,r) $D(b1,l) [chmin a1 b1]; via1 $xt1 $y1
+    join $y1 $D(b2,r) $D(a2,l) [chmin b2 a2]; via1 $xt2 $y1
+    join $y1 $D(b1,r) $D(b2,l) [chmin b1 b2]; via1 $xc $y1
+    via1 $xpl $y1; via1 $xpr $y1
+    vwire m2 $xpl $y1 $y2 0.2; vwire m2 $xpr $y1 $y2 0.2; vwire m2 $xc $y1 $y2 0.2
+    set yinp $D(a1,gt); set yinn $D(b1,gb)
+    hwire m1 $yinp $BC(bl) $D(a2,x) 0.16 0.13
+    hwire m1 $yinn $D(b1,x) $BC(blb) 0.16 0.13
+    via1 $BC(bl) $yinp; via1 $BC(blb) $yinn
+    # p and q: Metal3 lines between R1 and R2 join the verticals
+    set yp [expr {($yinn + $yso) / 2.0 + 0.3}]
+    set yq [expr {($yinn + $yso) / 2.0 - 0.3}]
+    hwire m3 $yp $xpv $xpr 0.2; hwire m3 $yq $xc $xqv 0.2
+    foreach x [list $xpv $xpl $xpr] { via2 $x $yp }
+    foreach x [list $xc $xqv] { via2 $x $yq }
+
+    # ---- R0: xc1 (gate p), xtail (gate SAE), xc2 (gate q), gates down ----
+    set gt0 [devcell nmos $SAT_W $SAT_L bottom]
+    set gc0 [devcell nmos $SAC_W $SAC_L bottom]
+    set ysae1 [expr {$yinp + 0.5}]
+    set ytt [expr {$yinp + 0.25}]
+    set y0 [expr {$ysae1 + 0.5 + max([dict get $gt0 y] - [dict get $gt0 gb], [dict get $gc0 y] - [dict get $gc0 gb])}]
+    mos xc1 nmos $SAC_W $SAC_L $xpv $y0 bottom
+    mos xtail nmos $SAT_W $SAT_L $xc $y0 bottom
+    mos xc2 nmos $SAC_W $SAC_L $xqv $y0 bottom
+    via1 $xpv $D(xc1,gb); via1 $xqv $D(xc2,gb)
+    vwire m2 $xpv $D(xc1,gb) $y3b 0.2; vwire m2 $xqv $D(xc2,gb) $y3b 0.2
+    # SAE: xtail's gate down, across to the SAE vertical, down to R3b
+    vwire m1 $D(xtail,x) $D(xtail,gb) $ysae1 0.26
+    hwire m1 $ysae1 $xsae $D(xtail,x) 0.16 0.13
+    rect m1 [expr {$xsae - 0.15}] [expr {$ysae1 - 0.105}] [expr {$xsae + 0.15}] [expr {$ysae1 + 0.105}]
+    via1 $xsae $ysae1
+    vwire m2 $xsae $ysae1 $ysae 0.2
+    # tail: R1's tail contacts and xtail's drain on a Metal3 line
+    vwire m2 $xt1 $y1 $ytt 0.2; vwire m2 $xt2 $y1 $ytt 0.2
+    via1 $D(xtail,l) $y0; vwire m2 $D(xtail,l) $y0 $ytt 0.2
+    hwire m3 $ytt $xt1 $xt2 0.2
+    foreach x [list $xt1 $xt2 $D(xtail,l)] { via2 $x $ytt }
+    # VSS: a substrate-tie strip above R0; the capacitors' contacts and xtail's source up to it
+    set ytap [expr {max($D(xc1,dt), $D(xtail,dt)) + 0.6}]
+    foreach {d side} {xc1 l xc1 r xtail r xc2 l xc2 r} { vwire m1 $D($d,$side) $y0 $ytap 0.26 }
+    ptap $xc $ytap [expr {$BC(vsr) - $BC(vsl) + 0.4}] 0
+    via1 $BC(vsl) $ytap; via1 $BC(vsr) $ytap
+    # dummies of R1 and R2: every terminal on VSS, out to the VSS rails
+    foreach {d y gate} [list n1dl $y1 gb n1dr $y1 gt n2dl $y2 gt n2dr $y2 gt] {
+        join $y $D($d,l) $D($d,r) 0.30
+        set side [expr {$D($d,x) < $xc ? "l" : "r"}]
+        set rail [expr {$D($d,x) < $xc ? $BC(vsl) : $BC(vsr)}]
+        vwire m1 $D($d,$side) $y $D($d,$gate) 0.26
+        rect m1 [expr {min($D($d,$side), $D($d,x)) - 0.13}] [expr {$D($d,$gate) - 0.08}] [expr {max($D($d,$side), $D($d,x)) + 0.13}] [expr {$D($d,$gate) + 0.08}]
+        join $y $rail $D($d,$side) $D($d,ch)
+        via1 $rail $y
+    }
+    set h [expr {$ytap + 0.15 + $MARGIN}]
+    # rails: BL down to INP, BLB down to INN, VSS down to R2
+    railseg $BC(bl) $yinp $h; railseg $BC(blb) $yinn $h
+    railseg $BC(vsl) $y2 $h; railseg $BC(vsr) $y2 $h
+    # ports
+    pin INP m2 $BC(bl) [expr {$h - 0.1}]; pin INN m2 $BC(blb) [expr {$h - 0.1}]
+    pin SO m2 $xso 0.1; pin SOB m2 $xsob 0.1
+    pin SAE m3 [expr {$BC(w) - 0.2}] $ysae; pin VDD m3 [expr {$BC(w) - 0.2}] $ynt
+    pin VSS m2 $BC(vsl) [expr {$h - 0.1}]
+    array set SC [list h [g $h] sae [g $ysae] vddl [g $ynt] so [g $xso] sob [g $xsob]]
+}
+
 # ---------------------------------------------------------------------------------------------
 bitcell
 precharge
 write_driver
+sense_amp
 file mkdir $OUT
-foreach c {bitcell precharge write_driver} {
+foreach c {bitcell precharge write_driver sense_amp} {
     load $c
     gds write $OUT/$c.gds
 }
 puts "bitcell: [array get BC]"
 puts "precharge: [array get PC]"
 puts "write_driver: [array get WC]"
+puts "sense_amp: [array get SC]"
 quit -noprompt

@@ -603,12 +603,65 @@ proc sense_amp {} {
 }
 
 # ---------------------------------------------------------------------------------------------
+# The column (netlist/column.sp; ports WL0..WL15 PRE_N WEN DW DWB SAE SO SOB VDD VDDL VVSS VSS):
+# from the bottom, the sense amplifier, the write driver, the precharge-equalize and the 16
+# bitcells (cell 0 lowest), each block abutting the next, so that the rails each draws join.
+# The column adds the Metal2 rails that cross a block which does not use them (VVSS and VSS
+# through the precharge) and labels every port in the top cell. VSS is the substrate: every
+# substrate tie is on it.
+# ---------------------------------------------------------------------------------------------
+array set CC {}
+proc place {cell x y} {
+    box values [g $x] [g $y] [g $x] [g $y]
+    getcell $cell
+}
+proc column {} {
+    global BC PC WC SC CC NCELLS
+    start column
+    set W $BC(w)
+    set ywd $SC(h)
+    set ypre [expr {$ywd + $WC(h)}]
+    set yarr [expr {$ypre + $PC(h)}]
+    place sense_amp 0 0
+    place write_driver 0 $ywd
+    place precharge 0 $ypre
+    for {set i 0} {$i < $NCELLS} {incr i} {
+        place bitcell 0 [expr {$yarr + $i * $BC(h)}]
+        identify xc$i
+    }
+    set top [expr {$yarr + $NCELLS * $BC(h)}]
+    # rails through the precharge: VVSS (array to write driver) and VSS (array to sense amplifier)
+    foreach x [list $BC(vvl) $BC(vvr) $BC(vsl) $BC(vsr)] { railseg $x $ypre $yarr }
+    # ports, in the top cell, on the metal of the blocks below them
+    for {set i 0} {$i < $NCELLS} {incr i} {
+        set y [expr {$yarr + $i * $BC(h) + $BC(ywl) - $BC(y0)}]
+        rect m1 0.1 [expr {$y - 0.08}] 0.4 [expr {$y + 0.08}]
+        pin WL$i m1 0.25 $y
+    }
+    foreach {name y} [list PRE_N [expr {$ypre + $PC(pre_n)}] WEN [expr {$ywd + $WC(wen)}] \
+                          DW [expr {$ywd + $WC(dw)}] DWB [expr {$ywd + $WC(dwb)}] SAE $SC(sae) VDDL $SC(vddl)] {
+        rect m3 0.05 [expr {$y - 0.1}] 0.45 [expr {$y + 0.1}]
+        pin $name m3 0.25 $y
+    }
+    foreach {name x} [list SO $SC(so) SOB $SC(sob)] {
+        rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.3
+        pin $name m2 $x 0.1
+    }
+    foreach {name x} [list VDD $BC(vdd) VVSS $BC(vvl) VSS $BC(vsl)] {
+        rect m2 [expr {$x - 0.1}] [expr {$top - 0.3}] [expr {$x + 0.1}] $top
+        pin $name m2 $x [expr {$top - 0.1}]
+    }
+    array set CC [list h [g $top] w [g $W] yarr [g $yarr] ypre [g $ypre] ywd [g $ywd]]
+}
+
+# ---------------------------------------------------------------------------------------------
 bitcell
 precharge
 write_driver
 sense_amp
+column
 file mkdir $OUT
-foreach c {bitcell precharge write_driver sense_amp} {
+foreach c {bitcell precharge write_driver sense_amp column} {
     load $c
     gds write $OUT/$c.gds
 }
@@ -616,4 +669,5 @@ puts "bitcell: [array get BC]"
 puts "precharge: [array get PC]"
 puts "write_driver: [array get WC]"
 puts "sense_amp: [array get SC]"
+puts "column: [array get CC]"
 quit -noprompt

@@ -1,6 +1,7 @@
-* column: one bit of the array, the unit that will be drawn (architecture, Layout): 16 bitcells,
-* precharge-equalize, write driver and sense amplifier, with the bitline wire estimated here
-* until the layout gives it.
+* column: one bit of the array, the drawn unit (architecture, Layout; layout/column.tcl): 16
+* bitcells, precharge-equalize, write driver and sense amplifier. No wire load inside: the
+* drawn column is LVS-clean against this, and its bitline wire comes from extraction; until
+* the layout is used, the estimated bitline loads sit in the level above (jarrow.sp, xwbl*).
 * Ports: WL0..WL15 PRE_N WEN DW DWB SAE SO SOB VDD VDDL VVSS VSS.
 * Cells are separate instances, so each draws its own mismatch (copies made with m share one).
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DW DWB SAE SO SOB VDD VDDL VVSS VSS
@@ -23,7 +24,4 @@ xc15 BL BLB WL15 VDD VVSS VSS bitcell
 xpre BL BLB PRE_N VDD precharge
 xwd BL BLB WEN DW DWB VVSS VSS write_driver
 xsa BL BLB SAE SO SOB VDDL VSS sense_amp
-* bitline wire: 16 cells of about 1.6 um on Metal2 at about 0.2 fF/um, plus the periphery: 5 fF each
-xwbl BL VSS cparasitic c=5f
-xwblb BLB VSS cparasitic c=5f
 .ends column

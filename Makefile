@@ -8,7 +8,7 @@ VDD ?= 1.08
 CORNER ?= slow
 CORNERS := typ slow fast sf_cold fs_hot
 
-.PHONY: all setup benches check-generated typ corners seq model column yield yield-mc test ci clean
+.PHONY: all setup benches check-generated typ corners seq model layout layout-png column yield yield-mc test ci clean
 
 all: typ
 
@@ -39,8 +39,26 @@ seq:
 	$(PYTHON) scripts/gen_seq.py
 	sh tests/seq/run_icarus.sh
 
-model column yield-mc:
+model yield-mc:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# The drawn column: Magic in batch runs layout/column.tcl (the kit's device generators) and writes
+# build/layout/column.gds and one GDS per block. Never committed; CI builds it before sign-off.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	mkdir -p build/layout && rm -f build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q '^column: ' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "layout: the script stopped early"; exit 1; }
+	@test -s build/layout/column.gds && echo "layout: build/layout/column.gds"
+
+# The layout picture in doc/ (committed; remake it after a layout change).
+layout-png: layout
+	$(PYTHON) scripts/plot_layout.py build/layout/column.gds doc/column_layout.png --rotate
+
+# The column alone: DRC, LVS, extraction and its row (signoff/column.toml).
+column: layout
+	$(SIGNOFF) run signoff/column.toml
 
 # Importance sampling on the schematic column; appends its record to runs/yield.csv.
 yield: setup
@@ -49,8 +67,8 @@ yield: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# What .ci/run runs: tests, the generated files, sign-off on each configuration, the pending list.
-ci: test check-generated
+# What .ci/run runs: tests, the generated files, the layout, sign-off on each configuration, the pending list.
+ci: test check-generated layout
 	@status=0; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$cfg || status=1; \

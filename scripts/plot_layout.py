@@ -32,14 +32,14 @@ LAYERS = [
 TEXTS = [(8, 25), (10, 25), (30, 25), (8, 2), (10, 2), (30, 2)]
 
 
-def polygons(layout, cell, layer):
+def polygons(layout, cell, layer, turn):
     index = layout.find_layer(*layer)
     if index is None:
         return []
     region = db.Region(cell.begin_shapes_rec(index)).merged()
     out = []
     for poly in region.each():
-        pts = [(p.x * layout.dbu, p.y * layout.dbu) for p in poly.to_simple_polygon().each_point()]
+        pts = [turn(p.x * layout.dbu, p.y * layout.dbu) for p in poly.to_simple_polygon().each_point()]
         out.append(pts)
     return out
 
@@ -52,6 +52,7 @@ def main(argv=None):
     ap.add_argument("--width", type=float, default=5.0, help="figure width, inches")
     ap.add_argument("--dpi", type=int, default=110)
     ap.add_argument("--labels", action="store_true", help="print the top cell's labels")
+    ap.add_argument("--rotate", action="store_true", help="turn a tall cell a quarter left (its bottom to the left)")
     args = ap.parse_args(argv)
 
     layout = db.Layout()
@@ -60,11 +61,22 @@ def main(argv=None):
     if cell is None:
         sys.exit(f"no cell {args.cell} in {args.gds}")
     box = cell.dbbox()
-    aspect = box.height() / max(box.width(), 1e-9)
-    fig, ax = plt.subplots(figsize=(args.width, max(2.0, args.width * aspect)))
+    if args.rotate:
+
+        def turn(x, y):
+            return (y, box.right - x + box.left)
+        extent = (box.bottom, box.top, box.left, box.right)
+        size = (box.height(), box.width())
+    else:
+        def turn(x, y):
+            return (x, y)
+        extent = (box.left, box.right, box.bottom, box.top)
+        size = (box.width(), box.height())
+    aspect = size[1] / max(size[0], 1e-9)
+    fig, ax = plt.subplots(figsize=(args.width, max(2.0, args.width * aspect * 0.8 + 0.8)))
     handles = []
     for layer, name, colour, alpha in LAYERS:
-        polys = polygons(layout, cell, layer)
+        polys = polygons(layout, cell, layer, turn)
         if not polys:
             continue
         ax.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none", alpha=alpha))
@@ -76,11 +88,11 @@ def main(argv=None):
                 continue
             for shape in cell.shapes(index).each(db.Shapes.STexts):
                 t = shape.text
-                ax.text(t.x * layout.dbu, t.y * layout.dbu, t.string, fontsize=4, ha="center", va="center")
-    ax.set_xlim(box.left, box.right)
-    ax.set_ylim(box.bottom, box.top)
+                ax.text(*turn(t.x * layout.dbu, t.y * layout.dbu), t.string, fontsize=4, ha="center", va="center")
+    ax.set_xlim(extent[0], extent[1])
+    ax.set_ylim(extent[2], extent[3])
     ax.set_aspect("equal")
-    ax.set_xlabel("um")
+    ax.set_xlabel("um" + (" (the column's height: sense amplifier left, bitcell 15 right)" if args.rotate else ""), fontsize=7)
     ax.set_title(f"{cell.name}: {box.width():.2f} um x {box.height():.2f} um", fontsize=9)
     ax.legend(handles=handles, fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
     ax.tick_params(labelsize=7)

@@ -587,7 +587,8 @@ proc sense_amp {} {
         set rail [expr {$D($d,x) < $xc ? $BC(vsl) : $BC(vsr)}]
         vwire m1 $D($d,$side) $y $D($d,$gate) 0.26
         rect m1 [expr {min($D($d,$side), $D($d,x)) - 0.13}] [expr {$D($d,$gate) - 0.08}] [expr {max($D($d,$side), $D($d,x)) + 0.13}] [expr {$D($d,$gate) + 0.08}]
-        join $y $rail $D($d,$side) $D($d,ch)
+        # (0.12 lower than the contact, to keep 0.22 from the gate tracks along a run over 1 um)
+        join $y $rail $D($d,$side) [expr {$D($d,ch) - 0.12}]
         via1 $rail $y
     }
     set h [expr {$ytap + 0.15 + $MARGIN}]

@@ -30,8 +30,8 @@ sampling on the transistor column (highsigma/).
 
 ## Results
 
-All figures are from the **schematic** (transistor netlists with estimated wire loads); no
-layout is drawn yet and there is no model. They come from two sources, named per row:
+The macro's figures below are from the **schematic** (transistor netlists with estimated wire
+loads; the drawn column is not yet used by the macro benches) and there is no model. They come from two sources, named per row:
 **CI-6ea4599**: `.ci/run` on a clean clone of commit 6ea4599 (2026-12-24, 05:40 to 06:53, stopped
 by hand after the macro and sa_offset benches at every corner and hold_snm at typ, slow and fast,
 when hold_snm at sf_cold stalled in its operating point; fixed since); **sim**: `signoff sim` of
@@ -62,6 +62,15 @@ Run times (signoff sim and CI-6ea4599, 8 cores): macro 50 to 54 min a corner, wa
 (41 at fast), hold_snm 40 to 60 s a sample, sa_offset about 15 s a sample, retention 1.2 min,
 seq 2 s, seq_flow about 1 min; a whole CI run is estimated at about 100 minutes on 8 cores,
 over the 30-minute aim (R7, open).
+
+**The drawn column** (layout/column.tcl; doc/column_layout.png), 11.04 um x 54.09 um, 116
+transistors: `signoff run signoff/column.toml` gives DRC 0, LVS match (116 devices, 27 ports),
+143 fF of extracted wiring, and the column's own row on the **extracted** column (bench
+column_read: cell 15 read among fifteen opposite cells, and cell 0, SAE 0.4 ns after the word
+line): bitline split at SAE 1111 / 691 / 1257 / 824 / 899 mV at typ / slow / fast / sf_cold /
+fs_hot (at least 100), no read error; the planted layout fault (a dropped via in the write
+driver) is caught by LVS. The project's rule script on the drawn column: every N+ area within
+6.43 um of a substrate tie (LU.b, at most 20), no space beside a wide line below its rule.
 
 Plots: docs/read_typ.png and docs/read_slow.png (one read, CI-6ea4599 macro runs; made by
 scripts/plot_read.py).

@@ -1,25 +1,182 @@
-Second review of the plan
-=========================
+Design review table
+===================
 
-Five cases found by reading the plan, each checked against Jarrow's first circuit. In short,
-in the project's own words:
+The project's own table of every finding of Jarrow's design review (R1 to R16, the document
+"Design review of the plan" and its section "Review of the revision after the first circuit")
+and of the second review's five cases. For each: the failing case, its severity, the fix or the
+reason for none, the test or run that would show it if it came back, and its latest figure with
+the run that made it. Severity: **high** breaks a binding row or the function, **medium** breaks
+a budget or a check's honesty, **low** costs margin. "Schematic" figures come from the transistor
+netlists in netlist/; "extracted" from the drawn column (layout/column.tcl) after extraction.
+Runs named here: **CI-final**, the `.ci/run` of the submitted commit on a clean clone (README,
+section Results, names its commit); **sim**, `signoff sim` of the named bench on the submitted
+netlists; **column**, `signoff run signoff/column.toml`.
 
-1. **The sequencer came back from power-down in no defined state.** Its flip-flops sit on
-   VDDL, which collapses while parked, and nothing pulled its reset as VDDL returned. The
-   keeper now drives a wake reset (RST_N and VDDL valid and not parked) into the sequencer,
-   the access-pulse flip-flop and the output latches, so the sequencer always starts at the
-   beginning of its wake count.
-2. **Wordline parks were released with the drivers still unpowered.** Clearing the keeper's
-   state latch released the parks at once, while decoder outputs were undefined in the VDDL
-   ramp. A second keeper latch now holds the parks, PRE_N and the Q and RDY clamps until the
-   sequencer, out of reset, drops ISO one edge before RDY.
-3. **A wake bench could pass without ever reaching retention.** A quiet-window rule accepts a
-   slow linear VVSS ramp. The retention, wake and hold-SNM benches now start from the
-   DC-solved retention state, and the retention bench refuses to print a current when VVSS or
-   VDDL leaves its DC value by more than 2%.
-4. **PD withdrawn during entry could hang the macro.** PD = 0 now dominates the keeper's state
-   latch, and the sequencer goes back to its wake count whenever it samples PD = 0 in entry or
-   park; its bench withdraws PD at each entry edge.
-5. **The retention budget left out bitline leakage.** The precharge now stays on VDD with
-   PRE_N held low by the keeper in retention, and the write drivers' sources return to VVSS, so
-   their stacks are cut off; the bitline share is inside the measured retention current.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 6 24 22 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Test or run that covers it
+     - Latest figure (run)
+   * - R1
+     - Replica fires early: split at SAE under 100 mV at slow or sf_cold, far column
+     - high
+     - RWL carries a full row's gate load and wire, RBL a real bitline's loads; K and the
+       detector set by simulation (issue 6: K = 8, one high-threshold detector stage, SAE in
+       two gates, so that the replica no longer fires late either)
+     - ``macro``: ``bl_split_mv`` at the far column at SAE, every corner (row bitline_split);
+       ``column_read`` on the extracted column
+     - see README, Results (CI-final macro); column_read 691 mV worst at slow (column, fixed
+       0.4 ns WL to SAE, extracted)
+   * - R2
+     - Writes ended by the read replica do not complete at sf_cold
+     - high
+     - Write pulse = DONE plus a write delay (kit delay cell); reads and writes end from one
+       event
+     - ``macro`` at sf_cold (row function: every write checked by the reads after it); the
+       separate write-margin run with mismatch is not built (signoff/pending,
+       review-R2-write-margin)
+     - function at sf_cold: see README, Results (CI-final macro); write margin: not run
+   * - R3
+     - Blocks on a virtual rail with their body on that rail
+     - medium
+     - Every block on VVSS has a body port tied to VSS; no kit cell on VVSS; the drawn column's
+       substrate ties all on VSS
+     - Read in the netlists; LVS of the drawn column (column), which compares every device's
+       bulk
+     - LVS match, 116 devices (column)
+   * - R4
+     - RDY, ISO and the clock gate one edge off at both ends of power-down
+     - high
+     - Access only where RDY was already 1; entry drops RDY at E0, ISO at E1, park at E2;
+       latch-based clock gate
+     - Sequencer's Icarus bench (``seq``: RTL and netlist, edge by edge); ``wake`` reads from
+       the first edge after RDY
+     - seq_bench 0, seq_reset 0 (CI-final); wake_up: see README, Results
+   * - R5
+     - Retention benches never reached retention
+     - high
+     - Retention, wake and hold-SNM benches start from the DC-solved retention state; the
+       retention bench prints no current if VVSS or VDDL moves over 2% from DC
+     - ``retention`` (its 2% check), ``wake`` (rails at PD against DC), ``hold_snm``
+     - see README, Results (CI-final retention, wake)
+   * - R6
+     - Retention budget ten times wrong
+     - high
+     - Three domains (array on VVSS, logic behind a header, hand-written keeper on VDD);
+       issue 6: PMOS diode clamp, 2 um pull-ups, precharge and replica on VDDL, keeper's off
+       devices stacked or long
+     - ``retention`` at fast with the split by supply branch (row retention_current)
+     - see README, Results (CI-final retention)
+   * - R7
+     - CI over 30 minutes
+     - medium
+     - Benches budgeted per corner and sample (doc/ci-budget.md); hold_snm on a small deck;
+       long sweeps are make targets
+     - ``.ci/run`` prints its wall and CPU time on exit
+     - see README, CI time (CI-final)
+   * - R8
+     - Read charge half the real figure
+     - medium
+     - Budget 2.0 pC; D registers clocked on writes only; issue 6: the replica fires earlier,
+       so the bitlines swing less
+     - ``macro`` ``i_read_ua`` at typ (row read_current)
+     - see README, Results (CI-final macro)
+   * - R9
+     - SA offset budget could not be met as planned
+     - high
+     - Budget 11 mV; input pair 0.6 um2; p and q capacitors; issue 6: the offset bench feeds
+       the SA from floating bitlines, so kickback counts
+     - ``sa_offset``, 50 samples at every corner (row sa_offset_sigma)
+     - see README, Results (CI-final sa_offset)
+   * - R10
+     - Estimator degenerates in the column's dimension; its error paths fail
+     - high
+     - Minimum-norm start from a fitted margin, SVD above the noise edge, at most three
+       directions, 100 weighted failures and ESS 100 before the stop, upper bound on zero
+       failures, garbled results raise
+     - tests/test_highsigma_estimator.py, tests/test_highsigma_column.py (``make test``)
+     - passed in CI-final's ``make test``
+   * - R11
+     - A read that upsets its cell after sensing is never caught
+     - high
+     - ``macro`` reads the inverse pattern twice
+     - ``macro`` errors (rows function_typ, function)
+     - see README, Results (CI-final macro)
+   * - R12
+     - No clamp to VSS holds array retention near 90 nA at fast and the hold SNM at cold and
+       slow
+     - high
+     - Cell pull-ups L 2 um; the clamp is a PMOS diode with its n-well on VDD, which tracks
+       the cells over the corners (strong at sf, body effect larger at 1.32 V); the replica
+       leaves the retained rail
+     - ``retention`` (fast) with VVSS; ``hold_snm`` at every corner with VVSS
+     - see README, Results (CI-final retention, hold_snm)
+   * - R13
+     - The benches' 1 TOhm shunts would set VVSS at sf_cold
+     - high
+     - rshunt raised to 1e15 ohm; the retention bench prints the shunts' estimated share of
+       the clamp current (``shunt_pct``)
+     - ``retention`` prints ``shunt_pct``; VVSS at sf_cold with and without the shunts is in
+       doc/design-notes.md
+     - see README, Results
+   * - R14
+     - A series isolation device cannot both meet a 10 nA bitline share and keep the read
+     - high
+     - No series device: the precharge's source moves to VDDL (its n-well stays on VDD), so in
+       retention the bitlines float near the collapsed VDDL and the SA gates no longer tunnel;
+       nothing stands between a bitline and the SA, so the split is read where the SA sees it
+     - ``retention`` (bitline voltage ``bl_mv`` and the header branch); ``macro`` read
+     - see README, Results
+   * - R15
+     - The CI-time levers named do not reach 40 minutes
+     - high
+     - hold_snm on a small deck; solver options tried on whole runs at every corner
+       (doc/design-notes.md, note 28); KLU on the wake bench
+     - ``.ci/run``'s time on exit; doc/ci-budget.md
+     - see README, CI time (CI-final)
+   * - R16
+     - The 20,000-run Monte Carlo would enter CI as a recorded figure
+     - medium
+     - ``make yield`` and ``make yield-mc`` are make targets with records in runs/; their
+       stretch rows stay on signoff/pending and name the record
+     - signoff/pending (bench-yield, bench-yield_check)
+     - runs/yield.csv
+   * - Case 1
+     - The sequencer came back from power-down in no defined state
+     - high
+     - The keeper's wake reset (RST_N and VDDL valid and not parked) into the sequencer, the
+       access-pulse flop and the output latches
+     - ``wake`` (starts with VDDL collapsed); ``seq`` reset test
+     - see README, Results (CI-final wake, seq)
+   * - Case 2
+     - Wordline parks released with the drivers unpowered
+     - high
+     - A second keeper latch holds the parks and clamps until the sequencer drops ISO
+     - No bench varies the VDDL ramp or the power-up states yet (signoff/pending,
+       review-case2-ramp)
+     - not run
+   * - Case 3
+     - A wake bench could pass without reaching retention
+     - high
+     - Benches start from the DC-solved retention state; rails printed at PD against DC
+     - ``retention`` 2% check; ``wake`` prints ``vvss_pd_mv`` against ``vvss_dc_mv``
+     - see README, Results (CI-final wake)
+   * - Case 4
+     - PD withdrawn during entry could hang the macro
+     - high
+     - PD = 0 dominates the keeper's state latch; the sequencer returns to its wake count
+     - Icarus bench withdraws PD at E0, E1, E2 and in park (``seq``); no transistor-level run
+       yet (signoff/pending, review-case4-short-pd)
+     - seq_bench 0 (CI-final); transistor level: not run
+   * - Case 5
+     - Bitline leakage left out of the retention budget
+     - high
+     - Issue 6: bitlines float near the collapsed VDDL in retention (see R14); write-driver
+       sources on VVSS
+     - ``retention`` header branch and ``bl_mv``
+     - see README, Results (CI-final retention)

@@ -110,3 +110,33 @@ the run that made them; all are from the schematic unless marked otherwise.
     source stepping running over 10 minutes a sample, CI run of commit 6ea4599): at -40 C the
     parked logic domain's nodes float on fA. Fix: `.options rshunt=1e12` in the retention,
     wake and hold-SNM benches, under 2 nA of added current.
+
+## Issue 6: corners and mismatch closed, CI that fits
+
+### Solver options for the whole-macro benches (part 1; design review R15)
+
+28. **Looser tolerances stop the whole-macro transient at node VDDL.** Measured on the landed
+    macro deck, hand runs of the deck signoff writes, one thread each, 8-core machine shared
+    with other runs, schematic (runs in a scratch folder, not kept):
+    - typ, first 160 ns (16 cycles): gear, reltol 1e-4, trtol 15: 456 s (3,906 time points,
+      26% rejected, 16,452 iterations); with KLU 424 s; reltol 2e-4: 326 s; 5e-4: 242 s;
+      1e-3: 238 s; reltol 1e-4 with trtol 40: 314 s, with trtol 100: 266 s; reltol 5e-4 with
+      trtol 40: 111 s; trapezoidal at reltol 1e-4: over 400 s.
+    - whole runs: reltol 1e-3 stopped ("timestep too small, trouble with node xdut.vddl") at
+      typ at 477 ns, at slow at 12.1 ns and at sf_cold at 11.5 ns; reltol 5e-4 at sf_cold at
+      151 ns and at fs_hot at 81 ns; reltol 5e-4 with trtol 40 at typ at 67 ns; reltol 1e-4
+      with trtol 100 and KLU at slow at 88 ns; reltol 1e-4 with trtol 40 and KLU at sf_cold at
+      11.8 ns (and 11.6 ns when started from an operating point instead of `uic`).
+    - what it is not: the run stops the same way with VDDL's 2 pF MOS decap removed, made a
+      PMOS, shortened, cut to 0.5 pF, or put behind 33 ohm of the kit's rppd; with a 1 TOhm
+      shunt on every node; with itl4 = 100; with the header as one finger, eight copies or at
+      minimum L; with a stronger SLEEP driver or 20 fF on SLEEP. With the header's drain and
+      source exchanged the run stops at the same time with "trouble with node xdut.sleep", so
+      the header sits in it. A header with 2 pF and sixteen switching kit flip-flops and x8
+      buffers alone ran 300 ns at reltol 1e-3 and trtol 40 without a stop, and the header's DC
+      currents are smooth through Vds = 0 (20 uV steps). Removing the 16 output latches, the
+      sequencer or the control block moves the slow run's 12 ns stop away; removing the sense
+      amplifiers, the replica or the decoder does not.
+    Cause: not found in the time this issue had; the stop comes with any step-size freedom
+    beyond reltol 1e-4 and trtol 15 at one corner or another. Fix: none yet; see the next note
+    for what the benches use.

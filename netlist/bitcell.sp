@@ -12,8 +12,11 @@ xpd1 qb q  VVSS VSUB sg13_lv_nmos w=0.36u l=0.13u
 * raised VVSS gives them a negative gate-source voltage in retention
 xpg0 BL  WL q  VSUB sg13_lv_nmos w=0.2u l=0.13u
 xpg1 BLB WL qb VSUB sg13_lv_nmos w=0.2u l=0.13u
-* pull-ups: minimum W, L 1u: the off PMOS is the cell's leakage floor in retention
-* (0.24 nA at ff, 1.32 V, 125 C against 0.48 nA at L 0.5u), and a weak pull-up eases writes at sf_cold
-xpu0 q  qb VDD VDD sg13_lv_pmos w=0.15u l=1u
-xpu1 qb q  VDD VDD sg13_lv_pmos w=0.15u l=1u
+* pull-ups: minimum W, L 2u: the off pull-up is the cell's floor in retention whatever VVSS
+* is. One cell at ff, 1.32 V, 125 C, WL at 0, bitlines at VDD, VVSS 0.7 V (DC): 0.30 nA at
+* L 2u against 0.40 nA at L 1u (off pull-up 0.11 nA, off pull-down 0.17 nA); L 3u gives only
+* 0.26 nA more cell area for it. Nominal hold SNM moves under 10 mV from L 1u. A weak pull-up
+* also eases writes at sf_cold
+xpu0 q  qb VDD VDD sg13_lv_pmos w=0.15u l=2u
+xpu1 qb q  VDD VDD sg13_lv_pmos w=0.15u l=2u
 .ends bitcell

@@ -1,7 +1,8 @@
 * column: one bit of the array, the unit that will be drawn (architecture, Layout): 16 bitcells,
 * precharge-equalize, write driver and sense amplifier, with the bitline wire estimated here
 * until the layout gives it.
-* Ports: WL0..WL15 PRE_N WEN DW DWB SAE SO SOB VDD VDDL VVSS VSS.
+* Ports: WL0..WL15 PRE_N WEN DW DWB SAE SO SOB VDD VDDL VVSS VSS. VDD feeds the bitcells and the
+* precharge's n-well; the precharge's source and the sense amplifier are on VDDL.
 * Cells are separate instances, so each draws its own mismatch (copies made with m share one).
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DW DWB SAE SO SOB VDD VDDL VVSS VSS
 xc0 BL BLB WL0 VDD VVSS VSS bitcell
@@ -20,7 +21,9 @@ xc12 BL BLB WL12 VDD VVSS VSS bitcell
 xc13 BL BLB WL13 VDD VVSS VSS bitcell
 xc14 BL BLB WL14 VDD VVSS VSS bitcell
 xc15 BL BLB WL15 VDD VVSS VSS bitcell
-xpre BL BLB PRE_N VDD precharge
+* precharge-equalize: source on the logic domain VDDL, n-well on VDD (netlist/precharge.sp): in
+* retention the bitlines float near VSS with VDDL, so the SA input gates do not tunnel
+xpre BL BLB PRE_N VDDL VDD precharge
 xwd BL BLB WEN DW DWB VVSS VSS write_driver
 xsa BL BLB SAE SO SOB VDDL VSS sense_amp
 * bitline wire: 16 cells of about 1.6 um on Metal2 at about 0.2 fF/um, plus the periphery: 5 fF each

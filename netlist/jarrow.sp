@@ -2,40 +2,46 @@
 * One supply VDD (VSS is also the substrate). Inside: VDDL, the logic domain behind the PMOS
 * header (off in retention); VVSS, the array's virtual ground on the retention rail.
 * Domains (architecture, Domains and modes): array on VDD/VVSS with bodies on VSS; control,
-* decoder, sense amplifiers, output latches and sequencer on VDDL/VSS; keeper on VDD/VSS.
+* decoder, sense amplifiers, precharge, replica, output latches and sequencer on VDDL/VSS;
+* keeper on VDD/VSS.
 * Estimated wire loads (the kit's cparasitic, which follows the cap corner) are placed here,
 * the level above each leaf; the bitline wires are inside the column until it is drawn.
-.subckt jarrow CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PD RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY VDD VSS
+*
+* jarrow_core holds the whole macro with one VDD port for each supply branch, so that the
+* retention bench can measure each branch on its own source: VDDA the array (the bitcells and
+* the rail clamp's well), VDDK the keeper, VDDH the header (everything on VDDL). jarrow, the
+* macro, ties the three to its one VDD pin.
+.subckt jarrow_core CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PD RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY VDDA VDDK VDDH VSS
 * supplies
-xhdr VDDL SLEEP VDD VSS header
-xrail VVSS AWAKE VSS rail
+xhdr VDDL SLEEP VDDH VSS header
+xrail VVSS AWAKE VDDA VSS rail
 * the sequencer (kit cells, generated from the RTL) on VDDL
 xseq CLK PD RSTN_SEQ RDY_SEQ ISO_SEQ PARK VDDL VSS seq
 * the always-on keeper
-xkeep PD RST_N PARK ISO_SEQ RDY_SEQ QN0 QN1 QN2 QN3 QN4 QN5 QN6 QN7 QN8 QN9 QN10 QN11 QN12 QN13 QN14 QN15 VDDL SLEEP AWAKE RSTN_SEQ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N VDD VSS keeper
+xkeep PD RST_N PARK ISO_SEQ RDY_SEQ QN0 QN1 QN2 QN3 QN4 QN5 QN6 QN7 QN8 QN9 QN10 QN11 QN12 QN13 QN14 QN15 VDDL SLEEP AWAKE RSTN_SEQ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N VDDK VSS keeper
 * control
 xctl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RDY_SEQ RSTN_SEQ DONE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 DRB0 DRB1 DRB2 DRB3 DRB4 DRB5 DRB6 DRB7 DRB8 DRB9 DRB10 DRB11 DRB12 DRB13 DRB14 DRB15 PRE_N WLEN WEN SAE VDDL VSS control
 * row decoder and wordline drivers
 xdec AR0 AR1 AR2 AR3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDL VSS row_decoder
-* replica column and DONE detector
-xrep WLEN PRE_N DONE VDD VDDL VVSS VSS replica
+* replica column and DONE detector, on the logic domain (it keeps no data)
+xrep WLEN PRE_N DONE VDDL VSS replica
 * 16 columns and their output latches
-xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR0 DRB0 SAE SO0 SOB0 VDD VDDL VVSS VSS column
-xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR1 DRB1 SAE SO1 SOB1 VDD VDDL VVSS VSS column
-xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR2 DRB2 SAE SO2 SOB2 VDD VDDL VVSS VSS column
-xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR3 DRB3 SAE SO3 SOB3 VDD VDDL VVSS VSS column
-xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR4 DRB4 SAE SO4 SOB4 VDD VDDL VVSS VSS column
-xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR5 DRB5 SAE SO5 SOB5 VDD VDDL VVSS VSS column
-xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR6 DRB6 SAE SO6 SOB6 VDD VDDL VVSS VSS column
-xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR7 DRB7 SAE SO7 SOB7 VDD VDDL VVSS VSS column
-xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR8 DRB8 SAE SO8 SOB8 VDD VDDL VVSS VSS column
-xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR9 DRB9 SAE SO9 SOB9 VDD VDDL VVSS VSS column
-xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR10 DRB10 SAE SO10 SOB10 VDD VDDL VVSS VSS column
-xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR11 DRB11 SAE SO11 SOB11 VDD VDDL VVSS VSS column
-xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR12 DRB12 SAE SO12 SOB12 VDD VDDL VVSS VSS column
-xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR13 DRB13 SAE SO13 SOB13 VDD VDDL VVSS VSS column
-xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR14 DRB14 SAE SO14 SOB14 VDD VDDL VVSS VSS column
-xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR15 DRB15 SAE SO15 SOB15 VDD VDDL VVSS VSS column
+xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR0 DRB0 SAE SO0 SOB0 VDDA VDDL VVSS VSS column
+xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR1 DRB1 SAE SO1 SOB1 VDDA VDDL VVSS VSS column
+xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR2 DRB2 SAE SO2 SOB2 VDDA VDDL VVSS VSS column
+xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR3 DRB3 SAE SO3 SOB3 VDDA VDDL VVSS VSS column
+xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR4 DRB4 SAE SO4 SOB4 VDDA VDDL VVSS VSS column
+xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR5 DRB5 SAE SO5 SOB5 VDDA VDDL VVSS VSS column
+xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR6 DRB6 SAE SO6 SOB6 VDDA VDDL VVSS VSS column
+xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR7 DRB7 SAE SO7 SOB7 VDDA VDDL VVSS VSS column
+xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR8 DRB8 SAE SO8 SOB8 VDDA VDDL VVSS VSS column
+xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR9 DRB9 SAE SO9 SOB9 VDDA VDDL VVSS VSS column
+xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR10 DRB10 SAE SO10 SOB10 VDDA VDDL VVSS VSS column
+xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR11 DRB11 SAE SO11 SOB11 VDDA VDDL VVSS VSS column
+xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR12 DRB12 SAE SO12 SOB12 VDDA VDDL VVSS VSS column
+xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR13 DRB13 SAE SO13 SOB13 VDDA VDDL VVSS VSS column
+xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR14 DRB14 SAE SO14 SOB14 VDDA VDDL VVSS VSS column
+xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR15 DRB15 SAE SO15 SOB15 VDDA VDDL VVSS VSS column
 xol0 SO0 SOB0 RSTN_SEQ QN0 VDDL VSS output_latch
 xol1 SO1 SOB1 RSTN_SEQ QN1 VDDL VSS output_latch
 xol2 SO2 SOB2 RSTN_SEQ QN2 VDDL VSS output_latch
@@ -134,4 +140,8 @@ xwqn14 QN14 VSS cparasitic c=5f
 xwdr15 DR15 VSS cparasitic c=5f
 xwdrb15 DRB15 VSS cparasitic c=5f
 xwqn15 QN15 VSS cparasitic c=5f
+.ends jarrow_core
+
+.subckt jarrow CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PD RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY VDD VSS
+xcore CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PD RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY VDD VDD VDD VSS jarrow_core
 .ends jarrow

@@ -8,14 +8,40 @@
 *   so nothing is released while VDDL ramps (second review, case 2).
 * Wake reset RSTN_SEQ = RST_N and VDDL valid and not S: the sequencer, the pulse logic and the
 *   output latches start from reset whenever VDDL returns (second review, case 1).
-* Sizes: minimum-width devices with long-L PMOS where speed does not matter, for retention
-* leakage (budget 10 nA, architecture, Power); NMOS stay at minimum L (a longer sg13_lv NMOS
-* leaks more, R6). The Q drivers are on the access path and are sized for it.
+*
+* Retention leakage (budget 15 nA at ff, 1.32 V, 125 C). Every gate here leaks through the
+* device that is off in the parked state, measured alone at that corner with VDD across it:
+* NMOS 0.15u at minimum L 2.2 nA, two in series 0.69 nA, three 0.41 nA (a longer sg13_lv NMOS
+* leaks more, R6: 0.15u x 0.3u 12.9 nA); PMOS 0.15u at L 0.5u 0.48 nA, L 1u 0.24 nA, L 2u
+* 0.13 nA; 0.3u x 0.5u 0.66 nA. So each gate's off device in retention is a stack of minimum
+* NMOS or a long PMOS (the state it parks in is named beside each gate), and only the few
+* drivers of large loads keep some width. The first keeper drew 70 nA there: 17 nA in the Q
+* and RDY drivers' isolation PMOS, 10 nA in one 0.6u minimum-L PMOS, about 2 nA in each
+* minimum NMOS. The Q and RDY drivers now sit on VDDL (behind the header), clamped to 0 by the
+* keeper's ISO_OUT, so they draw nothing from VDD in retention.
+* Speed: the keeper acts once at entry and once at wake-up. The wake path (PD falls: SN rises,
+* SLEEP falls, S falls, AWAKE rises; VDDL valid: VOK, RSTN_SEQ) must release the wake reset
+* before the first wake edge, about 14 ns after PD falls (scripts/pattern.py), at every corner.
+*
+* inverter: PMOS wp x lp, NMOS wn at minimum L
 .subckt kp_inv A Y VDD VSS wp=0.3u lp=0.5u wn=0.15u
 xp Y A VDD VDD sg13_lv_pmos w=wp l=lp
 xn Y A VSS VSS sg13_lv_nmos w=wn l=0.13u
 .ends kp_inv
-.subckt kp_nand2 A B Y VDD VSS wp=0.3u lp=0.5u wn=0.3u
+* inverter whose NMOS is off in retention (output parked high): two NMOS in series
+.subckt kp_inv2n A Y VDD VSS wp=0.3u lp=0.13u wn=0.15u
+xp Y A VDD VDD sg13_lv_pmos w=wp l=lp
+xn1 Y A m VSS sg13_lv_nmos w=wn l=0.13u
+xn2 m A VSS VSS sg13_lv_nmos w=wn l=0.13u
+.ends kp_inv2n
+* the same with three NMOS in series, for nodes that need no speed
+.subckt kp_inv3n A Y VDD VSS wp=0.3u lp=0.13u
+xp Y A VDD VDD sg13_lv_pmos w=wp l=lp
+xn1 Y A m1 VSS sg13_lv_nmos w=0.15u l=0.13u
+xn2 m1 A m2 VSS sg13_lv_nmos w=0.15u l=0.13u
+xn3 m2 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+.ends kp_inv3n
+.subckt kp_nand2 A B Y VDD VSS wp=0.3u lp=0.5u wn=0.15u
 xpa Y A VDD VDD sg13_lv_pmos w=wp l=lp
 xpb Y B VDD VDD sg13_lv_pmos w=wp l=lp
 xna Y A m VSS sg13_lv_nmos w=wn l=0.13u
@@ -29,84 +55,93 @@ xna Y A m1 VSS sg13_lv_nmos w=0.3u l=0.13u
 xnb m1 B m2 VSS sg13_lv_nmos w=0.3u l=0.13u
 xnc m2 C VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends kp_nand3
-* Q and RDY drivers: NOR2(XN, ISO). The ISO PMOS (nearest VDD) is 0.3u at L 0.5u: it is the
-* one off device in retention (0.4 nA each); the XN PMOS and both NMOS are sized for the pin
-* load (a gate and about 5 fF of wire) in about 0.2 ns.
-.subckt kp_nor2q XN ISO Y VDD VSS
-xpi m  ISO VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-xpx Y  XN  m   VDD sg13_lv_pmos w=1u l=0.13u
-xnx Y  XN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xni Y  ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* Q and RDY drivers: NOR2(XN, ISO), on VDDL. In retention VDDL has collapsed and ISO = 1
+* holds Y at 0 through xni. The ISO PMOS (nearest VDDL) no longer leaks from VDD, so it is
+* 0.6u at minimum L (it was 0.3u x 0.5u on VDD, which made Q rise in about 1.5 ns at slow,
+* design notes); the XN PMOS and both NMOS are sized for the pin load (a gate and about 5 fF of
+* wire) in about 0.2 ns.
+.subckt kp_nor2q XN ISO Y VDDL VSS
+xpi m  ISO VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u
+xpx Y  XN  m    VDDL sg13_lv_pmos w=1u l=0.13u
+xnx Y  XN  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
+xni Y  ISO VSS  VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends kp_nor2q
+* NOR2 whose series PMOS are off in retention: 0.15u x 1u each
 .subckt kp_nor2 A B Y VDD VSS
-xpa m A VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-xpb Y B m   VDD sg13_lv_pmos w=0.3u l=0.5u
+xpa m A VDD VDD sg13_lv_pmos w=0.15u l=1u
+xpb Y B m   VDD sg13_lv_pmos w=0.15u l=1u
 xna Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xnb Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends kp_nor2
-* OAI21: Y = not((A1 or A2) and B)
+* OAI21: Y = not((A1 or A2) and B). The B PMOS is the wake path's (PD): 0.15u x 0.5u
 .subckt kp_oai21 A1 A2 B Y VDD VSS
-xp1 m  A1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-xp2 Y  A2 m   VDD sg13_lv_pmos w=0.3u l=0.5u
-xpb Y  B  VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xp1 m  A1 VDD VDD sg13_lv_pmos w=0.15u l=2u
+xp2 Y  A2 m   VDD sg13_lv_pmos w=0.15u l=2u
+xpb Y  B  VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 xn1 Y  A1 n   VSS sg13_lv_nmos w=0.3u l=0.13u
 xn2 Y  A2 n   VSS sg13_lv_nmos w=0.3u l=0.13u
 xnb n  B  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends kp_oai21
-* AOI21: Y = not((A1 and A2) or B)
+* AOI21: Y = not((A1 and A2) or B); all three PMOS are off in retention: 0.15u x 1u
 .subckt kp_aoi21 A1 A2 B Y VDD VSS
-xp1 m  A1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-xp2 m  A2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-xpb Y  B  m   VDD sg13_lv_pmos w=0.3u l=0.5u
+xp1 m  A1 VDD VDD sg13_lv_pmos w=0.15u l=1u
+xp2 m  A2 VDD VDD sg13_lv_pmos w=0.15u l=1u
+xpb Y  B  m   VDD sg13_lv_pmos w=0.15u l=1u
 xn1 Y  A1 n   VSS sg13_lv_nmos w=0.3u l=0.13u
 xn2 n  A2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xnb Y  B  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends kp_aoi21
 
 .subckt keeper PD RST_N PARK ISO_SEQ RDY_SEQ QN0 QN1 QN2 QN3 QN4 QN5 QN6 QN7 QN8 QN9 QN10 QN11 QN12 QN13 QN14 QN15 VDDL SLEEP AWAKE RSTN_SEQ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N VDD VSS
-* state latch: SN = not(PD and (PARK or S)), S = not SN; PD = 0 clears it whatever PARK does
+* state latch: SN = not(PD and (PARK or S)), S = not SN; PD = 0 clears it whatever PARK does.
+* Parked: SN = 0 (its PMOS off), S = 1 (its NMOS off: three in series)
 xs0 PARK S PD SN VDD VSS kp_oai21
-xs1 SN S VDD VSS kp_inv
-* header gate (16u PMOS, about 25 fF): SLEEP = S through two stages, the last 1u/0.3u (its
-* NMOS is the off device in retention)
-xsl0 S SLN VDD VSS kp_inv
-xsl1 SLN SLEEP VDD VSS kp_inv wp=1u lp=0.13u wn=0.3u
-* footer gate (two 16u NMOS, about 40 fF): AWAKE = SN through two stages; the last stage's
-* PMOS is off in retention, so it is 1u at L 0.5u
-xaw0 SN AWN VDD VSS kp_inv
-xaw1 AWN AWAKE VDD VSS kp_inv wp=1u lp=0.5u wn=0.5u
+xs1 SN S VDD VSS kp_inv3n wp=0.3u lp=0.5u
+* header gate (16u PMOS, about 25 fF): SLEEP = not SN, one stage. Parked high: its NMOS is off,
+* two 0.5u in series (0.8 nA), which turn the header on quickly at wake-up
+xsl SN SLEEP VDD VSS kp_inv2n wp=1u lp=0.13u wn=0.5u
+* footer gate (two 16u NMOS, about 40 fF): AWAKE = not S, one stage. Parked low: its PMOS is
+* off, 0.5u x 1u (about 0.8 nA); it turns the footer on within a few ns at wake-up, long before
+* the first read
+xaw S AWAKE VDD VSS kp_inv wp=0.5u lp=1u wn=0.5u
 * VDDL detector: a high-threshold inverter (three minimum NMOS in series against a 0.5u PMOS)
 * gives VB = 1 while VDDL is low; three slow stages invert and delay it, so VOK rises some time
-* after VDDL has passed the threshold
+* after VDDL has passed the threshold. Parked: VB = 1, VOK1 = 0, VOKN = 1, VOK = 0
 xv0p VB VDDL VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xv0a VB VDDL v1 VSS sg13_lv_nmos w=0.15u l=0.13u
 xv0b v1 VDDL v2 VSS sg13_lv_nmos w=0.15u l=0.13u
 xv0c v2 VDDL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xv1 VB VOK1 VDD VSS kp_inv wp=0.15u lp=1u
-xv2 VOK1 VOKN VDD VSS kp_inv
-xv3 VOKN VOK VDD VSS kp_inv
+xv2 VOK1 VOKN VDD VSS kp_inv3n wp=0.3u lp=0.5u
+xv3 VOKN VOK VDD VSS kp_inv wp=0.15u lp=2u
 * wake reset: RSTN_SEQ = RST_N and VOK and SN; drives the sequencer's, the control's and the 16
-* output latches' reset pins and its wire, about 100 fF. The last stage's PMOS is off in
-* retention, so it is 2u at L 0.5u (a few nA) rather than wide at minimum L (48 nA for 4u):
-* the reset is released once a wake-up, and an edge of about 0.5 ns serves
+* output latches' reset pins and its wire, about 100 fF. Parked: RSTN_PRE = 1 (three NMOS in
+* series off), P2 = 0 (PMOS 0.3u x 1u off), P3 = 1 (two 0.5u NMOS in series off),
+* RSTN_SEQ = 0 (PMOS off: 1u x 1u, about 1.6 nA; it releases the reset once a wake-up, in
+* about 1 ns into 100 fF)
 xr0 RST_N VOK SN RSTN_PRE VDD VSS kp_nand3
-xr1 RSTN_PRE RSTN_P2 VDD VSS kp_inv wp=0.6u lp=0.13u wn=0.3u
-xr2 RSTN_P2 RSTN_P3 VDD VSS kp_inv wp=1u lp=0.13u wn=0.5u
-xr3 RSTN_P3 RSTN_SEQ VDD VSS kp_inv wp=2u lp=0.5u wn=1u
-* park latch: I = S or (I and CLRN), CLRN = not(RSTN_SEQ and not ISO_SEQ)
-xc0 ISO_SEQ ISON VDD VSS kp_inv
+xr1 RSTN_PRE RSTN_P2 VDD VSS kp_inv wp=0.3u lp=1u wn=0.3u
+xr2 RSTN_P2 RSTN_P3 VDD VSS kp_inv2n wp=1u lp=0.13u wn=0.5u
+xr3 RSTN_P3 RSTN_SEQ VDD VSS kp_inv wp=1u lp=1u wn=1u
+* park latch: I = S or (I and CLRN), CLRN = not(RSTN_SEQ and not ISO_SEQ). ISON comes from an
+* inverter on VDDL: while VDDL is down ISON = 0 and CLRN = 1, so the latch stays parked.
+* Parked: ISON = 0 (on VDDL), CLRN = 1 (NMOS stack off), IN = 0 (PMOS off), I = 1 (NMOS off)
+xc0 ISO_SEQ ISON VDDL VSS kp_inv wp=0.3u lp=0.13u wn=0.15u
 xc1 RSTN_SEQ ISON CLRN VDD VSS kp_nand2
 xi0 I CLRN S IN VDD VSS kp_aoi21
-xi1 IN I VDD VSS kp_inv
-* isolation to the pins: ISO_OUT = I or ISO_SEQ
+xi1 IN I VDD VSS kp_inv3n wp=0.3u lp=0.5u
+* isolation to the pins: ISO_OUT = I or ISO_SEQ. Parked: ISOB = 0 (series PMOS off),
+* ISO_OUT = 1 (two 0.3u NMOS in series off); it drives 17 driver gates, about 25 fF
 xo0 I ISO_SEQ ISOB VDD VSS kp_nor2
-xo1 ISOB ISO_OUT VDD VSS kp_inv wp=1u lp=0.13u wn=0.5u
-* park drive: WLPARK = I, buffered for 17 park gates (about 15 fF)
-xw0 IN WLPARK VDD VSS kp_inv wp=1u lp=0.13u wn=0.5u
+xo1 ISOB ISO_OUT VDD VSS kp_inv2n wp=1u lp=0.13u wn=0.3u
+* park drive: WLPARK = I, buffered for 17 park gates (about 15 fF). Parked high: two 0.3u NMOS
+* in series off
+xw0 IN WLPARK VDD VSS kp_inv2n wp=1u lp=0.13u wn=0.3u
 * park line wire to 16 wordline parks and PRE_N's: 40 um, 8 fF
 xwpark WLPARK VSS cparasitic c=8f
 * wordline parks: 0.6u, strong enough to hold a wordline against a half-powered 1.5u driver
-* during the VDDL ramp; off (gate at VSS, WL at VSS) while awake
+* during the VDDL ramp; off (gate at VSS, WL at VSS) while awake. In retention their gates are at
+* VDD over a channel at VSS: gate tunnelling, about 0.19 nA each at fast
 
 xpk0 WL0 WLPARK VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xpk1 WL1 WLPARK VSS VSS sg13_lv_nmos w=0.6u l=0.13u
@@ -124,25 +159,26 @@ xpk12 WL12 WLPARK VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xpk13 WL13 WLPARK VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xpk14 WL14 WLPARK VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xpk15 WL15 WLPARK VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-* PRE_N park: holds the precharge on (bitlines at VDD) in retention, case 5 of the second review
-xpkp PRE_N WLPARK VSS VSS sg13_lv_nmos w=1u l=0.13u
-* Q and RDY pins: clamped to 0 while isolated
-xq0 QN0 ISO_OUT Q0 VDD VSS kp_nor2q
-xq1 QN1 ISO_OUT Q1 VDD VSS kp_nor2q
-xq2 QN2 ISO_OUT Q2 VDD VSS kp_nor2q
-xq3 QN3 ISO_OUT Q3 VDD VSS kp_nor2q
-xq4 QN4 ISO_OUT Q4 VDD VSS kp_nor2q
-xq5 QN5 ISO_OUT Q5 VDD VSS kp_nor2q
-xq6 QN6 ISO_OUT Q6 VDD VSS kp_nor2q
-xq7 QN7 ISO_OUT Q7 VDD VSS kp_nor2q
-xq8 QN8 ISO_OUT Q8 VDD VSS kp_nor2q
-xq9 QN9 ISO_OUT Q9 VDD VSS kp_nor2q
-xq10 QN10 ISO_OUT Q10 VDD VSS kp_nor2q
-xq11 QN11 ISO_OUT Q11 VDD VSS kp_nor2q
-xq12 QN12 ISO_OUT Q12 VDD VSS kp_nor2q
-xq13 QN13 ISO_OUT Q13 VDD VSS kp_nor2q
-xq14 QN14 ISO_OUT Q14 VDD VSS kp_nor2q
-xq15 QN15 ISO_OUT Q15 VDD VSS kp_nor2q
-xrd0 RDY_SEQ RDYN VDD VSS kp_inv
-xrd1 RDYN ISO_OUT RDY VDD VSS kp_nor2q
+* PRE_N park: holds the precharge on in retention and through the VDDL ramp, so that the
+* bitlines follow VDDL (down in retention, up at wake-up)
+xpkp PRE_N WLPARK VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* Q and RDY pins: clamped to 0 while isolated; the drivers are on VDDL
+xq0 QN0 ISO_OUT Q0 VDDL VSS kp_nor2q
+xq1 QN1 ISO_OUT Q1 VDDL VSS kp_nor2q
+xq2 QN2 ISO_OUT Q2 VDDL VSS kp_nor2q
+xq3 QN3 ISO_OUT Q3 VDDL VSS kp_nor2q
+xq4 QN4 ISO_OUT Q4 VDDL VSS kp_nor2q
+xq5 QN5 ISO_OUT Q5 VDDL VSS kp_nor2q
+xq6 QN6 ISO_OUT Q6 VDDL VSS kp_nor2q
+xq7 QN7 ISO_OUT Q7 VDDL VSS kp_nor2q
+xq8 QN8 ISO_OUT Q8 VDDL VSS kp_nor2q
+xq9 QN9 ISO_OUT Q9 VDDL VSS kp_nor2q
+xq10 QN10 ISO_OUT Q10 VDDL VSS kp_nor2q
+xq11 QN11 ISO_OUT Q11 VDDL VSS kp_nor2q
+xq12 QN12 ISO_OUT Q12 VDDL VSS kp_nor2q
+xq13 QN13 ISO_OUT Q13 VDDL VSS kp_nor2q
+xq14 QN14 ISO_OUT Q14 VDDL VSS kp_nor2q
+xq15 QN15 ISO_OUT Q15 VDDL VSS kp_nor2q
+xrd0 RDY_SEQ RDYN VDDL VSS kp_inv wp=0.3u lp=0.13u wn=0.15u
+xrd1 RDYN ISO_OUT RDY VDDL VSS kp_nor2q
 .ends keeper

@@ -1,14 +1,29 @@
-* rail: the array's retention rail. Ports: VVSS AWAKE VSS.
+* rail: the array's retention rail. Ports: VVSS AWAKE VDD VSS.
 * A power-gated NMOS footer from VVSS to VSS, on while awake, and a diode-connected clamp that
-* holds VVSS at a few hundred mV in retention (architecture, block 4). Bodies on VSS.
-.subckt rail VVSS AWAKE VSS
+* holds VVSS a few hundred mV up in retention (architecture, block 4). NMOS bodies on VSS.
+*
+* The clamp is a PMOS diode (source VVSS, gate and drain on VSS) in an n-well on VDD, not an
+* NMOS diode. VVSS settles where the clamp's current meets the array's leakage, and the two
+* must move together over the corners (design review R12). Measured with one cell against VVSS
+* and each clamp alone (DC, nominal, 256 cells and the footer): an NMOS diode or a stack of them
+* weakens more than the cells from fast to slow and far more to sf_cold (three stacked minimum
+* diodes: VVSS 0.68 V at fast, 0.74 V at slow, 0.81 V at sf_cold), so VVSS is highest where the
+* cells have least supply. A PMOS diode tracks the other way: it is fast at sf (sf_cold), and its
+* well on VDD raises its threshold by body effect more at 1.32 V than at 1.08 V, so VVSS falls
+* from fast to the 1.08 V corners. Its L sets VVSS at fast, where the retention current is set.
+*   L (um)   VVSS at typ / slow / fast / sf_cold / fs_hot (V)   array at fast (nA)
+*   4        0.41 / 0.44 / 0.56 / 0.38 / 0.51                   110
+*   8        0.43 / 0.47 / 0.62 / 0.39 / 0.54                    94
+*   16       0.45 / 0.50 / 0.69 / 0.41 / 0.58                    80
+* 16 um: nominal hold SNM at that VVSS is lowest at fs_hot (185 mV, half-cell DC), against 60 mV
+* with mismatch. A 0.15u x 16u device's threshold mismatch is about 4 mV, a few mV of VVSS.
+.subckt rail VVSS AWAKE VDD VSS
 * footer: two stacked NMOS, 16u each (8 fingers of 2u), minimum L: about 25 ohm on, for the
 * 16 write drivers' peak; the stack cuts the off leakage several times against one 8u device
-* (a longer NMOS leaks more in this kit, R6, so L stays minimum)
+* (a longer NMOS leaks more in this kit, R6, so L stays minimum). Off, it carries 24 nA out of
+* VVSS at fast (0.7 V) and under 1 pA at sf_cold
 xf0 VVSS AWAKE nf  VSS sg13_lv_nmos w=16u l=0.13u ng=8
 xf1 nf   AWAKE VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
-* clamp: diode-connected, minimum W and L (a longer sg13_lv NMOS has the lower threshold: at
-* ff, 125 C a 0.15u x 1u diode carries about twice a 0.15u x 0.13u one). 0.3u held VVSS at
-* 283 mV at fast with 262 nA through it; the narrower one lets VVSS rise further there
-xcl VVSS VVSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* clamp: PMOS diode, minimum W, L 16u (table above), n-well on VDD
+xcl VSS VSS VVSS VDD sg13_lv_pmos w=0.15u l=16u
 .ends rail

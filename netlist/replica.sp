@@ -1,5 +1,6 @@
 * replica: the replica column and its DONE detector (architecture, block 3; design review R1).
-* Ports: WLEN PRE_N DONE VDD VDDL VVSS VSS.
+* Ports: WLEN PRE_N DONE VDDL VSS. All of it is on the logic domain VDDL and VSS: the replica
+* keeps no data, so it sits behind the header and draws nothing in retention.
 * RWL is driven from WLEN through copies of a row's gates (the row decoder's NAND3, inverter,
 * NAND2 and wordline driver, same sizes) and carries a full row's gate
 * load: the replica cells' access gates plus dummy access gates, 32 in all, and a row's wire
@@ -42,44 +43,44 @@ xpg1 RBLB RWL VDD VSUB sg13_lv_nmos w=0.2u l=0.13u
 xpu0 q   VDD VDD VDD sg13_lv_pmos w=0.15u l=1u
 xpu1 VDD q   VDD VDD sg13_lv_pmos w=0.15u l=1u
 .ends rep_cell
-.subckt replica WLEN PRE_N DONE VDD VDDL VVSS VSS
+.subckt replica WLEN PRE_N DONE VDDL VSS
 * RWL path: the row path's gates, with the address inputs held true
 xr0 WLEN VDDL VDDL RPAN VDDL VSS rp_nand3
 xr1 RPAN RPA VDDL VSS rp_inv wp=1.2u wn=0.6u
 xr2 RPA VDDL RWLN VDDL VSS rp_nand2
 xr3 RWLN RWL VDDL VSS rp_inv wp=1.5u wn=0.6u
 * K = 4 active replica cells (sets the split at sense enable: R1, tuned by simulation)
-xa0 RBL RBLB RWL VDD VVSS VSS rep_cell
-xa1 RBL RBLB RWL VDD VVSS VSS rep_cell
-xa2 RBL RBLB RWL VDD VVSS VSS rep_cell
-xa3 RBL RBLB RWL VDD VVSS VSS rep_cell
+xa0 RBL RBLB RWL VDDL VSS VSS rep_cell
+xa1 RBL RBLB RWL VDDL VSS VSS rep_cell
+xa2 RBL RBLB RWL VDDL VSS VSS rep_cell
+xa3 RBL RBLB RWL VDDL VSS VSS rep_cell
 * 12 idle replica cells: their access drains load RBL as the other cells of a column do
-xi0  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi1  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi2  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi3  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi4  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi5  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi6  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi7  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi8  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi9  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi10 RBL RBLB VSS VDD VVSS VSS rep_cell
-xi11 RBL RBLB VSS VDD VVSS VSS rep_cell
+xi0  RBL RBLB VSS VDDL VSS VSS rep_cell
+xi1  RBL RBLB VSS VDDL VSS VSS rep_cell
+xi2  RBL RBLB VSS VDDL VSS VSS rep_cell
+xi3  RBL RBLB VSS VDDL VSS VSS rep_cell
+xi4  RBL RBLB VSS VDDL VSS VSS rep_cell
+xi5  RBL RBLB VSS VDDL VSS VSS rep_cell
+xi6  RBL RBLB VSS VDDL VSS VSS rep_cell
+xi7  RBL RBLB VSS VDDL VSS VSS rep_cell
+xi8  RBL RBLB VSS VDDL VSS VSS rep_cell
+xi9  RBL RBLB VSS VDDL VSS VSS rep_cell
+xi10 RBL RBLB VSS VDDL VSS VSS rep_cell
+xi11 RBL RBLB VSS VDDL VSS VSS rep_cell
 * the rest of a row's gate load: 24 access gates (the active cells give 8 of 32)
 xgl VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u m=24
 * RWL wire: a row's, 16 columns of about 2.2 um: 7 fF
 xwrwl RWL VSS cparasitic c=7f
 * RBL loads as a real bitline's: precharge-equalize, write driver (idle), sense-amplifier input
 * the precharge-equalize's devices and sizes (its gate on the replica's PRE_NR)
-xpp0 RBL  PRE_NR VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xpp1 RBLB PRE_NR VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xpeq RBL  PRE_NR RBLB VDD sg13_lv_pmos w=0.4u l=0.13u
+xpp0 RBL  PRE_NR VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u
+xpp1 RBLB PRE_NR VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u
+xpeq RBL  PRE_NR RBLB VDDL sg13_lv_pmos w=0.4u l=0.13u
 * the write driver's drain devices, held off
 xwn0 RBL  VSS wn0 VSS sg13_lv_nmos w=0.8u l=0.13u
-xwn1 wn0  VSS VVSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xwn1 wn0  VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 xwn2 RBLB VSS wn1 VSS sg13_lv_nmos w=0.8u l=0.13u
-xwn3 wn1  VSS VVSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xwn3 wn1  VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 xsal VSS RBL VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2
 xsalb VSS RBLB VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2
 * bitline wire, as a column's (16 cells of about 1.6 um, 0.2 fF/um on Metal2): 5 fF

@@ -68,7 +68,7 @@ def drivers(seq, t_end, rst_release_ns, pd_changes=None, clock=True):
     return out
 
 
-def cell_state(words):
+def cell_state(words, dut="xdut"):
     """.ic lines giving every bitcell a defined start: an operating point leaves the symmetric
     cells metastable (all 512 nodes at mid-supply, 0.45 mA of crowbar current), and a nodeset
     is lost in gmin stepping. Only each cell's high node is set, to VDD, where its pull-up holds
@@ -79,7 +79,7 @@ def cell_state(words):
         line = ".ic"
         for b in range(P.BITS):
             node = "q" if (word >> b) & 1 else "qb"
-            line += f" v(xdut.xcol{b}.xc{row}.{node})={{vdd}}"
+            line += f" v({dut + '.' if dut else ''}xcol{b}.xc{row}.{node})={{vdd}}"
         out.append(line)
     return out
 
@@ -90,24 +90,28 @@ AWAKE_IC = [
     ".ic v(xdut.vddl)={vdd} v(xdut.vvss)=0",
 ]
 
+RSHUNT = "1e15"
 RETENTION_OPTIONS = [
-    "* a 1 TOhm shunt on every node: in retention the logic domain's nodes float on fA at -40 C,",
-    "* and the operating point failed gmin stepping there (sf_cold; design notes). It adds about",
-    "* 1 pA a node, under 2 nA in all",
-    ".options rshunt=1e12",
+    f"* a {RSHUNT} ohm shunt on every node: in retention the logic domain's nodes float on fA at",
+    "* -40 C, and the operating point failed gmin stepping there without one (sf_cold; design",
+    "* notes). It must not set VVSS (design review R13): the VVSS net (VVSS, 256 cells' low nodes,",
+    "* the write drivers' middle nodes) has about 290 nodes, so at VVSS 0.4 V the shunts take",
+    "* about 0.1 pA, under 0.1% of the clamp's current at sf_cold (about 0.5 nA); 1e12 took 116 pA,",
+    "* a large share of it. The retention bench prints the share it estimates (shunt_pct)",
+    f".options rshunt={RSHUNT}",
 ]
 
-RETENTION_IC = [
-    "* the keeper's state latch set and its park latch set: the parked state",
-    ".ic v(xdut.xkeep.s)={vdd} v(xdut.xkeep.sn)=0 v(xdut.xkeep.i)={vdd} v(xdut.xkeep.in)=0",
-]
+
+def retention_ic(dut="xdut"):
+    return ["* the keeper's state latch set and its park latch set: the parked state",
+            f".ic v({dut}.xkeep.s)={{vdd}} v({dut}.xkeep.sn)=0 v({dut}.xkeep.i)={{vdd}} v({dut}.xkeep.in)=0"]
 
 
-def retention_state():
+def retention_state(dut="xdut"):
     """The settled retention state: .ic on every cell and the keeper's latches only; the
     transient's initial operating point then solves VVSS, VDDL and every other node at DC with
     those held (design review R5; second review, case 3)."""
-    return cell_state([P.checker(r) for r in range(P.WORDS)]) + RETENTION_IC + RETENTION_OPTIONS
+    return cell_state([P.checker(r) for r in range(P.WORDS)], dut) + retention_ic(dut) + RETENTION_OPTIONS
 
 
 def loads():
@@ -167,16 +171,20 @@ def macro_lines(seq=None, name="macro"):
     return lines
 
 
+# The macro's decks instantiate jarrow_core, the macro with one VDD port for each supply branch
+# (array, keeper, header), each on the one VDD source as jarrow's wrapper ties them, so that probe
+# paths stay xdut.*; the wake bench instantiates the wrapper jarrow itself.
+CORE_PORTS = "xdut CLK CE WE " + " ".join(PINS_A + PINS_D) + " PD RST_N " + " ".join(PINS_Q) + " RDY"
 HEADER = [
     ".include netlist/column.sp",
     ".include netlist/jarrow.sp",
     "vdd vdd 0 {vdd}",
     "vddb vddb 0 {vdd}",
-    "xdut CLK CE WE " + " ".join(PINS_A + PINS_D) + " PD RST_N " + " ".join(PINS_Q) + " RDY vdd 0 jarrow",
+    CORE_PORTS + " vdd vdd vdd 0 jarrow_core",
 ]
-# currents of the retention rail's and the header's devices, for the split by domain
-SPLIT = ["@n.xdut.xhdr.xh.nsg13_lv_pmos[ids]", "@n.xdut.xrail.xf0.nsg13_lv_nmos[ids]",
-         "@n.xdut.xrail.xcl.nsg13_lv_nmos[ids]"]
+# the retention rail's devices, for the split of the array's current
+SPLIT = ["@n.xdut.xrail.xf0.nsg13_lv_nmos[ids]", "@n.xdut.xrail.xcl.nsg13_lv_pmos[ids]"]
+VVSS_NET_NODES = 1 + P.WORDS * P.BITS + 2 * P.BITS + 1   # VVSS, cells' low nodes, write drivers, footer
 
 
 def retention_lines():
@@ -186,40 +194,59 @@ def retention_lines():
         "* The macro parked (PD = 1, the keeper latched), inputs at the rails through the bench's",
         "* buffers on their own supply vddb, so only the macro's VDD is measured (R6).",
         "* Starts settled: .ic holds every cell and the keeper's latches, and the transient's initial",
-        "* operating point solves VVSS and VDDL at DC (R5; second review, case 3). The current is the",
-        "* average over 200 ns to 300 ns; the bench checks that VVSS and VDDL stay within 2% of their",
+        "* operating point solves VVSS and VDDL at DC (R5; second review, case 3). The currents are",
+        "* averages over 200 ns to 300 ns; the bench checks that VVSS and VDDL stay within 2% of their",
         "* DC values and otherwise prints no current (a note says why).",
-        "* Prints i_ret_na, vvss_mv, vddl_mv, and the split: i_hdr_na (into the logic domain through",
-        "* the header), i_rail_na (out of VVSS through footer and clamp: the array's current).",
-        *HEADER,
+        "* The macro is jarrow_core with each supply branch on its own source at {vdd}, as the jarrow",
+        "* wrapper ties them to its one VDD pin: vdda the array (bitcells, the rail clamp's well),",
+        "* vddk the keeper, vddh the header (the whole logic domain VDDL: control, decoder, sense",
+        "* amplifiers, precharge and bitlines, replica, output latches, sequencer, Q drivers).",
+        "* Prints i_ret_na (the sum: the macro's VDD current), the split i_array_na, i_keeper_na,",
+        "* i_header_na; i_rail_na (out of VVSS through footer and clamp) and i_clamp_na; vvss_mv,",
+        "* vddl_mv and bl_mv (a bitline, column 0); shunt_pct, the estimated share of the clamp's",
+        "* current taken by the rshunt option on the VVSS net (design review R13).",
+        ".include netlist/column.sp",
+        ".include netlist/jarrow.sp",
+        "vdda vdda 0 {vdd}",
+        "vddk vddk 0 {vdd}",
+        "vddh vddh 0 {vdd}",
+        "vddb vddb 0 {vdd}",
+        CORE_PORTS + " vdda vddk vddh 0 jarrow_core",
         *drivers([], t_end, rst_release_ns=0, pd_changes=[(0.0, 1)], clock=False),
         *loads(),
         *retention_state(),
-        ".save v(xdut.vvss) v(xdut.vddl) i(vdd) " + " ".join(SPLIT),
+        ".save v(xdut.vvss) v(xdut.vddl) v(xdut.xcol0.bl) i(vdda) i(vddk) i(vddh) " + " ".join(SPLIT),
         f".tran 1n {t_end}n 0 5n",
         ".control",
         "run",
-        "meas tran iavg avg i(vdd) from=200n to=300n",
-        "meas tran ihdr avg @n.xdut.xhdr.xh.nsg13_lv_pmos[ids] from=200n to=300n",
+        "meas tran ia avg i(vdda) from=200n to=300n",
+        "meas tran ik avg i(vddk) from=200n to=300n",
+        "meas tran ih avg i(vddh) from=200n to=300n",
         "meas tran ifoot avg @n.xdut.xrail.xf0.nsg13_lv_nmos[ids] from=200n to=300n",
-        "meas tran iclamp avg @n.xdut.xrail.xcl.nsg13_lv_nmos[ids] from=200n to=300n",
+        "meas tran iclamp avg @n.xdut.xrail.xcl.nsg13_lv_pmos[ids] from=200n to=300n",
         "meas tran vv0 find v(xdut.vvss) at=0",
         "meas tran vv1 find v(xdut.vvss) at=299n",
         "meas tran vl0 find v(xdut.vddl) at=0",
         "meas tran vl1 find v(xdut.vddl) at=299n",
+        "meas tran vb1 find v(xdut.xcol0.bl) at=299n",
         "let vvss_mv = vv1*1e3",
         "let vddl_mv = vl1*1e3",
+        "let bl_mv = vb1*1e3",
         "let dvv = abs(vv1 - vv0)/vv0",
         "let dvl = abs(vl1 - vl0)/max(vl0, 0.05)",
-        "print vvss_mv vddl_mv",
+        "print vvss_mv vddl_mv bl_mv",
         "if dvv gt 0.02 or dvl gt 0.02",
         "  echo note: VVSS or VDDL moved more than 2% from its DC value: not settled, no current printed",
         "  print dvv dvl",
         "else",
-        "  let i_ret_na = -iavg*1e9",
-        "  let i_hdr_na = abs(ihdr)*1e9",
+        "  let i_array_na = -ia*1e9",
+        "  let i_keeper_na = -ik*1e9",
+        "  let i_header_na = -ih*1e9",
+        "  let i_ret_na = i_array_na + i_keeper_na + i_header_na",
         "  let i_rail_na = (abs(ifoot) + abs(iclamp))*1e9",
-        "  print i_ret_na i_hdr_na i_rail_na",
+        "  let i_clamp_na = abs(iclamp)*1e9",
+        f"  let shunt_pct = 100*{VVSS_NET_NODES}*vv1/{RSHUNT}/abs(iclamp)",
+        "  print i_ret_na i_array_na i_keeper_na i_header_na i_rail_na i_clamp_na shunt_pct",
         "end",
         ".endc",
         ".end",
@@ -245,19 +272,31 @@ def wake():
         "* Prints t_wake_ns (PD falling through 50% to the first read's Q fully correct) and errors",
         "* (bits read wrong over the 16 words), through bench/wake_post.py; vvss_pd_mv and",
         "* vddl_pd_mv (the rails when PD falls, against their DC values at time 0).",
-        *HEADER,
+        "* rst_ns: PD falling to the wake reset RSTN_SEQ rising through 0.5 V, which must come",
+        "* before the first wake edge; vvss_e3_mv: VVSS at that edge (footer on again).",
+        "* The macro is jarrow itself, the wrapper that ties the core's supply branches to one VDD.",
+        ".include netlist/column.sp",
+        ".include netlist/jarrow.sp",
+        "vdd vdd 0 {vdd}",
+        "vddb vddb 0 {vdd}",
+        CORE_PORTS + " vdd 0 jarrow",
         *drivers(seq, t_end, rst_release_ns=0, pd_changes=[(0.0, 1), (pd_fall, 0)]),
         *loads(),
-        *retention_state(),
+        *retention_state("xdut.xcore"),
         ".save v(clk) v(pd) v(rdy) " + " ".join(f"v({q.lower()})" for q in PINS_Q)
-        + " v(xdut.vvss) v(xdut.vddl)",
+        + " v(xdut.xcore.vvss) v(xdut.xcore.vddl) v(xdut.xcore.rstn_seq)",
         f".tran 25p {t_end:.1f}n 0 1n",
         ".control",
         "run",
-        "meas tran vv0 find v(xdut.vvss) at=0",
-        f"meas tran vvpd find v(xdut.vvss) at={pd_fall:.1f}n",
-        "meas tran vl0 find v(xdut.vddl) at=0",
-        f"meas tran vlpd find v(xdut.vddl) at={pd_fall:.1f}n",
+        "meas tran vv0 find v(xdut.xcore.vvss) at=0",
+        f"meas tran vvpd find v(xdut.xcore.vvss) at={pd_fall:.1f}n",
+        "meas tran vl0 find v(xdut.xcore.vddl) at=0",
+        f"meas tran vlpd find v(xdut.xcore.vddl) at={pd_fall:.1f}n",
+        f"meas tran trst when v(xdut.xcore.rstn_seq)=0.5 rise=1 from={pd_fall:.1f}n",
+        f"meas tran vve3 find v(xdut.xcore.vvss) at={P.edge_time(3):.1f}n",
+        f"let rst_ns = trst*1e9 - {pd_fall:.1f}",
+        "let vvss_e3_mv = vve3*1e3",
+        "print rst_ns vvss_e3_mv",
         "let vvss_pd_mv = vvpd*1e3",
         "let vvss_dc_mv = vv0*1e3",
         "let vddl_pd_mv = vlpd*1e3",
@@ -274,31 +313,60 @@ def wake():
     return lines
 
 
-SNM_CELLS = 4
+SNM_CELLS = 8
 SNM_RAMP_NS = 60
 
 
 def hold_snm():
-    """Hold SNM of bitcells in retention, VVSS from the whole array's retention DC point."""
+    """Hold SNM of bitcells in retention, on the VVSS that the parked array sets at DC. Only what
+    sets VVSS is simulated: the 16 columns (256 cells, precharge, write drivers, sense amplifiers:
+    everything on VVSS or on the bitlines) and the rail, with the keeper's and the collapsed logic
+    domain's outputs as kit buffers at their parked levels (design review R15)."""
     t1, t2 = SNM_RAMP_NS, 2 * SNM_RAMP_NS
+    cols = []
+    for b in range(P.BITS):
+        cols.append(f"xcol{b} " + " ".join(["wlp"] * P.WORDS) + f" pren per per per per so{b} sob{b} vdd vddl vvss 0 column")
     lines = [
         "* hold_snm: hold static noise margin of bitcells in retention. GENERATED by",
-        "* scripts/gen_benches.py. The whole macro is parked as in the retention bench (settled:",
-        "* .ic on the cells and the keeper, the initial operating point solving VVSS at DC; R5);",
-        f"* {SNM_CELLS} more bitcells, each its own mismatch draw, sit on the macro's VDD and on a copy",
-        "* of its VVSS (wordline at VSS, bitlines at VDD as the parked array's), so their ground is",
-        "* the whole array's retention DC point. Butterfly: for the first ramp a 100 ohm conductance (a",
-        "* bench-only controlled source) forces each test cell's q from VVSS to VDD while qb answers; for",
-        "* the second it forces qb while q answers. bench/hold_snm_post.py takes the largest square",
-        "* in each lobe (rotated-axes method) and prints snm_mv, the worst over the cells, and",
-        "* vvss_mv.",
-        *HEADER,
-        *drivers([], t2 + 5, rst_release_ns=0, pd_changes=[(0.0, 1)], clock=False),
-        *loads(),
-        *retention_state(),
-        "* the test cells' ground: a copy of the macro's VVSS (bench-only), so that the forcing",
-        "* current does not move the macro's own VVSS, whose DC impedance is hundreds of kOhm",
-        "evv tvss 0 xdut.vvss 0 1",
+        "* scripts/gen_benches.py. Only what sets VVSS in retention is here, not the whole macro:",
+        "* - the 16 columns (netlist/column.sp): the 256 cells, each its own mismatch draw, holding the",
+        "*   checkerboard, whose leakage into VVSS sets it; the precharge (on VDDL), write drivers",
+        "*   (sources on VVSS) and sense amplifiers that hold the bitlines;",
+        "* - the rail (footer off, clamp), which takes that leakage to VSS;",
+        "* - the levels that the parked keeper and the collapsed logic domain hold, each from a kit",
+        "*   buffer on the bench supply vddb with its input at 0 V: every wordline parked at VSS",
+        "*   (wlp), PRE_N parked low (pren: precharge on, bitlines on VDDL), AWAKE low (footer off),",
+        "*   WEN, DW, DWB and SAE at VSS (per: outputs of the collapsed logic domain), and VDDL itself",
+        "*   collapsed (vddl: the whole macro's retention bench shows it a few mV up, held by the",
+        "*   logic domain's leakage against the header's).",
+        "* The keeper, control, decoder, replica, sequencer and header are left out: in retention they",
+        "* touch VVSS and the bitlines only through those levels.",
+        "* Starts settled: .ic sets each array cell's high node, and the transient's initial operating",
+        "* point solves VVSS at DC (R5). No rshunt: every node here has a leakage path (design review",
+        "* R13: a shunt on the VVSS net must not set VVSS).",
+        f"* {SNM_CELLS} test bitcells, each its own mismatch draw, sit on VDD and on a copy of VVSS, their",
+        "* wordline parked and their bitlines on a copy of column 0's (bench-only controlled sources),",
+        "* so that the forcing current does not move the array's VVSS, whose DC impedance is hundreds",
+        "* of kOhm. Butterfly: for the first ramp a 100 ohm conductance (a bench-only controlled source)",
+        "* forces each test cell's q from VVSS to VDD while qb answers; for the second it forces qb",
+        "* while q answers. bench/hold_snm_post.py takes the largest square in each lobe (rotated-axes",
+        "* method) and prints snm_mv, the worst over the cells; the deck prints vvss_mv and bl_mv.",
+        ".include netlist/column.sp",
+        "vdd vdd 0 {vdd}",
+        "vddb vddb 0 {vdd}",
+        "vz z 0 0",
+        "xbwl wlp z vddb 0 sg13g2_buf_2",
+        "xbpre pren z vddb 0 sg13g2_buf_2",
+        "xbper per z vddb 0 sg13g2_buf_2",
+        "xbaw awake z vddb 0 sg13g2_buf_2",
+        "xbvl vddl z vddb 0 sg13g2_buf_2",
+        *cols,
+        "xrail vvss awake vdd 0 rail",
+        *cell_state([P.checker(r) for r in range(P.WORDS)], dut=""),
+        "* the test cells' ground and bitlines: copies of the array's VVSS and of column 0's bitlines",
+        "evv tvss 0 vvss 0 1",
+        "ebl tbl 0 xcol0.bl 0 1",
+        "eblb tblb 0 xcol0.blb 0 1",
         "* the forcing: a ramp from the cells' VVSS to VDD, and the conductances' time windows",
         "* (values in siemens); a forced node never goes below the cell's own ground",
         f"vrp rp 0 pwl(0 0 {t1}n 1 {t1 + 1}n 0 {t2}n 1)",
@@ -308,19 +376,21 @@ def hold_snm():
     ]
     for c in range(SNM_CELLS):
         lines += [
-            f"xt{c} vdd vdd 0 vdd tvss 0 bitcell",
+            f"xt{c} tbl tblb wlp vdd tvss 0 bitcell",
             f"bq{c} xt{c}.q 0 i = (v(xt{c}.q) - v(fr)) * v(gq)",
             f"bqb{c} xt{c}.qb 0 i = (v(xt{c}.qb) - v(fr)) * v(gqb)",
         ]
     vecs = " ".join(f"v(xt{c}.q) v(xt{c}.qb)" for c in range(SNM_CELLS))
     lines += [
-        ".save v(xdut.vvss) v(gq) " + vecs,
+        ".save v(vvss) v(xcol0.bl) v(gq) " + vecs,
         f".tran 1n {t2}n 0 1n",
         ".control",
         "run",
-        "meas tran vv find v(xdut.vvss) at=1n",
+        "meas tran vv find v(vvss) at=1n",
+        "meas tran vb find v(xcol0.bl) at=1n",
         "let vvss_mv = vv*1e3",
-        "print vvss_mv",
+        "let bl_mv = vb*1e3",
+        "print vvss_mv bl_mv",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=6",

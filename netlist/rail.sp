@@ -12,11 +12,16 @@
 * well on VDD raises its threshold by body effect more at 1.32 V than at 1.08 V, so VVSS falls
 * from fast to the 1.08 V corners. Its L sets VVSS at fast, where the retention current is set.
 *   L (um)   VVSS at typ / slow / fast / sf_cold / fs_hot (V)   array at fast (nA)
-*   4        0.41 / 0.44 / 0.56 / 0.38 / 0.51                   110
 *   8        0.43 / 0.47 / 0.62 / 0.39 / 0.54                    94
 *   16       0.45 / 0.50 / 0.69 / 0.41 / 0.58                    80
-* 16 um: nominal hold SNM at that VVSS is lowest at fs_hot (185 mV, half-cell DC), against 60 mV
-* with mismatch. A 0.15u x 16u device's threshold mismatch is about 4 mV, a few mV of VVSS.
+*   32       0.47 / 0.53 / 0.77 / 0.42 / 0.62                    67
+*   48       0.48 / 0.56 / 0.82 / 0.43 / 0.64                    61
+* (hand DC estimates; the macro's retention bench puts VVSS 20 to 30 mV lower at fast, where the
+* write drivers and the bitlines take some of the array's current.) 16 um gave 144.3 nA at fast
+* in the retention bench, 5.7 nA under the row; 32 um raises VVSS at fast for margin. The hold
+* SNM is lowest at fs_hot, where VVSS is highest for the least supply: at 0.62 V a cell's nominal
+* hold SNM is about 170 mV (half-cell DC), against 60 mV with mismatch. A 0.15u x 32u device's
+* threshold mismatch is about 3 mV, a few mV of VVSS.
 .subckt rail VVSS AWAKE VDD VSS
 * footer: two stacked NMOS, 16u each (8 fingers of 2u), minimum L: about 25 ohm on, for the
 * 16 write drivers' peak; the stack cuts the off leakage several times against one 8u device
@@ -24,6 +29,6 @@
 * VVSS at fast (0.7 V) and under 1 pA at sf_cold
 xf0 VVSS AWAKE nf  VSS sg13_lv_nmos w=16u l=0.13u ng=8
 xf1 nf   AWAKE VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
-* clamp: PMOS diode, minimum W, L 16u (table above), n-well on VDD
-xcl VSS VSS VVSS VDD sg13_lv_pmos w=0.15u l=16u
+* clamp: PMOS diode, minimum W, L 32u (table above), n-well on VDD
+xcl VSS VSS VVSS VDD sg13_lv_pmos w=0.15u l=32u
 .ends rail

@@ -314,7 +314,8 @@ def wake():
 
 
 SNM_CELLS = 8
-SNM_RAMP_NS = 60
+SNM_RAMP_NS = 20000
+SNM_POINTS = 40
 
 
 def hold_snm():
@@ -342,15 +343,20 @@ def hold_snm():
         "* The keeper, control, decoder, replica, sequencer and header are left out: in retention they",
         "* touch VVSS and the bitlines only through those levels.",
         "* Starts settled: .ic sets each array cell's high node, and the transient's initial operating",
-        "* point solves VVSS at DC (R5). No rshunt: every node here has a leakage path (design review",
-        "* R13: a shunt on the VVSS net must not set VVSS).",
+        "* point solves VVSS at DC (R5); nodesets near the retention levels (VVSS and the cells' low",
+        "* nodes at 0.5 V, bitlines at 0.1 V) let it converge without gmin stepping. No rshunt: every",
+        "* node here has a leakage path (design review R13: a shunt on the VVSS net must not set VVSS).",
+        "* Solver: KLU (same figures as the default solver here, 40% less analysis time).",
         f"* {SNM_CELLS} test bitcells, each its own mismatch draw, sit on VDD and on a copy of VVSS, their",
         "* wordline parked and their bitlines on a copy of column 0's (bench-only controlled sources),",
         "* so that the forcing current does not move the array's VVSS, whose DC impedance is hundreds",
         "* of kOhm. Butterfly: for the first ramp a 100 ohm conductance (a bench-only controlled source)",
         "* forces each test cell's q from VVSS to VDD while qb answers; for the second it forces qb",
-        "* while q answers. bench/hold_snm_post.py takes the largest square in each lobe (rotated-axes",
-        "* method) and prints snm_mv, the worst over the cells; the deck prints vvss_mv and bl_mv.",
+        "* while q answers. The hold SNM is a DC figure: in retention the cells' devices run in deep",
+        f"* subthreshold (nA into fF) and answer in microseconds, so each ramp takes {SNM_RAMP_NS // 1000} us in",
+        f"* {SNM_POINTS} steps (ramps of 60 ns read 20 to 60 mV low at fs_hot; 16 us and 64 us agreed within",
+        "* 1 mV). bench/hold_snm_post.py takes the largest square in each lobe (rotated-axes method) and",
+        "* prints snm_mv, the worst over the cells; the deck prints vvss_mv and bl_mv.",
         ".include netlist/column.sp",
         "vdd vdd 0 {vdd}",
         "vddb vddb 0 {vdd}",
@@ -363,6 +369,11 @@ def hold_snm():
         *cols,
         "xrail vvss awake vdd 0 rail",
         *cell_state([P.checker(r) for r in range(P.WORDS)], dut=""),
+        ".nodeset v(vvss)=0.5 v(tvss)=0.5",
+        *[".nodeset " + " ".join(f"v(xcol{b}.xc{r}.{'qb' if (P.checker(r) >> b) & 1 else 'q'})=0.5"
+                                 for b in range(P.BITS)) for r in range(P.WORDS)],
+        ".nodeset " + " ".join(f"v(xcol{b}.bl)=0.1 v(xcol{b}.blb)=0.1" for b in range(P.BITS)),
+        ".options klu",
         "* the test cells' ground and bitlines: copies of the array's VVSS and of column 0's bitlines",
         "evv tvss 0 vvss 0 1",
         "ebl tbl 0 xcol0.bl 0 1",
@@ -383,7 +394,7 @@ def hold_snm():
     vecs = " ".join(f"v(xt{c}.q) v(xt{c}.qb)" for c in range(SNM_CELLS))
     lines += [
         ".save v(vvss) v(xcol0.bl) v(gq) " + vecs,
-        f".tran 1n {t2}n 0 1n",
+        f".tran {t1 // SNM_POINTS}n {t2}n 0 {t1 // SNM_POINTS}n",
         ".control",
         "run",
         "meas tran vv find v(vvss) at=1n",

@@ -146,7 +146,7 @@ xwrdy RDY 0 cparasitic c=5f
 .ic v(xdut.vddl)={vdd} v(xdut.vvss)=0
 
 .save v(clk) v(xdut.wl0) v(xdut.wl2) v(xdut.sae) v(xdut.done) v(xdut.wlen) v(xdut.pre_n)
-+ v(xdut.xrep.rwl) v(xdut.xrep.rbl) v(xdut.xrep.dn) v(xdut.xrep.pre_nr) v(xdut.xcol15.bl)
++ v(xdut.xrep.rwl) v(xdut.xrep.rbl) v(xdut.xrep.pre_nr) v(xdut.xcol15.bl)
 + v(xdut.xcol15.blb) v(xdut.so15) v(xdut.sob15) v(xdut.vddl) i(vdd)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .tran 25p 86n 0 1n uic
@@ -218,6 +218,6 @@ print t_access_ns bl_split_mv errors i_read_ua
 set wr_singlescale
 set wr_vecnames
 option numdgt=5
-wrdata read_short.dat v(clk) v(xdut.wl0) v(xdut.wl2) v(xdut.sae) v(xdut.done) v(xdut.wlen) v(xdut.pre_n) v(xdut.xrep.rwl) v(xdut.xrep.rbl) v(xdut.xrep.dn) v(xdut.xcol15.bl) v(xdut.xcol15.blb) v(xdut.so15) v(xdut.sob15) v(xdut.vddl) v(q0) v(q15)
+wrdata read_short.dat v(clk) v(xdut.wl0) v(xdut.wl2) v(xdut.sae) v(xdut.done) v(xdut.wlen) v(xdut.pre_n) v(xdut.xrep.rwl) v(xdut.xrep.rbl) v(xdut.xcol15.bl) v(xdut.xcol15.blb) v(xdut.so15) v(xdut.sob15) v(xdut.vddl) v(q0) v(q15)
 .endc
 .end

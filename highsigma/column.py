@@ -487,6 +487,9 @@ class Timing:
                                      # nominal read takes to split SO and SOB by VDD/2
     tolerance: float = 5e-12     # allowed error of each sample's WL-to-SAE time
     wl_off_at_sae: bool = True   # WL falls after SAE, as DONE fires SAE and ends WLEN
+    t_wl_off: float | None = None  # SAE 50% rising to WL 50% falling, from the design's read
+                                 # (highsigma.readtiming); calibrate() places the WL source's
+                                 # fall to hold it. None: the source delay below, unchecked
     wl_off_delay: float = 0.1e-9 # SAE edge to WL fall at the sources: an estimate of the
                                  # WLEN path through the row NAND and WL driver (two gates)
 
@@ -609,7 +612,8 @@ class ColumnEvaluator:
                 lines += [f"meas tran hs_q{k} find v(xcol.xc{self.row}.q) at={tm.t_pre:.6e}",
                           f"let hs_md{k} = {right}",
                           f"meas tran hs_tres{k} when hs_md{k}={half} rise=1",
-                          f"echo HSCELL {k} $&hs_q{k} $&hs_tres{k}"]
+                          f"meas tran hs_twlf{k} when v(wl{self.row})={half} fall=1",
+                          f"echo HSCELL {k} $&hs_q{k} $&hs_tres{k} $&hs_twlf{k}"]
             lines += [f"let hs_end{k} = time[length(time)-1]",
                       f"echo HSRES {k} $&hs_end{k} $&hs_twl{k} $&hs_tsae{k} $&hs_so{k} "
                       f"$&hs_sob{k}",
@@ -635,10 +639,11 @@ class ColumnEvaluator:
             cells = {}
             if probe_cell:
                 for line in text.splitlines():
-                    m = re.match(r"^HSCELL (\d+) (\S+)(?: (\S+))?$", line.strip())
+                    m = re.match(r"^HSCELL (\d+) (\S+)(?: (\S+))?(?: (\S+))?$", line.strip())
                     if m:
                         cells[int(m.group(1))] = (_float(m.group(2)),
-                                                  _float(m.group(3) or "nan"))
+                                                  _float(m.group(3) or "nan"),
+                                                  _float(m.group(4) or "nan"))
             return res, cells, proc.returncode
         finally:
             self._free.put(wd)
@@ -659,32 +664,42 @@ class ColumnEvaluator:
 
     def calibrate(self):
         """Place SAE so that WL 50% to SAE 50% is the timing limit (the kit buffers' delays
-        are measured, not assumed), and check that the accessed cell holds its .ic value."""
+        are measured, not assumed), and, when timing.t_wl_off is given, the WL source's fall so
+        that SAE 50% to WL 50% falling is that time; check that the accessed cell holds its .ic
+        value."""
         tm = self.timing
         t_wl_in = self._times()
         t_sae_in = t_wl_in + tm.t_lim
         zero = np.zeros((1, self.dim))
-        for _ in range(4):
+        for _ in range(6):
             t_read = t_sae_in + tm.t_edge / 2 + (tm.t_resolve or 1.5e-9) + 100e-12
-            t_stop = t_read + 20e-12
+            t_stop = max(t_read, t_sae_in + tm.wl_off_delay + tm.t_edge + 0.5e-9) + 20e-12
             res, cells, rc = self._run_batch(zero, False, t_sae_in, t_read, t_stop,
                                              probe_cell=True)
             r = res[0]
             if r.status != "ok":
                 raise SimulatorAbort(f"the nominal read aborted (ngspice exit {rc}): "
                                      f"{r.text[-2000:]}")
-            q, t_half = cells.get(0, (None, None))
+            q, t_half, t_wlf = cells.get(0, (None, None, None))
             want = self.vdd if self.stored else 0.0
             if q is None or abs(q - want) > 0.1 * self.vdd:
                 raise GarbledResult(f"the accessed cell xcol.xc{self.row}.q is {q} V before "
                                     f"the read, not {want} V: check its .ic node names")
             err = (r.t_sae - r.t_wl) - tm.t_lim
-            if abs(err) < 0.2e-12:
+            err_off = 0.0
+            if tm.t_wl_off is not None:
+                if t_wlf is None or not t_wlf > r.t_sae:
+                    raise GarbledResult("the nominal read's WL never fell after SAE")
+                err_off = (t_wlf - r.t_sae) - tm.t_wl_off
+            if abs(err) < 0.2e-12 and abs(err_off) < 0.5e-12:
                 break
             t_sae_in -= err
+            tm.wl_off_delay -= err_off
         else:
-            raise GarbledResult(f"SAE could not be placed at the timing limit (error {err:.3g} s)")
+            raise GarbledResult(f"SAE and the WL fall could not be placed at the design's timing "
+                                f"(errors {err:.3g} s, {err_off:.3g} s)")
         self.t_sae_in = t_sae_in
+        self.wl_off_measured = None if t_wlf is None else t_wlf - r.t_sae
         if tm.t_resolve is None:
             if t_half is None or not t_half > r.t_sae:
                 raise GarbledResult("the nominal read never split SO and SOB by VDD/2 the "

@@ -57,7 +57,9 @@ xwl WLEN P PD2 VDD VSS sg13g2_and2_2
 * WEN: 16 write drivers' two 0.8u gates and the wire, about 40 fF
 xwe0 WENP WLEN WER VDD VSS sg13g2_and2_1
 xwe1 WEN WENP VDD VSS sg13g2_buf_8
-* SAE: 16 sense-amplifier tails and the wire, about 60 fF
-xsa0 SAEP DONE WERN VDD VSS sg13g2_and2_1
-xsa1 SAE SAEP VDD VSS sg13g2_buf_8
+* SAE: 16 sense-amplifier tails and resets and the wire, about 60 fF. Two stages, NAND2 and
+* an x8 inverter: the first path (AND2 and an x8 buffer, four inversions) took 0.37 ns from
+* DONE to SAE at slow, while a bitline falls about 1.3 V/ns there (design notes)
+xsa0 SAEN DONE WERN VDD VSS sg13g2_nand2_2
+xsa1 SAE SAEN VDD VSS sg13g2_inv_8
 .ends control

@@ -43,31 +43,32 @@ xpu0 q   VDD VDD VDD sg13_lv_pmos w=0.15u l=1u
 xpu1 VDD q   VDD VDD sg13_lv_pmos w=0.15u l=1u
 .ends rep_cell
 .subckt replica WLEN PRE_N DONE VDD VDDL VVSS VSS
-* RWL path: the row path's gates, with the address inputs held true
-xr0 WLEN VDDL VDDL RPAN VDDL VSS rp_nand3
-xr1 RPAN RPA VDDL VSS rp_inv wp=1.2u wn=0.6u
-xr2 RPA VDDL RWLN VDDL VSS rp_nand2
+* RWL path: the row driver's gates (NAND2 and the 1.5u/0.6u wordline driver), fed by WLEN.
+* The row decoder's predecode pair (NAND3 and inverter) is left out, so that RWL rises about
+* two gate delays before a row's WL: the detector and SAE's two gates after RBL then end
+* closer to WL (design notes)
+xr2 WLEN VDDL RWLN VDDL VSS rp_nand2
 xr3 RWLN RWL VDDL VSS rp_inv wp=1.5u wn=0.6u
-* K = 4 active replica cells (sets the split at sense enable: R1, tuned by simulation)
+* K = 8 active replica cells (sets the split at sense enable: R1, tuned by simulation)
 xa0 RBL RBLB RWL VDD VVSS VSS rep_cell
 xa1 RBL RBLB RWL VDD VVSS VSS rep_cell
 xa2 RBL RBLB RWL VDD VVSS VSS rep_cell
 xa3 RBL RBLB RWL VDD VVSS VSS rep_cell
-* 12 idle replica cells: their access drains load RBL as the other cells of a column do
-xi0  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi1  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi2  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi3  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi4  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi5  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi6  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi7  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi8  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi9  RBL RBLB VSS VDD VVSS VSS rep_cell
-xi10 RBL RBLB VSS VDD VVSS VSS rep_cell
-xi11 RBL RBLB VSS VDD VVSS VSS rep_cell
-* the rest of a row's gate load: 24 access gates (the active cells give 8 of 32)
-xgl VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u m=24
+xa4 RBL RBLB RWL VDD VVSS VSS rep_cell
+xa5 RBL RBLB RWL VDD VVSS VSS rep_cell
+xa6 RBL RBLB RWL VDD VVSS VSS rep_cell
+xa7 RBL RBLB RWL VDD VVSS VSS rep_cell
+* 8 idle replica cells: their access drains load RBL as the other cells of a column do
+xi0 RBL RBLB VSS VDD VVSS VSS rep_cell
+xi1 RBL RBLB VSS VDD VVSS VSS rep_cell
+xi2 RBL RBLB VSS VDD VVSS VSS rep_cell
+xi3 RBL RBLB VSS VDD VVSS VSS rep_cell
+xi4 RBL RBLB VSS VDD VVSS VSS rep_cell
+xi5 RBL RBLB VSS VDD VVSS VSS rep_cell
+xi6 RBL RBLB VSS VDD VVSS VSS rep_cell
+xi7 RBL RBLB VSS VDD VVSS VSS rep_cell
+* the rest of a row's gate load: 16 access gates (the active cells give 16 of 32)
+xgl VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u m=16
 * RWL wire: a row's, 16 columns of about 2.2 um: 7 fF
 xwrwl RWL VSS cparasitic c=7f
 * RBL loads as a real bitline's: precharge-equalize, write driver (idle), sense-amplifier input
@@ -94,9 +95,10 @@ xd2 PD2 PD3 VDDL VSS rp_inv wp=0.3u wn=0.15u
 xd3 PD3 PD4 VDDL VSS rp_inv wp=0.3u wn=0.15u
 xo0 PRE_N PD4 PRNN VDDL VSS rp_nor2
 xo1 PRNN PRE_NR VDDL VSS rp_inv
-* detector: a high-threshold inverter (1u PMOS against 0.3u NMOS) trips when RBL has fallen
-* by about 0.4 V; then two stages (0.6u/0.3u, 1.2u/0.6u) drive DONE, high when RBL is low
-xdt0 RBL DN VDDL VSS rp_inv wp=1u wn=0.3u
-xdt1 DN DNN VDDL VSS rp_inv
-xdt2 DNN DONE VDDL VSS rp_inv wp=1.2u wn=0.6u
+* detector: one high-threshold inverter drives DONE, high when RBL is low. A 2 um PMOS
+* against a 0.15 um NMOS trips while RBL is still high (about 0.7 V at slow), and its PMOS
+* drives DONE's load (the control's NAND2 and END gates, about 4 fF of wire) in one stage.
+* The first detector (1u/0.3u, then two more stages) tripped only at RBL about 0.35 V at slow
+* and took 0.27 ns from RBL 50% to DONE 50% (design notes)
+xdt0 RBL DONE VDDL VSS rp_inv wp=2u wn=0.15u
 .ends replica

@@ -8,6 +8,13 @@ from SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_HEADER and SIGNOFF_NETLIST (with netli
 works in SIGNOFF_DIR and records there. Run by hand, it builds a nominal model header for the
 named corner of signoff/jarrow.limits.toml and records in runs/yield.csv.
 
+The read timing is the design's, taken in the same command: first the short read bench
+(bench/read_short.sp, the whole macro doing one write and two reads, nominal models, this
+corner and supply) gives WL 50% to SAE 50% at the far column (the shorter of its two reads)
+and SAE 50% to WL 50% falling (the longer); the evaluator's SAE and WL sources are then placed
+to hold both. The record names that source. --tlim replaces only the WL-to-SAE time (for a
+relaxed check), and says so.
+
 Prints `pfail = <number>`, `cv = <number>`, `sims = <number>`. Exit status: 0 converged;
 3 not converged, or no failure seen (pfail is then a 95% upper bound: never a pass);
 2 a bad corner or argument; 1 a garbled simulator result or too many aborted reads.
@@ -30,18 +37,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from highsigma import GarbledResult, estimate  # noqa: E402
+from highsigma import GarbledResult, estimate, readtiming  # noqa: E402
 from highsigma.column import (ColumnEvaluator, SimulatorAbort, Timing,  # noqa: E402
                               build_header, netlists_from_env, nominal_header)
 
 LIMITS = ROOT / "signoff" / "jarrow.limits.toml"
-# The timing limit (WL 50% to SAE 50%), unless given: the time the nominal column takes to
-# split its bitlines by 120 mV at this corner, the split the replica is set to give at SAE
-# (architecture, section Blocks, item 3). The margin is read, unless given, when the nominal
-# read has split SO and SOB by half the supply: there the margin is still graded. (Read at the
-# StrongARM's whole resolve budget, 0.35 ns, it had saturated near the supply at slow, and the
-# search found no direction toward failure.)
-SPLIT_MV = 120.0
+# The margin is read, unless given, when the nominal read has split SO and SOB by half the
+# supply: there the margin is still graded. (Read at the StrongARM's whole resolve budget,
+# 0.35 ns, it had saturated near the supply at slow, and the search found no direction toward
+# failure.)
 
 
 def corners() -> dict[str, dict]:
@@ -71,9 +75,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "slow"))
     ap.add_argument("--vdd", type=float, default=None, help="V; default: the corner's")
     ap.add_argument("--tlim", type=float, default=None,
-                    help="WL 50%% to SAE 50%%, ns (default: the nominal time to --split-mv)")
-    ap.add_argument("--split-mv", type=float, default=SPLIT_MV,
-                    help="bitline split that sets the default timing limit, mV")
+                    help="WL 50%% to SAE 50%%, ns (default: the design's, from the short read "
+                         "bench at this corner, run first)")
     ap.add_argument("--resolve", type=float, default=None,
                     help="SAE 50%% to the margin read, ns (default: the nominal time to "
                          "split SO and SOB by VDD/2)")
@@ -119,25 +122,38 @@ def main(argv=None) -> int:
     rec = {"date": datetime.datetime.now().isoformat(timespec="seconds"),
            "commit": git_commit(), "corner": corner, "process": process, "temp": temp,
            "vdd": vdd, "seed": seed, "tlim_ns": a.tlim, "resolve_ns": a.resolve,
-           "row": a.row, "stored": a.stored}
+           "row": a.row, "stored": a.stored, "workers": a.workers, "max_sims": a.max_sims}
     try:
+        # the design's read timing at this corner, in this command
+        print(f"yield: the short read (bench/read_short.sp) at {corner}, {vdd} V for the "
+              "design's timing", file=sys.stderr, flush=True)
+        rt = readtiming.run(corner, run_dir / "read_short", vdd=vdd)
+        rec.update({"design_wl_sae_ns": round(rt.t_wl_sae * 1e9, 4),
+                    "wl_off_ns": round(rt.t_sae_wloff * 1e9, 4),
+                    "design_split_mv": round(rt.figures["bl_split_mv"], 1),
+                    "read_short_s": round(rt.wall_s, 1)})
+        if a.tlim is None:
+            a.tlim = round(rt.t_wl_sae * 1e9, 4)
+            how = "the design's"
+            rec["timing_source"] = "design: " + rt.source()
+        else:
+            how = "given by --tlim"
+            rec["timing_source"] = (f"WL-SAE given by --tlim ({a.tlim} ns); WL fall from the "
+                                    "design: " + rt.source())
+        print(f"yield: timing from {rec['timing_source']}", file=sys.stderr, flush=True)
         ev = ColumnEvaluator(header, files, vdd, run_dir, search_dir=search_dir,
                              timing=Timing(t_resolve=None if a.resolve is None
-                                           else a.resolve * 1e-9),
+                                           else a.resolve * 1e-9,
+                                           t_lim=a.tlim * 1e-9, t_wl_off=rt.t_sae_wloff),
                              row=a.row, stored=a.stored, workers=a.workers)
-        if a.tlim is None:
-            a.tlim = round(ev.split_time(a.split_mv * 1e-3) * 1e9, 4)
-            how = f"the nominal time to a {a.split_mv:g} mV split"
-        else:
-            how = "given"
         rec["tlim_ns"] = a.tlim
-        ev.timing.t_lim = a.tlim * 1e-9
         ev.calibrate()
         a.resolve = round(ev.timing.t_resolve * 1e9, 4)
         rec["resolve_ns"] = a.resolve
-        print(f"yield: {ev.dim} threshold variables; WL-SAE {a.tlim} ns ({how}); margin read "
-              f"{a.resolve} ns after SAE; nominal margin {ev.nominal_margin:.4f} V at {corner}, "
-              f"{vdd} V", file=sys.stderr)
+        print(f"yield: {ev.dim} threshold variables; WL-SAE {a.tlim} ns ({how}); SAE to WL "
+              f"fall {ev.wl_off_measured * 1e9:.4f} ns (the design's {rt.t_sae_wloff * 1e9:.4f}); "
+              f"margin read {a.resolve} ns after SAE; nominal margin "
+              f"{ev.nominal_margin:.4f} V at {corner}, {vdd} V", file=sys.stderr, flush=True)
 
         def progress(h):
             if h["round"] == 0:
@@ -180,9 +196,10 @@ def main(argv=None) -> int:
 
 
 FIELDS = ["date", "commit", "corner", "process", "temp", "vdd", "seed", "tlim_ns",
-          "resolve_ns", "row", "stored", "dim", "pfail", "cv", "sims", "n_fail", "ess",
-          "converged", "upper_bound", "tail_k", "center_norm", "nominal_margin_v", "aborted",
-          "retried", "wall_s", "message", "error"]
+          "wl_off_ns", "design_wl_sae_ns", "design_split_mv", "timing_source", "read_short_s",
+          "resolve_ns", "row", "stored", "workers", "max_sims", "dim", "pfail", "cv", "sims",
+          "n_fail", "ess", "converged", "upper_bound", "tail_k", "center_norm",
+          "nominal_margin_v", "aborted", "retried", "wall_s", "message", "error"]
 
 
 def write_record(path: Path, rec: dict):
@@ -192,6 +209,21 @@ def write_record(path: Path, rec: dict):
                  for k, v in rec.items()}
         path.write_text(json.dumps(clean, indent=1, allow_nan=False) + "\n")
         return
+    rows = []
+    if path.exists():
+        with open(path, newline="") as f:
+            r = csv.DictReader(f)
+            if r.fieldnames != FIELDS:          # an older record: rewritten under today's
+                rows = list(r)                  # columns, its own values kept
+    if rows:
+        unknown = sorted({k for row in rows for k in row} - set(FIELDS) - {None})
+        if unknown:
+            raise ValueError(f"{path}: columns {unknown} are not in today's record")
+        with open(path, "w", newline="") as f:
+            w = csv.DictWriter(f, fieldnames=FIELDS)
+            w.writeheader()
+            for row in rows:
+                w.writerow({k: row.get(k) or "" for k in FIELDS})
     new = not path.exists()
     with open(path, "a", newline="") as f:
         w = csv.DictWriter(f, fieldnames=FIELDS)

@@ -44,7 +44,7 @@ model column yield-mc:
 
 # Importance sampling on the schematic column; appends its record to runs/yield.csv.
 yield: setup
-	$(PYTHON) scripts/yield.py --vdd $(VDD) --corner $(CORNER)
+	$(PYTHON) scripts/yield.py --vdd $(VDD) --corner $(CORNER) --workers $(or $(WORKERS),2) $(if $(MAX_SIMS),--max-sims $(MAX_SIMS))
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -9,11 +9,14 @@ as the kit's own mismatch sections. The shift is set with
 `alter @n.xcol.<path>.nsg13_lv_nmos[delvto]` on the nominal (non-mismatch) models, and read
 back with `print`; a value that does not come back raises (a wrong path only warns in ngspice).
 
-The read: PRE_N, WL<row> and SAE come from PWL sources with real edges through kit buffers on
-the bench's own supply; SO and SOB each drive a kit inverter. WL falls wl_off_delay (0.1 ns,
-an estimate of two gates) after the edge that raises SAE, as in the macro, where DONE fires
-SAE and ends WLEN (architecture, section Timing and split), so that the bitlines stop
-splitting soon after the SA starts deciding. The accessed cell holds the value
+The read: PRE_N, WL<row> and SAE come from PWL sources with real edges through kit gates on
+the bench's own supply; WL then through a copy of the row's driver with a row's load, and SAE
+through the control's x8 inverter with 16 sense amplifiers' load, so that their edges are the
+macro's; SO and SOB each drive a kit inverter. WL falls after SAE, as in the macro, where
+DONE fires SAE and ends WLEN: when Timing.t_wl_off is given (make yield takes it from the
+design's short read at the same corner, highsigma.readtiming), the WL source is placed so that
+SAE 50% to WL 50% falling is that time; otherwise WL falls wl_off_delay (0.1 ns, an estimate)
+after the SAE source's edge. The accessed cell holds the value
 opposite to the other 15 (.ic on xcol.xcN.q / qb). The time from WL 50% to SAE 50% is the
 timing limit (the kit buffers' delays are measured in a nominal read and SAE placed to hold
 it within 0.2 ps; each sample's own WL-to-SAE time is checked). The margin is the SA output
@@ -578,9 +581,22 @@ class ColumnEvaluator:
             f"vwlin wlin 0 pwl(0 0 {t_wl_in:.6e} 0 {t_wl_in + tm.t_edge:.6e} {{vdd}}" + (
                 f" {t_wl_off:.6e} {{vdd}} {t_wl_off + tm.t_edge:.6e} 0)" if tm.wl_off_at_sae
                 else ")"),
-            f"xbwl wl{self.row} wlin vbench 0 sg13g2_buf_4",
+            "* WL from the row's driver as the decoder has it (1.5u/0.6u inverter on the logic",
+            "* supply, fed here by a kit inverter), loaded by the other 15 columns' access gates",
+            "* and the row's wire (7 fF), so that its edges are a row's",
+            f"xbwl wln wlin vbench 0 sg13g2_inv_2",
+            f"xwdp wl{self.row} wln vddl vddl sg13_lv_pmos w=1.5u l=0.13u",
+            f"xwdn wl{self.row} wln 0 0 sg13_lv_nmos w=0.6u l=0.13u",
+            f"xwlg 0 wl{self.row} 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30",
+            f"xwlw wl{self.row} 0 cparasitic c=7f",
             f"vsaein saein 0 pwl(0 0 {t_sae_in:.6e} 0 {t_sae_in + tm.t_edge:.6e} {{vdd}})",
-            "xbsae sae saein vbench 0 sg13g2_buf_4",
+            "* SAE from the control's x8 inverter (fed by a kit inverter, as by its NAND2), loaded by",
+            "* the other 15 sense amplifiers' SAE gates (tail and reset devices) and 8 fF of wire",
+            "xbsae saen saein vbench 0 sg13g2_inv_2",
+            "xdsae sae saen vddl 0 sg13g2_inv_8",
+            "xsaen 0 sae 0 0 sg13_lv_nmos w=1u l=0.13u m=15",
+            "xsaep vddl sae vddl vddl sg13_lv_pmos w=1.4u l=0.13u m=15",
+            "xsaew sae 0 cparasitic c=8f",
         ]
         lines += [f"vwl{i} wl{i} 0 0" for i in range(N_ROWS) if i != self.row]
         lines += ["vwen wen 0 0", "vdw dw 0 0", "vdwb dwb 0 0",

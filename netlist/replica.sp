@@ -1,13 +1,17 @@
 * replica: the replica column and its DONE detector (architecture, block 3; design review R1).
 * Ports: WLEN PRE_N DONE VDD VDDL VVSS VSS.
-* RWL is driven from WLEN through copies of a row's gates (the row decoder's NAND3, inverter,
-* NAND2 and wordline driver, same sizes) and carries a full row's gate
-* load: the replica cells' access gates plus dummy access gates, 32 in all, and a row's wire
-* (at the top). RBL carries a real bitline's loads: 16 cells' access drains, a precharge-equalize,
-* a write driver's drains, a sense-amplifier input gate, and a bitline's wire.
-* K replica cells on RWL, each with q tied low, discharge RBL K times faster than a cell discharges
-* its bitline; the detector fires DONE when RBL has fallen by about 0.4 V, so a real bitline has
-* split by about 0.4/K V plus what the detector and sense-enable delays add.
+* RWL is driven from WLEN through copies of a row's last two gates (the row decoder's NAND2 and
+* wordline driver, same sizes) and carries a full row's gate load: the replica cells' access
+* gates plus dummy access gates, 32 in all, and a row's wire (at the top). RBL carries a real
+* bitline's loads: 16 cells' access drains, a precharge-equalize, a write driver's drains, a
+* sense-amplifier input gate, and a bitline's wire.
+* Timing (short read bench, schematic, nominal models): RWL leads a row's WL by the
+* predecoder's two gates; K = 8 replica cells, each with q tied low, pull RBL down about
+* K times faster than a cell pulls its bitline, and the one-stage detector raises DONE once RBL
+* has fallen by about a PMOS threshold (to about 0.35 V at slow), near WL 50%. The control's
+* two SAE gates (0.22 to 0.27 ns at slow and sf_cold) then set most of WL-to-SAE: the split
+* at SAE is about 0.4 V at slow and sf_cold. The first cut (K = 4, RWL through all four row
+* gates, a three-stage detector, a four-inversion SAE path) gave 0.95 V (design notes).
 .subckt rp_inv A Y VDD VSS wp=0.6u wn=0.3u
 xp Y A VDD VDD sg13_lv_pmos w=wp l=0.13u
 xn Y A VSS VSS sg13_lv_nmos w=wn l=0.13u

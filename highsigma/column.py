@@ -9,11 +9,14 @@ as the kit's own mismatch sections. The shift is set with
 `alter @n.xcol.<path>.nsg13_lv_nmos[delvto]` on the nominal (non-mismatch) models, and read
 back with `print`; a value that does not come back raises (a wrong path only warns in ngspice).
 
-The read: PRE_N, WL<row> and SAE come from PWL sources with real edges through kit buffers on
-the bench's own supply; SO and SOB each drive a kit inverter. WL falls wl_off_delay (0.1 ns,
-an estimate of two gates) after the edge that raises SAE, as in the macro, where DONE fires
-SAE and ends WLEN (architecture, section Timing and split), so that the bitlines stop
-splitting soon after the SA starts deciding. The accessed cell holds the value
+The read: PRE_N, WL<row> and SAE come from PWL sources with real edges through kit gates on
+the bench's own supply; WL then through a copy of the row's driver with a row's load, and SAE
+through the control's x8 inverter with 16 sense amplifiers' load, so that their edges are the
+macro's; SO and SOB each drive a kit inverter. WL falls after SAE, as in the macro, where
+DONE fires SAE and ends WLEN: when Timing.t_wl_off is given (make yield takes it from the
+design's short read at the same corner, highsigma.readtiming), the WL source is placed so that
+SAE 50% to WL 50% falling is that time; otherwise WL falls wl_off_delay (0.1 ns, an estimate)
+after the SAE source's edge. The accessed cell holds the value
 opposite to the other 15 (.ic on xcol.xcN.q / qb). The time from WL 50% to SAE 50% is the
 timing limit (the kit buffers' delays are measured in a nominal read and SAE placed to hold
 it within 0.2 ps; each sample's own WL-to-SAE time is checked). The margin is the SA output
@@ -487,6 +490,9 @@ class Timing:
                                      # nominal read takes to split SO and SOB by VDD/2
     tolerance: float = 5e-12     # allowed error of each sample's WL-to-SAE time
     wl_off_at_sae: bool = True   # WL falls after SAE, as DONE fires SAE and ends WLEN
+    t_wl_off: float | None = None  # SAE 50% rising to WL 50% falling, from the design's read
+                                 # (highsigma.readtiming); calibrate() places the WL source's
+                                 # fall to hold it. None: the source delay below, unchecked
     wl_off_delay: float = 0.1e-9 # SAE edge to WL fall at the sources: an estimate of the
                                  # WLEN path through the row NAND and WL driver (two gates)
 
@@ -575,9 +581,22 @@ class ColumnEvaluator:
             f"vwlin wlin 0 pwl(0 0 {t_wl_in:.6e} 0 {t_wl_in + tm.t_edge:.6e} {{vdd}}" + (
                 f" {t_wl_off:.6e} {{vdd}} {t_wl_off + tm.t_edge:.6e} 0)" if tm.wl_off_at_sae
                 else ")"),
-            f"xbwl wl{self.row} wlin vbench 0 sg13g2_buf_4",
+            "* WL from the row's driver as the decoder has it (1.5u/0.6u inverter on the logic",
+            "* supply, fed here by a kit inverter), loaded by the other 15 columns' access gates",
+            "* and the row's wire (7 fF), so that its edges are a row's",
+            f"xbwl wln wlin vbench 0 sg13g2_inv_2",
+            f"xwdp wl{self.row} wln vddl vddl sg13_lv_pmos w=1.5u l=0.13u",
+            f"xwdn wl{self.row} wln 0 0 sg13_lv_nmos w=0.6u l=0.13u",
+            f"xwlg 0 wl{self.row} 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30",
+            f"xwlw wl{self.row} 0 cparasitic c=7f",
             f"vsaein saein 0 pwl(0 0 {t_sae_in:.6e} 0 {t_sae_in + tm.t_edge:.6e} {{vdd}})",
-            "xbsae sae saein vbench 0 sg13g2_buf_4",
+            "* SAE from the control's x8 inverter (fed by a kit inverter, as by its NAND2), loaded by",
+            "* the other 15 sense amplifiers' SAE gates (tail and reset devices) and 8 fF of wire",
+            "xbsae saen saein vbench 0 sg13g2_inv_2",
+            "xdsae sae saen vddl 0 sg13g2_inv_8",
+            "xsaen 0 sae 0 0 sg13_lv_nmos w=1u l=0.13u m=15",
+            "xsaep vddl sae vddl vddl sg13_lv_pmos w=1.4u l=0.13u m=15",
+            "xsaew sae 0 cparasitic c=8f",
         ]
         lines += [f"vwl{i} wl{i} 0 0" for i in range(N_ROWS) if i != self.row]
         lines += ["vwen wen 0 0", "vdw dw 0 0", "vdwb dwb 0 0",
@@ -609,7 +628,8 @@ class ColumnEvaluator:
                 lines += [f"meas tran hs_q{k} find v(xcol.xc{self.row}.q) at={tm.t_pre:.6e}",
                           f"let hs_md{k} = {right}",
                           f"meas tran hs_tres{k} when hs_md{k}={half} rise=1",
-                          f"echo HSCELL {k} $&hs_q{k} $&hs_tres{k}"]
+                          f"meas tran hs_twlf{k} when v(wl{self.row})={half} fall=1",
+                          f"echo HSCELL {k} $&hs_q{k} $&hs_tres{k} $&hs_twlf{k}"]
             lines += [f"let hs_end{k} = time[length(time)-1]",
                       f"echo HSRES {k} $&hs_end{k} $&hs_twl{k} $&hs_tsae{k} $&hs_so{k} "
                       f"$&hs_sob{k}",
@@ -635,10 +655,11 @@ class ColumnEvaluator:
             cells = {}
             if probe_cell:
                 for line in text.splitlines():
-                    m = re.match(r"^HSCELL (\d+) (\S+)(?: (\S+))?$", line.strip())
+                    m = re.match(r"^HSCELL (\d+) (\S+)(?: (\S+))?(?: (\S+))?$", line.strip())
                     if m:
                         cells[int(m.group(1))] = (_float(m.group(2)),
-                                                  _float(m.group(3) or "nan"))
+                                                  _float(m.group(3) or "nan"),
+                                                  _float(m.group(4) or "nan"))
             return res, cells, proc.returncode
         finally:
             self._free.put(wd)
@@ -659,32 +680,42 @@ class ColumnEvaluator:
 
     def calibrate(self):
         """Place SAE so that WL 50% to SAE 50% is the timing limit (the kit buffers' delays
-        are measured, not assumed), and check that the accessed cell holds its .ic value."""
+        are measured, not assumed), and, when timing.t_wl_off is given, the WL source's fall so
+        that SAE 50% to WL 50% falling is that time; check that the accessed cell holds its .ic
+        value."""
         tm = self.timing
         t_wl_in = self._times()
         t_sae_in = t_wl_in + tm.t_lim
         zero = np.zeros((1, self.dim))
-        for _ in range(4):
+        for _ in range(6):
             t_read = t_sae_in + tm.t_edge / 2 + (tm.t_resolve or 1.5e-9) + 100e-12
-            t_stop = t_read + 20e-12
+            t_stop = max(t_read, t_sae_in + tm.wl_off_delay + tm.t_edge + 0.5e-9) + 20e-12
             res, cells, rc = self._run_batch(zero, False, t_sae_in, t_read, t_stop,
                                              probe_cell=True)
             r = res[0]
             if r.status != "ok":
                 raise SimulatorAbort(f"the nominal read aborted (ngspice exit {rc}): "
                                      f"{r.text[-2000:]}")
-            q, t_half = cells.get(0, (None, None))
+            q, t_half, t_wlf = cells.get(0, (None, None, None))
             want = self.vdd if self.stored else 0.0
             if q is None or abs(q - want) > 0.1 * self.vdd:
                 raise GarbledResult(f"the accessed cell xcol.xc{self.row}.q is {q} V before "
                                     f"the read, not {want} V: check its .ic node names")
             err = (r.t_sae - r.t_wl) - tm.t_lim
-            if abs(err) < 0.2e-12:
+            err_off = 0.0
+            if tm.t_wl_off is not None:
+                if t_wlf is None or not t_wlf > r.t_sae:
+                    raise GarbledResult("the nominal read's WL never fell after SAE")
+                err_off = (t_wlf - r.t_sae) - tm.t_wl_off
+            if abs(err) < 0.2e-12 and abs(err_off) < 0.5e-12:
                 break
             t_sae_in -= err
+            tm.wl_off_delay -= err_off
         else:
-            raise GarbledResult(f"SAE could not be placed at the timing limit (error {err:.3g} s)")
+            raise GarbledResult(f"SAE and the WL fall could not be placed at the design's timing "
+                                f"(errors {err:.3g} s, {err_off:.3g} s)")
         self.t_sae_in = t_sae_in
+        self.wl_off_measured = None if t_wlf is None else t_wlf - r.t_sae
         if tm.t_resolve is None:
             if t_half is None or not t_half > r.t_sae:
                 raise GarbledResult("the nominal read never split SO and SOB by VDD/2 the "

@@ -1,14 +1,18 @@
 * replica: the replica column and its DONE detector (architecture, block 3; design review R1).
 * Ports: WLEN PRE_N DONE VDDL VSS. All of it is on the logic domain VDDL and VSS: the replica
 * keeps no data, so it sits behind the header and draws nothing in retention.
-* RWL is driven from WLEN through copies of a row's gates (the row decoder's NAND3, inverter,
-* NAND2 and wordline driver, same sizes) and carries a full row's gate
-* load: the replica cells' access gates plus dummy access gates, 32 in all, and a row's wire
-* (at the top). RBL carries a real bitline's loads: 16 cells' access drains, a precharge-equalize,
-* a write driver's drains, a sense-amplifier input gate, and a bitline's wire.
-* K replica cells on RWL, each with q tied low, discharge RBL K times faster than a cell discharges
-* its bitline; the detector fires DONE when RBL has fallen by about 0.4 V, so a real bitline has
-* split by about 0.4/K V plus what the detector and sense-enable delays add.
+* RWL is driven from WLEN through copies of a row's last two gates (the row decoder's NAND2 and
+* wordline driver, same sizes) and carries a full row's gate load: the replica cells' access
+* gates plus dummy access gates, 32 in all, and a row's wire (at the top). RBL carries a real
+* bitline's loads: 16 cells' access drains, a precharge-equalize, a write driver's drains, a
+* sense-amplifier input gate, and a bitline's wire.
+* Timing (short read bench, schematic, nominal models): RWL leads a row's WL by the
+* predecoder's two gates; K = 8 replica cells, each with q tied low, pull RBL down about
+* K times faster than a cell pulls its bitline, and the one-stage detector raises DONE once RBL
+* has fallen by about a PMOS threshold (to about 0.35 V at slow), near WL 50%. The control's
+* two SAE gates (0.22 to 0.27 ns at slow and sf_cold) then set most of WL-to-SAE: the split
+* at SAE is about 0.4 V at slow and sf_cold. The first cut (K = 4, RWL through all four row
+* gates, a three-stage detector, a four-inversion SAE path) gave 0.95 V (design notes).
 .subckt rp_inv A Y VDD VSS wp=0.6u wn=0.3u
 xp Y A VDD VDD sg13_lv_pmos w=wp l=0.13u
 xn Y A VSS VSS sg13_lv_nmos w=wn l=0.13u
@@ -44,31 +48,32 @@ xpu0 q   VDD VDD VDD sg13_lv_pmos w=0.15u l=1u
 xpu1 VDD q   VDD VDD sg13_lv_pmos w=0.15u l=1u
 .ends rep_cell
 .subckt replica WLEN PRE_N DONE VDDL VSS
-* RWL path: the row path's gates, with the address inputs held true
-xr0 WLEN VDDL VDDL RPAN VDDL VSS rp_nand3
-xr1 RPAN RPA VDDL VSS rp_inv wp=1.2u wn=0.6u
-xr2 RPA VDDL RWLN VDDL VSS rp_nand2
+* RWL path: the row driver's gates (NAND2 and the 1.5u/0.6u wordline driver), fed by WLEN.
+* The row decoder's predecode pair (NAND3 and inverter) is left out, so that RWL rises about
+* two gate delays before a row's WL: the detector and SAE's two gates after RBL then end
+* closer to WL (design notes)
+xr2 WLEN VDDL RWLN VDDL VSS rp_nand2
 xr3 RWLN RWL VDDL VSS rp_inv wp=1.5u wn=0.6u
-* K = 4 active replica cells (sets the split at sense enable: R1, tuned by simulation)
+* K = 8 active replica cells (sets the split at sense enable: R1, tuned by simulation)
 xa0 RBL RBLB RWL VDDL VSS VSS rep_cell
 xa1 RBL RBLB RWL VDDL VSS VSS rep_cell
 xa2 RBL RBLB RWL VDDL VSS VSS rep_cell
 xa3 RBL RBLB RWL VDDL VSS VSS rep_cell
-* 12 idle replica cells: their access drains load RBL as the other cells of a column do
-xi0  RBL RBLB VSS VDDL VSS VSS rep_cell
-xi1  RBL RBLB VSS VDDL VSS VSS rep_cell
-xi2  RBL RBLB VSS VDDL VSS VSS rep_cell
-xi3  RBL RBLB VSS VDDL VSS VSS rep_cell
-xi4  RBL RBLB VSS VDDL VSS VSS rep_cell
-xi5  RBL RBLB VSS VDDL VSS VSS rep_cell
-xi6  RBL RBLB VSS VDDL VSS VSS rep_cell
-xi7  RBL RBLB VSS VDDL VSS VSS rep_cell
-xi8  RBL RBLB VSS VDDL VSS VSS rep_cell
-xi9  RBL RBLB VSS VDDL VSS VSS rep_cell
-xi10 RBL RBLB VSS VDDL VSS VSS rep_cell
-xi11 RBL RBLB VSS VDDL VSS VSS rep_cell
-* the rest of a row's gate load: 24 access gates (the active cells give 8 of 32)
-xgl VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u m=24
+xa4 RBL RBLB RWL VDDL VSS VSS rep_cell
+xa5 RBL RBLB RWL VDDL VSS VSS rep_cell
+xa6 RBL RBLB RWL VDDL VSS VSS rep_cell
+xa7 RBL RBLB RWL VDDL VSS VSS rep_cell
+* 8 idle replica cells: their access drains load RBL as the other cells of a column do
+xi0 RBL RBLB VSS VDDL VSS VSS rep_cell
+xi1 RBL RBLB VSS VDDL VSS VSS rep_cell
+xi2 RBL RBLB VSS VDDL VSS VSS rep_cell
+xi3 RBL RBLB VSS VDDL VSS VSS rep_cell
+xi4 RBL RBLB VSS VDDL VSS VSS rep_cell
+xi5 RBL RBLB VSS VDDL VSS VSS rep_cell
+xi6 RBL RBLB VSS VDDL VSS VSS rep_cell
+xi7 RBL RBLB VSS VDDL VSS VSS rep_cell
+* the rest of a row's gate load: 16 access gates (the active cells give 16 of 32)
+xgl VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u m=16
 * RWL wire: a row's, 16 columns of about 2.2 um: 7 fF
 xwrwl RWL VSS cparasitic c=7f
 * RBL loads as a real bitline's: precharge-equalize, write driver (idle), sense-amplifier input
@@ -95,9 +100,10 @@ xd2 PD2 PD3 VDDL VSS rp_inv wp=0.3u wn=0.15u
 xd3 PD3 PD4 VDDL VSS rp_inv wp=0.3u wn=0.15u
 xo0 PRE_N PD4 PRNN VDDL VSS rp_nor2
 xo1 PRNN PRE_NR VDDL VSS rp_inv
-* detector: a high-threshold inverter (1u PMOS against 0.3u NMOS) trips when RBL has fallen
-* by about 0.4 V; then two stages (0.6u/0.3u, 1.2u/0.6u) drive DONE, high when RBL is low
-xdt0 RBL DN VDDL VSS rp_inv wp=1u wn=0.3u
-xdt1 DN DNN VDDL VSS rp_inv
-xdt2 DNN DONE VDDL VSS rp_inv wp=1.2u wn=0.6u
+* detector: one high-threshold inverter drives DONE, high when RBL is low. A 2 um PMOS
+* against a 0.15 um NMOS trips while RBL is still high (about 0.7 V at slow), and its PMOS
+* drives DONE's load (the control's NAND2 and END gates, about 4 fF of wire) in one stage.
+* The first detector (1u/0.3u, then two more stages) tripped only at RBL about 0.35 V at slow
+* and took 0.27 ns from RBL 50% to DONE 50% (design notes)
+xdt0 RBL DONE VDDL VSS rp_inv wp=2u wn=0.15u
 .ends replica

@@ -8,7 +8,7 @@ VDD ?= 1.08
 CORNER ?= slow
 CORNERS := typ slow fast sf_cold fs_hot
 
-.PHONY: all setup benches check-generated typ corners seq model layout layout-png column yield yield-mc test ci clean
+.PHONY: all setup benches check-generated typ corners seq model layout layout-png column yield yield-mc write-margin test ci clean
 
 all: typ
 
@@ -59,6 +59,12 @@ layout-png: layout
 # The column alone: DRC, LVS, extraction and its row (signoff/column.toml).
 column: layout
 	$(SIGNOFF) run signoff/column.toml
+
+# The write margin (design review R2): the column's write at sf_cold with 30 mismatch samples,
+# against the control's write delay; appends its record to runs/write_margin.csv. Not in CI.
+write-margin: setup
+	$(SIGNOFF) sim $(CONFIG) write_margin --corner sf_cold --samples 30 | tee build/write_margin.log
+	$(PYTHON) scripts/record_sim.py write_margin sf_cold build/signoff/jarrow.sim.write_margin/spec runs/write_margin.csv
 
 # Importance sampling on the schematic column; appends its record to runs/yield.csv.
 yield: setup

@@ -1,0 +1,37 @@
+# CI budget
+
+The budget of one `.ci/run`, per bench, corner and sample, written before parts are added (design
+review R15). The limits: at most 40 minutes on 8 cores and 200 core-minutes, so that a run also
+fits CI's 120 minutes on a machine of 2 cores; the specification aims at 30 minutes. `.ci/run`
+prints its wall and CPU time on exit, failed or not; the measured figures of the last whole run
+are in the README (section CI time), and they replace the estimates below when they differ.
+
+Estimates come from single runs on this 8-core machine while other simulations shared it
+(hand runs of the decks signoff writes, and `signoff sim`), named per line.
+
+| Bench (configuration) | Runs | Each | Core-minutes | Source of the estimate |
+|---|---|---|---|---|
+| macro (jarrow) | 5 corners | 40 to 57 min | 200 to 285 | landed deck at typ, first 160 ns: 456 s (reltol 1e-4, trtol 15), about 5% less with KLU; whole runs in CI-6ea4599 57 to 64 min with eight runs side by side |
+| wake (jarrow) | 5 corners | 5 to 9 min | 25 to 45 | KLU, reltol 1e-4: 8.6 min at fast (tool notes); 4.8 min at fast with trtol 100 (hand run) |
+| sa_offset (jarrow) | 5 corners x 50 samples | about 7 s | about 30 | floating-bitline bench at slow, 50 samples: 342 s on one core |
+| hold_snm (jarrow) | 5 corners x 30 samples | a few s | under 15 | small deck: the array, the rail and the parked bitlines only |
+| retention (jarrow) | fast | 45 s | 1 | `signoff sim` at fast |
+| seq, seq_flow (jarrow) | 1 each | 2 s, about 1 min | 2 | CI-6ea4599 |
+| faults (jarrow): rail_clamp_length_slip | retention at fast | 45 s | 1 | `signoff sim` at fast with the patch |
+| column (column.toml): DRC, LVS, extraction, column_read at 5 corners, the layout fault | 1 | 2 to 4 min | 5 | `signoff run signoff/column.toml` |
+| make test (pytest, rule tests, layout build) | 1 | about 2 min | 2 | local runs |
+| **total** | | | **about 280 to 390** | |
+
+What this means: the whole-macro bench alone is over the 200 core-minutes. Its tolerance was tried
+over whole runs at several corners (doc/design-notes.md, note 28): every setting looser than
+gear at reltol 1e-4 and trtol 15 either stopped at node VDDL at some corner, or (trtol 40) moved
+the access time by about 60 ps, more than the figure's resolution. So the macro keeps reltol
+1e-4 and trtol 15, with KLU, and the budget is missed until the VDDL stop is understood; it is
+listed on signoff/pending (ci-budget). Dispatch: signoff starts runs in row order, so the five
+macro runs (rows function_typ, function) start first and the short benches fill the other
+cores behind them; the wall time is set by the slowest macro run.
+
+Not in CI (make targets with records in runs/): `make yield` (importance sampling at the
+design's timing, 80 to 200 core-minutes), `make yield-mc` (the 20,000-run Monte Carlo, about
+310 core-minutes; not built yet), `make write-margin` (30 samples at sf_cold, about 6
+core-minutes).

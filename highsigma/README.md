@@ -9,17 +9,25 @@ sampling; design review R10).
   and every option are described at the top of the file.
 - `column.py`: `ColumnEvaluator`, the limit state of one read through the transistor column
   in ngspice, one standard-normal threshold variable per sg13_lv device under `column`.
-- `scripts/yield.py`: the command behind `make yield` and the sign-off bench `yield`.
+- `readtiming.py`: the design's read timing at a corner, from one run of the short read bench
+  (`bench/read_short.sp`, the whole macro doing one write and two reads, nominal models):
+  WL 50% to SAE 50% and SAE 50% to WL 50% falling at the far column.
+- `scripts/yield.py`: the command behind `make yield` and the sign-off bench `yield`. It runs
+  the short read first, at the same corner and supply, and the evaluator holds its two times;
+  the record (`runs/yield.csv`, column `timing_source`) names where the timing came from.
 
 Run by hand:
 
-    python3 scripts/yield.py --corner slow --vdd 1.08     # records in runs/yield.csv
+    make yield VDD=1.08 CORNER=slow [WORKERS=2] [MAX_SIMS=2500]   # records in runs/yield.csv
     python3 scripts/yield.py --corner slow --tlim 0.064 --max-sims 8000 --seed 2
+        (--tlim replaces the design's WL-to-SAE time, for a relaxed check; the WL fall
+        stays the design's, and the record says so)
 
 Exit status: 0 converged; 3 not converged or no failure seen (then `pfail` is a 95% upper
 bound); 2 a bad corner or argument; 1 a garbled simulator result or too many aborted reads.
 
 Tests: `tests/test_highsigma_estimator.py` (exact references: a linear state and quadratic
 states in the column's dimension, zero failures, non-finite margins) and
-`tests/test_highsigma_column.py` (netlist parsing, garbled ngspice output, and one ngspice
+`tests/test_highsigma_timing.py` (the short read's figures, its failures, the evaluator's WL
+fall placed at the design's) and `tests/test_highsigma_column.py` (netlist parsing, garbled ngspice output, and one ngspice
 run on the stand-in column in `tests/cases/highsigma_column/`, a test input).

@@ -75,12 +75,12 @@ def test_anisotropic_quadratic(beta, kappa, k, seed):
     check(r, exact)
 
 
-@pytest.mark.xfail(strict=False, reason=(
-    "known limit: the failure set bulges so far toward the origin that its conditional "
-    "spread along the curved directions (variance 1/(1 - 2 beta kappa) = 5) is over twice "
-    "the identity proposal's; the top 50 stay below the SVD noise edge and the weights are "
-    "heavy-tailed: over seeds 0 to 19, 14 runs converged, 14 of 20 estimates fell within "
-    "30% of exact, and the weights' Pareto k averaged 0.76"))
+# The strongly bulging case: its seed 5 run converges within 30% of exact with weights not
+# flagged heavy-tailed. It was marked as a known miss (xfail) while its run did not; it passed
+# in every run since, so it is an ordinary test. Over seeds 0 to 19, 14 runs converged and 14 of
+# 20 estimates fell within 30% of exact (the failure set bulges toward the origin, variance
+# 1/(1 - 2 beta kappa) = 5 along the curved directions, and the weights' Pareto k averaged 0.76):
+# the estimator is not claimed to hold for every seed here.
 def test_anisotropic_strong_bulge():
     beta, kappa, k = 5.0, 0.08, 3
     exact = quadratic_exact(beta, kappa, k)

@@ -140,3 +140,64 @@ the run that made them; all are from the schematic unless marked otherwise.
     Cause: not found in the time this issue had; the stop comes with any step-size freedom
     beyond reltol 1e-4 and trtol 15 at one corner or another. Fix: none yet; see the next note
     for what the benches use.
+
+### Read timing (part 3; short read bench `read_short`, schematic, nominal models)
+
+29. **The replica fired late** (split at SAE 947 mV at slow, access 3.52 ns on the short read;
+    950 mV and 3.605 ns on the whole macro). Cause, read from the replica's waveform at slow:
+    RBL passes 50% only 0.12 ns after WL, but the three-stage detector switched only once RBL
+    was a PMOS threshold below VDDL (about 0.35 V) and took 0.27 ns to DONE, the control's AND2
+    and x8 buffer took 0.37 ns from DONE to SAE, and RWL went through all four row gates, so it
+    had no lead on a row's WL: 0.64 ns of gates after RBL trips, about 0.8 V of bitline split.
+    Fix: one high-threshold detector stage (2u PMOS against 0.15u NMOS) drives DONE; SAE through
+    a NAND2 and an x8 inverter; K = 8; RWL from WLEN through the row driver's two gates only.
+    Slow: 402 mV, 3.049 ns.
+30. **The first fix was still late** (one-stage detector and two-gate SAE with K = 4 and the
+    whole RWL path: 731 mV, WL to SAE 0.545 ns at slow). Cause: a static detector cannot switch
+    before RBL is a PMOS threshold below VDDL. Fix: K = 8 and the RWL lead (note 29).
+31. **The split stays near 400 mV at slow, over the 150 to 250 mV expected.** Cause: DONE now
+    fires near WL 50%, before the bitline moves; what is left is the two SAE gates (0.12 to
+    0.28 ns over the corners). A smaller split needs DONE before WL, which would no longer track
+    the cells. Open, with the read current: the bitlines still swing fully because WL stays on
+    0.56 to 1.36 ns after SAE (the END path: DONE, o21ai, AND2, the pulse flop, the WLEN AND and
+    the decoder's four gates). Read current 242.0 uA at typ on the short read.
+32. **The short read stopped on a too-small step at node VDDL**: at 11 to 12 ns at slow and
+    typ while the data pins were high from time 0 (fixed: they are set at 50 ns, as in the macro
+    bench), and at fast at the 14.95 ns clock edge with the new replica (the old replica passed;
+    it passed with trtol 7 or with a 0.2 ns largest step). Fix: the short read's largest step is
+    0.2 ns. Same family as note 28.
+33. **The floating-bitline offset bench was slow** (21 to 24 s a sample at a 2 ps print step).
+    Fix: 10 ps, which gave the same offsets within 0.04 mV (nominal and three samples at slow),
+    5 to 7 s a sample.
+34. **With kickback counted, the SA offset at fast rose** to 12.0 mV sigma (50 samples; the
+    3 kOhm-source bench gave 11.0). Inside 15 mV with 3 mV of margin; no change made.
+35. **One kit delay cell was too short a write delay** (write_margin bench at sf_cold, nominal:
+    372 ps against a 155 ps flip, ratio 2.4 where the architecture asks for 3). Cause: the
+    earlier DONE (note 29) left the delay cell alone to cover the flip. Fix: two delay cells in
+    series, 753 ps; with 30 mismatch samples at sf_cold the worst flip is 181 ps and the ratio
+    at least 4.23 (make write-margin, runs/write_margin.csv).
+
+### The drawn column (part 5; signoff/column.toml, extracted)
+
+36. **Vias were not drawn**: the kit's via procedures read the box in internal units, the
+    script works in um. Fix: switch units around each call.
+37. **Metal1 spacing and width in the bitcell**: wires overran their end points and the drain
+    pads grew vertically. Fix: wires end at the centre of what they join; pads grow sideways.
+38. **Tap areas and NWell enclosure**: single-contact ties were under the minimum Activ
+    (0.122 um2) and pSD (0.25 um2) areas, and the well tie's NWell enclosure under 0.24 um.
+    Fix: 1 um tie strips and a taller well margin.
+39. **Ties too close to gates**: the precharge's well tie overlapped the PMOS pSD and gate, and
+    the write driver's substrate tie was under 0.30 um from an NFET gate. Fix: moved.
+40. **The kit's deck takes M1.e for lines wider than 0.15 um**, not the 0.3 um of its rule
+    table: dummy-to-rail joins 0.21 um from the gate tracks over more than 1 um failed once the
+    devices were widened. Fix: joins 0.12 um lower. The project's rule script keeps the rule
+    table's 0.3 um (the issue's wording); the deck's stricter value is met too.
+41. **The rule script found nothing at first**: the wide part was checked against the whole
+    layer, itself included. Fix: against the rest of the metal, and wide parts against each other.
+42. **The column bench's first writes failed at sf_cold** (all 16 cells written at once left
+    cell 0 unwritten; sequential writes with no precharge between left the undriven bitline at
+    0 V, which fought the next write: split -828 mV). A bench artefact, no circuit fault. Fix:
+    one wordline at a time with a precharge between, as the macro does.
+43. **The column row was first judged on the schematic**: the output latch, listed as a cell
+    with no layout, made signoff fall back to the schematic. Fix: the deck includes the latch's
+    schematic itself.

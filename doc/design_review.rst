@@ -30,8 +30,8 @@ netlists; **column**, `signoff run signoff/column.toml`.
        two gates, so that the replica no longer fires late either)
      - ``macro``: ``bl_split_mv`` at the far column at SAE, every corner (row bitline_split);
        ``column_read`` on the extracted column
-     - see README, Results (CI-final macro); column_read 691 mV worst at slow (column, fixed
-       0.4 ns WL to SAE, extracted)
+     - see README, Results (CI-final macro); column_read 555 mV worst at slow (column with the
+       2 um pull-ups, fixed 0.4 ns WL to SAE, extracted; 691 mV with the 1 um ones)
    * - R2
      - Writes ended by the read replica do not complete at sf_cold
      - high

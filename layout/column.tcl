@@ -1,6 +1,6 @@
 # Jarrow's column (netlist/column.sp): 16 bitcells, precharge-equalize, write driver and sense
 # amplifier, drawn by Magic in batch from the kit's device generators under the ordinary logic
-# rules. Wires are straight Metal1/Metal2/Metal3 rectangles placed by coordinates below.
+# rules. Wires are straight Metal1 to Metal4 rectangles placed by coordinates below.
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl
 #
@@ -15,7 +15,7 @@
 # bitcell
 set PD_W 0.36;  set PD_L 0.13           ;# xpd0, xpd1: pull-downs
 set PG_W 0.2;   set PG_L 0.13           ;# xpg0, xpg1: access devices
-set PU_W 0.15;  set PU_L 1.0            ;# xpu0, xpu1: pull-ups
+set PU_W 0.15;  set PU_L 2.0            ;# xpu0, xpu1: pull-ups
 # precharge
 set PRE_W 0.6;  set PRE_L 0.13          ;# xp0, xp1
 set EQ_W 0.4;   set EQ_L 0.13           ;# xeq
@@ -311,9 +311,13 @@ proc gate_to_m3 {x yg yline} {
 # a free x for a via stack between two rails a and b
 proc stackx {a b} { return [g [expr {($a + $b) / 2.0}]] }
 
-# Precharge-equalize (netlist/precharge.sp; ports BL BLB PRE_N VDD), in one NWell on VDD.
-# Row B: xp0 (BL | VDD) and xp1 (VDD | BLB) about the VDD rail, gates up to the PRE_N track;
-# row A: xeq (BL | BLB), its gate down to the same track; a well tie on VDD above.
+# Precharge-equalize (netlist/precharge.sp; ports BL BLB PRE_N VDD VNW; in the column VDD is
+# VDDL and VNW is VDD), in one NWell. Row B: xp0 (BL | src) and xp1 (src | BLB) about the VDD
+# rail's x, gates up to the PRE_N track; row A: xeq (BL | BLB), its gate down to the same track;
+# a well tie above. Two nets: the sources go up from their shared contact to a Metal3 line across
+# the width (port VDD, the column's VDDL, which the column joins to the sense amplifier's VDDL
+# line on Metal4); the well tie is on the Metal2 rail at BC(vdd) (port VNW), which starts above
+# the sources' via stack and continues into the array's VDD rail.
 array set PC {}
 proc precharge {} {
     global PRE_W PRE_L EQ_W EQ_L D BC PC MARGIN
@@ -335,9 +339,14 @@ proc precharge {} {
     hwire m1 $yA $BC(bl) $D(xeq,l) 0.16; via1 $BC(bl) $yA
     hwire m1 $yB $D(xp1,r) $BC(blb) 0.16; via1 $BC(blb) $yB
     hwire m1 $yA $D(xeq,r) $BC(blb) 0.16; via1 $BC(blb) $yA
-    # VDD: the sources joined on the VDD rail; the well tie above
-    join $yB $D(xp0,r) $D(xp1,l) [chmin xp0 xp1]; via1 $xc $yB
+    # sources: joined between xp0 and xp1, a via stack up to the source line (Metal3)
+    join $yB $D(xp0,r) $D(xp1,l) [chmin xp0 xp1]
+    via12 $xc $yB
+    hwire m3 $yB 0 $BC(w) 0.2 0
+    # the well tie above, on the well's Metal2 rail (from just under the tie to the top)
     ntap $xc $yT
+    set ynw [expr {$yT - 0.25}]
+    if {$ynw - ($yB + 0.19) < 0.21} { error "precharge: the well rail comes within 0.21 of the sources' via stack" }
     # PRE_N: gate track, a via stack left of the VDD rail, the Metal3 port line
     set xs [stackx $BC(vvl) $BC(vdd)]
     hwire m1 $yP $xs $D(xp1,x) 0.16
@@ -346,10 +355,11 @@ proc precharge {} {
     # NWell over the block, as wide as the array's
     rect nwell $BC(nwl) 0 $BC(nwr) $h
     # the rails this block uses
-    railseg $BC(bl) 0 $h; railseg $BC(blb) 0 $h; railseg $xc 0 $h
+    railseg $BC(bl) 0 $h; railseg $BC(blb) 0 $h; railseg $xc $ynw $h
     pin BL m2 $BC(bl) [expr {$h / 2.0}]; pin BLB m2 $BC(blb) [expr {$h / 2.0}]
-    pin VDD m2 $xc [expr {$h / 2.0}]; pin PRE_N m3 [expr {$BC(w) - 0.2}] $yP
-    array set PC [list h [g $h] pre_n [g $yP]]
+    pin VNW m2 $xc [expr {$h - 0.1}]; pin VDD m3 [expr {$BC(w) - 0.2}] $yB
+    pin PRE_N m3 [expr {$BC(w) - 0.2}] $yP
+    array set PC [list h [g $h] pre_n [g $yP] src [g $yB]]
 }
 
 # Write driver (netlist/write_driver.sp; ports BL BLB WEN DW DWB VVSS VSUB), NMOS on the VSS
@@ -608,8 +618,10 @@ proc sense_amp {} {
 # from the bottom, the sense amplifier, the write driver, the precharge-equalize and the 16
 # bitcells (cell 0 lowest), each block abutting the next, so that the rails each draws join.
 # The column adds the Metal2 rails that cross a block which does not use them (VVSS and VSS
-# through the precharge) and labels every port in the top cell. VSS is the substrate: every
-# substrate tie is on it.
+# through the precharge), the Metal4 line that joins the precharge's source line to the sense
+# amplifier's VDDL line (over the write driver), and labels every port in the top cell. VSS is
+# the substrate: every substrate tie is on it. VDD reaches only the bitcells and the
+# precharge's well tie; VDDL the precharge's sources and the sense amplifier.
 # ---------------------------------------------------------------------------------------------
 array set CC {}
 proc place {cell x y} {
@@ -633,6 +645,11 @@ proc column {} {
     set top [expr {$yarr + $NCELLS * $BC(h)}]
     # rails through the precharge: VVSS (array to write driver) and VSS (array to sense amplifier)
     foreach x [list $BC(vvl) $BC(vvr) $BC(vsl) $BC(vsr)] { railseg $x $ypre $yarr }
+    # VDDL: the precharge's source line down to the sense amplifier's VDDL line, on Metal4 at
+    # the VDD rail's x (a via3 on each Metal3 line, over the via2 already there)
+    set ysrc [expr {$ypre + $PC(src)}]
+    via 3 $BC(vdd) $ysrc; via 3 $BC(vdd) $SC(vddl)
+    vwire m4 $BC(vdd) $SC(vddl) $ysrc 0.2
     # ports, in the top cell, on the metal of the blocks below them
     for {set i 0} {$i < $NCELLS} {incr i} {
         set y [expr {$yarr + $i * $BC(h) + $BC(ywl) - $BC(y0)}]

@@ -73,11 +73,11 @@ xpb Y B m   VDD sg13_lv_pmos w=0.15u l=1u
 xna Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xnb Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends kp_nor2
-* OAI21: Y = not((A1 or A2) and B). The B PMOS is the wake path's (PD): 0.15u x 0.5u
+* OAI21: Y = not((A1 or A2) and B). The B PMOS is the wake path's (PD): 0.3u x 0.5u
 .subckt kp_oai21 A1 A2 B Y VDD VSS
 xp1 m  A1 VDD VDD sg13_lv_pmos w=0.15u l=2u
 xp2 Y  A2 m   VDD sg13_lv_pmos w=0.15u l=2u
-xpb Y  B  VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+xpb Y  B  VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 xn1 Y  A1 n   VSS sg13_lv_nmos w=0.3u l=0.13u
 xn2 Y  A2 n   VSS sg13_lv_nmos w=0.3u l=0.13u
 xnb n  B  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -113,16 +113,20 @@ xv0b v1 VDDL v2 VSS sg13_lv_nmos w=0.15u l=0.13u
 xv0c v2 VDDL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xv1 VB VOK1 VDD VSS kp_inv wp=0.15u lp=1u
 xv2 VOK1 VOKN VDD VSS kp_inv3n wp=0.3u lp=0.5u
-xv3 VOKN VOK VDD VSS kp_inv wp=0.15u lp=2u
+xv3 VOKN VOK VDD VSS kp_inv wp=0.15u lp=0.5u
 * wake reset: RSTN_SEQ = RST_N and VOK and SN; drives the sequencer's, the control's and the 16
 * output latches' reset pins and its wire, about 100 fF. Parked: RSTN_PRE = 1 (three NMOS in
 * series off), P2 = 0 (PMOS 0.3u x 1u off), P3 = 1 (two 0.5u NMOS in series off),
-* RSTN_SEQ = 0 (PMOS off: 1u x 1u, about 1.6 nA; it releases the reset once a wake-up, in
-* about 1 ns into 100 fF)
+* RSTN_SEQ = 0. The reset must be released before the first wake edge, 14 ns after PD falls:
+* with a 1u x 1u PMOS on VDD for the last stage it rose 16.3 ns after PD at slow and the
+* sequencer lost a cycle (wake bench: 8 bits wrong, 56.9 ns). The last stage now sits on VDDL:
+* RSTN_SEQ resets only logic on VDDL, so it need not rise before VDDL does, and a stage on VDDL
+* draws nothing from VDD in retention (its PMOS gate at VDD over a collapsed well passes
+* 0.04 nA for 3 um2 at fast); its 2u minimum-L PMOS drives the 100 fF in a fraction of a ns
 xr0 RST_N VOK SN RSTN_PRE VDD VSS kp_nand3
 xr1 RSTN_PRE RSTN_P2 VDD VSS kp_inv wp=0.3u lp=1u wn=0.3u
 xr2 RSTN_P2 RSTN_P3 VDD VSS kp_inv2n wp=1u lp=0.13u wn=0.5u
-xr3 RSTN_P3 RSTN_SEQ VDD VSS kp_inv wp=1u lp=1u wn=1u
+xr3 RSTN_P3 RSTN_SEQ VDDL VSS kp_inv wp=2u lp=0.13u wn=1u
 * park latch: I = S or (I and CLRN), CLRN = not(RSTN_SEQ and not ISO_SEQ). ISON comes from an
 * inverter on VDDL: while VDDL is down ISON = 0 and CLRN = 1, so the latch stays parked.
 * Parked: ISON = 0 (on VDDL), CLRN = 1 (NMOS stack off), IN = 0 (PMOS off), I = 1 (NMOS off)

@@ -1,7 +1,7 @@
 * write_margin: write margin of the column at one corner, one mismatch sample (design review R2)
 *
-* One column (16 bitcells, precharge-equalize, write driver, sense amplifier) with its bitline
-* wire loads, the row decoder driving its wordlines, the retention rail's footer on, the header
+* One column (16 bitcells, precharge-equalize, write driver, sense amplifier; the drawn one,
+* extracted), the row decoder driving its wordlines, the retention rail's footer on, the header
 * feeding VDDL, and the output latch as the sense amplifier's load. Cell 0 holds 0, is written
 * to 1, the bitlines are precharged again, and it is written back to 0; the wordline and WEN
 * stay up 3 ns each time, far longer than a write needs, so that the flip time is the cell's own.
@@ -9,7 +9,7 @@
 * (architecture, Timing and split: at least three times the cell's flip time at sf_cold); its
 * delay is measured here too, on the same kit cells with the control's load on their output.
 * Prints t_flip1_ps and t_flip0_ps (WL0 rising through 50% to the cell's nodes crossing),
-* t_wdly_ps (the two delay cells, 50% to 50%) and wm_ratio = t_wdly_ps / the slower flip.
+* t_wdly_ps (the three delay cells, 50% to 50%) and wm_ratio = t_wdly_ps / the slower flip.
 * Run by `make write-margin` at sf_cold with 30 mismatch samples; recorded in runs/.
 .include netlist/column.sp
 
@@ -51,33 +51,34 @@ xdec a0 a0 a0 a0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl1
 xgl 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
 xwwl0 wl0 0 cparasitic c=7f
 
-* the column, its bitline wire (as in the macro), and the sense amplifier's next stage
+* the column (drawn: signoff simulates its extraction, bitline wire included) and the sense
+* amplifier's next stage
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen dw dwb sae so sob vdd vddl vvss 0 column
-xwbl xcol.bl 0 cparasitic c=5f
-xwblb xcol.blb 0 cparasitic c=5f
 xol so sob rstn qn vddl 0 output_latch
 xlq lq qn vddb 0 sg13g2_inv_1
 
-* the control's write delay: its two kit delay cells in series, driven as in the control, into
+* the control's write delay: its three kit delay cells in series, driven as in the control, into
 * the control's END gate (o21ai) input
 vdly dlys 0 pwl(0 0 1.2n 0 1.3n {vdd})
 xbdly dlyin dlys vddb 0 sg13g2_buf_2
 xdly0 dlymid dlyin vddl 0 sg13g2_dlygate4sd3_1
-xdly1 dlyout dlymid vddl 0 sg13g2_dlygate4sd3_1
+xdly1 dlymid2 dlymid vddl 0 sg13g2_dlygate4sd3_1
+xdly2 dlyout dlymid2 vddl 0 sg13g2_dlygate4sd3_1
 xdlyl dlyl vddl dlyout vddl vddl 0 sg13g2_o21ai_1
 
 * start: cell 0 holds 0 (qb high); the other cells hold 1; the operating point solves the rest
-.ic v(xcol.xc0.qb)={vdd} v(xcol.xc1.q)={vdd} v(xcol.xc2.q)={vdd} v(xcol.xc3.q)={vdd}
-.ic v(xcol.xc4.q)={vdd} v(xcol.xc5.q)={vdd} v(xcol.xc6.q)={vdd} v(xcol.xc7.q)={vdd}
-.ic v(xcol.xc8.q)={vdd} v(xcol.xc9.q)={vdd} v(xcol.xc10.q)={vdd} v(xcol.xc11.q)={vdd}
-.ic v(xcol.xc12.q)={vdd} v(xcol.xc13.q)={vdd} v(xcol.xc14.q)={vdd} v(xcol.xc15.q)={vdd}
+* (the drawn column is simulated flat: cell r's nodes are xcR_q and xcR_qb)
+.ic v(xcol.xc0_qb)={vdd} v(xcol.xc1_q)={vdd} v(xcol.xc2_q)={vdd} v(xcol.xc3_q)={vdd}
+.ic v(xcol.xc4_q)={vdd} v(xcol.xc5_q)={vdd} v(xcol.xc6_q)={vdd} v(xcol.xc7_q)={vdd}
+.ic v(xcol.xc8_q)={vdd} v(xcol.xc9_q)={vdd} v(xcol.xc10_q)={vdd} v(xcol.xc11_q)={vdd}
+.ic v(xcol.xc12_q)={vdd} v(xcol.xc13_q)={vdd} v(xcol.xc14_q)={vdd} v(xcol.xc15_q)={vdd}
 
-.save v(wl0) v(xcol.xc0.q) v(xcol.xc0.qb) v(dlyin) v(dlyout)
+.save v(wl0) v(xcol.xc0_q) v(xcol.xc0_qb) v(dlyin) v(dlyout)
 .tran 5p 10n
 
 .control
 run
-let dq = v(xcol.xc0.q) - v(xcol.xc0.qb)
+let dq = v(xcol.xc0_q) - v(xcol.xc0_qb)
 let hv = @vdd[dc]/2
 meas tran twl1 when v(wl0)=hv rise=1
 meas tran tfl1 when dq=0 rise=1

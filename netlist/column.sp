@@ -1,7 +1,7 @@
 * column: one bit of the array, the drawn unit (architecture, Layout; layout/column.tcl): 16
 * bitcells, precharge-equalize, write driver and sense amplifier. No wire load inside: the
-* drawn column is LVS-clean against this, and its bitline wire comes from extraction; until
-* the layout is used, the estimated bitline loads sit in the level above (jarrow.sp, xwbl*).
+* drawn column is LVS-clean against this, and its bitline wire comes from extraction (every
+* bench that holds the column simulates the extracted one).
 * Ports: WL0..WL15 PRE_N WEN DW DWB SAE SO SOB VDD VDDL VVSS VSS. VDD feeds the bitcells and the
 * precharge's n-well; the precharge's source and the sense amplifier are on VDDL.
 * Cells are separate instances, so each draws its own mismatch (copies made with m share one).

@@ -43,11 +43,13 @@ xrd15 DR15 DRB15 DCLK D15 RSTN VDD VSS sg13g2_dfrbp_1
 * the pulse flop: D tied high, clocked by GCLK, reset by END or the wake reset
 xth ONE VDD VSS sg13g2_tiehi
 xp P GCLK ONE PRSTN VDD VSS sg13g2_dfrbpq_1
-* END: ENDN = not(DONE and (not WE or DONE_D)); the write delay is two 4-stage kit delay
+* END: ENDN = not(DONE and (not WE or DONE_D)); the write delay is three 4-stage kit delay
 * cells in series, at least three times the cell's flip time at sf_cold (R2): one cell gave
-* 372 ps against a 155 ps flip there (ratio 2.4, write_margin bench, nominal; design notes)
+* 372 ps against a 155 ps flip there on the schematic column, and two gave 754 ps against a
+* 313 ps flip on the extracted column (write_margin bench, nominal; design notes)
 xdw0 DONE_D0 DONE VDD VSS sg13g2_dlygate4sd3_1
-xdw1 DONE_D DONE_D0 VDD VSS sg13g2_dlygate4sd3_1
+xdw1 DONE_D1 DONE_D0 VDD VSS sg13g2_dlygate4sd3_1
+xdw2 DONE_D DONE_D1 VDD VSS sg13g2_dlygate4sd3_1
 xen ENDN WERN DONE_D DONE VDD VSS sg13g2_o21ai_1
 xpr PRSTN RSTN ENDN VDD VSS sg13g2_and2_1
 * PRE_N: 16 precharge-equalizers, the replica's and the keeper's park drain, about 50 fF

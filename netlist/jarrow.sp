@@ -5,8 +5,7 @@
 * decoder, sense amplifiers, precharge, replica, output latches and sequencer on VDDL/VSS;
 * keeper on VDD/VSS.
 * Estimated wire loads (the kit's cparasitic, which follows the cap corner) are placed here,
-* the level above each leaf; the bitline wires of each column too (xwbl*, on the column's inner
-* nets xcolN.bl and xcolN.blb), until the drawn column's extraction replaces them.
+* the level above each leaf. The column is drawn: its bitline wires come from its extraction.
 *
 * jarrow_core holds the whole macro with one VDD port for each supply branch, so that the
 * retention bench can measure each branch on its own source: VDDA the array (the bitcells and
@@ -90,40 +89,6 @@ xwa0 AR0 VSS cparasitic c=3f
 xwa1 AR1 VSS cparasitic c=3f
 xwa2 AR2 VSS cparasitic c=3f
 xwa3 AR3 VSS cparasitic c=3f
-* bitlines, inside each column: 16 cells of about 1.6 um on Metal2 at about 0.2 fF/um, plus the
-* periphery: 5 fF each (estimate; the drawn column's extraction replaces these lines)
-xwbl0 xcol0.bl VSS cparasitic c=5f
-xwblb0 xcol0.blb VSS cparasitic c=5f
-xwbl1 xcol1.bl VSS cparasitic c=5f
-xwblb1 xcol1.blb VSS cparasitic c=5f
-xwbl2 xcol2.bl VSS cparasitic c=5f
-xwblb2 xcol2.blb VSS cparasitic c=5f
-xwbl3 xcol3.bl VSS cparasitic c=5f
-xwblb3 xcol3.blb VSS cparasitic c=5f
-xwbl4 xcol4.bl VSS cparasitic c=5f
-xwblb4 xcol4.blb VSS cparasitic c=5f
-xwbl5 xcol5.bl VSS cparasitic c=5f
-xwblb5 xcol5.blb VSS cparasitic c=5f
-xwbl6 xcol6.bl VSS cparasitic c=5f
-xwblb6 xcol6.blb VSS cparasitic c=5f
-xwbl7 xcol7.bl VSS cparasitic c=5f
-xwblb7 xcol7.blb VSS cparasitic c=5f
-xwbl8 xcol8.bl VSS cparasitic c=5f
-xwblb8 xcol8.blb VSS cparasitic c=5f
-xwbl9 xcol9.bl VSS cparasitic c=5f
-xwblb9 xcol9.blb VSS cparasitic c=5f
-xwbl10 xcol10.bl VSS cparasitic c=5f
-xwblb10 xcol10.blb VSS cparasitic c=5f
-xwbl11 xcol11.bl VSS cparasitic c=5f
-xwblb11 xcol11.blb VSS cparasitic c=5f
-xwbl12 xcol12.bl VSS cparasitic c=5f
-xwblb12 xcol12.blb VSS cparasitic c=5f
-xwbl13 xcol13.bl VSS cparasitic c=5f
-xwblb13 xcol13.blb VSS cparasitic c=5f
-xwbl14 xcol14.bl VSS cparasitic c=5f
-xwblb14 xcol14.blb VSS cparasitic c=5f
-xwbl15 xcol15.bl VSS cparasitic c=5f
-xwblb15 xcol15.blb VSS cparasitic c=5f
 * wake reset to the sequencer, the pulse flop and 16 output latches: 60 um
 xwrst RSTN_SEQ VSS cparasitic c=12f
 * each column's data pair from the control block, and each QN to the keeper: about 25 um, 5 fF

@@ -73,13 +73,14 @@ def cell_state(words, dut="xdut"):
     cells metastable (all 512 nodes at mid-supply, 0.45 mA of crowbar current), and a nodeset
     is lost in gmin stepping. Only each cell's high node is set, to VDD, where its pull-up holds
     it anyway; the low node is left to the cell, so that in retention it sits at VVSS and the
-    operating point is not pulled. words[row] is the row's 16-bit content."""
+    operating point is not pulled. words[row] is the row's 16-bit content. The column is drawn and
+    benches simulate its flat extraction, where cell r's nodes are xcR_q and xcR_qb."""
     out = ["* a defined start for every bitcell: its high node at VDD"]
     for row, word in enumerate(words):
         line = ".ic"
         for b in range(P.BITS):
             node = "q" if (word >> b) & 1 else "qb"
-            line += f" v({dut + '.' if dut else ''}xcol{b}.xc{row}.{node})={{vdd}}"
+            line += f" v({dut + '.' if dut else ''}xcol{b}.xc{row}_{node})={{vdd}}"
         out.append(line)
     return out
 
@@ -156,9 +157,12 @@ def macro_lines(seq=None, name="macro"):
         "* trtol above 15) stopped this deck at node VDDL at one corner or another, or moved the",
         "* access time by about 60 ps (design notes)",
         ".options klu",
+        "* largest step 0.2 ns: a 1 ns step let the short read bench stop at node VDDL at fast on a",
+        "* clock edge after a quiet stretch; on this deck at fast the first 200 ns took the same time",
+        "* with either (569 s against 566 s; design notes)",
         ".save v(clk) v(rdy) " + " ".join(f"v({q.lower()})" for q in PINS_Q)
         + " v(xdut.sae) v(xdut.xcol15.bl) v(xdut.xcol15.blb) i(vdd)",
-        f".tran 25p {t_end:.1f}n 0 1n uic",
+        f".tran 25p {t_end:.1f}n 0 0.2n uic",
         ".control",
         "run",
         f"meas tran iavg avg i(vdd) from={r0:.1f}n to={r1:.1f}n",

@@ -201,3 +201,20 @@ the run that made them; all are from the schematic unless marked otherwise.
 43. **The column row was first judged on the schematic**: the output latch, listed as a cell
     with no layout, made signoff fall back to the schematic. Fix: the deck includes the latch's
     schematic itself.
+44. **On the extracted column the write took twice as long** (write_margin bench at sf_cold,
+    nominal: flip 313 ps writing a 1 and 218 ps writing a 0, against 155 ps on the schematic
+    column with 5 fF bitline estimates), so two delay cells (754 ps) gave a ratio of 2.4. Cause:
+    the drawn column's wiring (166 fF in all, 9 fF on BL against the 5 fF estimated) and the
+    cells' 2 um pull-ups (note 45). Fix: three kit delay cells; with 30 mismatch samples at
+    sf_cold the worst flip is 352 ps and the ratio at least 3.23 (make write-margin, extracted,
+    runs/write_margin.csv).
+45. **A read right after a write of the same cell splits less with 2 um pull-ups** (column_read
+    bench, extracted, slow: 555 mV on the far cell read 2.2 ns after its write, against 691 mV
+    with 1 um pull-ups; the near cell, written long before, 700 against 703 mV). Cause: the
+    weaker pull-up restores the written cell's high node slowly (0.81 V at the read's wordline
+    against 1.23 V), so the read's pull-down is driven less. The row (at least 100 mV) keeps a
+    wide margin; no change made, and the macro's patterns read a word 16 or more cycles after
+    writing it, so this case is measured only by column_read.
+46. **The benches' `.ic` failed on the drawn column** ("`.ic` syntax error" in the retention
+    bench): the extraction is flat, so a cell's nodes are `xc3_q`, not `xc3.q`. Fix: the bench
+    generator and the write-margin deck name them so.

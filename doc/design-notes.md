@@ -218,3 +218,42 @@ the run that made them; all are from the schematic unless marked otherwise.
 46. **The benches' `.ic` failed on the drawn column** ("`.ic` syntax error" in the retention
     bench): the extraction is flat, so a cell's nodes are `xc3_q`, not `xc3.q`. Fix: the bench
     generator and the write-margin deck name them so.
+
+### Retention (part 2; retention and hold_snm benches, schematic unless marked)
+
+47. **Attempt 1: 289.1 nA at fast** (array 251.2 nA, VVSS 501 mV, bitlines 49 mV), with the
+    precharge's source and n-well both on VDDL. Cause: the bitlines fell to the collapsed VDDL,
+    so the access devices of cells storing 1 leaked into them, and the write drivers drained
+    VVSS. Fix: the precharge's n-well on VDD (sources on VDDL): one column at fast, VVSS 0.6 V,
+    DC: 7.5 nA with bitlines at 0.13 V, against 13.9 nA with the well on VDDL and 11.8 nA with
+    everything on VDD (6.2 nA for the cells alone).
+48. **Attempt 2: 144.3 nA** (PMOS diode clamp 0.15u x 16u): met with 5.7 nA of margin.
+    **Attempt 3: 132.5 nA** with the clamp at L 32u (VVSS 727 mV at fast, 420 mV at sf_cold).
+    Why a PMOS diode: NMOS diodes and their stacks weaken faster than the cells toward slow and
+    sf_cold (three stacked minimum NMOS diodes: VVSS 0.68 V at fast, 0.74 V at slow, 0.81 V at
+    sf_cold), so VVSS would be highest where the cells have least supply (R12); a PMOS diode is
+    fast at sf, and its n-well on VDD weakens it more at 1.32 V than at 1.08 V, so VVSS is
+    highest at fast, where the current is judged. It has no loop and is not self-biased.
+49. **The first keeper drew 70 nA at fast**: 17 nA in the Q and RDY drivers' isolation PMOS,
+    10 nA in one 0.6u minimum-L PMOS, about 2 nA in each minimum NMOS. Fix: every device off in
+    retention is two or three minimum NMOS in series or a long PMOS; the Q and RDY drivers, the
+    ISO_SEQ and RDY_SEQ inverters and the wake reset's last stage sit on VDDL, clamped by the
+    keeper. 15.0 nA.
+50. **Wake at slow failed after the keeper rework** (56.9 ns, 8 bits wrong): the wake reset came
+    15.9 ns after PD, after the first wake edge; its last stage was a 1u x 1u PMOS on VDD driving
+    100 fF. Fix: that stage on VDDL with a 2u PMOS, and faster VOK and PD pull-up stages; the
+    reset now comes 7.0 to 10.6 ns after PD.
+51. **The old hold_snm was dynamic, not static**: in retention a cell answers in microseconds,
+    so 60 ns ramps read 20 to 60 mV low at fs_hot (16 us and 64 us ramps agree within 1 mV).
+    Fix: 20 us ramps in 40 steps. The hold-SNM figures of the first circuit were therefore low.
+52. **hold_snm's post-processing was noise-sensitive** (one cell read 123.6 or 145.0 mV with
+    reltol): the lobe split now gives the largest smaller lobe, and the points where the forcing
+    switches over are dropped.
+53. **hold_snm's operating point fell back to gmin stepping** in 25 of 60 samples at slow and
+    sf_cold. Fix in the CI'd deck: nodesets on the test cells and write-driver nodes. A later
+    fix (`noopiter`, every sample in about 70 iterations) is on the retention branch and was not
+    in the CI run, so it is not merged.
+54. **The benches' 1 TOhm shunts took a large share of the clamp's current at sf_cold** (R13):
+    VVSS there with no shunt 420.25 mV, with 1e15 ohm 420.23 mV, with the old 1e12 ohm 397.07 mV
+    (the shunts then carried 0.156 nA of the clamp's 0.396 nA). Fix: rshunt = 1e15 ohm; the
+    retention bench prints the shunts' estimated share (shunt_pct, at most 0.03%).

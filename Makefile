@@ -74,10 +74,22 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # What .ci/run runs: tests, the generated files, the layout, sign-off on each configuration, the pending list.
+# The configurations run side by side (the column's few minutes under the macro's corners), each
+# into its own log, printed whole once both have ended.
 ci: test check-generated layout
-	@status=0; for cfg in signoff/*.toml; do \
+	@mkdir -p build/ci; status=0; pids=""; \
+	for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$cfg || status=1; \
+	  n=$$(basename $$cfg .toml); \
+	  ( $(SIGNOFF) run $$cfg > build/ci/$$n.log 2>&1; echo $$? > build/ci/$$n.rc ) & pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	for cfg in signoff/*.toml; do \
+	  case $$cfg in *.limits.toml) continue;; esac; \
+	  n=$$(basename $$cfg .toml); \
+	  echo "== signoff run $$cfg =="; cat build/ci/$$n.log; \
+	  rc=$$(cat build/ci/$$n.rc 2>/dev/null || echo missing); \
+	  [ "$$rc" = 0 ] || { echo "== $$cfg: exit $$rc"; status=1; }; \
 	done; \
 	echo "== signoff/pending (what is not met or not built yet) =="; cat signoff/pending; \
 	exit $$status

@@ -27,8 +27,8 @@
 .param tsw=0.8n
 .param tsae=1n
 
-* the macro's logic supply (SA, output latch), its array supply (the bitlines' precharge),
-* and a separate one for the bench's drivers and loads
+* the macro's logic supply (SA, output latch, the precharge's source), its array supply (the
+* precharge's n-well), and a separate one for the bench's drivers and loads
 vdd vdd 0 {vdd}
 vda vda 0 {vdd}
 vbn vbn 0 {vdd}
@@ -38,7 +38,7 @@ vbn vbn 0 {vdd}
 * line: only their junctions and overlaps matter here), the bitline wire (5 fF)
 vpre pres 0 {vdd}
 xbpre pre_n pres vbn 0 sg13g2_buf_2
-xpre inp inn pre_n vda precharge
+xpre inp inn pre_n vdd vda precharge
 xwd inp inn 0 0 0 0 0 write_driver
 xacp inp 0 0 0 sg13_lv_nmos w=0.2u l=0.13u m=16
 xacn inn 0 0 0 sg13_lv_nmos w=0.2u l=0.13u m=16

@@ -25,9 +25,12 @@ netlists; **column**, `signoff run signoff/column.toml`.
    * - R1
      - Replica fires early: split at SAE under 100 mV at slow or sf_cold, far column
      - high
-     - RWL carries a full row's gate load and wire, RBL a real bitline's loads; K and the
+     - RWL carries a row's gate load and wire, RBL a real bitline's loads; K and the
        detector set by simulation (issue 6: K = 8, one high-threshold detector stage, SAE in
-       two gates, so that the replica no longer fires late either)
+       two gates, so that the replica no longer fires late either). Relapsed once the drawn
+       column entered the macro (14.9 mV at slow: the rows' extracted wire is 57 fF, the RWL
+       estimate was 7 fF); RWL now carries half the extracted row with a half-size driver
+       (design notes 55 to 57)
      - ``macro``: ``bl_split_mv`` at the far column at SAE, every corner (row bitline_split);
        ``column_read`` on the extracted column
      - see README, Results (CI-final macro); column_read 555 mV worst at slow (column with the

@@ -28,7 +28,7 @@ set SAN_W 2.0;  set SAN_L 0.25; set SAN_NG 2   ;# xn1, xn2: cross-coupled NMOS
 set SAP_W 0.6;  set SAP_L 0.2           ;# xp1, xp2: cross-coupled PMOS
 set SAR_W 0.4;  set SAR_L 0.13          ;# xr1, xr2: output reset
 set SAQ_W 0.3;  set SAQ_L 0.13          ;# xr3, xr4: internal-node reset
-set SAC_W 1.0;  set SAC_L 0.8           ;# xc1, xc2: p and q capacitors
+set SAC_W 0.6;  set SAC_L 0.8           ;# xc1, xc2: p and q capacitors (netlist/sense_amp.sp)
 
 # ---- layout choices ----
 set NCELLS 16                           ;# bitcells in the column

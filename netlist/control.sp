@@ -5,11 +5,12 @@
 * An access is taken at a CLK edge where CE = 1 and RDY was already 1 (R4): the core clock GCLK
 * goes through a latch-based gate (sg13g2_lgcp_1), so an enable from a flip-flop makes no runt.
 * The 16 D registers have their own gate, open on writes only (R8).
-* The pulse P: set by GCLK, ended by END. PRE_N = P (precharge off during the access); WLEN =
-* P and P delayed (rises once the address has settled, falls with P); WEN = WLEN and a write;
-* SAE = DONE on a read. END = DONE on a read, DONE delayed by a write delay on a write, so reads
-* and writes end WLEN, WEN and PRE_N from one event (R2). RSTN (the keeper's wake reset) holds
-* the pulse idle (second review, case 1).
+* The pulse P: set by GCLK, ended by END. WLEN = P and P delayed (rises once the address has
+* settled) and not END (falls with END itself, without the pulse flop's reset); PRE_N = P or P
+* delayed (precharge off during the access, back on only after the wordline has fallen);
+* WEN = WLEN and a write; SAE = DONE on a read. END = DONE on a read, DONE delayed by a write
+* delay on a write, so reads and writes end WLEN, WEN and PRE_N from one event (R2). RSTN (the
+* keeper's wake reset) holds the pulse idle (second review, case 1).
 
 .subckt control CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RDY RSTN DONE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 DRB0 DRB1 DRB2 DRB3 DRB4 DRB5 DRB6 DRB7 DRB8 DRB9 DRB10 DRB11 DRB12 DRB13 DRB14 DRB15 PRE_N WLEN WEN SAE VDD VSS
 * clock gates
@@ -52,12 +53,19 @@ xdw1 DONE_D1 DONE_D0 VDD VSS sg13g2_dlygate4sd3_1
 xdw2 DONE_D DONE_D1 VDD VSS sg13g2_dlygate4sd3_1
 xen ENDN WERN DONE_D DONE VDD VSS sg13g2_o21ai_1
 xpr PRSTN RSTN ENDN VDD VSS sg13g2_and2_1
-* PRE_N: 16 precharge-equalizers, the replica's and the keeper's park drain, about 50 fF
-xpre PRE_N P VDD VSS sg13g2_buf_8
-* WLEN: P and P delayed by one buffer, about 0.1 ns after the address registers settle
+* PRE_N: 16 precharge-equalizers, the replica's and the keeper's park drain, about 110 fF with
+* the extracted column's PRE_N wire. It rises with P but falls a delay cell after P: with
+* PRE_N = P the precharge turned on 0.6 ns before the wordline fell, against the cell pulling
+* its bitline down, in every column (short read bench on the extracted column, design notes)
+xpdl PDL P VDD VSS sg13g2_dlygate4sd1_1
+xpor PRE_NP P PDL VDD VSS sg13g2_or2_1
+xpre PRE_N PRE_NP VDD VSS sg13g2_buf_8
+* WLEN: P and P delayed by two buffers (about 0.1 ns after the address registers settle), and
+* ENDN: on a read the wordline falls 0.2 ns after DONE rather than after the pulse flop's
+* reset (0.6 ns at typical), which kept every column's low bitline discharging to 0 V
 xwd0 PD1 P VDD VSS sg13g2_buf_1
 xwd1 PD2 PD1 VDD VSS sg13g2_buf_1
-xwl WLEN P PD2 VDD VSS sg13g2_and2_2
+xwl WLEN P PD2 ENDN VDD VSS sg13g2_and3_2
 * WEN: 16 write drivers' two 0.8u gates and the wire, about 40 fF
 xwe0 WENP WLEN WER VDD VSS sg13g2_and2_1
 xwe1 WEN WENP VDD VSS sg13g2_buf_8

@@ -59,27 +59,14 @@ xol13 SO13 SOB13 RSTN_SEQ QN13 VDDL VSS output_latch
 xol14 SO14 SOB14 RSTN_SEQ QN14 VDDL VSS output_latch
 xol15 SO15 SOB15 RSTN_SEQ QN15 VDDL VSS output_latch
 * estimated wire loads, on Metal2/Metal3 at about 0.2 fF/um
-* wordlines: 16 columns of about 2.2 um, 35 um: 7 fF each
-xwwl0 WL0 VSS cparasitic c=7f
-xwwl1 WL1 VSS cparasitic c=7f
-xwwl2 WL2 VSS cparasitic c=7f
-xwwl3 WL3 VSS cparasitic c=7f
-xwwl4 WL4 VSS cparasitic c=7f
-xwwl5 WL5 VSS cparasitic c=7f
-xwwl6 WL6 VSS cparasitic c=7f
-xwwl7 WL7 VSS cparasitic c=7f
-xwwl8 WL8 VSS cparasitic c=7f
-xwwl9 WL9 VSS cparasitic c=7f
-xwwl10 WL10 VSS cparasitic c=7f
-xwwl11 WL11 VSS cparasitic c=7f
-xwwl12 WL12 VSS cparasitic c=7f
-xwwl13 WL13 VSS cparasitic c=7f
-xwwl14 WL14 VSS cparasitic c=7f
-xwwl15 WL15 VSS cparasitic c=7f
-* PRE_N, WEN, SAE run across the 16 columns and to the replica: 40 um, 8 fF each
-xwpre PRE_N VSS cparasitic c=8f
-xwwen WEN VSS cparasitic c=8f
-xwsae SAE VSS cparasitic c=8f
+* wordlines: no estimate here. Each row's wire crosses the 16 drawn columns and comes from
+* their extraction (about 3.5 fF a column, 57 fF a row); the decoder abuts the array.
+* PRE_N, WEN, SAE: their run across the 16 columns comes from the columns' extraction (3.5 to
+* 4.6 fF a column); here only the stubs from the control block to the array and the replica:
+* about 10 um, 2 fF each
+xwpre PRE_N VSS cparasitic c=2f
+xwwen WEN VSS cparasitic c=2f
+xwsae SAE VSS cparasitic c=2f
 * WLEN to the 4 predecoders and the replica: 20 um
 xwwlen WLEN VSS cparasitic c=4f
 * DONE from the replica to the control block: 20 um

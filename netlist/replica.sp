@@ -1,17 +1,17 @@
 * replica: the replica column and its DONE detector (architecture, block 3; design review R1).
 * Ports: WLEN PRE_N DONE VDDL VSS. All of it is on the logic domain VDDL and VSS: the replica
 * keeps no data, so it sits behind the header and draws nothing in retention.
-* RWL is driven from WLEN through copies of a row's last two gates (the row decoder's NAND2 and
-* wordline driver, same sizes) and carries a full row's gate load: the replica cells' access
-* gates plus dummy access gates, 32 in all, and a row's wire (at the top). RBL carries a real
-* bitline's loads: 16 cells' access drains, a precharge-equalize, a write driver's drains, a
-* sense-amplifier input gate, and a bitline's wire.
-* Timing (short read bench, schematic, nominal models): RWL leads a row's WL by the
+* RWL is driven from WLEN through a copy of a row's NAND2 and a half-size copy of its wordline
+* driver, and carries half a row's load: the 8 replica cells' 16 access gates and half a drawn
+* row's extracted wire (28.5 fF of 57 fF), so that it rises and falls as a row's WL does. RBL
+* carries a real bitline's loads: 16 cells' access drains, a precharge-equalize, a write
+* driver's drains, a sense-amplifier input gate, and the drawn bitline's extracted wire.
+* Timing (short read bench, extracted column, nominal models): RWL leads a row's WL by the
 * predecoder's two gates; K = 8 replica cells, each with q tied low, pull RBL down about
 * K times faster than a cell pulls its bitline, and the one-stage detector raises DONE once RBL
-* has fallen by about a PMOS threshold (to about 0.35 V at slow), near WL 50%. The control's
-* two SAE gates (0.22 to 0.27 ns at slow and sf_cold) then set most of WL-to-SAE: the split
-* at SAE is about 0.4 V at slow and sf_cold. The first cut (K = 4, RWL through all four row
+* has fallen by about a PMOS threshold, near WL 50%. The control's two SAE gates then set most
+* of WL-to-SAE (0.27 ns at typical, 0.52 at slow): the far column's split at SAE is 404, 384
+* and 333 mV at typical, slow and sf_cold. The first cut (K = 4, RWL through all four row
 * gates, a three-stage detector, a four-inversion SAE path) gave 0.95 V (design notes).
 .subckt rp_inv A Y VDD VSS wp=0.6u wn=0.3u
 xp Y A VDD VDD sg13_lv_pmos w=wp l=0.13u
@@ -48,12 +48,15 @@ xpu0 q   VDD VDD VDD sg13_lv_pmos w=0.15u l=1u
 xpu1 VDD q   VDD VDD sg13_lv_pmos w=0.15u l=1u
 .ends rep_cell
 .subckt replica WLEN PRE_N DONE VDDL VSS
-* RWL path: the row driver's gates (NAND2 and the 1.5u/0.6u wordline driver), fed by WLEN.
+* RWL path: the row driver's gates (NAND2 and a half-size wordline driver), fed by WLEN.
 * The row decoder's predecode pair (NAND3 and inverter) is left out, so that RWL rises about
 * two gate delays before a row's WL: the detector and SAE's two gates after RBL then end
 * closer to WL (design notes)
+* Half the row driver (0.75u/0.6u against 1.5u/1.2u) into half a row's load: the full copy
+* charged a whole row's 70 fF again on every access, about 8 fC more than the half (read
+* current, short read bench on the extracted column, design notes)
 xr2 WLEN VDDL RWLN VDDL VSS rp_nand2
-xr3 RWLN RWL VDDL VSS rp_inv wp=1.5u wn=0.6u
+xr3 RWLN RWL VDDL VSS rp_inv wp=0.75u wn=0.6u
 * K = 8 active replica cells (sets the split at sense enable: R1, tuned by simulation)
 xa0 RBL RBLB RWL VDDL VSS VSS rep_cell
 xa1 RBL RBLB RWL VDDL VSS VSS rep_cell
@@ -72,10 +75,11 @@ xi4 RBL RBLB VSS VDDL VSS VSS rep_cell
 xi5 RBL RBLB VSS VDDL VSS VSS rep_cell
 xi6 RBL RBLB VSS VDDL VSS VSS rep_cell
 xi7 RBL RBLB VSS VDDL VSS VSS rep_cell
-* the rest of a row's gate load: 16 access gates (the active cells give 16 of 32)
-xgl VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u m=16
-* RWL wire: a row's, 16 columns of about 2.2 um: 7 fF
-xwrwl RWL VSS cparasitic c=7f
+* RWL wire: half a drawn row's, from the column's extraction (3.54 fF a column, of which
+* 2.1 fF to the cells' qb nodes, taken here to VSS): 8 x 3.54 = 28.5 fF. With the first
+* estimate (7 fF for a whole row) against the extracted rows' 57 fF, the replica fired before
+* the wordline had risen and the far column split 14.9 mV at slow in the macro (design notes)
+xwrwl RWL VSS cparasitic c=28.5f
 * RBL loads as a real bitline's: precharge-equalize, write driver (idle), sense-amplifier input
 * the precharge-equalize's devices and sizes (its gate on the replica's PRE_NR)
 xpp0 RBL  PRE_NR VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u
@@ -88,9 +92,10 @@ xwn2 RBLB VSS wn1 VSS sg13_lv_nmos w=0.8u l=0.13u
 xwn3 wn1  VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 xsal VSS RBL VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2
 xsalb VSS RBLB VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2
-* bitline wire, as a column's (16 cells of about 1.6 um, 0.2 fF/um on Metal2): 5 fF
-xwr RBL VSS cparasitic c=5f
-xwrb RBLB VSS cparasitic c=5f
+* bitline wire, as the drawn column's extracted bitlines (9.5 and 8.8 fF; the first estimate
+* was 5 fF)
+xwr RBL VSS cparasitic c=9.5f
+xwrb RBLB VSS cparasitic c=9.5f
 * replica precharge: PRE_NR rises with PRE_N but falls about 0.4 ns after it, so that DONE
 * (and the sense enable it makes) stays up while the sense amplifiers resolve and the output
 * latches take the result

@@ -49,39 +49,41 @@ xpb2 A2N A3 PBN2 VDD VSS rd_nand2
 xpbi2 PBN2 PB2 VDD VSS rd_inv wp=1.2u wn=0.6u
 xpb3 A2 A3 PBN3 VDD VSS rd_nand2
 xpbi3 PBN3 PB3 VDD VSS rd_inv wp=1.2u wn=0.6u
-* rows: NAND2 and a wordline driver sized for 32 access gates and about 35 um of wire
-* (about 10 fF): 1.5u/0.6u rises the wordline in about 60 ps at typical; the 0.6u NMOS
-* must not be so strong that the keeper's park devices cannot hold a row during power-up
+* rows: NAND2 and a wordline driver for 32 access gates and the drawn row's wire (57 fF
+* extracted, 70 fF in all). PMOS 1.5u: the keeper's 0.6u park devices must hold a row against
+* a half-powered driver during the VDDL ramp, so it stays. NMOS 1.2u (was 0.6u, sized for a
+* 10 fF estimate): the wordline's fall ends the read, and with 0.6u it took 0.44 ns from WLEN
+* while the low bitline went on discharging to 0 V (design notes)
 xrn0 PA0 PB0 WLN0 VDD VSS rd_nand2
-xwd0 WLN0 WL0 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd0 WLN0 WL0 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn1 PA1 PB0 WLN1 VDD VSS rd_nand2
-xwd1 WLN1 WL1 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd1 WLN1 WL1 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn2 PA2 PB0 WLN2 VDD VSS rd_nand2
-xwd2 WLN2 WL2 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd2 WLN2 WL2 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn3 PA3 PB0 WLN3 VDD VSS rd_nand2
-xwd3 WLN3 WL3 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd3 WLN3 WL3 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn4 PA0 PB1 WLN4 VDD VSS rd_nand2
-xwd4 WLN4 WL4 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd4 WLN4 WL4 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn5 PA1 PB1 WLN5 VDD VSS rd_nand2
-xwd5 WLN5 WL5 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd5 WLN5 WL5 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn6 PA2 PB1 WLN6 VDD VSS rd_nand2
-xwd6 WLN6 WL6 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd6 WLN6 WL6 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn7 PA3 PB1 WLN7 VDD VSS rd_nand2
-xwd7 WLN7 WL7 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd7 WLN7 WL7 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn8 PA0 PB2 WLN8 VDD VSS rd_nand2
-xwd8 WLN8 WL8 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd8 WLN8 WL8 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn9 PA1 PB2 WLN9 VDD VSS rd_nand2
-xwd9 WLN9 WL9 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd9 WLN9 WL9 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn10 PA2 PB2 WLN10 VDD VSS rd_nand2
-xwd10 WLN10 WL10 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd10 WLN10 WL10 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn11 PA3 PB2 WLN11 VDD VSS rd_nand2
-xwd11 WLN11 WL11 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd11 WLN11 WL11 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn12 PA0 PB3 WLN12 VDD VSS rd_nand2
-xwd12 WLN12 WL12 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd12 WLN12 WL12 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn13 PA1 PB3 WLN13 VDD VSS rd_nand2
-xwd13 WLN13 WL13 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd13 WLN13 WL13 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn14 PA2 PB3 WLN14 VDD VSS rd_nand2
-xwd14 WLN14 WL14 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd14 WLN14 WL14 VDD VSS rd_inv wp=1.5u wn=1.2u
 xrn15 PA3 PB3 WLN15 VDD VSS rd_nand2
-xwd15 WLN15 WL15 VDD VSS rd_inv wp=1.5u wn=0.6u
+xwd15 WLN15 WL15 VDD VSS rd_inv wp=1.5u wn=1.2u
 .ends row_decoder

@@ -40,9 +40,12 @@ xr2 SO SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 * internal-node reset: 0.3 um brings p and q (with xc1, xc2) back to 95% in 0.67 ns at slow
 xr3 p SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xr4 q SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-* p and q capacitors: NMOS gates, 1 um x 0.8 um, about 10 fF while p is above 0.8 V, which is
-* when the input's lead is built; they cost about 18 fC a decision at typ (with the output
-* latch, 66 fC against 48 fC without them)
-xc1 VSS p VSS VSS sg13_lv_nmos w=1u l=0.8u
-xc2 VSS q VSS VSS sg13_lv_nmos w=1u l=0.8u
+* p and q capacitors: NMOS gates, 0.6 um x 0.8 um, about 6 fF while p is above 0.8 V, which is
+* when the input's lead is built. At 1 um they cost about 18 fC a decision at typ (with the
+* output latch, 66 fC against 48 fC without them), 16 decisions a read, and the read current
+* was over its limit; at 0.6 um the offset sigma (sa_offset, 50 samples) is 10.3, 10.1, 13.2,
+* 8.9 and 11.2 mV at typ, slow, fast, sf_cold and fs_hot (at 1 um: 9.5, 9.4, 12.0, 8.3, 10.3;
+* at 0.5 um, 10.6 at typ and 13.7 at fast)
+xc1 VSS p VSS VSS sg13_lv_nmos w=0.6u l=0.8u
+xc2 VSS q VSS VSS sg13_lv_nmos w=0.6u l=0.8u
 .ends sense_amp

@@ -257,3 +257,44 @@ the run that made them; all are from the schematic unless marked otherwise.
     VVSS there with no shunt 420.25 mV, with 1e15 ohm 420.23 mV, with the old 1e12 ohm 397.07 mV
     (the shunts then carried 0.156 nA of the clamp's 0.396 nA). Fix: rshunt = 1e15 ohm; the
     retention bench prints the shunts' estimated share (shunt_pct, at most 0.03%).
+
+### The extracted column inside the macro (part 5; short read bench on the extracted column)
+
+Figures in this section come from the short read bench (`read_short`, one write and two reads)
+run by hand with the extracted column (`signoff sim signoff/column.toml column_read --corner typ`
+wrote the extraction) in place of the column's schematic, nominal models, unless marked.
+
+55. **The far column split 14.9 mV at slow in the macro** (clean-clone CI of commit a35a11f;
+    5 corners 14.9 to 86.8 mV): the replica fired before the wordline had risen (R1 again).
+    Cause: the drawn column's extraction gives each wordline 3.54 fF a column (2.1 fF of it to
+    the cells' qb nodes), 57 fF a row against the 7 fF estimate that the replica's RWL still
+    carried; the row's WL got slower, RWL did not. Fix: RWL carries the extracted row's load
+    (first a whole row, then half a row with a half-size driver, note 57), RBL the extracted
+    bitline's 9.5 fF, and the macro's own 7 fF wordline estimates are gone (they counted the
+    wire twice). Split at typ, slow, sf_cold: 472, 438, 399 mV with the whole-row copy.
+56. **Read current 261.6 uA at typ, limit 250** (same CI run; 260.7 in the short read). The
+    logic domain droops to 0.96 V during a read at typ (the header's 2 pF decap gives the
+    charge, the header puts it back over the rest of the cycle), so the current's time profile
+    says little; charge per read cycle, 2.57 pC, was split by estimate: sense amplifiers and
+    output latches about 1.06 pC (16 x 66 fC), bitlines about 0.47 pC (each column's low
+    bitline went all the way to 0.02 V, and the SA input pair's kickback dips the high one by
+    0.3 V), SAE and PRE_N about 0.33 pC, WL and RWL about 0.17 pC, the clock with CE low
+    0.17 pC. Two faults showed in the waveforms at typ: PRE_N fell 0.6 ns before the wordline,
+    so every column's precharge fought its cell; and the wordline fell 0.68 ns after DONE
+    (o21ai, the pulse flop's reset, AND2, and a decoder whose 0.6u driver NMOS was sized for
+    10 fF, not 70).
+57. **Attempts on the read current** (i_read at typ, short read bench, extracted column):
+    whole-row replica 269.8 uA; wordline drivers 3u/1.2u 269.5; WLEN gated by ENDN and PRE_N
+    falling a delay cell after P 257.5 (split 492/431/399 mV typ/slow/sf_cold); K = 12 replica
+    cells 256.6 (no gain); WLEN at the row gates instead of the predecoder 257.1 (RWL lost its
+    lead, split 680 mV); half-row replica with a half-size driver 252.9; then the row driver
+    back to a 1.5u PMOS (the keeper's park devices hold a row against it during the VDDL ramp)
+    with a 1.2u NMOS, and the SA's p and q capacitors at 0.6 um (offset sigma 13.2 mV at fast,
+    limit 15; 0.5 um gave 13.7): **241.4 uA**, split 404/384/333 mV, access 1.90 ns at typ and
+    3.47 ns at slow, no read errors. The importance-sampling record in runs/yield.csv was made
+    at the earlier timing (WL fall 1.36 ns after SAE; now 0.42 ns) and was not run again.
+58. **sa_offset: all 250 runs stopped in the CI run of commit a35a11f**: the bench still
+    instantiated the precharge with its old four ports after the precharge gained its n-well
+    port (VNW, on the array supply). Fix: the bench gives the precharge's source the logic
+    supply and its n-well the array supply, as the column does; 9.49 mV at typ with the 1 um
+    capacitors, as before (`signoff sim`, 50 samples).

@@ -67,8 +67,12 @@ write-margin: setup
 	$(PYTHON) scripts/record_sim.py write_margin sf_cold build/signoff/jarrow.sim.write_margin/spec runs/write_margin.csv
 
 # Importance sampling on the schematic column; appends its record to runs/yield.csv.
-yield: setup
-	$(PYTHON) scripts/yield.py --vdd $(VDD) --corner $(CORNER) --workers $(or $(WORKERS),2) $(if $(MAX_SIMS),--max-sims $(MAX_SIMS))
+# The design's timing comes from a short read of the whole macro with the drawn column's
+# extraction, which signoff writes when it simulates the column (column_read at typ, a minute).
+yield: setup layout
+	$(SIGNOFF) sim signoff/column.toml column_read --corner typ -j 1 --out build/yield/extract > build/yield_extract.log 2>&1 \
+	  || { tail -20 build/yield_extract.log; exit 1; }
+	$(PYTHON) scripts/yield.py --vdd $(VDD) --corner $(CORNER) --workers $(or $(WORKERS),2) --column build/yield/extract/netlists/column.spice $(if $(MAX_SIMS),--max-sims $(MAX_SIMS))
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -50,9 +50,14 @@ def project_options() -> tuple[list[str], str]:
     return files, cfg.get("spice", {}).get("options", "method=gear reltol=1e-4")
 
 
-def header(c: dict, vdd: float | None = None) -> str:
-    """Nominal corner header for the whole macro, as signoff writes one for a deck."""
+def header(c: dict, vdd: float | None = None, column: Path | None = None) -> str:
+    """Nominal corner header for the whole macro, as signoff writes one for a deck. With
+    `column`, the drawn column's extracted netlist stands in for the column's schematic (which
+    has no wire: its bitline and wordline wires come only from the extraction)."""
     files, options = project_options()
+    if column is not None:
+        files = [str(Path(column).resolve()) if Path(f).name == "column.sp" else f
+                 for f in files]
     v = c["vdd"] if vdd is None else vdd
     return "\n".join([
         f"* nominal models, corner {c['name']}: process {c['process']}, {v} V, {c['temp']} C",
@@ -67,11 +72,19 @@ def header(c: dict, vdd: float | None = None) -> str:
         ""])
 
 
-def deck(c: dict, vdd: float | None = None, bench: Path = BENCH) -> str:
+def deck(c: dict, vdd: float | None = None, bench: Path = BENCH,
+         column: Path | None = None) -> str:
     lines = Path(bench).read_text().splitlines()
-    body = [re.sub(r"^\.include\s+(netlist/\S+)", lambda m: f".include {ROOT / m.group(1)}", s)
-            for s in lines[1:]]
-    return "\n".join([lines[0], header(c, vdd), *body, ""])
+    body = []
+    for s in lines[1:]:
+        if column is not None and re.match(r"^\.include\s+netlist/column\.sp", s):
+            continue                      # the extracted column comes in the header
+        s = re.sub(r"^\.include\s+(netlist/\S+)", lambda m: f".include {ROOT / m.group(1)}", s)
+        if column is not None:
+            # a cell's nodes in the extraction are xcR_q and xcR_qb, flat in the column
+            s = re.sub(r"(xcol\d+)\.(xc\d+)\.(qb?)\b", r"\1.\2_\3", s)
+        body.append(s)
+    return "\n".join([lines[0], header(c, vdd, column), *body, ""])
 
 
 @dataclass
@@ -81,6 +94,7 @@ class ReadTiming:
     figures: dict[str, float]
     wall_s: float
     run_dir: Path
+    column: Path | None = None
 
     @property
     def t_wl_sae(self) -> float:
@@ -93,7 +107,8 @@ class ReadTiming:
         return 1e-9 * max(self.figures[f"t_sae_wloff_ns_{r}"] for r in READS)
 
     def source(self) -> str:
-        return (f"bench/read_short.sp at {self.corner}, {self.vdd} V, nominal models, schematic, "
+        col = "extracted column" if self.column else "schematic column (no wire)"
+        return (f"bench/read_short.sp at {self.corner}, {self.vdd} V, nominal models, {col}, "
                 f"in this command ({self.run_dir}): WL-SAE {self.t_wl_sae * 1e9:.4f} ns, "
                 f"SAE to WL fall {self.t_sae_wloff * 1e9:.4f} ns, split "
                 f"{self.figures['bl_split_mv']:.1f} mV, errors {self.figures['errors']:.0f}")
@@ -116,13 +131,16 @@ NEEDED = [f"{k}_{r}" for r in READS for k in ("t_wl_sae_ns", "t_sae_wloff_ns", "
 
 
 def run(corner_name: str, run_dir: Path, vdd: float | None = None,
-        bench: Path = BENCH, require_correct: bool = True) -> ReadTiming:
+        bench: Path = BENCH, require_correct: bool = True,
+        column: Path | None = None) -> ReadTiming:
     c = corner(corner_name)
     v = float(c["vdd"] if vdd is None else vdd)
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(spiceinit() + "set norefvalue\n")
-    (run_dir / "run.sp").write_text(deck(c, v, bench))
+    if column is not None and not Path(column).is_file():
+        raise GarbledResult(f"read_short: no extracted column at {column}")
+    (run_dir / "run.sp").write_text(deck(c, v, bench, column))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(run_dir), OMP_NUM_THREADS="1")
     t0 = time.time()
     with open(run_dir / "run.log", "w") as out:
@@ -138,4 +156,4 @@ def run(corner_name: str, run_dir: Path, vdd: float | None = None,
     if require_correct and figs["errors"] != 0:
         raise GarbledResult(f"read_short at {corner_name}: {figs['errors']:.0f} bits read "
                             "wrong: the design does not read, so it has no read timing")
-    return ReadTiming(corner_name, v, figs, wall, run_dir)
+    return ReadTiming(corner_name, v, figs, wall, run_dir, column)

@@ -59,10 +59,12 @@ def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("corners", nargs="*", default=["slow"])
     ap.add_argument("--plot", type=Path, default=None)
+    ap.add_argument("--column", type=Path, default=None,
+                    help="the drawn column's extracted netlist (else the schematic, no wire)")
     a = ap.parse_args(argv)
     for c in a.corners:
         t0 = time.time()
-        r = run(c, ROOT / "build" / "read_short" / c, require_correct=False)
+        r = run(c, ROOT / "build" / "read_short" / c, require_correct=False, column=a.column)
         figs = " ".join(f"{k}={r.figures[k]:.4g}" for k in KEYS if k in r.figures)
         print(f"{c}: {figs} wall_s={time.time() - t0:.0f}", flush=True)
     if a.plot:

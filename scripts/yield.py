@@ -85,6 +85,10 @@ def main(argv=None) -> int:
     ap.add_argument("--workers", type=int, default=8)
     ap.add_argument("--row", type=int, default=0)
     ap.add_argument("--stored", type=int, default=0, choices=(0, 1))
+    ap.add_argument("--column", type=Path, default=None,
+                    help="the drawn column's extracted netlist for the short read (make yield "
+                         "gets one from signoff sim); without it the short read uses the "
+                         "column's schematic, which has no wire")
     ap.add_argument("--record", default=None,
                     help="record file (.csv appends a row, .json writes one record)")
     a = ap.parse_args(argv)
@@ -127,7 +131,7 @@ def main(argv=None) -> int:
         # the design's read timing at this corner, in this command
         print(f"yield: the short read (bench/read_short.sp) at {corner}, {vdd} V for the "
               "design's timing", file=sys.stderr, flush=True)
-        rt = readtiming.run(corner, run_dir / "read_short", vdd=vdd)
+        rt = readtiming.run(corner, run_dir / "read_short", vdd=vdd, column=a.column)
         rec.update({"design_wl_sae_ns": round(rt.t_wl_sae * 1e9, 4),
                     "wl_off_ns": round(rt.t_sae_wloff * 1e9, 4),
                     "design_split_mv": round(rt.figures["bl_split_mv"], 1),

@@ -156,8 +156,10 @@ def test_crash_marks_the_rest_aborted_and_a_clean_exit_does_not():
 def test_evaluator_on_standin_column(tmp_path):
     """Nominal read right, a read with a dead access device and a skewed SA wrong; a wrong
     instance path raises. Needs ngspice: a missing simulator is a failure, not a skip."""
+    # WL to SAE 150 ps: the evaluator's wordline carries the drawn row's extracted wire (57 fF);
+    # 100 ps was chosen for the first 7 fF estimate, when the wordline rose sooner
     ev = C.ColumnEvaluator(C.build_header("tt", 25, 1.2), [STANDIN], 1.2, tmp_path / "run",
-                           timing=C.Timing(t_lim=100e-12, t_resolve=150e-12), workers=2)
+                           timing=C.Timing(t_lim=150e-12, t_resolve=200e-12), workers=2)
     assert ev.dim == 114
     ev.calibrate()
     assert ev.nominal_margin > 0.3

@@ -85,8 +85,10 @@ def test_old_record_is_rewritten_under_todays_columns(tmp_path):
 
 def test_evaluator_places_the_wl_fall(tmp_path):
     """Needs ngspice: a missing simulator is a failure, not a skip."""
+    # WL to SAE 150 ps: the evaluator's wordline carries the drawn row's extracted wire (57 fF);
+    # 100 ps was chosen for the first 7 fF estimate, when the wordline rose sooner
     ev = C.ColumnEvaluator(C.build_header("tt", 25, 1.2), [STANDIN], 1.2, tmp_path / "run",
-                           timing=C.Timing(t_lim=100e-12, t_resolve=150e-12,
+                           timing=C.Timing(t_lim=150e-12, t_resolve=200e-12,
                                            t_wl_off=400e-12), workers=1)
     ev.calibrate()
     assert abs(ev.wl_off_measured - 400e-12) < 0.5e-12

@@ -47,9 +47,10 @@ xbrst rstn rsts vddb 0 sg13g2_buf_2
 
 * the row decoder (address 0), its wordlines on the column
 xdec a0 a0 a0 a0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddl 0 row_decoder
-* the other 15 columns' access gates on WL0 and the wordline's wire (as in the macro)
+* the other 15 columns' access gates on WL0 and their wordline wire as drawn (3.54 fF a
+* column extracted, 53 fF for 15; the drawn column here brings its own)
 xgl 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30
-xwwl0 wl0 0 cparasitic c=7f
+xwwl0 wl0 0 cparasitic c=53f
 
 * the column (drawn: signoff simulates its extraction, bitline wire included) and the sense
 * amplifier's next stage

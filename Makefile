@@ -24,12 +24,13 @@ check-generated:
 	$(PYTHON) scripts/gen_benches.py --check
 	$(PYTHON) scripts/gen_seq.py --check
 
-# The main job: write and read checkerboard and inverse through the whole macro at typical.
-typ: setup
+# The main job: write and read checkerboard and inverse through the whole macro at typical
+# (the drawn column built first: the macro simulates its extraction).
+typ: setup layout
 	$(SIGNOFF) sim $(CONFIG) macro --corner typ
 
 # The same at every corner, and the mismatch runs (recorded under runs/ by hand).
-corners: setup
+corners: setup layout
 	for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) macro --corner $$c || exit 1; done
 	for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) sa_offset --corner $$c --samples 50 || exit 1; done
 	for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) hold_snm --corner $$c --samples 30 || exit 1; done

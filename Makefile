@@ -8,7 +8,7 @@ VDD ?= 1.08
 CORNER ?= slow
 CORNERS := typ slow fast sf_cold fs_hot
 
-.PHONY: all setup benches check-generated typ corners seq model layout layout-png column yield yield-mc write-margin test ci clean
+.PHONY: all setup benches check-generated typ corners seq model layout layout-png column yield yield-mc write-margin crossings test ci clean
 
 all: typ
 
@@ -65,6 +65,12 @@ column: layout
 write-margin: setup
 	$(SIGNOFF) sim $(CONFIG) write_margin --corner sf_cold --samples 30 | tee build/write_margin.log
 	$(PYTHON) scripts/record_sim.py write_margin sf_cold build/signoff/jarrow.sim.write_margin/spec runs/write_margin.csv
+
+# The crossings table (not in CI): each block's shortest bench once at the crossings of the
+# specification's ranges that the locked corners leave out (scripts/crossings.toml), two
+# workers under build/crossings/; writes runs/crossings.csv. About 65 core-minutes.
+crossings: setup layout
+	$(PYTHON) scripts/crossings.py $(foreach o,$(ONLY),--only $(o))
 
 # Importance sampling on the schematic column; appends its record to runs/yield.csv.
 yield: setup

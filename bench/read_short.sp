@@ -28,8 +28,11 @@
 .include netlist/jarrow.sp
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
+* the macro as jarrow_core with its three supply branches on the one VDD, as the jarrow
+* wrapper ties them (as the macro bench does), so that probe paths and .ic read xdut.*: with
+* the wrapper they would be xdut.xcore.*, and every .ic and measure missed its node
 xdut CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 PD RST_N
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY vdd 0 jarrow
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY vdd vdd vdd 0 jarrow_core
 
 * inputs: PWL sources through kit buffers on the bench's own supply vddb (real edges, real
 * source impedance); the macro's VDD carries only the macro. Changes at 10k ns, 0.1 ns edges.

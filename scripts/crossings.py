@@ -56,6 +56,14 @@ WAKE_AT = ("ss_cold", "ff_lowv_hot")
 # the retention and wake benches with 1e13 ohm shunts (scripts/crossings.toml), where the
 # benches as committed find no operating point; they run there as well
 SHUNT13_AT = ("ss_cold",)
+# jobs that the table does not run, with the reason: each is a failed line, never a pass
+NOT_RUN = {
+    ("ss_cold", "retention"): (
+        "not run here: in a trial run before this table (signoff sim, same commit's bench) "
+        "the operating point was not found: dynamic and true gmin stepping and source stepping "
+        "failed, and ngspice's transient operating point ran 18 min (1083 s of one core) "
+        "without an answer until stopped by hand; the 1e13 ohm shunt variant is the next line"),
+}
 SHUNT13_NOTE = ("the committed bench with 1e13 ohm shunts for its 1e15 ohm ones, where the "
                 "committed bench found no operating point (its own line)")
 # longest first, so that the two workers end together
@@ -243,7 +251,7 @@ def column_of(job: Job) -> str:
     runs = sorted((job.folder / "spec" / job.bench).glob(f"{job.crossing}*/cells.spice")) \
         if job.folder else []
     if not runs:
-        return "unknown (no run)"
+        return "none: not run"
     text = runs[0].read_text(errors="replace")
     if ".subckt column " not in text:
         return "none (schematics of the blocks it holds)"
@@ -256,6 +264,9 @@ def run_job(job: Job, worker: int) -> None:
     wdir = ROOT / BUILD / f"w{worker}"
     wdir.mkdir(parents=True, exist_ok=True)
     job.folder = wdir / f"{job.crossing}.{job.bench}"
+    if (job.crossing, job.bench) in NOT_RUN:
+        job.notes.append(NOT_RUN[(job.crossing, job.bench)])
+        return
     if job.folder.exists():
         shutil.rmtree(job.folder)
     cmd = [SIGNOFF, "sim", str(CONFIG), job.bench, "--corner", job.crossing, "-j", "1",
@@ -284,7 +295,8 @@ def line(job: Job, cross: dict, locked, specs, stamp: str) -> dict:
         "column": column_of(job),
         "figures": " ".join(f"{k}={v:.5g}" for k, v in job.figures.items()),
         "rows": "; ".join(rows), "verdict": verdict, "wall_s": f"{job.wall_s:.0f}",
-        "run": f"{stamp}, {job.folder.relative_to(ROOT) if job.folder else '-'}",
+        "run": f"{stamp}, " + (str(job.folder.relative_to(ROOT))
+                               if job.folder and job.folder.exists() else "not run"),
         "note": " | ".join(([SHUNT13_NOTE] if job.bench.endswith("_rshunt13") else [])
                            + job.notes)[:600],
     }

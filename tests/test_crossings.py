@@ -120,3 +120,12 @@ def test_only_selects_jobs():
     assert [(j.crossing, j.bench) for j in jobs][0] == ("ss_cold", "wake")
     assert sum(j.bench == "hold_snm" for j in jobs) == len(names)
     assert all(j.crossing in X.WAKE_AT for j in X.plan([":wake"], names))
+
+
+def test_a_job_not_run_is_a_failed_line():
+    locked, specs = X.limits()
+    j = X.Job("ss_cold", "retention", 0)
+    X.run_job(j, 0)                                # in NOT_RUN: no simulation
+    line = X.line(j, X.crossings()["ss_cold"], locked, specs, "test")
+    assert line["verdict"] == "failed" and line["run"] == "test, not run"
+    assert line["note"].startswith("not run here")

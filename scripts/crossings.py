@@ -31,6 +31,7 @@ from __future__ import annotations
 import argparse
 import csv
 import datetime
+import fcntl
 import os
 import queue
 import re
@@ -334,6 +335,9 @@ def main(argv) -> int:
     ap.add_argument("--only", action="append", default=[],
                     help="CROSSING, CROSSING:BENCH or :BENCH (repeatable)")
     ap.add_argument("--workers", type=int, default=2, choices=(1, 2))
+    ap.add_argument("--first-worker", type=int, default=0,
+                    help="number of the first worker's folder (wN), for a second command "
+                         "run beside a first one with --workers 1")
     a = ap.parse_args(argv)
     cross = crossings()
     locked, specs = limits()
@@ -362,7 +366,8 @@ def main(argv) -> int:
                 print(f"  {j.crossing} {j.bench}: {figs or 'no figures'} "
                       f"(exit {j.rc}, {j.wall_s:.0f} s)", flush=True)
 
-    threads = [threading.Thread(target=worker, args=(n,)) for n in range(a.workers)]
+    threads = [threading.Thread(target=worker, args=(a.first_worker + n,))
+               for n in range(a.workers)]
     for t in threads:
         t.start()
     for t in threads:
@@ -370,19 +375,22 @@ def main(argv) -> int:
 
     new = {(j.crossing, j.bench): line(j, cross[j.crossing], locked, specs, stamp)
            for j in jobs}
-    old = []
-    if (ROOT / RECORD).exists() and a.only:
-        with open(ROOT / RECORD, newline="") as f:
-            old = [r for r in csv.DictReader(f) if (r["crossing"], r["bench"]) not in new]
-    order = {c: i for i, c in enumerate(cross)}
-    rows = sorted(old + list(new.values()),
-                  key=lambda r: (order.get(r["crossing"], 99), BENCHES.index(r["bench"])
-                                 if r["bench"] in BENCHES else 99))
     (ROOT / RECORD).parent.mkdir(exist_ok=True)
-    with open(ROOT / RECORD, "w", newline="") as f:
-        w = csv.DictWriter(f, fieldnames=FIELDS)
-        w.writeheader()
-        w.writerows(rows)
+    # two commands side by side each merge their lines into the record under a lock
+    with open(ROOT / BUILD / "record.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        old = []
+        if (ROOT / RECORD).exists() and a.only:
+            with open(ROOT / RECORD, newline="") as f:
+                old = [r for r in csv.DictReader(f) if (r["crossing"], r["bench"]) not in new]
+        order = {c: i for i, c in enumerate(cross)}
+        rows = sorted(old + list(new.values()),
+                      key=lambda r: (order.get(r["crossing"], 99), BENCHES.index(r["bench"])
+                                     if r["bench"] in BENCHES else 99))
+        with open(ROOT / RECORD, "w", newline="") as f:
+            w = csv.DictWriter(f, fieldnames=FIELDS)
+            w.writeheader()
+            w.writerows(rows)
     bad = [r for r in new.values() if r["verdict"] in ("failed", "MISSED")]
     core_min = sum(j.wall_s for j in jobs) / 60
     print(f"crossings: {RECORD} written; {len(jobs)} jobs, {core_min:.1f} core-minutes; "

@@ -8,7 +8,7 @@ VDD ?= 1.08
 CORNER ?= slow
 CORNERS := typ slow fast sf_cold fs_hot
 
-.PHONY: all setup benches check-generated typ corners seq model layout layout-png column yield yield-mc write-margin test ci clean
+.PHONY: all setup benches check-generated typ corners seq model layout layout-png column yield yield-mc write-margin pd-short wake-ramp test ci clean
 
 all: typ
 
@@ -65,6 +65,41 @@ column: layout
 write-margin: setup
 	$(SIGNOFF) sim $(CONFIG) write_margin --corner sf_cold --samples 30 | tee build/write_margin.log
 	$(PYTHON) scripts/record_sim.py write_margin sf_cold build/signoff/jarrow.sim.write_margin/spec runs/write_margin.csv
+
+# Runs outside CI of whole-macro benches with no row (second review), each `signoff sim` at one
+# corner in its own folder under build/, JOBS at a time (each run takes one core), each run's
+# figures appended to its record in runs/ by scripts/sim_record.sh (scripts/record_sim.py).
+JOBS ?= 2
+
+# Case 4: PD withdrawn at each entry edge (bench/pd_short.sp; --at pd_edges: 1 after E0, 2 after
+# E1, 3 after E2, 5 after two Park edges), at slow and fast: runs/pd_short.csv.
+PD_SHORT_CORNERS ?= slow fast
+PD_SHORT_EDGES ?= 1 2 3 5
+WITHDRAW_1 := E0
+WITHDRAW_2 := E1
+WITHDRAW_3 := E2
+WITHDRAW_5 := Park
+pd-short: setup layout
+	@mkdir -p build/pd_short && rm -f build/pd_short/*.done
+	$(MAKE) --no-print-directory -j$(JOBS) $(foreach c,$(PD_SHORT_CORNERS),$(foreach e,$(PD_SHORT_EDGES),build/pd_short/$(c)-$(e).done))
+
+build/pd_short/%.done:
+	sh scripts/sim_record.sh pd_short $(firstword $(subst -, ,$*)) build/pd_short/$* runs/pd_short.csv \
+	  withdraw=$(WITHDRAW_$(lastword $(subst -, ,$*))) --at pd_edges=$(lastword $(subst -, ,$*))
+	@touch $@
+
+# Case 2: wake-up with slower VDDL ramps and chosen power-up states (bench/wake_ramp.sp): each run
+# CORNER-RAMP-PUP, RAMP the decap on VDDL as a multiple of the header's 2 pF, PUP 0 (all-0) or 1
+# (all-1): runs/wake_ramp.csv.
+WAKE_RAMP_RUNS ?= slow-1-1 slow-2-0 slow-4-0 slow-4-1
+wake-ramp: setup layout
+	@mkdir -p build/wake_ramp && rm -f build/wake_ramp/*.done
+	$(MAKE) --no-print-directory -j$(JOBS) $(foreach r,$(WAKE_RAMP_RUNS),build/wake_ramp/$(r).done)
+
+build/wake_ramp/%.done:
+	sh scripts/sim_record.sh wake_ramp $(word 1,$(subst -, ,$*)) build/wake_ramp/$* runs/wake_ramp.csv \
+	  powerup=all-$(word 3,$(subst -, ,$*)) --at ramp=$(word 2,$(subst -, ,$*)) --at pup=$(word 3,$(subst -, ,$*))
+	@touch $@
 
 # Importance sampling on the schematic column; appends its record to runs/yield.csv.
 yield: setup

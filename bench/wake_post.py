@@ -18,15 +18,10 @@ import pattern as P  # noqa: E402
 from macro_post import crossing, load  # noqa: E402
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    half = vdd / 2
-    d = load(folder / "wake.dat")
+def read_wake(d, t_pd, half):
+    """errors and t_wake (seconds, or None) of the 16 reads after wake-up; also used by
+    bench/wake_ramp_post.py."""
     t = d["time"]
-    t_pd = crossing(t, d["v(pd)"], half, 0.0, rising=False)
-    if t_pd is None:
-        raise SystemExit("wake.dat: PD never falls")
     errors, t_wake = 0, None
     prev = 0  # Q before the first read: the output latches' reset value
     for k, _, row, word in P.wake_sequence(P.WAKE_FIRST_READ_EDGE):
@@ -45,6 +40,19 @@ def main():
                     done = max(done, tq)
             t_wake = done - t_pd
         prev = got
+    return errors, t_wake
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    half = vdd / 2
+    d = load(folder / "wake.dat")
+    t = d["time"]
+    t_pd = crossing(t, d["v(pd)"], half, 0.0, rising=False)
+    if t_pd is None:
+        raise SystemExit("wake.dat: PD never falls")
+    errors, t_wake = read_wake(d, t_pd, half)
     print(f"errors = {errors}")
     if t_wake is None:
         print("note: no word was read correctly after wake-up; t_wake_ns is not printed")

@@ -41,3 +41,31 @@ def wake_sequence(first_edge):
     """Reads of the whole array after wake-up; the array holds the checkerboard, and consecutive
     words are complements, so a dropped read shows as errors (R4)."""
     return [(first_edge + i, "R", row, checker(row)) for i, row in enumerate(range(WORDS))]
+
+
+# Short power-down (second review, case 4; bench pd_short). The macro starts awake: RST_N is low
+# for edge 0, the wake count takes edges 1 to 3 and RDY is 1 from edge 3. PD rises 1 ns after the
+# input change before edge 3 (PD is ignored during the wake count), so edge 4 is E0, edge 5 E1,
+# edge 6 E2 and edges 7 and 8 are Park edges. PD is withdrawn after PD_EDGES edges have sampled it
+# (1: after E0; 2: after E1; 3: after E2; 5: after two edges in Park), 1 ns after the input change
+# that follows the last of them, as the wake bench drops PD: 6 ns after that edge, 4 ns before the
+# edge that samples PD = 0 (w = PDS_E0 + PD_EDGES). The mode table gives RDY at edge w + 3 through
+# the arc from entry or Park (at w + 2 when the keeper's wake reset restarted the count before w),
+# so the reads of the whole array start at edge w + 4 of the latest case, the same in every case.
+PDS_E0 = 4
+PDS_PD_RISE_NS = 3 * T_NS + 1.0
+PDS_CASES = {"E0": 1, "E1": 2, "E2": 3, "Park": 5}   # withdraw edge: PD_EDGES
+PDS_FIRST_READ_EDGE = PDS_E0 + max(PDS_CASES.values()) + 4
+
+
+def pds_withdraw_ns(pd_edges):
+    """PD's fall: 1 ns after the input change that follows the last edge that sampled PD = 1."""
+    return (PDS_E0 + pd_edges) * T_NS + 1.0
+
+
+def pds_case(pd_edges):
+    """The withdraw edge's name for a PD_EDGES value (E0, E1, E2, Park)."""
+    for name, n in PDS_CASES.items():
+        if n == int(round(pd_edges)):
+            return name
+    return f"pd_edges={pd_edges:g}"

@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
 """Appends the figures of one `signoff sim` bench run (every mismatch sample) to a record in runs/.
 
-    python3 scripts/record_sim.py BENCH CORNER SIM_FOLDER RECORD.csv
+    python3 scripts/record_sim.py BENCH CORNER SIM_FOLDER RECORD.csv [KEY=VALUE ...]
 
 SIM_FOLDER is the run folder signoff sim left (build/signoff/jarrow.sim.BENCH/spec); each sample's
 run.log holds the deck's printed figures as `name = number`. One row per sample, with the date,
 the commit and the corner. A sample with no figures, or a folder with no samples, is an error:
 nothing is written then.
+KEY=VALUE pairs add columns with the same value on every row written (a run's label, wall time,
+command); column=auto writes "extracted" when the run's cells.spice holds the column as Magic
+extracted it, else "schematic". A record whose header lacks a new column is rewritten with it
+(earlier rows left empty there); the record is locked while it is written.
 """
 import csv
 import datetime
+import fcntl
 import re
 import subprocess
 import sys
@@ -27,12 +32,24 @@ def figures(log: Path) -> dict:
     return out
 
 
+def sample_number(run: Path):
+    """Mismatch samples (CORNER_sample_N) in their order; other runs (CORNER_PARAM_VALUE) by name."""
+    m = re.search(r"_sample_(\d+)$", run.name)
+    return (int(m.group(1)) if m else 0, run.name)
+
+
+def column_netlist(run: Path) -> str:
+    cells = run / "cells.spice"
+    text = cells.read_text(errors="replace") if cells.exists() else ""
+    return "extracted" if "column, extracted by" in text else "schematic"
+
+
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) < 4 or any("=" not in a for a in argv[4:]):
         sys.exit(__doc__)
     bench, corner, folder, record = argv[0], argv[1], Path(argv[2]), Path(argv[3])
-    runs = sorted((folder / bench).glob(f"{corner}*"),
-                  key=lambda p: int(p.name.rsplit("_", 1)[-1]) if p.name[-1].isdigit() else 0)
+    extras = dict(a.split("=", 1) for a in argv[4:])
+    runs = sorted((folder / bench).glob(f"{corner}*"), key=sample_number)
     if not runs:
         sys.exit(f"record_sim: no run of {bench} at {corner} under {folder}")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
@@ -46,15 +63,30 @@ def main(argv):
         figs = figures(run / "run.log")
         if not figs:
             sys.exit(f"record_sim: {run}/run.log has no figures")
+        extra = {k: (column_netlist(run) if (k, v) == ("column", "auto") else v)
+                 for k, v in extras.items()}
         rows.append({"date": date, "commit": commit, "bench": bench, "corner": corner,
-                     "run": run.name, **figs})
-    names = sorted({k for r in rows for k in r} - {"date", "commit", "bench", "corner", "run"})
-    fields = ["date", "commit", "bench", "corner", "run", *names]
-    new = not record.exists()
-    with open(record, "a", newline="") as f:
+                     "run": run.name, **extra, **figs})
+    fixed = ["date", "commit", "bench", "corner", "run", *extras]
+    names = sorted({k for r in rows for k in r} - set(fixed))
+    fields = fixed + names
+    record.touch()
+    with open(record, "r+", newline="") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        old = list(csv.DictReader(f))
+        f.seek(0)
+        header = next(csv.reader(f), None)
+        if header:
+            missing = [k for k in fields if k not in header]
+            fields = header + missing
         w = csv.DictWriter(f, fieldnames=fields)
-        if new:
+        if not header or missing:  # a new record, or new columns: write it whole
+            f.seek(0)
+            f.truncate()
             w.writeheader()
+            w.writerows(old)
+        else:
+            f.seek(0, 2)
         w.writerows(rows)
     for n in names:
         vals = [r[n] for r in rows if n in r]

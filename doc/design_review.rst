@@ -160,9 +160,17 @@ netlists; **column**, `signoff run signoff/column.toml`.
      - Wordline parks released with the drivers unpowered
      - high
      - A second keeper latch holds the parks and clamps until the sequencer drops ISO
-     - No bench varies the VDDL ramp or the power-up states yet (signoff/pending,
-       review-case2-ramp)
-     - not run
+     - ``wake_ramp`` (``make wake-ramp``, not in CI; runs/wake_ramp.csv): the wake bench with
+       1, 2 and 4 times VDDL's 2 pF decap (the header's kit MOS decap added in the bench), the
+       logic domain's state elements (sequencer and control flip-flops, clock-gate latches,
+       output latches) held at all-0 or all-1 while VDDL rises; wake reset before the first
+       wake edge, RDY at edge 5, the 16 words read
+     - sim wake_ramp at slow, extracted column (commit d63d291): 1x all-1 passed (reset
+       11.23 ns after PD, 2.60 ns before the first wake edge; RDY at edge 5; 0 bits;
+       46.98 ns); 2x all-1 and 4x all-0 failed: reset 0.59 and 6.13 ns after the first wake
+       edge, RDY at edge 6, the first read refused (8 bits), no data lost, 56.9 and 56.8 ns.
+       The four-edge wake holds up to about 1.8 times the decap at slow (design notes, note
+       59); still pending (review-case2-ramp)
    * - Case 3
      - A wake bench could pass without reaching retention
      - high
@@ -173,9 +181,16 @@ netlists; **column**, `signoff run signoff/column.toml`.
      - PD withdrawn during entry could hang the macro
      - high
      - PD = 0 dominates the keeper's state latch; the sequencer returns to its wake count
-     - Icarus bench withdraws PD at E0, E1, E2 and in park (``seq``); no transistor-level run
-       yet (signoff/pending, review-case4-short-pd)
-     - seq_bench 0 (CI-final); transistor level: not run
+     - Icarus bench withdraws PD at E0, E1, E2 and in park (``seq``); ``pd_short``
+       (``make pd-short``, not in CI; runs/pd_short.csv): the whole macro from awake, PD
+       withdrawn after E0, E1, E2 and two Park edges, at slow and fast, then RDY and the 16
+       words read
+     - seq_bench 0 (CI-final); sim pd_short, extracted column (commit d63d291), 8 runs: 0 bits
+       wrong, RDY back in every run. With w the first edge that sampled PD = 0: after E0 and
+       E1, RDY at edge w + 3 (the arc to the wake count), PD withdrawal to RDY 34.6 ns at slow,
+       34.2 ns at fast; after E2 and in Park the keeper latched and its wake reset, released
+       1.5 ns (slow) and 2.6 ns (fast) before w, restarted the count: RDY at w + 2, 24.6 and
+       24.2 ns
    * - Case 5
      - Bitline leakage left out of the retention budget
      - high

@@ -4,7 +4,8 @@
     python3 scripts/record_sim.py BENCH CORNER SIM_FOLDER RECORD.csv [KEY=VALUE ...]
 
 SIM_FOLDER is the run folder signoff sim left (build/signoff/jarrow.sim.BENCH/spec); each sample's
-run.log holds the deck's printed figures as `name = number`. One row per sample, with the date,
+run.log holds the deck's printed figures as `name = number`, and post.log those of the bench's
+post-processing script, if it has one. One row per sample, with the date,
 the commit and the corner. A sample with no figures, or a folder with no samples, is an error:
 nothing is written then.
 KEY=VALUE pairs add columns with the same value on every row written (a run's label, wall time,
@@ -61,8 +62,10 @@ def main(argv):
     rows = []
     for run in runs:
         figs = figures(run / "run.log")
+        if (run / "post.log").exists():
+            figs.update(figures(run / "post.log"))
         if not figs:
-            sys.exit(f"record_sim: {run}/run.log has no figures")
+            sys.exit(f"record_sim: {run}/run.log and post.log have no figures")
         extra = {k: (column_netlist(run) if (k, v) == ("column", "auto") else v)
                  for k, v in extras.items()}
         rows.append({"date": date, "commit": commit, "bench": bench, "corner": corner,

@@ -83,8 +83,10 @@ Two commands do all set-up on a fresh machine of this kind (ngspice, Yosys, Icar
 Other targets: `make corners` (the macro at every corner and the mismatch runs), `make seq` (the
 sequencer's netlist from the RTL and its Icarus bench), `make yield VDD=1.08 CORNER=slow`
 (importance sampling on the schematic column, recorded in runs/yield.csv), `make benches`
-(regenerates the bench decks), `make ci` (what `.ci/run` runs). `make model`, `make column` and
-`make yield-mc` are not built yet and say so.
+(regenerates the bench decks), `make ci` (what `.ci/run` runs), `make pd-short` and `make wake-ramp`
+(the second review's cases 4 and 2 on the whole macro, outside CI, two runs at a time, recorded
+in runs/pd_short.csv and runs/wake_ramp.csv). `make model`, `make column` and `make yield-mc`
+are not built yet and say so.
 
 ## Layout of the repository
 

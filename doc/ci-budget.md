@@ -34,4 +34,8 @@ cores behind them; the wall time is set by the slowest macro run.
 Not in CI (make targets with records in runs/): `make yield` (importance sampling at the
 design's timing, 80 to 200 core-minutes), `make yield-mc` (the 20,000-run Monte Carlo, about
 310 core-minutes; not built yet), `make write-margin` (30 samples at sf_cold, about 6
-core-minutes).
+core-minutes), `make pd-short` (the second review's case 4: 8 whole-macro runs of the pd_short
+bench, PD withdrawn at four entry edges at slow and fast, 9.1 to 10.7 minutes each on one core of
+this machine with its load at 10 to 14: about 80 core-minutes), `make wake-ramp` (case 2: 3
+whole-macro runs of the wake_ramp bench at slow by default, 7.9 to 8.4 minutes each: about 25
+core-minutes). Neither bench has a row, so `signoff run` does not simulate them.

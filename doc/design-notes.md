@@ -298,3 +298,29 @@ wrote the extraction) in place of the column's schematic, nominal models, unless
     port (VNW, on the array supply). Fix: the bench gives the precharge's source the logic
     supply and its n-well the array supply, as the column does; 9.49 mV at typ with the 1 um
     capacitors, as before (`signoff sim`, 50 samples).
+
+### Second review, cases 2 and 4 (benches wake_ramp and pd_short, extracted column, outside CI)
+
+Figures in this section come from `make wake-ramp` and `make pd-short` (`signoff sim` of the
+bench at the named corner with the drawn column extracted), recorded in runs/wake_ramp.csv and
+runs/pd_short.csv.
+
+59. **With a slower VDDL ramp the wake reset came after the first wake edge** (wake_ramp at
+    slow). With twice the VDDL decap (4 pF, all-1 power-up state) the wake reset RSTN_SEQ rose
+    14.42 ns after PD, 0.59 ns after the first wake edge (edge 3); with four times (8 pF, all-0)
+    19.97 ns, 6.13 ns after it. The sequencer then counted from edge 4, RDY rose at edge 6
+    instead of 5, and the read planned at edge 6 was refused (RDY was 0 at that edge, as the
+    protocol says): 8 bits wrong, all in the first word; the other 15 words read right (no data
+    lost, no hang); wake-up 56.9 and 56.8 ns against the 50 ns limit. With the design's own
+    2 pF (all-1) the reset rose 11.23 ns after PD, 2.60 ns before edge 3, and the run passed
+    (46.98 ns): at slow the four-edge wake holds up to about 1.8 times the decap. Cause: the
+    wake reset waits for the keeper's VDDL detector (VOK), as it must (the flip-flops may not
+    leave reset on a half-risen VDDL), so it follows the ramp: VDDL reached 90% of VDD 16.6 ns
+    after PD with 2 pF, 22.3 ns with 4 pF, 32.8 ns with 8 pF. Fix: none in the circuit in this
+    change. The ramp is the header's strength against the domain's capacitance; a stronger
+    header leaks more in retention (about 1.4 nA/um off at ff, 125 C; netlist/header.sp), where
+    the budget is already unmet (README), and a fourth wake-count edge (N = 4) would put
+    wake-up near 57 ns, over its 50 ns limit. So the bound stands as a design rule: VDDL's
+    capacitance may not grow (nor the header shrink) by more than about 1.8 times at slow
+    without running make wake-ramp again. The case stays on signoff/pending
+    (review-case2-ramp).

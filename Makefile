@@ -98,7 +98,7 @@ build/pd_short/%.done:
 # Case 2: wake-up with slower VDDL ramps and chosen power-up states (bench/wake_ramp.sp): each run
 # CORNER-RAMP-PUP, RAMP the decap on VDDL as a multiple of the header's 2 pF, PUP 0 (all-0) or 1
 # (all-1): runs/wake_ramp.csv. Other runs: make wake-ramp WAKE_RAMP_RUNS="fast-2-0 ...".
-WAKE_RAMP_RUNS ?= slow-1-1 slow-2-1 slow-4-0
+WAKE_RAMP_RUNS ?= slow-1-1 slow-1-0 fast-1-1 fast-1-0 slow-2-1 slow-4-0
 wake-ramp: setup layout
 	@mkdir -p build/wake_ramp && rm -f build/wake_ramp/*.done
 	$(MAKE) --no-print-directory -j$(JOBS) $(foreach r,$(WAKE_RAMP_RUNS),build/wake_ramp/$(r).done)

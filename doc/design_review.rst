@@ -165,12 +165,14 @@ netlists; **column**, `signoff run signoff/column.toml`.
        logic domain's state elements (sequencer and control flip-flops, clock-gate latches,
        output latches) held at all-0 or all-1 while VDDL rises; wake reset before the first
        wake edge, RDY at edge 5, the 16 words read
-     - sim wake_ramp at slow, extracted column (commit d63d291): 1x all-1 passed (reset
-       11.23 ns after PD, 2.60 ns before the first wake edge; RDY at edge 5; 0 bits;
-       46.98 ns); 2x all-1 and 4x all-0 failed: reset 0.59 and 6.13 ns after the first wake
-       edge, RDY at edge 6, the first read refused (8 bits), no data lost, 56.9 and 56.8 ns.
-       The four-edge wake holds up to about 1.8 times the decap at slow (design notes, note
-       59); still pending (review-case2-ramp)
+     - sim wake_ramp, extracted column, runs/wake_ramp.csv: at the design's 2 pF, all four runs
+       passed (0 bits, RDY at edge 5): slow all-1 46.98 ns (reset 2.60 ns before the first wake
+       edge; commit d63d291), slow all-0 46.98 ns (2.84 ns), fast all-1 and all-0 45.22 ns
+       (6.12 and 6.14 ns; commit 76294b8). With 2x (all-1) and 4x (all-0) decap at slow the
+       reset came 0.59 and 6.13 ns after the first wake edge, RDY at edge 6, the read planned
+       at edge 6 refused as the protocol says (8 bits), no data lost, no hang, 56.9 and 56.8 ns:
+       the four-edge wake holds up to about 1.8 times VDDL's capacitance at slow, a design rule
+       (design notes, note 59)
    * - Case 3
      - A wake bench could pass without reaching retention
      - high
@@ -185,7 +187,8 @@ netlists; **column**, `signoff run signoff/column.toml`.
        (``make pd-short``, not in CI; runs/pd_short.csv): the whole macro from awake, PD
        withdrawn after E0, E1, E2 and two Park edges, at slow and fast, then RDY and the 16
        words read
-     - seq_bench 0 (CI-final); sim pd_short, extracted column (commit d63d291), 8 runs: 0 bits
+     - seq_bench 0 (CI-final); sim pd_short, extracted column (commits d63d291 and, fast E1,
+       76294b8), 8 runs: 0 bits
        wrong, RDY back in every run. With w the first edge that sampled PD = 0: after E0 and
        E1, RDY at edge w + 3 (the arc to the wake count), PD withdrawal to RDY 34.6 ns at slow,
        34.2 ns at fast; after E2 and in Park the keeper latched and its wake reset, released

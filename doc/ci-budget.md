@@ -36,6 +36,9 @@ design's timing, 80 to 200 core-minutes), `make yield-mc` (the 20,000-run Monte 
 310 core-minutes; not built yet), `make write-margin` (30 samples at sf_cold, about 6
 core-minutes), `make pd-short` (the second review's case 4: 8 whole-macro runs of the pd_short
 bench, PD withdrawn at four entry edges at slow and fast, 9.1 to 10.7 minutes each on one core of
-this machine with its load at 10 to 14: about 80 core-minutes), `make wake-ramp` (case 2: 3
-whole-macro runs of the wake_ramp bench at slow by default, 7.9 to 8.4 minutes each: about 25
-core-minutes). Neither bench has a row, so `signoff run` does not simulate them.
+this machine with its load at 10 to 14: about 80 core-minutes), `make wake-ramp` (case 2: 6
+whole-macro runs of the wake_ramp bench, four at the design's decap at slow and fast and two with
+more decap at slow, 7.9 to 11.5 minutes each: about 60 core-minutes), `make crossings` (the
+crossings table, each block's shortest bench once at seven crossings, two workers: 28.8
+core-minutes for the retention, hold_snm and sa_offset jobs, about 40 for the short reads and
+wake runs before them). pd_short and wake_ramp have no row, so `signoff run` does not simulate them.

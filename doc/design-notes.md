@@ -322,5 +322,24 @@ runs/pd_short.csv.
     the budget is already unmet (README), and a fourth wake-count edge (N = 4) would put
     wake-up near 57 ns, over its 50 ns limit. So the bound stands as a design rule: VDDL's
     capacitance may not grow (nor the header shrink) by more than about 1.8 times at slow
-    without running make wake-ramp again. The case stays on signoff/pending
-    (review-case2-ramp).
+    without running make wake-ramp again. At the design's 2 pF the runs with the other
+    power-up state and at fast passed as well (all-0 at slow 46.98 ns, reset 2.84 ns before
+    the first wake edge; fast all-1 and all-0 45.22 ns, 6.1 ns), so the case leaves
+    signoff/pending with the bound recorded here and in the review table.
+60. **Crossings: the retention and wake benches find no operating point at slow, -40 C**
+    (make crossings, runs/crossings.csv, commits d2884a8 to 76294b8; schematic blocks with the
+    extracted column). Every other job of the table met its row or gave an informative figure.
+    At ss_cold the committed retention and wake benches, with their 1e15 ohm shunts, found no
+    operating point: dynamic and true gmin stepping and source stepping failed, and the
+    transient operating point ran 18 minutes of one core without converging. The cause is the
+    solver, not the circuit: with every node's shunt at 1e13 ohm the same retention bench
+    converged and gave 1.38 nA (array 1.22, keeper 0.16, clamp 0.04 nA), VVSS 463.8 mV, VDDL
+    50.9 mV, the shunts carrying 0.33% of the clamp's current, under the 1% that design review
+    R13 allows. The wake bench with the same shunts found its operating point but stopped with
+    a too-small time step at node VDDL at 32.6 ns, while the header ramps VDDL up after the
+    reset is released; its waveform up to there (reset, ISO, the VDDL ramp) looked like the
+    runs at the other corners. Not fixed: the wake rows have no figure at ss_cold, and the
+    crossing stays listed on signoff/pending. Also from the table, for information: read current
+    at ff_cold (1.32 V, -40 C) is 276.1 uA and at ff with the worst-case resistor and capacitor
+    corner 285.5 uA, over 250 uA; the read_current row is the specification's at typ only
+    (219 uA there), so neither is a miss, but the datasheet gives both.

@@ -342,4 +342,4 @@ runs/pd_short.csv.
     crossing stays listed on signoff/pending. Also from the table, for information: read current
     at ff_cold (1.32 V, -40 C) is 276.1 uA and at ff with the worst-case resistor and capacitor
     corner 285.5 uA, over 250 uA; the read_current row is the specification's at typ only
-    (219 uA there), so neither is a miss, but the datasheet gives both.
+    (241.4 uA there on the short read, note 57), so neither is a miss, but the datasheet gives both.

@@ -40,9 +40,6 @@ seq:
 	$(PYTHON) scripts/gen_seq.py
 	sh tests/seq/run_icarus.sh
 
-model yield-mc:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
-
 # The drawn column: Magic in batch runs layout/column.tcl (the kit's device generators) and writes
 # build/layout/column.gds and one GDS per block. Never committed; CI builds it before sign-off.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -115,6 +112,20 @@ yield: setup layout
 	$(SIGNOFF) sim signoff/column.toml column_read --corner typ -j 1 --out build/yield/extract > build/yield_extract.log 2>&1 \
 	  || { tail -20 build/yield_extract.log; exit 1; }
 	$(PYTHON) scripts/yield.py --vdd $(VDD) --corner $(CORNER) --workers $(or $(WORKERS),2) --column build/yield/extract/netlists/column.spice $(if $(MAX_SIMS),--max-sims $(MAX_SIMS))
+
+# The estimator against plain Monte Carlo (stretch row is_matches_mc; design review R16: too
+# long for CI, about 310 core-minutes): at slow, 1.08 V, the WL-to-SAE time relaxed to about 1e-2
+# failure (pilots), importance sampling and 20,000 plain Monte Carlo reads on the schematic
+# column with the design's WL fall from the short read; record in runs/yield_mc.json.
+yield-mc: setup layout
+	$(SIGNOFF) sim signoff/column.toml column_read --corner typ -j 1 --out build/yield/extract > build/yield_extract.log 2>&1 \
+	  || { tail -20 build/yield_extract.log; exit 1; }
+	$(PYTHON) scripts/yield_mc.py --vdd $(VDD) --corner $(CORNER) --workers $(or $(WORKERS),8) --column build/yield/extract/netlists/column.spice $(if $(MC_N),--n $(MC_N))
+
+# The real-number model (model/jarrow.sv) characterised from block runs at one corner and held
+# to the whole macro's short read (row model_access): make model CORNER=typ. About 5 minutes.
+model: setup layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -691,6 +691,11 @@ class ColumnEvaluator:
         t_wl_in = self._times()
         t_sae_in = t_wl_in + tm.t_lim
         zero = np.zeros((1, self.dim))
+        if tm.t_wl_off is not None and tm.wl_off_delay < tm.t_wl_off:
+            # first guess: the design's own SAE-to-WL-fall time. The 0.1 ns estimate let the
+            # WL source fall 0.23 ns after it rose at a 0.13 ns timing limit (make yield-mc's
+            # pilots), before the row's driver had raised WL to half the supply
+            tm.wl_off_delay = tm.t_wl_off
         for _ in range(6):
             t_read = t_sae_in + tm.t_edge / 2 + (tm.t_resolve or 1.5e-9) + 100e-12
             t_stop = max(t_read, t_sae_in + tm.wl_off_delay + tm.t_edge + 0.5e-9) + 20e-12

@@ -1,7 +1,8 @@
 #!/bin/sh
 # Icarus runs of the sequencer bench: the RTL, then the synthesised netlist/seq.sp
-# on the kit's standard-cell Verilog models. Runs from the project's root wherever it is called.
-# Exits non-zero if either run fails.
+# on the kit's standard-cell Verilog models, then the RTL inside the macro's model
+# (tb_model.sv, with the plusargs of model_typ.args). Runs from the project's root wherever it
+# is called. Exits non-zero if any run fails.
 set -e
 cd "$(dirname "$0")/../.."
 V=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
@@ -18,3 +19,6 @@ iverilog -g2012 -DGATE -o "$W/gate.vvp" rtl/jarrow_seq.sv "$W/seq_gate.v" \
   "$V/sg13g2_udp.v" "$V/sg13g2_stdcell.v" tests/seq/tb_jarrow_seq.sv 2>"$W/iverilog.log" ||
   { cat "$W/iverilog.log"; exit 1; }
 vvp -n "$W/gate.vvp"
+echo "== around the model"
+iverilog -g2012 -o "$W/model.vvp" rtl/jarrow_seq.sv model/jarrow.sv tests/seq/tb_model.sv
+vvp -n "$W/model.vvp" $(cat tests/seq/model_typ.args)

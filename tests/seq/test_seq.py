@@ -19,6 +19,6 @@ def test_icarus_rtl_and_netlist():
                        text=True)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
-    assert out.count("PASS") == 2, out
-    assert out.count("failures = 0") == 2, out
-    assert out.count("reset_unknowns = 0") == 2, out
+    assert out.count("PASS") == 3, out
+    assert out.count("failures = 0") == 3, out
+    assert out.count("reset_unknowns = 0") == 3, out

@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+"""The estimator against plain Monte Carlo (make yield-mc; stretch row is_matches_mc).
+
+    python3 scripts/yield_mc.py --corner slow --vdd 1.08 --column EXTRACTED.spice
+
+At slow, 1.08 V, on the schematic column (the same evaluator as make yield), with the read
+timing taken from the design at that corner as make yield takes it (the short read of the whole
+macro in this command gives the WL fall after SAE), and the WL-to-SAE time relaxed until about
+1e-2 of reads fail:
+
+1. the relaxed limit: short importance-sampling pilots (seed --seed + 1000 + k, at most
+   --pilot-sims reads each) at WL-to-SAE times stepped down by --step from --start (0 ns),
+   below zero if need be (SAE before the wordline: the sense amplifier then resolves on the
+   split that grows while it regenerates); once a pilot estimates 5e-3 or more, log pf is
+   interpolated to 1e-2 between the last two; each pilot is recorded;
+2. importance sampling at that limit (highsigma.estimate, seed --seed);
+3. a plain Monte Carlo of --n reads (20,000) at that limit, seed --seed + 1, in chunks, every
+   chunk's failures recorded as it ends, so a stopped run leaves its count;
+4. the estimate against the Monte Carlo's 95% interval (Clopper-Pearson).
+
+Records runs/yield_mc.json (one record: seeds, times, the pilots, the estimate, the Monte
+Carlo's failures and interval, is_in_mc_interval). Prints `is_in_mc_interval = 0|1`,
+`pf_is = ...`, `pf_mc = ...`. Too long for CI (about 310 core-minutes; design review R16).
+Exit status: 0 done (whatever the comparison says), 1 a garbled result or aborts, 2 bad input,
+3 no relaxed limit found.
+"""
+
+from __future__ import annotations
+
+import argparse
+import datetime
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.stats import beta
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import importlib.util  # noqa: E402
+
+from highsigma import GarbledResult, estimate, readtiming  # noqa: E402
+from highsigma.column import (ColumnEvaluator, SimulatorAbort, Timing,  # noqa: E402
+                              build_header, netlists_from_env)
+
+# make yield's helpers (scripts/yield.py; "yield" is a Python keyword, so loaded by path)
+_spec = importlib.util.spec_from_file_location("jarrow_yield", ROOT / "scripts" / "yield.py")
+_yield = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(_yield)
+corners, git_commit = _yield.corners, _yield.git_commit
+
+
+
+def clopper_pearson(k: int, n: int, conf: float = 0.95) -> tuple[float, float]:
+    a = 1.0 - conf
+    lo = 0.0 if k == 0 else float(beta.ppf(a / 2, k, n - k + 1))
+    hi = 1.0 if k == n else float(beta.ppf(1 - a / 2, k + 1, n - k))
+    return lo, hi
+
+
+def plain_mc(ev: ColumnEvaluator, n: int, seed: int, chunk: int, on_chunk=None) -> tuple[int, int]:
+    """Failures (margin <= 0) among n reads with x ~ N(0, I), drawn chunk by chunk from one
+    generator seeded with `seed`."""
+    rng = np.random.Generator(np.random.PCG64(seed))
+    fails = done = 0
+    while done < n:
+        m = min(chunk, n - done)
+        x = rng.standard_normal((m, ev.dim))
+        fails += int(np.sum(ev(x) <= 0.0))
+        done += m
+        if on_chunk:
+            on_chunk(done, fails)
+    return fails, done
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="slow")
+    ap.add_argument("--vdd", type=float, default=None)
+    ap.add_argument("--column", type=Path, default=None,
+                    help="the drawn column's extraction, for the short read's timing")
+    ap.add_argument("--n", type=int, default=20000)
+    ap.add_argument("--pilot-sims", type=int, default=300)
+    ap.add_argument("--start", type=float, default=0.0,
+                    help="ns, the first pilot's WL-to-SAE time: at 8 ps 40 plain reads at slow "
+                         "all passed (a trial of this script), so the design's 0.52 ns is far "
+                         "from 1e-2")
+    ap.add_argument("--step", type=float, default=0.05, help="ns between pilots")
+    ap.add_argument("--chunk", type=int, default=1000)
+    ap.add_argument("--seed", type=int, default=7)
+    ap.add_argument("--workers", type=int, default=8)
+    ap.add_argument("--max-is-sims", type=int, default=5000)
+    ap.add_argument("--record", type=Path, default=ROOT / "runs" / "yield_mc.json")
+    a = ap.parse_args(argv)
+
+    known = corners()
+    if a.corner not in known:
+        print(f"yield_mc: unknown corner {a.corner!r}", file=sys.stderr)
+        return 2
+    c = known[a.corner]
+    vdd = a.vdd if a.vdd is not None else float(c["vdd"])
+    header = build_header(c["process"], c["temp"], vdd, c.get("res", "typ"), c.get("cap", "typ"))
+    run_dir = ROOT / "build" / "yield_mc" / a.corner
+    t0 = time.time()
+    rec = {"date": datetime.datetime.now().isoformat(timespec="seconds"),
+           "commit": git_commit(), "corner": a.corner, "vdd": vdd, "n_mc": a.n,
+           "seed_is": a.seed, "seed_mc": a.seed + 1, "pilot_sims": a.pilot_sims,
+           "workers": a.workers, "column": "schematic (netlist/column.sp), as make yield"}
+
+    def save():
+        rec["wall_s"] = round(time.time() - t0, 1)
+        a.record.parent.mkdir(parents=True, exist_ok=True)
+        a.record.write_text(json.dumps(rec, indent=1) + "\n")
+
+    try:
+        rt = readtiming.run(a.corner, run_dir / "read_short", vdd=vdd, column=a.column)
+        rec["design_wl_sae_ns"] = round(rt.t_wl_sae * 1e9, 4)
+        rec["timing_source"] = ("WL-SAE relaxed from the design's by the pilots below; WL fall "
+                                "from the design: " + rt.source())
+        files, search_dir = netlists_from_env(ROOT)
+
+        def evaluator(tlim_ns: float, sub: str) -> ColumnEvaluator:
+            ev = ColumnEvaluator(header, files, vdd, run_dir / sub, search_dir=search_dir,
+                                 timing=Timing(t_lim=tlim_ns * 1e-9, t_wl_off=rt.t_sae_wloff),
+                                 workers=a.workers)
+            ev.calibrate()
+            return ev
+
+        # 1. the relaxed limit: short importance-sampling runs (at most --pilot-sims each) at
+        # WL-to-SAE times stepped down by --step from --start, until one estimates
+        # at least 5e-3; then log pf is interpolated between the last two to 1e-2
+        rec["pilots"] = []
+        tlim = a.start
+        prev = None
+        for k in range(12):
+            ev = evaluator(tlim, f"pilot{k}")
+            pr = estimate(ev, ev.dim, seed=a.seed + 1000 + k, max_sims=a.pilot_sims)
+            rec["pilots"].append({"tlim_ns": tlim, "pf": pr.pf, "cv": pr.cv, "sims": pr.n_sims,
+                                  "seed": a.seed + 1000 + k, "upper_bound": pr.upper_bound})
+            print(f"yield_mc: pilot {k}: WL-SAE {tlim:.4f} ns, pf {pr.pf:.3g} (cv {pr.cv:.2g}, "
+                  f"{pr.n_sims} sims)", file=sys.stderr, flush=True)
+            save()
+            if pr.pf >= 5e-3 and not pr.upper_bound:
+                if prev is None or prev[1] <= 0 or prev[2]:
+                    break
+                t0_, p0 = prev[0], math.log(prev[1])
+                t1_, p1 = tlim, math.log(pr.pf)
+                if p1 != p0:
+                    tlim = round(t0_ + (math.log(1e-2) - p0) * (t1_ - t0_) / (p1 - p0), 4)
+                break
+            prev = (tlim, pr.pf, pr.upper_bound)
+            tlim = round(tlim - a.step, 4)
+        else:
+            rec["error"] = "no WL-SAE time down to the last pilot estimated 5e-3 or more"
+            save()
+            print(f"yield_mc: {rec['error']}", file=sys.stderr)
+            return 3
+        rec["tlim_ns"] = tlim
+
+        # 2. importance sampling at that limit
+        ev = evaluator(tlim, "main")
+        rec["resolve_ns"] = round(ev.timing.t_resolve * 1e9, 4)
+        rec["dim"] = ev.dim
+        t1 = time.time()
+        rec["is_rounds"] = []
+
+        def is_round(h):
+            if h["round"] > 0:
+                rec["is_rounds"].append({k: h[k] for k in ("round", "pf", "cv", "n_fail",
+                                                              "sims")})
+                save()
+
+        r = estimate(ev, ev.dim, seed=a.seed, max_sims=a.max_is_sims, callback=is_round)
+        rec.update({"pf_is": r.pf, "cv_is": r.cv, "sims_is": r.n_sims, "fail_is": r.n_fail,
+                    "converged_is": r.converged, "is_s": round(time.time() - t1, 1),
+                    "is_message": r.message})
+        save()
+        print(f"yield_mc: importance sampling {r.summary()}", file=sys.stderr, flush=True)
+
+        # 3. plain Monte Carlo
+        t2 = time.time()
+
+        def chunk_done(done, fails):
+            rec.update({"mc_done": done, "mc_failures": fails,
+                        "mc_s": round(time.time() - t2, 1)})
+            save()
+            print(f"yield_mc: Monte Carlo {done} reads, {fails} failed", file=sys.stderr,
+                  flush=True)
+
+        fails, n = plain_mc(ev, a.n, a.seed + 1, a.chunk, chunk_done)
+        lo, hi = clopper_pearson(fails, n)
+        inside = int(lo <= r.pf <= hi)
+        rec.update({"pf_mc": fails / n, "mc_ci95": [lo, hi], "is_in_mc_interval": inside,
+                    "aborted": len(ev.aborts), "retried": ev.n_retried})
+        save()
+    except (GarbledResult, SimulatorAbort) as exc:
+        rec["error"] = f"{type(exc).__name__}: {exc}"
+        save()
+        print(f"yield_mc: {rec['error']}", file=sys.stderr)
+        return 1
+    print(f"pf_is = {r.pf:.6g}")
+    print(f"pf_mc = {fails / n:.6g}")
+    print(f"is_in_mc_interval = {inside}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -30,41 +30,61 @@ sampling on the transistor column (highsigma/).
 
 ## Results
 
-All figures are from the **schematic** (transistor netlists with estimated wire loads); no
-layout is drawn yet and there is no model. They come from two sources, named per row:
-**CI-6ea4599**: `.ci/run` on a clean clone of commit 6ea4599 (2026-12-24, 05:40 to 06:53, stopped
-by hand after the macro and sa_offset benches at every corner and hold_snm at typ, slow and fast,
-when hold_snm at sf_cold stalled in its operating point; fixed since); **sim**: `signoff sim` of
-the named bench on the submitted commit's netlists and benches. The CI run of the submitted
-commit, which `signoff run` makes whole, is the one that signs; only SIGNOFF PASS is signed off.
+Every figure below is from **CI-ae9894c**: `.ci/run` on a clean clone of commit ae9894c,
+2026-12-25 01:24 to 02:14 (exit 0; `signoff run` on signoff/jarrow.toml ended **SIGNOFF OPEN**,
+everything that failed being on signoff/pending, and on signoff/column.toml **SIGNOFF PASS**).
+Source per row: **extracted** means the bench simulated the drawn column's extraction (its
+bitlines, wordline wires and devices) with the other blocks as schematics, which signoff's table
+words as "met on the schematic" because not every block is drawn; **schematic** means no drawn
+block is in the bench.
 
 | Row (limit) | typ | slow | fast | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|
-| function_typ / function: bits read wrong (0) | 0 | 0 | 0 | 0 | 0 | CI-6ea4599 macro |
-| access_time, ns (at most 4) | 2.106 | 3.605 | 1.548 | 2.638 | 2.879 | CI-6ea4599 macro |
-| bitline_split at SAE, far column, mV (at least 100) | 1097 | 950 | 1123 | 948 | 991 | CI-6ea4599 macro |
-| read_current, uA (at most 250, typ) | 248.5 | | | | | CI-6ea4599 macro |
-| sa_offset_sigma, mV, 50 samples (at most 15) | 9.33 | 9.31 | 11.03 | 8.58 | 10.13 | CI-6ea4599 sa_offset (population sigma of the 50 offsets) |
-| retention_hold_snm, worst mV (at least 60) | 329.2 | 219.8 | 316.0 | 191.9 (2 samples) | 290.3 (2 samples) | typ, slow, fast: CI-6ea4599 hold_snm data (30 samples) re-read with the fixed post-processing (design notes 26); sf_cold, fs_hot: sim hold_snm --samples 2 |
-| wake_up, ns (at most 50) | 46.01 | 47.31 | 45.48 | 46.52 | 46.69 | sim wake |
-| retention_data, bits (0) | 0 | 0 | 0 | 0 | 0 | sim wake |
-| retention_current, nA (at most 150, fast) | | | 486.9 (unmet) | | | sim retention |
-| model_access | not built | | | | | pending |
-| seq_bench, seq_reset (0) | 0, 0 | | | | | sim seq (Icarus, RTL and netlist) |
-| seq_route, seq_slack_slow, seq_slack_fast | 0, 0.352 ns, 0.104 ns | | | | | sim seq_flow |
-| read_fail_prob (stretch, at most 1e-6, slow) | | 5.4e-42 at a 30 ps timing limit, converged | | | | make yield, runs/yield.csv |
+| function_typ / function: bits read wrong (0) | 0 | 0 | 0 | 0 | 0 | extracted, macro |
+| access_time, ns (at most 4) | 1.937 | 3.581 | 1.317 | 2.541 | 2.662 | extracted, macro |
+| bitline_split at SAE, far column, mV (at least 100) | 402.3 | 381.0 | 352.1 | 333.1 | 375.6 | extracted, macro |
+| read_current, uA (at most 250, typ) | 242.3 | | | | | extracted, macro |
+| sa_offset_sigma, mV, 50 samples (at most 15) | 10.30 | 10.11 | 13.21 | 8.94 | 11.24 | schematic, sa_offset |
+| retention_hold_snm, worst of 30 samples, mV (at least 60) | 291.6 | 185.2 | 195.9 | 190.9 | 143.4 | extracted (VVSS from the whole array's retention point), hold_snm |
+| wake_up, ns (at most 50) | 45.77 | 46.97 | 45.22 | 46.30 | 46.31 | extracted, wake |
+| retention_data, bits (0) | 0 | 0 | 0 | 0 | 0 | extracted, wake |
+| retention_current, nA (at most 150, fast) | | | 131.8 | | | extracted, retention |
+| model_access, % (at most 10) | not in this run: the model and its bench were built after it (pending) | | | | | |
+| seq_bench, seq_reset (0) | 0, 0 | | | | | Icarus, RTL and netlist (seq) |
+| seq_route, seq_slack_slow, seq_slack_fast | 0, 0.352 ns, 0.104 ns | | | | | stock flow (seq_flow) |
+| column: bitline_split, extracted column alone, 0.4 ns WL to SAE, mV (at least 100) | 1089 | 555.4 | 1236 | 797.0 | 822.1 | extracted, column_read (column.toml: DRC 0, LVS match) |
+| read_fail_prob (stretch, at most 1e-6, slow) | | not converged | | | | make yield, runs/yield.csv (below) |
+| is_matches_mc (stretch) | | not built | | | | pending |
 
-Retention current split at fast (sim retention): 19.9 nA into the logic domain through the
-header, 291.5 nA out of VVSS through the footer (19.9) and the clamp (271.6), 175.5 nA by other
-paths (keeper and junctions); VVSS settles at 272 mV, VDDL at 7 mV.
+Retention split at fast (CI-ae9894c, retention bench, each branch on its own source): 131.8 nA
+in all: array 94.5 nA, keeper 15.0 nA, header (logic domain) 22.3 nA; out of VVSS through the
+footer 56.7 nA and the clamp 32.0 nA; VVSS 726.5 mV, VDDL 3.8 mV; shunts 0.0007% of the clamp's
+current. VVSS at the array's retention point per corner (hold_snm, CI-ae9894c): typ 465,
+slow 531, fast 733, sf_cold 420, fs_hot 616 mV. At sf_cold the retention bench with 1e13 ohm
+shunts gave VVSS 463.8 mV (crossings table, -40 C, slow).
 
-Run times (signoff sim and CI-6ea4599, 8 cores): macro 50 to 54 min a corner, wake 10 to 41 min
-(41 at fast), hold_snm 40 to 60 s a sample, sa_offset about 15 s a sample, retention 1.2 min,
-seq 2 s, seq_flow about 1 min; a whole CI run is estimated at about 100 minutes on 8 cores,
-over the 30-minute aim (R7, open).
+CI's time (CI-ae9894c, 8 cores): 49.7 minutes wall and 315 core-minutes (bash `times`), over the
+budget of 40 minutes and 200 core-minutes (signoff/pending, ci-budget). By bench, from the run
+folders' file times: macro 5 runs, 228 core-minutes, the longest 47.9 min; wake 5 runs, 48
+core-minutes, the longest 10.9 min; hold_snm 150 runs, 39.6 core-minutes; sa_offset 250 runs,
+22.3 core-minutes; retention 0.9 min; seq_flow 1.2 min; seq 2 s; the column's configuration
+about 3 minutes beside them. For its last ten minutes a `signoff run --only faults` started by
+hand on the working copy ran four whole-macro simulations beside it, so the macro's and the
+whole run's wall times above are longer than an undisturbed run's.
 
-Plots: doc/read_typ.png and doc/read_slow.png (one read, CI-6ea4599 macro runs; made by
-scripts/plot_read.py).
+Records made outside CI (make targets, each line naming its commit): runs/yield.csv (importance
+sampling at slow, 1.08 V, at the design's timing from the short read with the extracted column:
+pfail 1.0e-146 estimated but not converged, cv 0.245 at its 3000-simulation limit, commit
+76294b8); runs/crossings.csv (each block's shortest bench at seven crossings of the ranges; see
+signoff/pending for ss_cold); runs/pd_short.csv (PD withdrawn at each entry edge, slow and fast,
+0 bits lost); runs/wake_ramp.csv (slower VDDL ramps and both power-up states; design notes, 59);
+runs/write_margin.csv (sf_cold, 30 mismatch samples: the write delay at least 3.23 times the
+cell's flip time).
+
+Plots: doc/column_layout.png (the drawn column, `make layout-png`); doc/read_short_slow.png (one
+read of the short read bench at slow, extracted column, scripts/read_short.py --plot, commit
+b5a2cf4); doc/read_typ.png and doc/read_slow.png are from an earlier design (CI-6ea4599 macro
+runs, before the read timing was reset) and no longer show the submitted circuit.
 
 ## Sign-off
 
@@ -78,25 +98,34 @@ Two commands do all set-up on a fresh machine of this kind (ngspice, Yosys, Icar
 `signoff` are on the machine; the Python packages come from the registry):
 
     make typ     # the main job: writes and reads checkerboard and inverse through the whole macro at typical
-    make test    # the tests (pytest: estimator, column evaluator, generated files, sequencer bench)
+    make test    # the tests (pytest: estimator, column evaluator, generated files, sequencer bench,
+                 # layout rules, crossings, the model bench's fits)
 
-Other targets: `make corners` (the macro at every corner and the mismatch runs), `make seq` (the
-sequencer's netlist from the RTL and its Icarus bench), `make yield VDD=1.08 CORNER=slow`
-(importance sampling on the schematic column, recorded in runs/yield.csv), `make benches`
-(regenerates the bench decks), `make ci` (what `.ci/run` runs), `make pd-short` and `make wake-ramp`
-(the second review's cases 4 and 2 on the whole macro, outside CI, two runs at a time, recorded
-in runs/pd_short.csv and runs/wake_ramp.csv). `make model`, `make column` and `make yield-mc`
-are not built yet and say so.
+Other targets: `make corners` (the macro at every corner and the mismatch runs), `make column`
+(the drawn column: Magic, DRC, LVS and its extracted read, signoff/column.toml), `make layout`
+and `make layout-png`, `make model CORNER=slow` (the real-number model held to the transistors,
+row model_access), `make seq` (the sequencer's netlist from the RTL and its Icarus benches),
+`make yield VDD=1.08 CORNER=slow` (importance sampling at the design's timing, runs/yield.csv),
+`make write-margin`, `make crossings`, `make pd-short`, `make wake-ramp` (records in runs/,
+outside CI), `make benches` (regenerates the bench decks), `make ci` (what `.ci/run` runs).
+`make yield-mc` is not built yet and says so.
 
 ## Layout of the repository
 
 - `netlist/`: one block a file, hand-written SPICE subcircuits on sg13_lv devices (seq.sp is
   generated from rtl/jarrow_seq.sv by scripts/gen_seq.py); `jarrow.sp` is the top,
-  `column.sp` the unit to be drawn.
+  `column.sp` the drawn unit's schematic.
+- `layout/column.tcl`: the column drawn by Magic in batch from the kit's device generators;
+  `scripts/layout_rules.py` measures two of the kit's rules (LU.b, wide-line spacing) on it.
 - `bench/`: plain ngspice decks (macro, wake, retention and hold_snm are generated by
   scripts/gen_benches.py from scripts/pattern.py) and their post-processing scripts.
-- `rtl/`: the sequencer. `highsigma/`: the importance-sampling estimator and column evaluator.
-- `signoff/`: the configuration (`jarrow.toml`), the exact copy of the locked limits, and the
-  pending list.
-- `docs/`: design notes (each design failure), the review table; `doc/design_review.rst`: the
-  second review's cases.
+- `model/`: the real-number SystemVerilog model (jarrow.sv), its access bench, its block decks
+  and its command bench (characterise.py).
+- `rtl/`: the sequencer; `flow/`: its OpenROAD flow script. `highsigma/`: the
+  importance-sampling estimator and column evaluator.
+- `signoff/`: the configurations (`jarrow.toml`, `column.toml`), the exact copy of the locked
+  limits, and the pending list. `runs/`: records of the long runs.
+- `doc/`: design notes (each design failure: doc/design-notes.md), the review table
+  (doc/design_review.rst), CI's budget (doc/ci-budget.md), plots.
+- `tests/`: pytest and the sequencer's benches; `tests/cases/` inputs written here,
+  `tests/faults/` the planted faults' patches.

@@ -17,10 +17,12 @@ Estimates come from single runs on this 8-core machine while other simulations s
 | hold_snm (jarrow) | 5 corners x 30 samples | a few s | under 15 | small deck: the array, the rail and the parked bitlines only |
 | retention (jarrow) | fast | 45 s | 1 | `signoff sim` at fast |
 | seq, seq_flow (jarrow) | 1 each | 2 s, about 1 min | 2 | CI-6ea4599 |
-| faults (jarrow): rail_clamp_length_slip | retention at fast | 45 s | 1 | `signoff sim` at fast with the patch |
+| model (jarrow), added with the model | 5 corners | 7 to 9 min | 35 to 45 | `signoff sim` at each corner, five side by side: the block decks (char_front twice, about 40 s; char_read, 16 columns, 1 and 2 min) and the short read of the whole macro (about 4 min) |
+| faults (jarrow): rail_clamp_length_slip, header_min_length | retention at fast, each | 45 s | 2 | `signoff sim` at fast with each patch |
+| faults (jarrow): seq_wake_count_off_by_one | seq | 2 s | 0 | Icarus |
 | column (column.toml): DRC, LVS, extraction, column_read at 5 corners, the layout fault | 1 | 2 to 4 min | 5 | `signoff run signoff/column.toml` |
 | make test (pytest, rule tests, layout build) | 1 | about 2 min | 2 | local runs |
-| **total** | | | **about 280 to 390** | |
+| **total** | | | **about 320 to 435** | |
 
 What this means: the whole-macro bench alone is over the 200 core-minutes. Its tolerance was tried
 over whole runs at several corners (doc/design-notes.md, note 28): every setting looser than
@@ -31,9 +33,13 @@ listed on signoff/pending (ci-budget). Dispatch: signoff starts runs in row orde
 macro runs (rows function_typ, function) start first and the short benches fill the other
 cores behind them; the wall time is set by the slowest macro run.
 
+Measured since: CI-ae9894c (before the model bench) took 49.7 minutes and 315 core-minutes;
+its benches by run-folder times: macro 228, wake 48, hold_snm 39.6, sa_offset 22.3 core-minutes
+(README).
+
 Not in CI (make targets with records in runs/): `make yield` (importance sampling at the
 design's timing, 80 to 200 core-minutes), `make yield-mc` (the 20,000-run Monte Carlo, about
-310 core-minutes; not built yet), `make write-margin` (30 samples at sf_cold, about 6
+310 core-minutes; runs/yield_mc.json), `make write-margin` (30 samples at sf_cold, about 6
 core-minutes), `make pd-short` (the second review's case 4: 8 whole-macro runs of the pd_short
 bench, PD withdrawn at four entry edges at slow and fast, 9.1 to 10.7 minutes each on one core of
 this machine with its load at 10 to 14: about 80 core-minutes), `make wake-ramp` (case 2: 6

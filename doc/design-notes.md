@@ -343,3 +343,38 @@ runs/pd_short.csv.
     at ff_cold (1.32 V, -40 C) is 276.1 uA and at ff with the worst-case resistor and capacitor
     corner 285.5 uA, over 250 uA; the read_current row is the specification's at typ only
     (241.4 uA there on the short read, note 57), so neither is a miss, but the datasheet gives both.
+61. **The model's block runs first missed the macro's read by 12%, and its split by 2x** (model
+    command bench, slow, 1.08 V, 125 C, against the short read of the whole macro with the
+    extracted column: access 3.467 ns, split 384 and 444 mV). Three causes, found by reading
+    the macro's waveforms: (a) VDDL is not VDD during reads. The header gives about 0.99 V at
+    the clock edge and droops to 0.88 V after SAE, when 16 sense amplifiers and the precharge
+    draw their charge; block runs at 1.08 V gave 2.96 ns (-15%), and at the header's average
+    output under the domain's mean current (0.93 V) 3.87 ns (+12%). Fix: char_hdr loads the
+    header with the current waveform that the block runs draw from VDDL (front plus columns,
+    aligned on SAE) for three cycles, and the front runs at VDDL from the edge to SAE (1.01 V)
+    and the column and output path at VDDL from SAE to Q (0.89 V): 3.38 ns, -2.4%. (b) A kit
+    buffer drove the wordline in 0.1 ns, where the decoder's driver into 16 columns takes
+    0.45 ns from 10% to 90% at slow; (c) with VVSS an ideal 0 V the 16 cells' read current
+    raised no footer drop (50 mV on VVSS cut the split by 18%, 100 mV by 34%, one column
+    alone). Fix: char_read holds the 16 drawn columns on the row decoder and the rail's
+    footer: model split 404 mV against the macro's 384 and 444, access 3.33 ns, -3.9%. The
+    cost: char_read takes about two minutes at slow, the whole bench about 8 minutes of one
+    core a corner.
+62. **The model's first benches reported false failures in Icarus** (model/tb_access.sv,
+    tests/seq/tb_model.sv). A task forked with `fork ... join_none` read its arguments only when
+    the child started, after the caller had moved on, so the first read was checked against the
+    second's value (16 false errors); `$isunknown` on a concatenation of wires returned 1 for
+    known values (115 false reset unknowns); and `#(real)` delays rounded to the 1 ps precision
+    (1.6820 against 1.6817 ns worked by hand). Fixes: delayed nonblocking assignments carrying
+    a generation number and a separate checker process; each net tested on its own; the model
+    at `timescale 1ns/1fs`.
+63. **The column evaluator could not read at a relaxed timing limit** (make yield-mc's second
+    pilot, slow, WL-SAE 0.129 ns): its calibration's first try let the WL source fall 0.1 ns
+    after the SAE source, 0.23 ns after WL's own source rose, before the row's driver had
+    raised WL to half the supply; the nominal read's WL crossing was then missing and the
+    result line garbled. Fix: the first guess of that delay is the design's SAE-to-WL-fall time
+    (from the short read), which the calibration then trims as before. Open, from note 61: the
+    evaluator's column has an ideal VVSS (a 0 V source), where the macro's 16 cells raise the
+    footer's node during a read; at slow 50 mV on VVSS cut one column's split by 18%, so the
+    evaluator's failure probabilities at the design's timing are optimistic by that effect
+    until the footer and the row's other cells are in its deck.

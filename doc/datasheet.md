@@ -1,0 +1,171 @@
+# Jarrow datasheet
+
+Jarrow is a 16-word by 16-bit synchronous 6T SRAM hard macro on IHP SG13G2 (sg13_lv devices)
+for an automotive microcontroller's always-on domain: one read or write per CLK edge at up to
+100 MHz, read access within 4 ns at 1.08 V, a supply of 1.08 to 1.32 V, -40 to 125 C, and a
+data-retaining power-down mode with a defined wake-up. One supply, VDD; VSS is also the
+substrate.
+
+Sources of the figures. **CI-ae9894c** is `.ci/run` on a clean clone of commit ae9894c
+(2026-12-25): `signoff run` of the whole configuration, whose benches simulate the drawn
+column's extraction inside the macro and every other block as its schematic ("extracted" in
+the tables: the column is the only drawn block). **Model bench** is `signoff sim
+signoff/jarrow.toml model` at each corner on the commit that added the model; its figures are
+named model (the real-number SystemVerilog model in Icarus), block (transistor runs of single
+blocks) or transistors (the whole macro's short read, extracted column). Records made outside
+CI are named by their file in runs/ and their commit. Nothing here is measured on silicon.
+
+## Pins
+
+| Pin | Dir | Meaning |
+|---|---|---|
+| CLK | in | clock; CE, WE, A, D and PD are sampled on its rising edge |
+| CE | in | 1: an access at this edge, taken only if RDY was already 1 before the edge |
+| WE | in | 1: write D to A; 0: read A |
+| A[3:0] | in | word address |
+| D[15:0] | in | write data |
+| Q[15:0] | out | read data, held until the next read; 0 while isolated (reset, power-down, wake count) |
+| PD | in | 1: enter retention; 0: wake; synchronous to CLK, held for the whole stay |
+| RST_N | in | asynchronous reset, low active; the array's data survive it |
+| RDY | out | 1: an access at the next edge will be taken |
+| VDD, VSS | supply | one supply, 1.08 to 1.32 V; VSS is also the substrate |
+
+## Operating range and modes
+
+Supply 1.08 to 1.32 V; junction -40 to 125 C; clock up to 100 MHz (every bench runs a 10 ns
+period; a shorter period is not characterised). Inputs are driven by kit buffers with about
+0.1 ns edges and change 5 ns from the sampling edge in every bench; the input registers' setup
+and hold are those of the kit's flip-flops behind the clock gate and are not characterised on
+their own. Each Q is loaded in the benches by a kit inverter and 5 fF of wire.
+
+| Mode | Header, footer | ISO | RDY | Core clock |
+|---|---|---|---|---|
+| Reset, then wake count | on | 1 | 0 | gated |
+| Ready | on | 0 | 1 | CLK when CE and RDY |
+| Entry (edge E0: PD = 1 sampled) | on | 0, then 1 at E1 | 0 from E0 | gated |
+| Park (E2) | off: keeper latched | 1 | 0 | stopped |
+| Wake (PD = 0 clears the keeper) | on | 1 | 0 | gated, N = 3 edges |
+
+## Timing diagrams
+
+Read (edge k takes A; Q valid t_access later, at most 3.58 ns at slow):
+
+```
+CLK  ____/~~~~~~~~~\_________/~~~~~~~~~\____
+CE   ==X 1 X=================================   sampled at the edge
+A    ==X r X=================================
+WL   _______/~~~~~\_______________________       CLK to WL: 1.3 to 2.0 ns
+SAE  ____________/~~~\____________________       WL to SAE (replica): 0.4 to 0.55 ns
+Q    ==old=======X data of row r ==========      t_access from CLK 50% to Q 50%
+```
+
+Write: as a read, with WE = 1 and D sampled at the edge; the wordline stays on for DONE plus a
+write delay (three kit delay cells, at least 3.2 times a cell's flip time at sf_cold,
+runs/write_margin.csv), and Q keeps the last read value.
+
+Power-down entry and wake-up (N = 3):
+
+```
+CLK   _/~\_/~\_/~\_/~\____ (may stop) ____/~\_/~\_/~\_/~\_/~\_
+PD    __/~~~~~~~~~~~~~~~~~~ ... ~~~~~~\__________________________
+          E0  E1  E2                   (PD = 0: keeper clears, header and footer on)
+RDY   ~~~\_____________________ ... ____________________/~~~~~~~  after the wake count
+ISO   _______/~~~~~~~~~~~~~~~~~ ... ~~~~~~~~~~~~~~~~~~\__________
+VDDL  ~~~~~~~~~~~\___(collapses)... __/~~~~~~~~~~~~~~~~~~~~~~~~~
+Q     =data==X 0 (isolated) ======= ... ========== 0 ==X first read
+```
+
+Wake-up, PD falling to the first correct read's Q: at most 46.97 ns (slow, CI-ae9894c), within
+50 ns. The first access is taken at the edge after RDY rises.
+
+## Every row of the specification at every corner (CI-ae9894c unless named)
+
+Corners (locked): typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V, 125 C, resistors and capacitors
+wcs), fast (ff, 1.32 V, 125 C, bcs), sf_cold (sf, 1.08 V, -40 C), fs_hot (fs, 1.08 V, 125 C).
+
+| Row (limit) | typ | slow | fast | sf_cold | fs_hot | Worst margin | Source |
+|---|---|---|---|---|---|---|---|
+| function_typ, function: bits wrong (0) | 0 | 0 | 0 | 0 | 0 | met | extracted, macro bench |
+| access_time, ns (at most 4) | 1.937 | 3.581 | 1.317 | 2.541 | 2.662 | 0.419 ns (slow) | extracted, macro bench |
+| bitline_split at SAE, mV (at least 100) | 402.3 | 381.0 | 352.1 | 333.1 | 375.6 | 233 mV (sf_cold) | extracted, macro bench |
+| sa_offset_sigma, mV, 50 samples (at most 15) | 10.30 | 10.11 | 13.21 | 8.94 | 11.24 | 1.79 mV (fast) | schematic, sa_offset bench |
+| retention_hold_snm, worst of 30 samples, mV (at least 60) | 291.6 | 185.2 | 195.9 | 190.9 | 143.4 | 83.4 mV (fs_hot) | extracted, hold_snm bench |
+| wake_up, ns (at most 50) | 45.77 | 46.97 | 45.22 | 46.30 | 46.31 | 3.03 ns (slow) | extracted, wake bench |
+| retention_data, bits lost (0) | 0 | 0 | 0 | 0 | 0 | met | extracted, wake bench |
+| read_current, uA at 100 MHz (at most 250; typ) | 242.3 | | | | | 7.7 uA | extracted, macro bench |
+| retention_current, nA (at most 150; fast) | | | 131.8 | | | 18.2 nA | extracted, retention bench |
+| model_access, % (at most 10) | 0.74 | 3.89 | 0.31 | 0.20 | 2.84 | 6.1 % (slow) | model bench, `signoff sim` (below; README for the CI run) |
+| seq_bench, seq_reset (0) | 0, 0 | | | | | met | Icarus: RTL, netlist, and around the model |
+| seq_route (0); seq_slack_slow, seq_slack_fast (at least 0 ns) | 0; 0.352; 0.104 | | | | | 0.104 ns | the stock OpenROAD flow |
+| read_fail_prob, stretch (at most 1e-6, slow) | | not converged | | | | | runs/yield.csv |
+| is_matches_mc, stretch (1) | | see below | | | | | runs/yield_mc.json |
+
+Unmet or open: read_fail_prob has no figure (the importance-sampling run at the design's timing
+did not converge: pfail 1.0e-146 estimated with cv 0.245 at its 3000-simulation limit, commit
+76294b8); is_matches_mc is recorded by make yield-mc (below). The CI run itself is over its
+budget of 40 minutes and 200 core-minutes (49.7 minutes, 315 core-minutes; signoff/pending).
+
+Outside the locked corners (runs/crossings.csv, make crossings, each block's shortest bench):
+read access 3.34 ns at slow and -40 C; read current 276.1 uA at ff, 1.32 V, -40 C and 285.5 uA
+at ff with the wcs resistors and capacitors (the read-current row is specified at typ only);
+retention 127.6 nA at ff, 1.08 V, 125 C. At ss, -40 C the wake bench stops on a too-small time
+step, so wake-up has no figure there (signoff/pending, crossings).
+
+## Retention current by branch (fast, 1.32 V, 125 C; CI-ae9894c, retention bench)
+
+| Branch | nA |
+|---|---|
+| array (bitcells, the clamp's well) | 94.5 |
+| keeper (always on) | 15.0 |
+| logic domain through the header (off) | 22.3 |
+| total | 131.8 |
+
+VVSS 726.5 mV, VDDL 3.8 mV at fast. VVSS at the array's retention point (hold_snm bench): typ
+465, slow 531, fast 733, sf_cold 420, fs_hot 616 mV.
+
+## The model
+
+`model/jarrow.sv` (real-number SystemVerilog, with the sequencer's RTL inside) gives the
+access time as t_access = t_CLK-WL + t_WL-SAE + a + tau ln(1000 mV / split), with
+split = g (t_WL-SAE - t0). Its parameters come, at each corner, from transistor runs of the
+blocks (model/char_*.sp: the column loads, the control with decoder and replica, the 16 columns
+on the decoder and the rail's footer, the header under the domain's read current), and the
+model bench compares the model's access with the whole macro's short read in the same command.
+Model bench, `signoff sim` of each corner on the working copy committed next after ae9894c
+(typ, slow, sf_cold and fs_hot before char_read's sense times were set from the front's WL-to-SAE
+time, fast after; the final figures are the CI run's, README):
+
+| Corner | model access, ns | transistors (short read), ns | error, % | model split, mV | transistors' split, mV | VDDL before / after SAE, V |
+|---|---|---|---|---|---|---|
+| typ | 1.916 | 1.902 | 0.74 | 589 | 404 | 1.146 / 1.006 |
+| slow | 3.332 | 3.467 | 3.89 | 404 | 384 | 1.011 / 0.899 |
+| fast | 1.294 | 1.298 | 0.31 | 408 | 353 | 1.254 / 1.087 |
+| sf_cold | 2.494 | 2.489 | 0.20 | 311 | 333 | 1.034 / 0.926 |
+| fs_hot | 2.521 | 2.595 | 2.84 | 322 | 377 | 1.016 / 0.895 |
+
+The model's access is within 4% of the transistors at every corner; its split at SAE is within
+46% (typ) and 15% elsewhere: the split is a straight line in time fitted to one column's reads,
+and the access time depends on it only through the sense amplifier's weak log law (tau 2 to
+20 ps), so the model is a timing view, not a split estimator (the yield evaluator is that).
+
+The planted header fault (tests/faults/header_min_length.patch) moves the model at slow from
+3.332 to 2.937 ns (VDDL during reads 1.011 to 1.051 V before SAE, 0.899 to 0.989 V after).
+
+## The estimator against Monte Carlo
+
+make yield-mc records in runs/yield_mc.json the importance-sampling estimate and a 20,000-read
+plain Monte Carlo at a relaxed timing limit near 1e-2 failure (slow, 1.08 V, schematic column,
+the same evaluator, fixed seeds). Its figures are in the README once recorded.
+
+## Plots (doc/, made by scripts/plot_datasheet.py unless named)
+
+- `read_slow.png`: one read at slow: CLK, WL, SAE, BL/BLB of the far column, VDDL, Q (model
+  bench's short read, extracted column).
+- `access_corners.png`: access time over the corners, the model beside the transistors.
+- `hold_butterfly.png`: the retention butterfly of the worst hold SNM (fs_hot sample 11,
+  CI-ae9894c).
+- `retention_split.png`: the retention current by branch at fast (CI-ae9894c).
+- `sa_offset_hist.png`: the SA offsets, 50 samples a corner (CI-ae9894c).
+- `is_vs_mc.png`: the estimator's rounds against the Monte Carlo's 95% interval (make
+  yield-mc).
+- `column_layout.png`: the drawn column (make layout-png).

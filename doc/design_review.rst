@@ -141,14 +141,16 @@ netlists; **column**, `signoff run signoff/column.toml`.
      - hold_snm on a small deck; solver options tried on whole runs at every corner
        (doc/design-notes.md, note 28); KLU on the wake bench
      - ``.ci/run``'s time on exit; doc/ci-budget.md
-     - see README, CI time (CI-final)
+     - CI-ae9894c: 49.7 min wall, 315 core-minutes, over the budget (signoff/pending,
+       ci-budget); the model bench adds about 40 core-minutes (README for the last run)
    * - R16
      - The 20,000-run Monte Carlo would enter CI as a recorded figure
      - medium
      - ``make yield`` and ``make yield-mc`` are make targets with records in runs/; their
        stretch rows stay on signoff/pending and name the record
      - signoff/pending (bench-yield, bench-yield_check)
-     - runs/yield.csv
+     - runs/yield.csv (design timing, not converged, commit 76294b8); runs/yield_mc.json
+       (make yield-mc, README)
    * - Case 1
      - The sequencer came back from power-down in no defined state
      - high

@@ -8,18 +8,19 @@ timing taken from the design at that corner as make yield takes it (the short re
 macro in this command gives the WL fall after SAE), and the WL-to-SAE time relaxed until about
 1e-2 of reads fail:
 
-1. the relaxed limit: short importance-sampling pilots (seed --seed + 1000 + k, at most
-   --pilot-sims reads each) at WL-to-SAE times stepped down by --step from --start (0 ns),
-   below zero if need be (SAE before the wordline: the sense amplifier then resolves on the
-   split that grows while it regenerates); once a pilot estimates 5e-3 or more, log pf is
-   interpolated to 1e-2 between the last two; each pilot is recorded;
+1. the relaxed limit: WL-to-SAE times below zero (SAE before the wordline's 50% point: the
+   sense amplifier then resolves on the split that grows while it regenerates), bisected
+   between --hi and --lo by short importance-sampling pilots (seed --seed + 1000 + k, at most
+   --pilot-sims reads each) until one estimates 3e-3 to 3e-2; a limit where the nominal read
+   fails counts as too many failures; each pilot is recorded;
 2. importance sampling at that limit (highsigma.estimate, seed --seed);
 3. a plain Monte Carlo of --n reads (20,000) at that limit, seed --seed + 1, in chunks, every
    chunk's failures recorded as it ends, so a stopped run leaves its count;
 4. the estimate against the Monte Carlo's 95% interval (Clopper-Pearson).
 
 Records runs/yield_mc.json (one record: seeds, times, the pilots, the estimate, the Monte
-Carlo's failures and interval, is_in_mc_interval). Prints `is_in_mc_interval = 0|1`,
+Carlo's failures and interval, is_in_mc_interval); an earlier run's record is first appended
+to runs/yield_mc_history.jsonl. Prints `is_in_mc_interval = 0|1`,
 `pf_is = ...`, `pf_mc = ...`. Too long for CI (about 310 core-minutes; design review R16).
 Exit status: 0 done (whatever the comparison says), 1 a garbled result or aborts, 2 bad input,
 3 no relaxed limit found.
@@ -30,7 +31,6 @@ from __future__ import annotations
 import argparse
 import datetime
 import json
-import math
 import sys
 import time
 from pathlib import Path
@@ -85,11 +85,12 @@ def main(argv=None) -> int:
                     help="the drawn column's extraction, for the short read's timing")
     ap.add_argument("--n", type=int, default=20000)
     ap.add_argument("--pilot-sims", type=int, default=300)
-    ap.add_argument("--start", type=float, default=0.0,
-                    help="ns, the first pilot's WL-to-SAE time: at 8 ps 40 plain reads at slow "
-                         "all passed (a trial of this script), so the design's 0.52 ns is far "
-                         "from 1e-2")
-    ap.add_argument("--step", type=float, default=0.05, help="ns between pilots")
+    ap.add_argument("--hi", type=float, default=-0.10,
+                    help="ns: WL-to-SAE time with too few failures (slow, 1.08 V: 267 "
+                         "importance-sampling reads at 0, -0.05 and -0.1 ns saw none; a trial)")
+    ap.add_argument("--lo", type=float, default=-0.15,
+                    help="ns: WL-to-SAE time with too many (at -0.15 ns SAE fires 0.27 ns "
+                         "before WL's 50%% point and the nominal read fails; the same trial)")
     ap.add_argument("--chunk", type=int, default=1000)
     ap.add_argument("--seed", type=int, default=7)
     ap.add_argument("--workers", type=int, default=8)
@@ -111,6 +112,11 @@ def main(argv=None) -> int:
            "seed_is": a.seed, "seed_mc": a.seed + 1, "pilot_sims": a.pilot_sims,
            "workers": a.workers, "column": "schematic (netlist/column.sp), as make yield"}
 
+    history = a.record.with_name(a.record.stem + "_history.jsonl")
+    if a.record.exists():                 # an earlier run's record is kept, failures too
+        with open(history, "a") as f:
+            f.write(json.dumps(json.loads(a.record.read_text())) + "\n")
+
     def save():
         rec["wall_s"] = round(time.time() - t0, 1)
         a.record.parent.mkdir(parents=True, exist_ok=True)
@@ -130,32 +136,38 @@ def main(argv=None) -> int:
             ev.calibrate()
             return ev
 
-        # 1. the relaxed limit: short importance-sampling runs (at most --pilot-sims each) at
-        # WL-to-SAE times stepped down by --step from --start, until one estimates
-        # at least 5e-3; then log pf is interpolated between the last two to 1e-2
+        # 1. the relaxed limit, by bisection between --hi (WL-to-SAE, ns, where pilots saw no
+        # failure) and --lo (where the nominal read itself fails): short importance-sampling
+        # pilots (at most --pilot-sims reads each) until one estimates pf in [3e-3, 3e-2]
         rec["pilots"] = []
-        tlim = a.start
-        prev = None
-        for k in range(12):
-            ev = evaluator(tlim, f"pilot{k}")
+        hi, lo = a.hi, a.lo
+        for k in range(10):
+            tlim = round((hi + lo) / 2, 5)
+            try:
+                ev = evaluator(tlim, f"pilot{k}")
+            except GarbledResult as exc:          # the nominal read fails at this limit
+                rec["pilots"].append({"tlim_ns": tlim, "nominal": f"fails: {exc}"})
+                print(f"yield_mc: pilot {k}: WL-SAE {tlim:.5f} ns, the nominal read fails",
+                      file=sys.stderr, flush=True)
+                save()
+                lo = tlim
+                continue
             pr = estimate(ev, ev.dim, seed=a.seed + 1000 + k, max_sims=a.pilot_sims)
             rec["pilots"].append({"tlim_ns": tlim, "pf": pr.pf, "cv": pr.cv, "sims": pr.n_sims,
-                                  "seed": a.seed + 1000 + k, "upper_bound": pr.upper_bound})
-            print(f"yield_mc: pilot {k}: WL-SAE {tlim:.4f} ns, pf {pr.pf:.3g} (cv {pr.cv:.2g}, "
-                  f"{pr.n_sims} sims)", file=sys.stderr, flush=True)
+                                  "seed": a.seed + 1000 + k, "upper_bound": pr.upper_bound,
+                                  "nominal_margin_v": ev.nominal_margin})
+            print(f"yield_mc: pilot {k}: WL-SAE {tlim:.5f} ns, pf {pr.pf:.3g} (cv {pr.cv:.2g}, "
+                  f"{pr.n_sims} sims, upper bound {pr.upper_bound})", file=sys.stderr,
+                  flush=True)
             save()
-            if pr.pf >= 5e-3 and not pr.upper_bound:
-                if prev is None or prev[1] <= 0 or prev[2]:
-                    break
-                t0_, p0 = prev[0], math.log(prev[1])
-                t1_, p1 = tlim, math.log(pr.pf)
-                if p1 != p0:
-                    tlim = round(t0_ + (math.log(1e-2) - p0) * (t1_ - t0_) / (p1 - p0), 4)
+            if pr.upper_bound or pr.pf < 3e-3:
+                hi = tlim
+            elif pr.pf > 3e-2:
+                lo = tlim
+            else:
                 break
-            prev = (tlim, pr.pf, pr.upper_bound)
-            tlim = round(tlim - a.step, 4)
         else:
-            rec["error"] = "no WL-SAE time down to the last pilot estimated 5e-3 or more"
+            rec["error"] = "no WL-SAE time between the pilots' bounds estimated 3e-3 to 3e-2"
             save()
             print(f"yield_mc: {rec['error']}", file=sys.stderr)
             return 3

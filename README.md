@@ -108,7 +108,8 @@ row model_access), `make seq` (the sequencer's netlist from the RTL and its Icar
 `make yield VDD=1.08 CORNER=slow` (importance sampling at the design's timing, runs/yield.csv),
 `make write-margin`, `make crossings`, `make pd-short`, `make wake-ramp` (records in runs/,
 outside CI), `make benches` (regenerates the bench decks), `make ci` (what `.ci/run` runs).
-`make yield-mc` is not built yet and says so.
+`make yield-mc` (the estimator against 20,000 plain Monte Carlo reads, runs/yield_mc.json; no
+relaxed limit near 1e-2 found yet, design notes, note 64).
 
 ## Layout of the repository
 

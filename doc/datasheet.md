@@ -153,9 +153,12 @@ The planted header fault (tests/faults/header_min_length.patch) moves the model 
 
 ## The estimator against Monte Carlo
 
-make yield-mc records in runs/yield_mc.json the importance-sampling estimate and a 20,000-read
-plain Monte Carlo at a relaxed timing limit near 1e-2 failure (slow, 1.08 V, schematic column,
-the same evaluator, fixed seeds). Its figures are in the README once recorded.
+make yield-mc is built (scripts/yield_mc.py) but has no comparison yet: two recorded attempts
+(runs/yield_mc_history.jsonl, runs/yield_mc.json, slow, 1.08 V, schematic column) found no
+WL-to-SAE limit near 1e-2 failure. The read fails at a cliff: the nominal read is right with
+SAE 0.12763 ns before the wordline's 50% point and wrong at 0.12768 ns, and no pilot on the
+passing side saw a failing read (design notes, note 64). The stretch row is_matches_mc is open;
+is_vs_mc.png is not drawn.
 
 ## Plots (doc/, made by scripts/plot_datasheet.py unless named)
 
@@ -166,6 +169,6 @@ the same evaluator, fixed seeds). Its figures are in the README once recorded.
   CI-ae9894c).
 - `retention_split.png`: the retention current by branch at fast (CI-ae9894c).
 - `sa_offset_hist.png`: the SA offsets, 50 samples a corner (CI-ae9894c).
-- `is_vs_mc.png`: the estimator's rounds against the Monte Carlo's 95% interval (make
-  yield-mc).
+- `is_vs_mc.png` (by scripts/plot_datasheet.py --mc, once make yield-mc has a comparison):
+  not drawn yet.
 - `column_layout.png`: the drawn column (make layout-png).

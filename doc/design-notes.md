@@ -378,3 +378,19 @@ runs/pd_short.csv.
     footer's node during a read; at slow 50 mV on VVSS cut one column's split by 18%, so the
     evaluator's failure probabilities at the design's timing are optimistic by that effect
     until the footer and the row's other cells are in its deck.
+64. **make yield-mc found no timing limit near 1e-2 failure** (slow, 1.08 V, schematic column,
+    the design's WL fall 0.721 ns after SAE from the short read; runs/yield_mc_history.jsonl
+    and runs/yield_mc.json, both recorded as commit 8eb13f9, the second run with the
+    bisection that the next commit holds). First attempt: importance-sampling pilots of at most
+    300 reads at WL-to-SAE 0, -0.05 and -0.10 ns saw no failing read (and a trial of 40 plain
+    reads at 8 ps none); at -0.15 ns the nominal read itself fails. Second attempt: bisection
+    between -0.10 and -0.15 ns: the nominal read passes at -0.12763 ns and fails at -0.12768
+    ns, and every pilot on the passing side saw no failure in 267 reads. Cause: the evaluator
+    reads the margin at the time the nominal read has split SO and SOB by VDD/2, set anew at
+    each limit, so the nominal margin stays 0.54 V up to the edge where the sense amplifier,
+    fired well before the wordline, resolves on its own offset before the split arrives: a
+    cliff, not a graded margin, which the estimator's linear search cannot follow. Not fixed:
+    the comparison needs a relaxation whose margin is graded (a fixed margin-read time taken
+    at the design's limit while WL-to-SAE shrinks, or a lower bitline swing), and plain Monte
+    Carlo pilots near the cliff; the stretch row is_matches_mc stays on signoff/pending with
+    these records.

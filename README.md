@@ -30,13 +30,16 @@ sampling on the transistor column (highsigma/).
 
 ## Results
 
-Every figure below is from **CI-ae9894c**: `.ci/run` on a clean clone of commit ae9894c,
-2026-12-25 01:24 to 02:14 (exit 0; `signoff run` on signoff/jarrow.toml ended **SIGNOFF OPEN**,
+Every figure below is from **CI-636fd62**: `.ci/run` on a clean clone of commit 636fd62,
+2026-12-25 CI_SPAN (exit 0; `signoff run` on signoff/jarrow.toml ended **SIGNOFF OPEN**,
 everything that failed being on signoff/pending, and on signoff/column.toml **SIGNOFF PASS**).
-Source per row: **extracted** means the bench simulated the drawn column's extraction (its
-bitlines, wordline wires and devices) with the other blocks as schematics, which signoff's table
-words as "met on the schematic" because not every block is drawn; **schematic** means no drawn
-block is in the bench.
+Its figures other than model_access are the same, digit for digit, as those of the two runs
+before it on the same circuits and benches (CI-ae9894c; CI-05f71aa, which failed only on the
+planted logic fault, fixed in 636fd62). Source per row: **extracted** means the bench
+simulated the drawn column's extraction (its bitlines, wordline wires and devices) with the
+other blocks as schematics, which signoff's table words as "met on the schematic" because not
+every block is drawn; **schematic** means no drawn block is in the bench; **model** is the
+real-number SystemVerilog model.
 
 | Row (limit) | typ | slow | fast | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|
@@ -49,28 +52,33 @@ block is in the bench.
 | wake_up, ns (at most 50) | 45.77 | 46.97 | 45.22 | 46.30 | 46.31 | extracted, wake |
 | retention_data, bits (0) | 0 | 0 | 0 | 0 | 0 | extracted, wake |
 | retention_current, nA (at most 150, fast) | | | 131.8 | | | extracted, retention |
-| model_access, % (at most 10) | not in this run: the model and its bench were built after it (pending) | | | | | |
-| seq_bench, seq_reset (0) | 0, 0 | | | | | Icarus, RTL and netlist (seq) |
+| model_access, % (at most 10) | 0.685 | 3.874 | 0.312 | 0.188 | 2.874 | model against the whole macro's short read (extracted), model bench |
+| (model bench) model access, ns | 1.915 | 3.332 | 1.294 | 2.494 | 2.520 | model |
+| (model bench) short-read access, ns | 1.902 | 3.467 | 1.298 | 2.489 | 2.595 | extracted |
+| seq_bench, seq_reset (0) | 0, 0 | | | | | Icarus: RTL, netlist, and around the model (seq) |
 | seq_route, seq_slack_slow, seq_slack_fast | 0, 0.352 ns, 0.104 ns | | | | | stock flow (seq_flow) |
 | column: bitline_split, extracted column alone, 0.4 ns WL to SAE, mV (at least 100) | 1089 | 555.4 | 1236 | 797.0 | 822.1 | extracted, column_read (column.toml: DRC 0, LVS match) |
 | read_fail_prob (stretch, at most 1e-6, slow) | | not converged | | | | make yield, runs/yield.csv (below) |
-| is_matches_mc (stretch) | | not built | | | | pending |
+| is_matches_mc (stretch) | | no comparison yet | | | | make yield-mc, runs/yield_mc.json (below) |
 
-Retention split at fast (CI-ae9894c, retention bench, each branch on its own source): 131.8 nA
+Planted faults, each caught in CI-636fd62 (faults: 3 of 3 in jarrow.toml, 1 of 1 in
+column.toml): the retention clamp's length (rail_clamp_length_slip) and the header at minimum
+length (header_min_length, which also moves the model: at slow its access 3.332 to 2.937 ns)
+by retention_current; the sequencer's wake count off by one (seq_wake_count_off_by_one) by
+seq_bench; a dropped via in the drawn column (wd_blb_via_dropped) by column.toml's LVS.
+
+Retention split at fast (CI-636fd62, retention bench, each branch on its own source): 131.8 nA
 in all: array 94.5 nA, keeper 15.0 nA, header (logic domain) 22.3 nA; out of VVSS through the
 footer 56.7 nA and the clamp 32.0 nA; VVSS 726.5 mV, VDDL 3.8 mV; shunts 0.0007% of the clamp's
-current. VVSS at the array's retention point per corner (hold_snm, CI-ae9894c): typ 465,
+current. VVSS at the array's retention point per corner (hold_snm, CI-636fd62): typ 465,
 slow 531, fast 733, sf_cold 420, fs_hot 616 mV. At sf_cold the retention bench with 1e13 ohm
 shunts gave VVSS 463.8 mV (crossings table, -40 C, slow).
 
-CI's time (CI-ae9894c, 8 cores): 49.7 minutes wall and 315 core-minutes (bash `times`), over the
-budget of 40 minutes and 200 core-minutes (signoff/pending, ci-budget). By bench, from the run
-folders' file times: macro 5 runs, 228 core-minutes, the longest 47.9 min; wake 5 runs, 48
-core-minutes, the longest 10.9 min; hold_snm 150 runs, 39.6 core-minutes; sa_offset 250 runs,
-22.3 core-minutes; retention 0.9 min; seq_flow 1.2 min; seq 2 s; the column's configuration
-about 3 minutes beside them. For its last ten minutes a `signoff run --only faults` started by
-hand on the working copy ran four whole-macro simulations beside it, so the macro's and the
-whole run's wall times above are longer than an undisturbed run's.
+CI's time (CI-636fd62, 8 cores, nothing else running): CI_TIME By bench, from the run
+folders' file times: CI_BENCHES The model bench's char_read at fs_hot (16 columns, 11 minutes) sets
+the run's tail after the macro runs. The runs before: CI-ae9894c 49.7 minutes and 315
+core-minutes without the model bench (with a hand-started fault run beside it for its last ten
+minutes); CI-05f71aa 61.2 minutes and 351 core-minutes.
 
 Records made outside CI (make targets, each line naming its commit): runs/yield.csv (importance
 sampling at slow, 1.08 V, at the design's timing from the short read with the extracted column:
@@ -79,12 +87,17 @@ pfail 1.0e-146 estimated but not converged, cv 0.245 at its 3000-simulation limi
 signoff/pending for ss_cold); runs/pd_short.csv (PD withdrawn at each entry edge, slow and fast,
 0 bits lost); runs/wake_ramp.csv (slower VDDL ramps and both power-up states; design notes, 59);
 runs/write_margin.csv (sf_cold, 30 mismatch samples: the write delay at least 3.23 times the
-cell's flip time).
+cell's flip time); runs/yield_mc.json and runs/yield_mc_history.jsonl (make yield-mc: two
+attempts found no WL-to-SAE limit near 1e-2 failure, the read failing at a cliff; design
+notes, note 64).
 
-Plots: doc/column_layout.png (the drawn column, `make layout-png`); doc/read_short_slow.png (one
-read of the short read bench at slow, extracted column, scripts/read_short.py --plot, commit
-b5a2cf4); doc/read_typ.png and doc/read_slow.png are from an earlier design (CI-6ea4599 macro
-runs, before the read timing was reset) and no longer show the submitted circuit.
+Datasheet: doc/datasheet.md (pins, timing diagrams, modes, every row with its margin and
+source, the model). Plots, made by scripts/plot_datasheet.py from CI-636fd62's run folders:
+doc/access_corners.png (access over the corners, the model beside the transistors),
+doc/read_slow.png (one read at slow, the model bench's short read), doc/hold_butterfly.png,
+doc/retention_split.png, doc/sa_offset_hist.png; doc/column_layout.png (`make layout-png`);
+doc/read_short_slow.png (scripts/read_short.py --plot, commit b5a2cf4). doc/read_typ.png is
+from an earlier design (CI-6ea4599) and no longer shows the submitted circuit.
 
 ## Sign-off
 

@@ -6,14 +6,15 @@ for an automotive microcontroller's always-on domain: one read or write per CLK 
 data-retaining power-down mode with a defined wake-up. One supply, VDD; VSS is also the
 substrate.
 
-Sources of the figures. **CI-ae9894c** is `.ci/run` on a clean clone of commit ae9894c
+Sources of the figures. **CI-636fd62** is `.ci/run` on a clean clone of commit 636fd62
 (2026-12-25): `signoff run` of the whole configuration, whose benches simulate the drawn
 column's extraction inside the macro and every other block as its schematic ("extracted" in
-the tables: the column is the only drawn block). **Model bench** is `signoff sim
-signoff/jarrow.toml model` at each corner on the commit that added the model; its figures are
-named model (the real-number SystemVerilog model in Icarus), block (transistor runs of single
-blocks) or transistors (the whole macro's short read, extracted column). Records made outside
-CI are named by their file in runs/ and their commit. Nothing here is measured on silicon.
+the tables: the column is the only drawn block). Every figure of that run but model_access is
+the same, digit for digit, as in the earlier runs CI-ae9894c and CI-05f71aa, whose circuits and
+benches were the same. The model bench's figures are named model (the real-number
+SystemVerilog model in Icarus), block (transistor runs of single blocks) or transistors (the
+whole macro's short read, extracted column). Records made outside CI are named by their file in
+runs/ and their commit. Nothing here is measured on silicon.
 
 ## Pins
 
@@ -54,8 +55,8 @@ Read (edge k takes A; Q valid t_access later, at most 3.58 ns at slow):
 CLK  ____/~~~~~~~~~\_________/~~~~~~~~~\____
 CE   ==X 1 X=================================   sampled at the edge
 A    ==X r X=================================
-WL   _______/~~~~~\_______________________       CLK to WL: 1.3 to 2.0 ns
-SAE  ____________/~~~\____________________       WL to SAE (replica): 0.4 to 0.55 ns
+WL   _______/~~~~~\_______________________       CLK to WL: 0.7 to 1.8 ns (block runs)
+SAE  ____________/~~~\____________________       WL to SAE (replica): 0.16 to 0.53 ns
 Q    ==old=======X data of row r ==========      t_access from CLK 50% to Q 50%
 ```
 
@@ -75,10 +76,10 @@ VDDL  ~~~~~~~~~~~\___(collapses)... __/~~~~~~~~~~~~~~~~~~~~~~~~~
 Q     =data==X 0 (isolated) ======= ... ========== 0 ==X first read
 ```
 
-Wake-up, PD falling to the first correct read's Q: at most 46.97 ns (slow, CI-ae9894c), within
+Wake-up, PD falling to the first correct read's Q: at most 46.97 ns (slow, CI-636fd62), within
 50 ns. The first access is taken at the edge after RDY rises.
 
-## Every row of the specification at every corner (CI-ae9894c unless named)
+## Every row of the specification at every corner (CI-636fd62 unless named)
 
 Corners (locked): typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V, 125 C, resistors and capacitors
 wcs), fast (ff, 1.32 V, 125 C, bcs), sf_cold (sf, 1.08 V, -40 C), fs_hot (fs, 1.08 V, 125 C).
@@ -94,7 +95,7 @@ wcs), fast (ff, 1.32 V, 125 C, bcs), sf_cold (sf, 1.08 V, -40 C), fs_hot (fs, 1.
 | retention_data, bits lost (0) | 0 | 0 | 0 | 0 | 0 | met | extracted, wake bench |
 | read_current, uA at 100 MHz (at most 250; typ) | 242.3 | | | | | 7.7 uA | extracted, macro bench |
 | retention_current, nA (at most 150; fast) | | | 131.8 | | | 18.2 nA | extracted, retention bench |
-| model_access, % (at most 10) | 0.74 | 3.89 | 0.31 | 0.20 | 2.84 | 6.1 % (slow) | model bench, `signoff sim` (below; README for the CI run) |
+| model_access, % (at most 10) | 0.685 | 3.874 | 0.312 | 0.188 | 2.874 | 6.1 % (slow) | model bench: model against the transistors' short read (extracted) |
 | seq_bench, seq_reset (0) | 0, 0 | | | | | met | Icarus: RTL, netlist, and around the model |
 | seq_route (0); seq_slack_slow, seq_slack_fast (at least 0 ns) | 0; 0.352; 0.104 | | | | | 0.104 ns | the stock OpenROAD flow |
 | read_fail_prob, stretch (at most 1e-6, slow) | | not converged | | | | | runs/yield.csv |
@@ -103,7 +104,7 @@ wcs), fast (ff, 1.32 V, 125 C, bcs), sf_cold (sf, 1.08 V, -40 C), fs_hot (fs, 1.
 Unmet or open: read_fail_prob has no figure (the importance-sampling run at the design's timing
 did not converge: pfail 1.0e-146 estimated with cv 0.245 at its 3000-simulation limit, commit
 76294b8); is_matches_mc is recorded by make yield-mc (below). The CI run itself is over its
-budget of 40 minutes and 200 core-minutes (49.7 minutes, 315 core-minutes; signoff/pending).
+budget of 40 minutes and 200 core-minutes (README; signoff/pending).
 
 Outside the locked corners (runs/crossings.csv, make crossings, each block's shortest bench):
 read access 3.34 ns at slow and -40 C; read current 276.1 uA at ff, 1.32 V, -40 C and 285.5 uA
@@ -111,7 +112,7 @@ at ff with the wcs resistors and capacitors (the read-current row is specified a
 retention 127.6 nA at ff, 1.08 V, 125 C. At ss, -40 C the wake bench stops on a too-small time
 step, so wake-up has no figure there (signoff/pending, crossings).
 
-## Retention current by branch (fast, 1.32 V, 125 C; CI-ae9894c, retention bench)
+## Retention current by branch (fast, 1.32 V, 125 C; CI-636fd62, retention bench)
 
 | Branch | nA |
 |---|---|
@@ -131,22 +132,23 @@ split = g (t_WL-SAE - t0). Its parameters come, at each corner, from transistor 
 blocks (model/char_*.sp: the column loads, the control with decoder and replica, the 16 columns
 on the decoder and the rail's footer, the header under the domain's read current), and the
 model bench compares the model's access with the whole macro's short read in the same command.
-Model bench, `signoff sim` of each corner on the working copy committed next after ae9894c
-(typ, slow, sf_cold and fs_hot before char_read's sense times were set from the front's WL-to-SAE
-time, fast after; the final figures are the CI run's, README):
+Model bench in CI-636fd62 (each corner: block runs, fits, the model in Icarus, the whole
+macro's short read):
 
 | Corner | model access, ns | transistors (short read), ns | error, % | model split, mV | transistors' split, mV | VDDL before / after SAE, V |
 |---|---|---|---|---|---|---|
-| typ | 1.916 | 1.902 | 0.74 | 589 | 404 | 1.146 / 1.006 |
-| slow | 3.332 | 3.467 | 3.89 | 404 | 384 | 1.011 / 0.899 |
-| fast | 1.294 | 1.298 | 0.31 | 408 | 353 | 1.254 / 1.087 |
-| sf_cold | 2.494 | 2.489 | 0.20 | 311 | 333 | 1.034 / 0.926 |
-| fs_hot | 2.521 | 2.595 | 2.84 | 322 | 377 | 1.016 / 0.895 |
+| typ | 1.915 | 1.902 | 0.685 | 422 | 404 | 1.146 / 1.006 |
+| slow | 3.332 | 3.467 | 3.874 | 378 | 384 | 1.011 / 0.899 |
+| fast | 1.294 | 1.298 | 0.312 | 408 | 353 | 1.254 / 1.087 |
+| sf_cold | 2.494 | 2.489 | 0.188 | 348 | 333 | 1.034 / 0.926 |
+| fs_hot | 2.520 | 2.595 | 2.874 | 384 | 377 | 1.016 / 0.895 |
 
-The model's access is within 4% of the transistors at every corner; its split at SAE is within
-46% (typ) and 15% elsewhere: the split is a straight line in time fitted to one column's reads,
-and the access time depends on it only through the sense amplifier's weak log law (tau 2 to
-20 ps), so the model is a timing view, not a split estimator (the yield evaluator is that).
+The model's access is within 4% of the transistors at every corner, and its split at SAE
+within 16%: the split is a straight line in time fitted to the far column's reads, and the
+access time depends on it only through the sense amplifier's weak log law (tau 2 to 20 ps), so
+the model is a timing view, not a split estimator (the yield evaluator is that). The macro
+bench's access (3.581 ns at slow) is longer than the short read's (3.467 ns): it reads 80
+accesses and takes the worst.
 
 The planted header fault (tests/faults/header_min_length.patch) moves the model at slow from
 3.332 to 2.937 ns (VDDL during reads 1.011 to 1.051 V before SAE, 0.899 to 0.989 V after).
@@ -166,9 +168,9 @@ is_vs_mc.png is not drawn.
   bench's short read, extracted column).
 - `access_corners.png`: access time over the corners, the model beside the transistors.
 - `hold_butterfly.png`: the retention butterfly of the worst hold SNM (fs_hot sample 11,
-  CI-ae9894c).
-- `retention_split.png`: the retention current by branch at fast (CI-ae9894c).
-- `sa_offset_hist.png`: the SA offsets, 50 samples a corner (CI-ae9894c).
+  CI-636fd62).
+- `retention_split.png`: the retention current by branch at fast (CI-636fd62).
+- `sa_offset_hist.png`: the SA offsets, 50 samples a corner (CI-636fd62).
 - `is_vs_mc.png` (by scripts/plot_datasheet.py --mc, once make yield-mc has a comparison):
   not drawn yet.
 - `column_layout.png`: the drawn column (make layout-png).

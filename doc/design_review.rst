@@ -141,8 +141,8 @@ netlists; **column**, `signoff run signoff/column.toml`.
      - hold_snm on a small deck; solver options tried on whole runs at every corner
        (doc/design-notes.md, note 28); KLU on the wake bench
      - ``.ci/run``'s time on exit; doc/ci-budget.md
-     - CI-ae9894c: 49.7 min wall, 315 core-minutes, over the budget (signoff/pending,
-       ci-budget); the model bench adds about 40 core-minutes (README for the last run)
+     - CI-636fd62: 63.8 min wall, 373 core-minutes with the model bench (54.8 of them), over
+       the budget (signoff/pending, ci-budget); CI-ae9894c without it: 49.7 min, 315
    * - R16
      - The 20,000-run Monte Carlo would enter CI as a recorded figure
      - medium

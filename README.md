@@ -31,15 +31,20 @@ sampling on the transistor column (highsigma/).
 ## Results
 
 Every figure below is from **CI-636fd62**: `.ci/run` on a clean clone of commit 636fd62,
-2026-12-25 CI_SPAN (exit 0; `signoff run` on signoff/jarrow.toml ended **SIGNOFF OPEN**,
-everything that failed being on signoff/pending, and on signoff/column.toml **SIGNOFF PASS**).
-Its figures other than model_access are the same, digit for digit, as those of the two runs
-before it on the same circuits and benches (CI-ae9894c; CI-05f71aa, which failed only on the
-planted logic fault, fixed in 636fd62). Source per row: **extracted** means the bench
-simulated the drawn column's extraction (its bitlines, wordline wires and devices) with the
-other blocks as schematics, which signoff's table words as "met on the schematic" because not
-every block is drawn; **schematic** means no drawn block is in the bench; **model** is the
-real-number SystemVerilog model.
+2026-12-25 04:13 to 05:17. Its spec check passed 16 of 16 rows, signoff/column.toml ended
+**SIGNOFF PASS**, but signoff/jarrow.toml ended **SIGNOFF FAIL** (CI exit 2) on its faults
+check alone: the planted wake-count fault's run printed a `$fatal` line, which signoff took as
+a crash that gave no value rather than as the failing row it was. The benches' failure output
+was changed in 26a8e48 (checked with `signoff sim` of the seq bench: seq_bench missed with the
+fault, 29383 failures, and met without it); the CI run of that commit, CI-26a8e48, was started
+at 05:21 and had not ended when this README was written, so no run of the submitted tree has
+yet shown SIGNOFF OPEN or PASS. Only a run whose last line is SIGNOFF PASS is signed off.
+The figures other than model_access are the same, digit for digit, as those of the runs before
+on the same circuits and benches (CI-ae9894c, CI-05f71aa). Source per row: **extracted** means
+the bench simulated the drawn column's extraction (its bitlines, wordline wires and devices)
+with the other blocks as schematics, which signoff's table words as "met on the schematic"
+because not every block is drawn; **schematic** means no drawn block is in the bench;
+**model** is the real-number SystemVerilog model.
 
 | Row (limit) | typ | slow | fast | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|
@@ -61,11 +66,12 @@ real-number SystemVerilog model.
 | read_fail_prob (stretch, at most 1e-6, slow) | | not converged | | | | make yield, runs/yield.csv (below) |
 | is_matches_mc (stretch) | | no comparison yet | | | | make yield-mc, runs/yield_mc.json (below) |
 
-Planted faults, each caught in CI-636fd62 (faults: 3 of 3 in jarrow.toml, 1 of 1 in
-column.toml): the retention clamp's length (rail_clamp_length_slip) and the header at minimum
-length (header_min_length, which also moves the model: at slow its access 3.332 to 2.937 ns)
-by retention_current; the sequencer's wake count off by one (seq_wake_count_off_by_one) by
-seq_bench; a dropped via in the drawn column (wd_blb_via_dropped) by column.toml's LVS.
+Planted faults (CI-636fd62: 2 of 3 caught in jarrow.toml, 1 of 1 in column.toml): the
+retention clamp's length (rail_clamp_length_slip) and the header at minimum length
+(header_min_length, which also moves the model: at slow its access 3.332 to 2.937 ns) caught
+by retention_current; a dropped via in the drawn column (wd_blb_via_dropped) caught by
+column.toml's LVS; the sequencer's wake count off by one (seq_wake_count_off_by_one) not
+counted as caught in that run (above), caught by seq_bench in `signoff sim` after the fix.
 
 Retention split at fast (CI-636fd62, retention bench, each branch on its own source): 131.8 nA
 in all: array 94.5 nA, keeper 15.0 nA, header (logic domain) 22.3 nA; out of VVSS through the
@@ -74,11 +80,15 @@ current. VVSS at the array's retention point per corner (hold_snm, CI-636fd62): 
 slow 531, fast 733, sf_cold 420, fs_hot 616 mV. At sf_cold the retention bench with 1e13 ohm
 shunts gave VVSS 463.8 mV (crossings table, -40 C, slow).
 
-CI's time (CI-636fd62, 8 cores, nothing else running): CI_TIME By bench, from the run
-folders' file times: CI_BENCHES The model bench's char_read at fs_hot (16 columns, 11 minutes) sets
+CI's time (CI-636fd62, 8 cores, nothing else running): 63.8 minutes wall and 373 core-minutes
+(bash `times`), over the budget of 40 minutes and 200 core-minutes (signoff/pending,
+ci-budget). By bench, from the run folders' file times: macro 5 runs, 215 core-minutes, the
+longest 45.6 min; model 5 runs, 54.8 core-minutes, the longest 22.7 min (fs_hot); wake 5 runs,
+45.5, the longest 10.2 min; hold_snm 150 runs, 34.6; sa_offset 250 runs, 21.6; seq_flow 0.9;
+retention 0.7; seq 2 s; the faults check 44 s; column.toml about 3 minutes beside them. The model bench's char_read at fs_hot (16 columns, 11 minutes) sets
 the run's tail after the macro runs. The runs before: CI-ae9894c 49.7 minutes and 315
 core-minutes without the model bench (with a hand-started fault run beside it for its last ten
-minutes); CI-05f71aa 61.2 minutes and 351 core-minutes.
+minutes); CI-05f71aa 61.2 minutes and 353 core-minutes.
 
 Records made outside CI (make targets, each line naming its commit): runs/yield.csv (importance
 sampling at slow, 1.08 V, at the design's timing from the short read with the extracted column:

@@ -34,8 +34,10 @@ macro runs (rows function_typ, function) start first and the short benches fill 
 cores behind them; the wall time is set by the slowest macro run.
 
 Measured since: CI-ae9894c (before the model bench) took 49.7 minutes and 315 core-minutes;
-its benches by run-folder times: macro 228, wake 48, hold_snm 39.6, sa_offset 22.3 core-minutes
-(README).
+its benches by run-folder times: macro 228, wake 48, hold_snm 39.6, sa_offset 22.3 core-minutes.
+CI-636fd62, with the model bench: 63.8 minutes and 373 core-minutes; macro 215, model 54.8 (its
+char_read at fs_hot alone about 18 minutes of one core over two passes), wake 45.5, hold_snm
+34.6, sa_offset 21.6 core-minutes (README).
 
 Not in CI (make targets with records in runs/): `make yield` (importance sampling at the
 design's timing, 80 to 200 core-minutes), `make yield-mc` (the 20,000-run Monte Carlo, about

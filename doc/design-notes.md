@@ -394,3 +394,13 @@ runs/pd_short.csv.
     at the design's limit while WL-to-SAE shrinks, or a lower bitline swing), and plain Monte
     Carlo pilots near the cliff; the stretch row is_matches_mc stays on signoff/pending with
     these records.
+65. **The planted wake-count fault was not counted as caught in two CI runs** (CI-05f71aa,
+    CI-636fd62; the spec rows all passed in both). First the sequencer's script stopped at the
+    first bench that found failures (`set -e` and the benches' `$fatal`), so the seq command
+    exited 1 before its figures; then, with the script going on, signoff still took the
+    bench's `$fatal` line ("FATAL: ... FAIL: 29383 errors") as a crash: "1 of 1 runs gave no
+    value". A planted fault must move its row from pass to fail, not void its run. Fix: the
+    benches print their mismatch lines and a plain last line ("not passed: N mismatches") with
+    no error keyword, and the script exits non-zero only when a bench does not compile or a run
+    prints no figures. `signoff sim` of seq: with the fault seq_bench missed (29383 failures
+    in the RTL run, 76 around the model), without it met.

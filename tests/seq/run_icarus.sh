@@ -3,7 +3,7 @@
 # on the kit's standard-cell Verilog models, then the RTL inside the macro's model
 # (tb_model.sv, with the plusargs of model_typ.args). Runs from the project's root wherever it
 # is called. Each run prints its `failures` and `reset_unknowns`, which signoff's seq rows and
-# tests/seq/test_seq.py judge; a bench that finds failures ends with $fatal, and the script
+# tests/seq/test_seq.py judge; a bench that finds failures says "not passed" (no $fatal), and the script
 # still runs the others. Exits non-zero when a bench does not compile or a run prints no
 # figures (a crash), never silently.
 set -e

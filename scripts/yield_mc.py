@@ -8,11 +8,14 @@ timing taken from the design at that corner as make yield takes it (the short re
 macro in this command gives the WL fall after SAE), and the WL-to-SAE time relaxed until about
 1e-2 of reads fail:
 
-1. the relaxed limit: WL-to-SAE times below zero (SAE before the wordline's 50% point: the
-   sense amplifier then resolves on the split that grows while it regenerates), bisected
-   between --hi and --lo by short importance-sampling pilots (seed --seed + 1000 + k, at most
-   --pilot-sims reads each) until one estimates 3e-3 to 3e-2; a limit where the nominal read
-   fails counts as too many failures; each pilot is recorded;
+1. the relaxed limit: WL-to-SAE times at or below zero (SAE at or before the wordline's 50%
+   point: the sense amplifier then resolves on the split that grows while it regenerates),
+   bisected between --hi and --lo by plain Monte Carlo pilots of --pilot-n reads each (seed
+   --seed + 1000 + k) until one's failing fraction lies in 3e-3 to 3e-2; a limit where the
+   nominal read fails counts as too many failures; each pilot is recorded. (The first two
+   attempts used importance-sampling pilots of 300 simulations: the centre search alone,
+   2 (D + 1) = 234 fit samples and its line search, spent that budget, so every pilot ended
+   with the useless upper bound 1 and no limit was found; design notes, note 64);
 2. importance sampling at that limit (highsigma.estimate, seed --seed);
 3. a plain Monte Carlo of --n reads (20,000) at that limit, seed --seed + 1, in chunks, every
    chunk's failures recorded as it ends, so a stopped run leaves its count;
@@ -84,13 +87,13 @@ def main(argv=None) -> int:
     ap.add_argument("--column", type=Path, default=None,
                     help="the drawn column's extraction, for the short read's timing")
     ap.add_argument("--n", type=int, default=20000)
-    ap.add_argument("--pilot-sims", type=int, default=300)
-    ap.add_argument("--hi", type=float, default=-0.10,
-                    help="ns: WL-to-SAE time with too few failures (slow, 1.08 V: 267 "
-                         "importance-sampling reads at 0, -0.05 and -0.1 ns saw none; a trial)")
-    ap.add_argument("--lo", type=float, default=-0.15,
-                    help="ns: WL-to-SAE time with too many (at -0.15 ns SAE fires 0.27 ns "
-                         "before WL's 50%% point and the nominal read fails; the same trial)")
+    ap.add_argument("--pilot-n", type=int, default=400,
+                    help="plain Monte Carlo reads a pilot (about 4 failures at 1e-2)")
+    ap.add_argument("--hi", type=float, default=0.0,
+                    help="ns: WL-to-SAE time with too few failures (SAE at WL's 50%% point)")
+    ap.add_argument("--lo", type=float, default=-0.12,
+                    help="ns: WL-to-SAE time with too many (SAE 0.12 ns before WL's 50%% "
+                         "point, just above the nominal read's own edge near -0.128 ns)")
     ap.add_argument("--chunk", type=int, default=1000)
     ap.add_argument("--seed", type=int, default=7)
     ap.add_argument("--workers", type=int, default=8)
@@ -109,7 +112,7 @@ def main(argv=None) -> int:
     t0 = time.time()
     rec = {"date": datetime.datetime.now().isoformat(timespec="seconds"),
            "commit": git_commit(), "corner": a.corner, "vdd": vdd, "n_mc": a.n,
-           "seed_is": a.seed, "seed_mc": a.seed + 1, "pilot_sims": a.pilot_sims,
+           "seed_is": a.seed, "seed_mc": a.seed + 1, "pilot_n": a.pilot_n,
            "workers": a.workers, "column": "schematic (netlist/column.sp), as make yield"}
 
     history = a.record.with_name(a.record.stem + "_history.jsonl")
@@ -136,9 +139,9 @@ def main(argv=None) -> int:
             ev.calibrate()
             return ev
 
-        # 1. the relaxed limit, by bisection between --hi (WL-to-SAE, ns, where pilots saw no
-        # failure) and --lo (where the nominal read itself fails): short importance-sampling
-        # pilots (at most --pilot-sims reads each) until one estimates pf in [3e-3, 3e-2]
+        # 1. the relaxed limit, by bisection between --hi (WL-to-SAE, ns, too few failures)
+        # and --lo (too many): plain Monte Carlo pilots of --pilot-n reads each until one's
+        # failing fraction lies in [3e-3, 3e-2]
         rec["pilots"] = []
         hi, lo = a.hi, a.lo
         for k in range(10):
@@ -152,17 +155,20 @@ def main(argv=None) -> int:
                 save()
                 lo = tlim
                 continue
-            pr = estimate(ev, ev.dim, seed=a.seed + 1000 + k, max_sims=a.pilot_sims)
-            rec["pilots"].append({"tlim_ns": tlim, "pf": pr.pf, "cv": pr.cv, "sims": pr.n_sims,
-                                  "seed": a.seed + 1000 + k, "upper_bound": pr.upper_bound,
+            pf_fails, pn = plain_mc(ev, a.pilot_n, a.seed + 1000 + k, a.pilot_n)
+            frac = pf_fails / pn
+            rec["pilots"].append({"tlim_ns": tlim, "kind": "plain Monte Carlo",
+                                  "failures": pf_fails, "reads": pn, "fraction": frac,
+                                  "ci95": list(clopper_pearson(pf_fails, pn)),
+                                  "seed": a.seed + 1000 + k,
+                                  "resolve_ns": round(ev.timing.t_resolve * 1e9, 4),
                                   "nominal_margin_v": ev.nominal_margin})
-            print(f"yield_mc: pilot {k}: WL-SAE {tlim:.5f} ns, pf {pr.pf:.3g} (cv {pr.cv:.2g}, "
-                  f"{pr.n_sims} sims, upper bound {pr.upper_bound})", file=sys.stderr,
-                  flush=True)
+            print(f"yield_mc: pilot {k}: WL-SAE {tlim:.5f} ns, {pf_fails} of {pn} reads "
+                  f"failed", file=sys.stderr, flush=True)
             save()
-            if pr.upper_bound or pr.pf < 3e-3:
+            if frac < 3e-3:
                 hi = tlim
-            elif pr.pf > 3e-2:
+            elif frac > 3e-2:
                 lo = tlim
             else:
                 break

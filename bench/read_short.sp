@@ -152,6 +152,9 @@ xwrdy RDY 0 cparasitic c=5f
 + v(xdut.xrep.rwl) v(xdut.xrep.rbl) v(xdut.xrep.pre_nr) v(xdut.xcol15.bl)
 + v(xdut.xcol15.blb) v(xdut.so15) v(xdut.sob15) v(xdut.vddl) i(vdd)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* KLU: the default sparse solver's pivot order made char_read at fs_hot take 870 s against
+* 83 s with KLU, with the same iterations and the same 64 figures (design notes, note 67)
+.options klu
 * largest step 0.2 ns: with 1 ns the transient stopped on a too-small step at node VDDL at
 * the clock edge at 14.95 ns at fast (design notes); the macro bench's 1 ns passes there
 .tran 25p 86n 0 0.2n uic

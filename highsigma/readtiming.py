@@ -30,7 +30,12 @@ BENCH = ROOT / "bench" / "read_short.sp"
 CONFIG = ROOT / "signoff" / "jarrow.toml"
 LIMITS = ROOT / "signoff" / "jarrow.limits.toml"
 READS = (6, 7)
-_FIG = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
+# "name = value", and a measure's "name = value from= ... to= ..." or "... at= ..."
+FIG = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)(\s+(from|at)=.*)?$",
+                 re.IGNORECASE)
+# an ngspice error line, an aborted run or a too-small time step
+ERR = re.compile(r"^\s*(error\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small",
+                 re.IGNORECASE)
 
 
 def corner(name: str) -> dict:
@@ -114,16 +119,21 @@ class ReadTiming:
                 f"{self.figures['bl_split_mv']:.1f} mV, errors {self.figures['errors']:.0f}")
 
 
-def parse(text: str) -> dict[str, float]:
+def figures(text: str, what: str, error=GarbledResult) -> dict[str, float]:
+    """The figures a run printed ("name = value"), lower-cased; an error line, an aborted run
+    or a too-small time step raises `error` (the model's command bench passes its own)."""
     figs: dict[str, float] = {}
     for line in text.splitlines():
-        if re.match(r"^\s*(error\b(?!\s*=)|error:)", line, re.IGNORECASE) or \
-                "simulation(s) aborted" in line or "Timestep too small" in line:
-            raise GarbledResult(f"read_short: {line.strip()}")
-        m = _FIG.match(line.strip())
+        if ERR.search(line):
+            raise error(f"{what}: {line.strip()}")
+        m = FIG.match(line.strip())
         if m:
             figs[m.group(1).lower()] = float(m.group(2))
     return figs
+
+
+def parse(text: str) -> dict[str, float]:
+    return figures(text, "read_short")
 
 
 NEEDED = [f"{k}_{r}" for r in READS for k in ("t_wl_sae_ns", "t_sae_wloff_ns", "split_mv")] + \

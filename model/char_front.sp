@@ -117,6 +117,9 @@ vrsts rsts 0 pwl(0 0 3n 0 3.1n {vdd})
 xbrst RSTN rsts vddb 0 sg13g2_buf_2
 vclks clks 0 pulse(0 {vdd} 4.95n 0.1n 0.1n 4.9n 10n)
 xbclk CLK clks vddb 0 sg13g2_buf_4
+* KLU: the default sparse solver's pivot order made char_read at fs_hot take 870 s against
+* 83 s with KLU, with the same iterations and the same 64 figures (design notes, note 67)
+.options klu
 .tran 10p 35n 0 0.2n
 .control
 run

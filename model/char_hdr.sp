@@ -16,6 +16,9 @@ vsls sls 0 0
 xbsl sleep sls vbn 0 sg13g2_buf_2
 .include iload.inc
 .ic v(vddl)={vdd}
+* KLU: the default sparse solver's pivot order made char_read at fs_hot take 870 s against
+* 83 s with KLU, with the same iterations and the same 64 figures (design notes, note 67)
+.options klu
 .tran 10p 52n 0 0.1n uic
 .meas tran vddl_front_v avg v(vddl) from={t_edge} to={t_sae}
 .meas tran vddl_out_v avg v(vddl) from={t_sae} to={t_end}

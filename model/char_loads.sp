@@ -52,6 +52,9 @@ vapre pred pre_n 0
 .ic v(xcol.xc13_qb)={vdd}
 .ic v(xcol.xc14_q)={vdd}
 .ic v(xcol.xc15_qb)={vdd}
+* KLU: the default sparse solver's pivot order made char_read at fs_hot take 870 s against
+* 83 s with KLU, with the same iterations and the same 64 figures (design notes, note 67)
+.options klu
 .tran 5p 10n 0 0.1n
 .control
 run

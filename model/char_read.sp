@@ -220,6 +220,9 @@ xbsae sae saes vbn 0 sg13g2_buf_8
 .ic v(xcol0.xc15_qb)={vdd} v(xcol1.xc15_qb)={vdd} v(xcol2.xc15_qb)={vdd} v(xcol3.xc15_qb)={vdd} v(xcol4.xc15_qb)={vdd} v(xcol5.xc15_qb)={vdd} v(xcol6.xc15_qb)={vdd} v(xcol7.xc15_qb)={vdd} v(xcol8.xc15_qb)={vdd} v(xcol9.xc15_qb)={vdd} v(xcol10.xc15_qb)={vdd} v(xcol11.xc15_qb)={vdd} v(xcol12.xc15_qb)={vdd} v(xcol13.xc15_qb)={vdd} v(xcol14.xc15_qb)={vdd} v(xcol15.xc15_qb)={vdd}
 * reads simulated: {nreads} (6, or 2 for the first pass, which only wants VDDL's current)
 .csparam nreads={nreads}
+* KLU: the default sparse solver's pivot order made char_read at fs_hot take 870 s against
+* 83 s with KLU, with the same iterations and the same 64 figures (design notes, note 67)
+.options klu
 .tran 10p {10n*nreads+6n} 0 0.2n
 .control
 run

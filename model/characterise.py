@@ -45,15 +45,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from highsigma.column import STDCELL, ngspice_binary, spiceinit  # noqa: E402
+from highsigma.readtiming import figures  # noqa: E402
 
 MODEL = ROOT / "model"
 READ_SHORT = ROOT / "bench" / "read_short.sp"
 JARROW = ROOT / "netlist" / "jarrow.sp"
-# "name = value", and a measure's "name = value from= ... to= ..." or "... at= ..."
-FIG = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)(\s+(from|at)=.*)?$",
-                 re.IGNORECASE)
-ERR = re.compile(r"^\s*(error\b(?!\s*=)|error:)|simulation\(s\) aborted|timestep too small",
-                 re.IGNORECASE)
 # char_read's sense times, WLEN's source edge to SAE's. The first pass reads at TWS_FIRST; the
 # decoder and the wordline's rise (16 columns on it) take d = TWS_FIRST - t_ws_1 of it (about
 # 0.6 ns at slow, less at fast). The second pass reads at d plus these shares of the front's
@@ -68,14 +64,7 @@ class BenchError(RuntimeError):
 
 
 def parse(text: str, what: str) -> dict[str, float]:
-    figs: dict[str, float] = {}
-    for line in text.splitlines():
-        if ERR.search(line):
-            raise BenchError(f"{what}: {line.strip()}")
-        m = FIG.match(line.strip())
-        if m:
-            figs[m.group(1).lower()] = float(m.group(2))
-    return figs
+    return figures(text, what, BenchError)
 
 
 def column_is_extracted(netlist: Path) -> bool:
@@ -210,8 +199,7 @@ def supply(work: Path, header: Path, netlist: Path, ext: bool, i_cycle: np.ndarr
                     ["vddl_front_v", "vddl_out_v", "vddl_min_v"])
 
 
-def characterise(work: Path, header: Path, netlist: Path, vdd: float):
-    ext = column_is_extracted(netlist)
+def characterise(work: Path, header: Path, netlist: Path, vdd: float, ext: bool):
     loads = run_deck("char_loads", (MODEL / "char_loads.sp").read_text(), {}, work, header,
                      netlist, ext, ["c_wl_ff", "c_pre_ff", "c_wen_ff", "c_sae_ff", "c_dw_ff"])
     caps = {k[:-3]: loads[k] * 1e-15 for k in ("c_wl_ff", "c_pre_ff", "c_wen_ff", "c_sae_ff",
@@ -306,7 +294,8 @@ def main() -> int:
         print(f"model: {e.args[0]} is not set: run through signoff (bench model)")
         return 2
     try:
-        p, figs = characterise(work, header, netlist, vdd)
+        ext = column_is_extracted(netlist)
+        p, figs = characterise(work, header, netlist, vdd, ext)
         for k, v in figs.items():
             print(f"{k} = {v:.6g}")
         model = run_model(work, p)
@@ -314,7 +303,6 @@ def main() -> int:
             print(f"{k} = {model[k]:.6g}")
         if model["model_errors"] != 0:
             raise BenchError(f"the model read {model['model_errors']:.0f} bits wrong")
-        ext = column_is_extracted(netlist)
         tr = run_deck("read_short", read_short_body(), {}, work, header, netlist, ext,
                       ["t_access_ns", "bl_split_mv", "errors", "i_read_ua"])
         if tr["errors"] != 0:

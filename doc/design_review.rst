@@ -139,7 +139,8 @@ netlists; **column**, `signoff run signoff/column.toml`.
      - The CI-time levers named do not reach 40 minutes
      - high
      - hold_snm on a small deck; solver options tried on whole runs at every corner
-       (doc/design-notes.md, note 28); KLU on the wake bench
+       (doc/design-notes.md, notes 28 and 67); KLU on the wake bench, the model's decks and
+       the short read
      - ``.ci/run``'s time on exit; doc/ci-budget.md
      - CI-636fd62: 63.8 min wall, 373 core-minutes with the model bench (54.8 of them), over
        the budget (signoff/pending, ci-budget); CI-ae9894c without it: 49.7 min, 315
@@ -150,7 +151,8 @@ netlists; **column**, `signoff run signoff/column.toml`.
        stretch rows stay on signoff/pending and name the record
      - signoff/pending (bench-yield, bench-yield_check)
      - runs/yield.csv (design timing, not converged, commit 76294b8); runs/yield_mc.json
-       (make yield-mc, README)
+       (make yield-mc, third attempt, commit 9dfb1ef: importance sampling 9.67e-3 against
+       Monte Carlo 166 of 20,000, interval 7.09e-3 to 9.66e-3: just outside, a miss)
    * - Case 1
      - The sequencer came back from power-down in no defined state
      - high

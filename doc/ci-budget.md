@@ -17,12 +17,12 @@ Estimates come from single runs on this 8-core machine while other simulations s
 | hold_snm (jarrow) | 5 corners x 30 samples | a few s | under 15 | small deck: the array, the rail and the parked bitlines only |
 | retention (jarrow) | fast | 45 s | 1 | `signoff sim` at fast |
 | seq, seq_flow (jarrow) | 1 each | 2 s, about 1 min | 2 | CI-6ea4599 |
-| model (jarrow), added with the model | 5 corners | 7 to 9 min | 35 to 45 | `signoff sim` at each corner, five side by side: the block decks (char_front twice, about 40 s; char_read, 16 columns, 1 and 2 min) and the short read of the whole macro (about 4 min) |
+| model (jarrow), added with the model | 5 corners | 3 to 6 min | 15 to 25 | with KLU in its decks (note 67): `signoff sim` at fs_hot 5.6 min with other runs sharing the machine; before KLU 7 to 23 min a corner (CI-636fd62, 54.8 core-minutes) |
 | faults (jarrow): rail_clamp_length_slip, header_min_length | retention at fast, each | 45 s | 2 | `signoff sim` at fast with each patch |
 | faults (jarrow): seq_wake_count_off_by_one | seq | 2 s | 0 | Icarus |
 | column (column.toml): DRC, LVS, extraction, column_read at 5 corners, the layout fault | 1 | 2 to 4 min | 5 | `signoff run signoff/column.toml` |
 | make test (pytest, rule tests, layout build) | 1 | about 2 min | 2 | local runs |
-| **total** | | | **about 320 to 435** | |
+| **total** | | | **about 300 to 410** | |
 
 What this means: the whole-macro bench alone is over the 200 core-minutes. Its tolerance was tried
 over whole runs at several corners (doc/design-notes.md, note 28): every setting looser than
@@ -39,9 +39,16 @@ CI-636fd62, with the model bench: 63.8 minutes and 373 core-minutes; macro 215, 
 char_read at fs_hot alone about 18 minutes of one core over two passes), wake 45.5, hold_snm
 34.6, sa_offset 21.6 core-minutes (README).
 
+Third attempt (design notes, note 67): KLU in the model's decks and the short read (fs_hot's
+char_read 871 s to 83 s, the same figures); abstol, reltol and trtol tried again on whole macro
+runs. The settings that run whole (reltol 2e-4, or trtol 40, each with abstol 1e-9) take 24 to
+32% fewer time points but double the access time's solver error (short read at slow: +1.3% at
+the project's settings, +3.1% at trtol 40, against reltol 1e-5 and trtol 7), and would still
+leave CI near 300 core-minutes; the project keeps its settings and the budget stays missed.
+
 Not in CI (make targets with records in runs/): `make yield` (importance sampling at the
-design's timing, 80 to 200 core-minutes), `make yield-mc` (the 20,000-run Monte Carlo, about
-310 core-minutes; runs/yield_mc.json), `make write-margin` (30 samples at sf_cold, about 6
+design's timing, 80 to 200 core-minutes), `make yield-mc` (the 20,000-run Monte Carlo, 232
+core-minutes in its third attempt; runs/yield_mc.json), `make write-margin` (30 samples at sf_cold, about 6
 core-minutes), `make pd-short` (the second review's case 4: 8 whole-macro runs of the pd_short
 bench, PD withdrawn at four entry edges at slow and fast, 9.1 to 10.7 minutes each on one core of
 this machine with its load at 10 to 14: about 80 core-minutes), `make wake-ramp` (case 2: 6

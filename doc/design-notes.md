@@ -393,7 +393,8 @@ runs/pd_short.csv.
     the comparison needs a relaxation whose margin is graded (a fixed margin-read time taken
     at the design's limit while WL-to-SAE shrinks, or a lower bitline swing), and plain Monte
     Carlo pilots near the cliff; the stretch row is_matches_mc stays on signoff/pending with
-    these records.
+    these records. Corrected by note 66: the cause named here is wrong; the pilots ran out of
+    simulations before sampling.
 65. **The planted wake-count fault was not counted as caught in two CI runs** (CI-05f71aa,
     CI-636fd62; the spec rows all passed in both). First the sequencer's script stopped at the
     first bench that found failures (`set -e` and the benches' `$fatal`), so the seq command
@@ -404,3 +405,56 @@ runs/pd_short.csv.
     no error keyword, and the script exits non-zero only when a bench does not compile or a run
     prints no figures. `signoff sim` of seq: with the fault seq_bench missed (29383 failures
     in the RTL run, 76 around the model), without it met.
+
+## Issue 7, this session: the Monte Carlo check and the solver
+
+66. **make yield-mc's first two attempts read their pilots wrong** (note 64; runs/yield_mc_history.jsonl).
+    Every importance-sampling pilot ended with pf = 1.0 and upper_bound true after 267
+    simulations: a budget of 300 is spent by the centre search alone (2 (D + 1) = 234 fit
+    samples at D = 116, then its line search), so no pilot ever drew an importance sample, and
+    the bisection took "no estimate" for "too few failures". The "cliff" was the calibration's
+    message below -0.1276 ns, not a read failing at a margin. Hand runs of plain reads (not
+    recorded; /tmp folders, seed 123, one worker) showed a graded failure fraction: 0 of 200
+    at -0.03 ns, 5 of 200 at -0.06, 25 of 200 at -0.09, 19 of 60 at -0.12. Fix (commit
+    9dfb1ef): pilots of 400 plain Monte Carlo reads, bisected between 0 and -0.12 ns. Attempt 3
+    (runs/yield_mc.json, slow, 1.08 V, schematic column, WL fall 0.7210 ns after SAE from the
+    short read with the extracted column in the same command): pilots -0.06 ns 13 of 400,
+    -0.03 ns 1 of 400, -0.045 ns 5 of 400 (taken); importance sampling at -0.045 ns converged
+    at 1,631 simulations (cv 0.087, 422 failing samples) to 9.674e-3; plain Monte Carlo 166 of
+    20,000 = 8.30e-3, 95% interval 7.09e-3 to 9.66e-3 (Clopper-Pearson). The estimate lies
+    0.2% above the interval: is_in_mc_interval = 0, a miss, kept as recorded. Its rounds
+    read 8.49e-3, 8.64e-3 and 8.83e-3 (inside) before the last round's 9.67e-3; with a cv
+    target of 0.1 the estimate's own 95% band is about +-17% (8.0e-3 to 11.3e-3), as wide as
+    the Monte Carlo's, so a single comparison at this target is close to a coin toss. Not
+    changed here: a tighter cv target for this check (about 0.03, some 10,000 simulations) is
+    the next attempt. Cost: 58 minutes on 4 workers (the Monte Carlo 45.5 of them).
+67. **The sparse solver's pivot order cost the model bench four fifths of its time at
+    fs_hot** (CI-636fd62: fs_hot's char_read took about five times slow's for the same time
+    points). Rerun by hand of CI-636fd62's char_read decks with `rusage`: slow 214 s, fs_hot
+    871 s, with 5,302 and 5,251 iterations and 1,178 and 1,195 accepted time points: the same
+    work, four times the cost per iteration. With `.options klu` fs_hot took 83 s, the same
+    iterations and the same 64 figures to the last digit. Fix: KLU in the four char decks and
+    the short read (commit 84a34bb); `signoff sim` of model at fs_hot: model_access 2.874%, as
+    before, in 5.6 minutes with other runs sharing the machine (22.7 minutes in CI-636fd62).
+    Also tried for the whole-macro bench (ci-budget, third attempt; hand runs of CI-636fd62's
+    decks with only the options changed, up to 14 runs sharing 8 cores, not kept):
+    - sf_cold at reltol 1e-4 and trtol 40 stopped at node VDDL at 11.7 ns (first 20 ns, 1,414
+      iterations at the last time point, step 2.5e-22 s); abstol 1e-9, the sparse solver
+      instead of KLU or chgtol 1e-16 each ran past it, vntol 1e-5, gmin 1e-10 and itl4 30 did
+      not. typ at reltol 5e-4, trtol 40, abstol 1e-9 stopped at 11.4 ns; a 2 pF ideal
+      capacitor in place of VDDL's MOS decap, a 50 ohm ideal resistor in place of the header
+      (diagnostics only), or the decap as a PMOS, at L 1u or with 12 fingers each ran past it.
+      The early stop moves with any change (as in note 28), so none of these names its cause.
+    - reltol 5e-4, trtol 40, abstol 1e-9 stopped at node VDDL at typ (11.4 ns), fast (67.9 ns)
+      and sf_cold (100.8 ns).
+    - reltol 2e-4, trtol 15, abstol 1e-9 and reltol 1e-4, trtol 40, abstol 1e-9 ran whole at
+      typ, fast and sf_cold, with 15,600 and 13,900 accepted time points against about
+      20,500; trtol 40 moved the access time by +18 to +44 ps.
+    - accuracy, measured on the short read at slow with the extracted column: reltol 1e-5 and
+      trtol 7 gave 3.422 ns (3,522 time points), the project's reltol 1e-4 and trtol 15 3.467
+      ns (+1.3%, 1,233 points), trtol 40 with abstol 1e-9 3.528 ns (+3.1%, 904 points). The
+      error grows with the step freedom and makes the access time longer (pessimistic).
+    Decision: the project keeps reltol 1e-4 and trtol 15 (its access figures carry about
+    +1.3% of solver error at slow, on the pessimistic side); the looser settings save at most
+    a third of the macro's time, which still leaves CI over 200 core-minutes, for twice the
+    error. ci-budget stays on signoff/pending.

@@ -66,6 +66,12 @@ def test_the_shunt_decks_change_one_line():
         new = (ROOT / X.BUILD / f"{b}_rshunt13.sp").read_text().splitlines()
         assert len(new) == len(old) + 1
         assert [a for a, c in zip(old, new[:1] + new[2:]) if a != c] == [".options rshunt=1e15"]
+    shunt = (ROOT / X.BUILD / "wake_rshunt13.sp").read_text().splitlines()
+    ab = (ROOT / X.BUILD / "wake_rshunt13_abstol.sp").read_text().splitlines()
+    sp = (ROOT / X.BUILD / "wake_rshunt13_sparse.sp").read_text().splitlines()
+    assert [x for x in ab if x not in shunt] == [ab[1], ".options abstol=1e-9"]
+    assert [x for x in shunt if x not in sp] == [shunt[1], ".options klu"]
+    assert ab[ab.index(".options rshunt=1e13") + 1] == ".options abstol=1e-9"
 
 
 def test_a_good_read_is_met_with_its_worse_timings():

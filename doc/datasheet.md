@@ -99,11 +99,12 @@ wcs), fast (ff, 1.32 V, 125 C, bcs), sf_cold (sf, 1.08 V, -40 C), fs_hot (fs, 1.
 | seq_bench, seq_reset (0) | 0, 0 | | | | | met | Icarus: RTL, netlist, and around the model |
 | seq_route (0); seq_slack_slow, seq_slack_fast (at least 0 ns) | 0; 0.352; 0.104 | | | | | 0.104 ns | the stock OpenROAD flow |
 | read_fail_prob, stretch (at most 1e-6, slow) | | not converged | | | | | runs/yield.csv |
-| is_matches_mc, stretch (1) | | see below | | | | | runs/yield_mc.json |
+| is_matches_mc, stretch (1) | | 0 (9.674e-3 against 7.09e-3 to 9.66e-3) | | | | unmet | schematic column, runs/yield_mc.json |
 
 Unmet or open: read_fail_prob has no figure (the importance-sampling run at the design's timing
 did not converge: pfail 1.0e-146 estimated with cv 0.245 at its 3000-simulation limit, commit
-76294b8); is_matches_mc is recorded by make yield-mc (below). The CI run itself is over its
+76294b8); is_matches_mc is 0: the estimate lies just above the Monte Carlo's interval
+(below). The CI run itself is over its
 budget of 40 minutes and 200 core-minutes (README; signoff/pending).
 
 Outside the locked corners (runs/crossings.csv, make crossings, each block's shortest bench):
@@ -155,12 +156,23 @@ The planted header fault (tests/faults/header_min_length.patch) moves the model 
 
 ## The estimator against Monte Carlo
 
-make yield-mc is built (scripts/yield_mc.py) but has no comparison yet: two recorded attempts
-(runs/yield_mc_history.jsonl, runs/yield_mc.json, slow, 1.08 V, schematic column) found no
-WL-to-SAE limit near 1e-2 failure. The read fails at a cliff: the nominal read is right with
-SAE 0.12763 ns before the wordline's 50% point and wrong at 0.12768 ns, and no pilot on the
-passing side saw a failing read (design notes, note 64). The stretch row is_matches_mc is open;
-is_vs_mc.png is not drawn.
+make yield-mc, third attempt (runs/yield_mc.json, commit 9dfb1ef; slow, 1.08 V, schematic
+column, the same evaluator as make yield; WL fall 0.7210 ns after SAE from the short read of
+the whole macro with the extracted column in the same command). The WL-to-SAE limit was
+relaxed by plain Monte Carlo pilots of 400 reads: 13 failures at -0.06 ns, 1 at -0.03 ns,
+5 at -0.045 ns (taken). At -0.045 ns:
+
+| | failure probability | reads | seed |
+|---|---|---|---|
+| importance sampling (converged, cv 0.087, 422 failing samples) | 9.674e-3 | 1,631 | 7 |
+| plain Monte Carlo, 166 failures | 8.30e-3, 95% interval 7.09e-3 to 9.66e-3 | 20,000 | 8 |
+
+The estimate lies 0.2% above the Monte Carlo's interval: is_matches_mc is 0, unmet (stretch
+row; signoff/pending, bench-yield_check). Its first three rounds (8.49e-3, 8.64e-3, 8.83e-3)
+were inside; at the estimator's cv target of 0.1 its own 95% band (about 8.0e-3 to 11.3e-3)
+is as wide as the Monte Carlo's (design notes, note 66). Cost: 58 minutes on 4 workers, 232
+core-minutes. The first two attempts (runs/yield_mc_history.jsonl) found no limit: their
+importance-sampling pilots spent their 300 simulations in the centre search.
 
 ## Plots (doc/, made by scripts/plot_datasheet.py unless named)
 
@@ -171,6 +183,6 @@ is_vs_mc.png is not drawn.
   CI-636fd62).
 - `retention_split.png`: the retention current by branch at fast (CI-636fd62).
 - `sa_offset_hist.png`: the SA offsets, 50 samples a corner (CI-636fd62).
-- `is_vs_mc.png` (by scripts/plot_datasheet.py --mc, once make yield-mc has a comparison):
-  not drawn yet.
+- `is_vs_mc.png` (scripts/plot_datasheet.py --mc runs/yield_mc.json): the estimator's
+  rounds with their 95% bars against the Monte Carlo's interval (make yield-mc, commit 9dfb1ef).
 - `column_layout.png`: the drawn column (make layout-png).

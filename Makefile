@@ -120,7 +120,7 @@ yield: setup layout
 yield-mc: setup layout
 	$(SIGNOFF) sim signoff/column.toml column_read --corner typ -j 1 --out build/yield/extract > build/yield_extract.log 2>&1 \
 	  || { tail -20 build/yield_extract.log; exit 1; }
-	$(PYTHON) scripts/yield_mc.py --vdd $(VDD) --corner $(CORNER) --workers $(or $(WORKERS),8) --column build/yield/extract/netlists/column.spice $(if $(MC_N),--n $(MC_N))
+	$(PYTHON) scripts/yield_mc.py --vdd $(VDD) --corner $(CORNER) --workers $(or $(WORKERS),8) --column build/yield/extract/netlists/column.spice $(if $(MC_N),--n $(MC_N)) $(if $(CV),--cv-target $(CV)) $(if $(MAX_IS),--max-is-sims $(MAX_IS))
 
 # The real-number model (model/jarrow.sv) characterised from block runs at one corner and held
 # to the whole macro's short read (row model_access): make model CORNER=typ. About 5 minutes.

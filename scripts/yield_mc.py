@@ -98,6 +98,9 @@ def main(argv=None) -> int:
     ap.add_argument("--seed", type=int, default=7)
     ap.add_argument("--workers", type=int, default=8)
     ap.add_argument("--max-is-sims", type=int, default=5000)
+    ap.add_argument("--cv-target", type=float, default=0.10,
+                    help="the estimator's stop (its default 0.1 gives a 95%% band of about "
+                         "+-20%%, as wide as the Monte Carlo's; attempt 4 used 0.03)")
     ap.add_argument("--record", type=Path, default=ROOT / "runs" / "yield_mc.json")
     a = ap.parse_args(argv)
 
@@ -113,6 +116,7 @@ def main(argv=None) -> int:
     rec = {"date": datetime.datetime.now().isoformat(timespec="seconds"),
            "commit": git_commit(), "corner": a.corner, "vdd": vdd, "n_mc": a.n,
            "seed_is": a.seed, "seed_mc": a.seed + 1, "pilot_n": a.pilot_n,
+           "cv_target": a.cv_target, "max_is_sims": a.max_is_sims,
            "workers": a.workers, "column": "schematic (netlist/column.sp), as make yield"}
 
     history = a.record.with_name(a.record.stem + "_history.jsonl")
@@ -192,7 +196,8 @@ def main(argv=None) -> int:
                                                               "sims")})
                 save()
 
-        r = estimate(ev, ev.dim, seed=a.seed, max_sims=a.max_is_sims, callback=is_round)
+        r = estimate(ev, ev.dim, seed=a.seed, max_sims=a.max_is_sims, callback=is_round,
+                     cv_target=a.cv_target)
         rec.update({"pf_is": r.pf, "cv_is": r.cv, "sims_is": r.n_sims, "fail_is": r.n_fail,
                     "converged_is": r.converged, "is_s": round(time.time() - t1, 1),
                     "is_message": r.message})

@@ -30,21 +30,20 @@ sampling on the transistor column (highsigma/).
 
 ## Results
 
-Every figure below is from **CI-636fd62**: `.ci/run` on a clean clone of commit 636fd62,
-2026-12-25 04:13 to 05:17. Its spec check passed 16 of 16 rows, signoff/column.toml ended
-**SIGNOFF PASS**, but signoff/jarrow.toml ended **SIGNOFF FAIL** (CI exit 2) on its faults
-check alone: the planted wake-count fault's run printed a `$fatal` line, which signoff took as
-a crash that gave no value rather than as the failing row it was. The benches' failure output
-was changed in 26a8e48 (checked with `signoff sim` of the seq bench: seq_bench missed with the
-fault, 29383 failures, and met without it); the CI run of that commit, CI-26a8e48, was started
-at 05:21 and had not ended when this README was written, so no run of the submitted tree has
-yet shown SIGNOFF OPEN or PASS. Only a run whose last line is SIGNOFF PASS is signed off.
-The figures other than model_access are the same, digit for digit, as those of the runs before
-on the same circuits and benches (CI-ae9894c, CI-05f71aa). Source per row: **extracted** means
-the bench simulated the drawn column's extraction (its bitlines, wordline wires and devices)
-with the other blocks as schematics, which signoff's table words as "met on the schematic"
-because not every block is drawn; **schematic** means no drawn block is in the bench;
-**model** is the real-number SystemVerilog model.
+Every figure below is from **CI-804a8a0**: `.ci/run` on a clean clone of commit 804a8a0 with an
+empty HOME, 8 cores, nothing else running, 2026-12-25 08:49 to 09:37, exit 0. Both
+configurations ended **SIGNOFF PASS**: signoff/column.toml (DRC, LVS, extraction, the drawn
+column's read at five corners, its layout fault) and signoff/jarrow.toml (spec 16 of 16 rows
+met, faults 3 of 3 caught). Only a run whose last line is SIGNOFF PASS is signed off. The
+stretch rows read_fail_prob and is_matches_mc are not measured in CI (design review R16): their
+records are below, and the project's own open items are on signoff/pending (CI's budget and the
+two stretch records). Commits after 804a8a0 add only the crossings
+table's solver variants (scripts/crossings.py, scripts/crossings.toml, their test; outside
+CI's configurations), records in runs/, docs and plots. Source per row: **extracted** means the
+bench simulated the drawn column's extraction (its bitlines, wordline wires and devices) with
+the other blocks as schematics, which signoff's table words as "met on the schematic" because
+not every block is drawn; **schematic** means no drawn block is in the bench; **model** is the
+real-number SystemVerilog model.
 
 | Row (limit) | typ | slow | fast | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|
@@ -57,63 +56,73 @@ because not every block is drawn; **schematic** means no drawn block is in the b
 | wake_up, ns (at most 50) | 45.77 | 46.97 | 45.22 | 46.30 | 46.31 | extracted, wake |
 | retention_data, bits (0) | 0 | 0 | 0 | 0 | 0 | extracted, wake |
 | retention_current, nA (at most 150, fast) | | | 131.8 | | | extracted, retention |
-| model_access, % (at most 10) | 0.685 | 3.874 | 0.312 | 0.188 | 2.874 | model against the whole macro's short read (extracted), model bench |
-| (model bench) model access, ns | 1.915 | 3.332 | 1.294 | 2.494 | 2.520 | model |
+| model_access, % (at most 10) | 0.685 | 3.851 | 0.312 | 0.188 | 2.874 | model against the whole macro's short read (extracted), model bench |
+| (model bench) model access, ns | 1.915 | 3.333 | 1.294 | 2.494 | 2.520 | model |
 | (model bench) short-read access, ns | 1.902 | 3.467 | 1.298 | 2.489 | 2.595 | extracted |
 | seq_bench, seq_reset (0) | 0, 0 | | | | | Icarus: RTL, netlist, and around the model (seq) |
 | seq_route, seq_slack_slow, seq_slack_fast | 0, 0.352 ns, 0.104 ns | | | | | stock flow (seq_flow) |
 | column: bitline_split, extracted column alone, 0.4 ns WL to SAE, mV (at least 100) | 1089 | 555.4 | 1236 | 797.0 | 822.1 | extracted, column_read (column.toml: DRC 0, LVS match) |
 | read_fail_prob (stretch, at most 1e-6, slow) | | not converged | | | | make yield, runs/yield.csv (below) |
-| is_matches_mc (stretch) | | no comparison yet | | | | make yield-mc, runs/yield_mc.json (below) |
+| is_matches_mc (stretch, 1) | | 0 | | | | make yield-mc, runs/yield_mc.json (below) |
 
-Planted faults (CI-636fd62: 2 of 3 caught in jarrow.toml, 1 of 1 in column.toml): the
+The solver's share of these figures: on the short read at slow the project's settings (gear,
+reltol 1e-4, trtol 15) give an access time 1.3% longer than reltol 1e-5 and trtol 7 (design
+notes, note 67), so the transistor access times lean pessimistic by about that much.
+
+Planted faults (CI-804a8a0: 3 of 3 caught in jarrow.toml, 1 of 1 in column.toml): the
 retention clamp's length (rail_clamp_length_slip) and the header at minimum length
 (header_min_length, which also moves the model: at slow its access 3.332 to 2.937 ns) caught
-by retention_current; a dropped via in the drawn column (wd_blb_via_dropped) caught by
-column.toml's LVS; the sequencer's wake count off by one (seq_wake_count_off_by_one) not
-counted as caught in that run (above), caught by seq_bench in `signoff sim` after the fix.
+by retention_current; the sequencer's wake count off by one (seq_wake_count_off_by_one)
+caught by seq_bench; a dropped via in the drawn column (wd_blb_via_dropped) caught by
+column.toml's LVS.
 
-Retention split at fast (CI-636fd62, retention bench, each branch on its own source): 131.8 nA
+Retention split at fast (CI-804a8a0, retention bench, each branch on its own source): 131.8 nA
 in all: array 94.5 nA, keeper 15.0 nA, header (logic domain) 22.3 nA; out of VVSS through the
 footer 56.7 nA and the clamp 32.0 nA; VVSS 726.5 mV, VDDL 3.8 mV; shunts 0.0007% of the clamp's
-current. VVSS at the array's retention point per corner (hold_snm, CI-636fd62): typ 465,
-slow 531, fast 733, sf_cold 420, fs_hot 616 mV. At sf_cold the retention bench with 1e13 ohm
-shunts gave VVSS 463.8 mV (crossings table, -40 C, slow).
+current. VVSS at the array's retention point per corner (hold_snm): typ 465, slow 531, fast
+733, sf_cold 420, fs_hot 616 mV. At sf_cold the retention bench with 1e13 ohm shunts gave VVSS
+463.8 mV (crossings table, -40 C, slow).
 
-CI's time (CI-636fd62, 8 cores, nothing else running): 63.8 minutes wall and 373 core-minutes
-(bash `times`), over the budget of 40 minutes and 200 core-minutes (signoff/pending,
-ci-budget). By bench, from the run folders' file times: macro 5 runs, 215 core-minutes, the
-longest 45.6 min; model 5 runs, 54.8 core-minutes, the longest 22.7 min (fs_hot); wake 5 runs,
-45.5, the longest 10.2 min; hold_snm 150 runs, 34.6; sa_offset 250 runs, 21.6; seq_flow 0.9;
-retention 0.7; seq 2 s; the faults check 44 s; column.toml about 3 minutes beside them. The model bench's char_read at fs_hot (16 columns, 11 minutes) sets
-the run's tail after the macro runs. The runs before: CI-ae9894c 49.7 minutes and 315
-core-minutes without the model bench (with a hand-started fault run beside it for its last ten
-minutes); CI-05f71aa 61.2 minutes and 353 core-minutes.
+CI's time (CI-804a8a0): 47.4 minutes wall and 350 core-minutes (bash `times`: 348.0 user, 1.6
+system), over the budget of 40 minutes and 200 core-minutes (signoff/pending, ci-budget). By
+bench, from the run folders' file times: macro 5 runs, 217.5 core-minutes, the longest 46.2
+min (it sets the wall time); wake 5 runs, 47.8, the longest 10.7 min; model 5 runs, 31.0, the
+longest 6.5 min (54.8 and 22.7 min in CI-636fd62, before KLU in its decks: design notes, note
+67); hold_snm 150 runs, 34.9; sa_offset 250 runs, 20.1; seq_flow 0.9; retention 0.8; seq 2 s;
+the faults check 45 s; column.toml 3 minutes beside them. Earlier runs: CI-636fd62 63.8 minutes
+and 373 core-minutes; CI-ae9894c 49.7 and 315 without the model bench.
 
-Records made outside CI (make targets, each line naming its commit): runs/yield.csv (importance
-sampling at slow, 1.08 V, at the design's timing from the short read with the extracted column:
-pfail 1.0e-146 estimated but not converged, cv 0.245 at its 3000-simulation limit, commit
-76294b8); runs/crossings.csv (each block's shortest bench at seven crossings of the ranges; see
-signoff/pending for ss_cold); runs/pd_short.csv (PD withdrawn at each entry edge, slow and fast,
-0 bits lost); runs/wake_ramp.csv (slower VDDL ramps and both power-up states; design notes, 59);
-runs/write_margin.csv (sf_cold, 30 mismatch samples: the write delay at least 3.23 times the
-cell's flip time); runs/yield_mc.json and runs/yield_mc_history.jsonl (make yield-mc: two
-attempts found no WL-to-SAE limit near 1e-2 failure, the read failing at a cliff; design
-notes, note 64).
+Records made outside CI (make targets, each naming its commit):
+- runs/yield_mc.json (make yield-mc, third attempt, commit 9dfb1ef; schematic column, slow,
+  1.08 V, WL-to-SAE relaxed to -0.045 ns by plain Monte Carlo pilots): importance sampling
+  9.674e-3 (converged, cv 0.087, 1,631 simulations) against plain Monte Carlo 166 of 20,000 =
+  8.30e-3, 95% interval 7.09e-3 to 9.66e-3: the estimate lies 0.2% above the interval, so
+  is_matches_mc is 0 (design notes, note 66; doc/is_vs_mc.png). The first two attempts are in
+  runs/yield_mc_history.jsonl.
+- runs/yield.csv (importance sampling at slow, 1.08 V, at the design's timing from the short
+  read with the extracted column): see the datasheet and signoff/pending (bench-yield).
+- runs/crossings.csv (each block's shortest bench at seven crossings of the ranges; at
+  ss_cold the wake rows from the wake bench with 1e13 ohm shunts and the sparse solver:
+  47.02 ns, 0 bits lost; design notes, note 68); runs/pd_short.csv (PD withdrawn at each entry edge, slow and
+  fast, 0 bits lost); runs/wake_ramp.csv (slower VDDL ramps and both power-up states; design
+  notes, 59); runs/write_margin.csv (sf_cold, 30 mismatch samples: the write delay at least
+  3.23 times the cell's flip time).
 
 Datasheet: doc/datasheet.md (pins, timing diagrams, modes, every row with its margin and
-source, the model). Plots, made by scripts/plot_datasheet.py from CI-636fd62's run folders:
-doc/access_corners.png (access over the corners, the model beside the transistors),
-doc/read_slow.png (one read at slow, the model bench's short read), doc/hold_butterfly.png,
-doc/retention_split.png, doc/sa_offset_hist.png; doc/column_layout.png (`make layout-png`);
-doc/read_short_slow.png (scripts/read_short.py --plot, commit b5a2cf4). doc/read_typ.png is
-from an earlier design (CI-6ea4599) and no longer shows the submitted circuit.
+source, the model, the estimator against Monte Carlo). Plots, made by
+scripts/plot_datasheet.py from CI-804a8a0's run folders unless named: doc/access_corners.png
+(access over the corners, the model beside the transistors), doc/read_slow.png (one read at
+slow, the model bench's short read), doc/hold_butterfly.png, doc/retention_split.png,
+doc/sa_offset_hist.png, doc/is_vs_mc.png (runs/yield_mc.json); doc/column_layout.png
+(`make layout-png`); doc/read_short_slow.png (scripts/read_short.py --plot, commit b5a2cf4).
 
 ## Sign-off
 
 The project needs the machine's sign-off command `signoff` (`signoff help`); it is not part of
 this repository. Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means
-that everything that failed is on the pending list, signoff/pending, which CI prints.
+that everything that failed is on the pending list, signoff/pending, which CI prints. The
+pending list also holds the project's own open items (keys without a colon), which signoff
+does not judge.
 
 ## Set-up and use
 
@@ -131,8 +140,8 @@ row model_access), `make seq` (the sequencer's netlist from the RTL and its Icar
 `make yield VDD=1.08 CORNER=slow` (importance sampling at the design's timing, runs/yield.csv),
 `make write-margin`, `make crossings`, `make pd-short`, `make wake-ramp` (records in runs/,
 outside CI), `make benches` (regenerates the bench decks), `make ci` (what `.ci/run` runs).
-`make yield-mc` (the estimator against 20,000 plain Monte Carlo reads, runs/yield_mc.json; no
-relaxed limit near 1e-2 found yet, design notes, note 64).
+`make yield-mc` (the estimator against 20,000 plain Monte Carlo reads at a relaxed timing limit,
+runs/yield_mc.json; about an hour on 4 workers).
 
 ## Layout of the repository
 

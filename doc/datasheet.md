@@ -6,12 +6,16 @@ for an automotive microcontroller's always-on domain: one read or write per CLK 
 data-retaining power-down mode with a defined wake-up. One supply, VDD; VSS is also the
 substrate.
 
-Sources of the figures. **CI-636fd62** is `.ci/run` on a clean clone of commit 636fd62
-(2026-12-25): `signoff run` of the whole configuration, whose benches simulate the drawn
-column's extraction inside the macro and every other block as its schematic ("extracted" in
-the tables: the column is the only drawn block). Every figure of that run but model_access is
-the same, digit for digit, as in the earlier runs CI-ae9894c and CI-05f71aa, whose circuits and
-benches were the same. The model bench's figures are named model (the real-number
+Sources of the figures. **CI-804a8a0** is `.ci/run` on a clean clone of commit 804a8a0
+(2026-12-25, exit 0, both configurations SIGNOFF PASS): `signoff run` of the whole
+configuration, whose benches simulate the drawn column's extraction inside the macro and every
+other block as its schematic ("extracted" in the tables: the column is the only drawn block).
+Every figure of that run but the model's at slow is the same, digit for digit, as in the
+earlier runs CI-636fd62, CI-ae9894c and CI-05f71aa, whose circuits and benches were the same;
+the model bench's decks use KLU since 84a34bb, which moved the model's access at slow by 0.8 ps
+(3.3323 to 3.3331 ns) and its error from 3.874 to 3.851%. The project's solver settings make
+the transistor access times about 1.3% longer than tight settings (short read at slow, design
+notes, note 67). The model bench's figures are named model (the real-number
 SystemVerilog model in Icarus), block (transistor runs of single blocks) or transistors (the
 whole macro's short read, extracted column). Records made outside CI are named by their file in
 runs/ and their commit. Nothing here is measured on silicon.
@@ -76,10 +80,10 @@ VDDL  ~~~~~~~~~~~\___(collapses)... __/~~~~~~~~~~~~~~~~~~~~~~~~~
 Q     =data==X 0 (isolated) ======= ... ========== 0 ==X first read
 ```
 
-Wake-up, PD falling to the first correct read's Q: at most 46.97 ns (slow, CI-636fd62), within
+Wake-up, PD falling to the first correct read's Q: at most 46.97 ns (slow, CI-804a8a0), within
 50 ns. The first access is taken at the edge after RDY rises.
 
-## Every row of the specification at every corner (CI-636fd62 unless named)
+## Every row of the specification at every corner (CI-804a8a0 unless named)
 
 Corners (locked): typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V, 125 C, resistors and capacitors
 wcs), fast (ff, 1.32 V, 125 C, bcs), sf_cold (sf, 1.08 V, -40 C), fs_hot (fs, 1.08 V, 125 C).
@@ -95,7 +99,7 @@ wcs), fast (ff, 1.32 V, 125 C, bcs), sf_cold (sf, 1.08 V, -40 C), fs_hot (fs, 1.
 | retention_data, bits lost (0) | 0 | 0 | 0 | 0 | 0 | met | extracted, wake bench |
 | read_current, uA at 100 MHz (at most 250; typ) | 242.3 | | | | | 7.7 uA | extracted, macro bench |
 | retention_current, nA (at most 150; fast) | | | 131.8 | | | 18.2 nA | extracted, retention bench |
-| model_access, % (at most 10) | 0.685 | 3.874 | 0.312 | 0.188 | 2.874 | 6.1 % (slow) | model bench: model against the transistors' short read (extracted) |
+| model_access, % (at most 10) | 0.685 | 3.851 | 0.312 | 0.188 | 2.874 | 6.1 % (slow) | model bench: model against the transistors' short read (extracted) |
 | seq_bench, seq_reset (0) | 0, 0 | | | | | met | Icarus: RTL, netlist, and around the model |
 | seq_route (0); seq_slack_slow, seq_slack_fast (at least 0 ns) | 0; 0.352; 0.104 | | | | | 0.104 ns | the stock OpenROAD flow |
 | read_fail_prob, stretch (at most 1e-6, slow) | | not converged | | | | | runs/yield.csv |
@@ -110,10 +114,13 @@ budget of 40 minutes and 200 core-minutes (README; signoff/pending).
 Outside the locked corners (runs/crossings.csv, make crossings, each block's shortest bench):
 read access 3.34 ns at slow and -40 C; read current 276.1 uA at ff, 1.32 V, -40 C and 285.5 uA
 at ff with the wcs resistors and capacitors (the read-current row is specified at typ only);
-retention 127.6 nA at ff, 1.08 V, 125 C. At ss, -40 C the wake bench stops on a too-small time
-step, so wake-up has no figure there (signoff/pending, crossings).
+retention 127.6 nA at ff, 1.08 V, 125 C. At ss, 1.08 V, -40 C (ss_cold): wake-up 47.02 ns and
+0 bits lost, from the wake bench with 1e13 ohm shunts and the sparse solver (the committed
+deck, with 1e15 ohm shunts and KLU, stops on a too-small time step there; design notes, note
+68), retention 1.38 nA with 1e13 ohm shunts, hold SNM 171.0 mV (nominal), SA offset sigma
+8.74 mV (20 samples, schematic); the others with the extracted column, other blocks schematic.
 
-## Retention current by branch (fast, 1.32 V, 125 C; CI-636fd62, retention bench)
+## Retention current by branch (fast, 1.32 V, 125 C; CI-804a8a0, retention bench)
 
 | Branch | nA |
 |---|---|
@@ -133,13 +140,13 @@ split = g (t_WL-SAE - t0). Its parameters come, at each corner, from transistor 
 blocks (model/char_*.sp: the column loads, the control with decoder and replica, the 16 columns
 on the decoder and the rail's footer, the header under the domain's read current), and the
 model bench compares the model's access with the whole macro's short read in the same command.
-Model bench in CI-636fd62 (each corner: block runs, fits, the model in Icarus, the whole
+Model bench in CI-804a8a0 (each corner: block runs, fits, the model in Icarus, the whole
 macro's short read):
 
 | Corner | model access, ns | transistors (short read), ns | error, % | model split, mV | transistors' split, mV | VDDL before / after SAE, V |
 |---|---|---|---|---|---|---|
 | typ | 1.915 | 1.902 | 0.685 | 422 | 404 | 1.146 / 1.006 |
-| slow | 3.332 | 3.467 | 3.874 | 378 | 384 | 1.011 / 0.899 |
+| slow | 3.333 | 3.467 | 3.851 | 379 | 384 | 1.011 / 0.899 |
 | fast | 1.294 | 1.298 | 0.312 | 408 | 353 | 1.254 / 1.087 |
 | sf_cold | 2.494 | 2.489 | 0.188 | 348 | 333 | 1.034 / 0.926 |
 | fs_hot | 2.520 | 2.595 | 2.874 | 384 | 377 | 1.016 / 0.895 |
@@ -180,9 +187,9 @@ importance-sampling pilots spent their 300 simulations in the centre search.
   bench's short read, extracted column).
 - `access_corners.png`: access time over the corners, the model beside the transistors.
 - `hold_butterfly.png`: the retention butterfly of the worst hold SNM (fs_hot sample 11,
-  CI-636fd62).
-- `retention_split.png`: the retention current by branch at fast (CI-636fd62).
-- `sa_offset_hist.png`: the SA offsets, 50 samples a corner (CI-636fd62).
+  CI-804a8a0).
+- `retention_split.png`: the retention current by branch at fast (CI-804a8a0).
+- `sa_offset_hist.png`: the SA offsets, 50 samples a corner (CI-804a8a0).
 - `is_vs_mc.png` (scripts/plot_datasheet.py --mc runs/yield_mc.json): the estimator's
   rounds with their 95% bars against the Monte Carlo's interval (make yield-mc, commit 9dfb1ef).
 - `column_layout.png`: the drawn column (make layout-png).

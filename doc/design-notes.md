@@ -458,3 +458,15 @@ runs/pd_short.csv.
     +1.3% of solver error at slow, on the pessimistic side); the looser settings save at most
     a third of the macro's time, which still leaves CI over 200 core-minutes, for twice the
     error. ci-budget stays on signoff/pending.
+68. **The wake bench at ss_cold (ss, 1.08 V, -40 C) ran with the sparse solver** (crossings
+    table, second attempt; note 60 was the first). With its 1e13 ohm shunts the wake bench had
+    stopped on a too-small step at node VDDL at 32.6 ns, while the header ramps VDDL after the
+    wake reset. Two solver variants of that deck, each one line from it (written by
+    scripts/crossings.py, commit 66eea4a; runs/crossings.csv): with abstol 1e-9 it stopped
+    the same way at 32.4 ns; with the sparse solver in place of KLU it ran whole: wake_up
+    47.02 ns (limit 50), 0 bits lost, the wake reset 8.29 ns after PD, VVSS 481.3 mV and VDDL
+    42.2 mV when PD falls, in 19 minutes of one core. So every row has a figure at ss_cold: the
+    wake rows from this variant, the retention current from the 1e13 ohm variant (1.38 nA), the
+    read, SA offset and hold SNM from the committed decks. The committed retention and wake
+    decks themselves (1e15 ohm shunts, KLU) still find no operating point or stop there: a
+    solver limit, kept in the table as failed lines. The crossing leaves signoff/pending.

@@ -152,8 +152,9 @@ netlists; **column**, `signoff run signoff/column.toml`.
        stretch rows stay on signoff/pending and name the record
      - signoff/pending (bench-yield, bench-yield_check)
      - runs/yield.csv (design timing, not converged, commit 76294b8); runs/yield_mc.json
-       (make yield-mc, third attempt, commit 9dfb1ef: importance sampling 9.67e-3 against
-       Monte Carlo 166 of 20,000, interval 7.09e-3 to 9.66e-3: just outside, a miss)
+       (make yield-mc, fourth attempt, commit 5b18015: importance sampling 8.685e-3 at cv
+       0.03, inside Monte Carlo's 166 of 20,000, interval 7.09e-3 to 9.66e-3; the third, at
+       cv 0.1, 9.674e-3, just outside, in runs/yield_mc_history.jsonl)
    * - Case 1
      - The sequencer came back from power-down in no defined state
      - high

@@ -63,7 +63,7 @@ real-number SystemVerilog model.
 | seq_route, seq_slack_slow, seq_slack_fast | 0, 0.352 ns, 0.104 ns | | | | | stock flow (seq_flow) |
 | column: bitline_split, extracted column alone, 0.4 ns WL to SAE, mV (at least 100) | 1089 | 555.4 | 1236 | 797.0 | 822.1 | extracted, column_read (column.toml: DRC 0, LVS match) |
 | read_fail_prob (stretch, at most 1e-6, slow) | | not converged | | | | make yield, runs/yield.csv (below) |
-| is_matches_mc (stretch, 1) | | 0 | | | | make yield-mc, runs/yield_mc.json (below) |
+| is_matches_mc (stretch, 1) | | 1 (attempt 4, cv 0.03); 0 (attempt 3, cv 0.1) | | | | make yield-mc, runs/yield_mc.json and its history (below) |
 
 The solver's share of these figures: on the short read at slow the project's settings (gear,
 reltol 1e-4, trtol 15) give an access time 1.3% longer than reltol 1e-5 and trtol 7 (design
@@ -93,12 +93,13 @@ the faults check 45 s; column.toml 3 minutes beside them. Earlier runs: CI-636fd
 and 373 core-minutes; CI-ae9894c 49.7 and 315 without the model bench.
 
 Records made outside CI (make targets, each naming its commit):
-- runs/yield_mc.json (make yield-mc, third attempt, commit 9dfb1ef; schematic column, slow,
+- runs/yield_mc.json (make yield-mc, fourth attempt, commit 5b18015; schematic column, slow,
   1.08 V, WL-to-SAE relaxed to -0.045 ns by plain Monte Carlo pilots): importance sampling
-  9.674e-3 (converged, cv 0.087, 1,631 simulations) against plain Monte Carlo 166 of 20,000 =
-  8.30e-3, 95% interval 7.09e-3 to 9.66e-3: the estimate lies 0.2% above the interval, so
-  is_matches_mc is 0 (design notes, note 66; doc/is_vs_mc.png). The first two attempts are in
-  runs/yield_mc_history.jsonl.
+  8.685e-3 (converged at cv 0.03, 8,231 simulations) inside the plain Monte Carlo's 95%
+  interval (166 of 20,000 = 8.30e-3, 7.09e-3 to 9.66e-3): is_in_mc_interval = 1 (design notes,
+  note 69; doc/is_vs_mc.png). The third attempt, at the estimator's default cv 0.1, gave
+  9.674e-3, just outside (0), and stays a listed miss; it and the first two (no limit found)
+  are in runs/yield_mc_history.jsonl (notes 64, 66).
 - runs/yield.csv (importance sampling at slow, 1.08 V, at the design's timing from the short
   read with the extracted column): see the datasheet and signoff/pending (bench-yield).
 - runs/crossings.csv (each block's shortest bench at seven crossings of the ranges; at
@@ -141,7 +142,7 @@ row model_access), `make seq` (the sequencer's netlist from the RTL and its Icar
 `make write-margin`, `make crossings`, `make pd-short`, `make wake-ramp` (records in runs/,
 outside CI), `make benches` (regenerates the bench decks), `make ci` (what `.ci/run` runs).
 `make yield-mc` (the estimator against 20,000 plain Monte Carlo reads at a relaxed timing limit,
-runs/yield_mc.json; about an hour on 4 workers).
+runs/yield_mc.json; 40 to 60 minutes on 7 to 4 workers; CV= sets the estimator's cv target).
 
 ## Layout of the repository
 

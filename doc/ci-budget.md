@@ -47,8 +47,9 @@ the project's settings, +3.1% at trtol 40, against reltol 1e-5 and trtol 7), and
 leave CI near 300 core-minutes; the project keeps its settings and the budget stays missed.
 
 Not in CI (make targets with records in runs/): `make yield` (importance sampling at the
-design's timing, 80 to 200 core-minutes), `make yield-mc` (the 20,000-run Monte Carlo, 232
-core-minutes in its third attempt; runs/yield_mc.json), `make write-margin` (30 samples at sf_cold, about 6
+design's timing, 80 to 200 core-minutes), `make yield-mc` (the 20,000-run Monte Carlo with its
+pilots and importance sampling: 232 core-minutes in its third attempt, about 270 in its fourth;
+runs/yield_mc.json), `make write-margin` (30 samples at sf_cold, about 6
 core-minutes), `make pd-short` (the second review's case 4: 8 whole-macro runs of the pd_short
 bench, PD withdrawn at four entry edges at slow and fast, 9.1 to 10.7 minutes each on one core of
 this machine with its load at 10 to 14: about 80 core-minutes), `make wake-ramp` (case 2: 6

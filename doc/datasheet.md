@@ -103,11 +103,11 @@ wcs), fast (ff, 1.32 V, 125 C, bcs), sf_cold (sf, 1.08 V, -40 C), fs_hot (fs, 1.
 | seq_bench, seq_reset (0) | 0, 0 | | | | | met | Icarus: RTL, netlist, and around the model |
 | seq_route (0); seq_slack_slow, seq_slack_fast (at least 0 ns) | 0; 0.352; 0.104 | | | | | 0.104 ns | the stock OpenROAD flow |
 | read_fail_prob, stretch (at most 1e-6, slow) | | not converged | | | | | runs/yield.csv |
-| is_matches_mc, stretch (1) | | 0 (9.674e-3 against 7.09e-3 to 9.66e-3) | | | | unmet | schematic column, runs/yield_mc.json |
+| is_matches_mc, stretch (1) | | 1 (attempt 4, cv 0.03: 8.685e-3 in 7.09e-3 to 9.66e-3); 0 (attempt 3, cv 0.1: 9.674e-3) | | | | met in attempt 4 | schematic column, runs/yield_mc.json and its history |
 
 Unmet or open: read_fail_prob has no figure (the importance-sampling run at the design's timing
 did not converge: pfail 1.0e-146 estimated with cv 0.245 at its 3000-simulation limit, commit
-76294b8); is_matches_mc is 0: the estimate lies just above the Monte Carlo's interval
+76294b8); is_matches_mc is 1 in make yield-mc's fourth attempt and was 0 in its third
 (below). The CI run itself is over its
 budget of 40 minutes and 200 core-minutes (README; signoff/pending).
 
@@ -163,23 +163,23 @@ The planted header fault (tests/faults/header_min_length.patch) moves the model 
 
 ## The estimator against Monte Carlo
 
-make yield-mc, third attempt (runs/yield_mc.json, commit 9dfb1ef; slow, 1.08 V, schematic
-column, the same evaluator as make yield; WL fall 0.7210 ns after SAE from the short read of
-the whole macro with the extracted column in the same command). The WL-to-SAE limit was
-relaxed by plain Monte Carlo pilots of 400 reads: 13 failures at -0.06 ns, 1 at -0.03 ns,
-5 at -0.045 ns (taken). At -0.045 ns:
+make yield-mc (slow, 1.08 V, schematic column, the same evaluator as make yield; WL fall
+0.7210 ns after SAE from the short read of the whole macro with the extracted column in the
+same command). The WL-to-SAE limit was relaxed by plain Monte Carlo pilots of 400 reads: 13
+failures at -0.06 ns, 1 at -0.03 ns, 5 at -0.045 ns (taken). At -0.045 ns:
 
-| | failure probability | reads | seed |
-|---|---|---|---|
-| importance sampling (converged, cv 0.087, 422 failing samples) | 9.674e-3 | 1,631 | 7 |
-| plain Monte Carlo, 166 failures | 8.30e-3, 95% interval 7.09e-3 to 9.66e-3 | 20,000 | 8 |
+| Run | failure probability | simulations | seed | in the Monte Carlo's 95% interval |
+|---|---|---|---|---|
+| plain Monte Carlo, 166 failures (both attempts) | 8.30e-3, interval 7.09e-3 to 9.66e-3 | 20,000 | 8 | |
+| importance sampling, attempt 4 (cv target 0.03; runs/yield_mc.json, commit 5b18015) | 8.685e-3, cv 0.030 | 8,231 | 7 | yes (1) |
+| importance sampling, attempt 3 (cv target 0.1; runs/yield_mc_history.jsonl, commit 9dfb1ef) | 9.674e-3, cv 0.087 | 1,631 | 7 | no (0), 0.2% above |
 
-The estimate lies 0.2% above the Monte Carlo's interval: is_matches_mc is 0, unmet (stretch
-row; signoff/pending, bench-yield_check). Its first three rounds (8.49e-3, 8.64e-3, 8.83e-3)
-were inside; at the estimator's cv target of 0.1 its own 95% band (about 8.0e-3 to 11.3e-3)
-is as wide as the Monte Carlo's (design notes, note 66). Cost: 58 minutes on 4 workers, 232
-core-minutes. The first two attempts (runs/yield_mc_history.jsonl) found no limit: their
-importance-sampling pilots spent their 300 simulations in the centre search.
+At the estimator's default cv target of 0.1 its own 95% band (about +-17%) is as wide as the
+Monte Carlo's, and the third attempt stopped while the running estimate passed above the
+interval; run to cv 0.03 it settled 4.6% above the Monte Carlo's point (doc/is_vs_mc.png;
+design notes, notes 66 and 69). Cost: 38.5 minutes on 7 workers (attempt 4), 58 on 4
+(attempt 3). The first two attempts found no limit: their importance-sampling pilots spent
+their 300 simulations in the centre search.
 
 ## Plots (doc/, made by scripts/plot_datasheet.py unless named)
 
@@ -191,5 +191,6 @@ importance-sampling pilots spent their 300 simulations in the centre search.
 - `retention_split.png`: the retention current by branch at fast (CI-804a8a0).
 - `sa_offset_hist.png`: the SA offsets, 50 samples a corner (CI-804a8a0).
 - `is_vs_mc.png` (scripts/plot_datasheet.py --mc runs/yield_mc.json): the estimator's
-  rounds with their 95% bars against the Monte Carlo's interval (make yield-mc, commit 9dfb1ef).
+  rounds with their 95% bars against the Monte Carlo's interval (make yield-mc, attempt 4,
+  commit 5b18015).
 - `column_layout.png`: the drawn column (make layout-png).

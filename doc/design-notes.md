@@ -470,3 +470,16 @@ runs/pd_short.csv.
     read, SA offset and hold SNM from the committed decks. The committed retention and wake
     decks themselves (1e15 ohm shunts, KLU) still find no operating point or stop there: a
     solver limit, kept in the table as failed lines. The crossing leaves signoff/pending.
+69. **make yield-mc, fourth attempt: the estimator at a cv target of 0.03 lies inside the Monte
+    Carlo's interval** (runs/yield_mc.json, commit 5b18015; attempt 3 is now the last line of
+    runs/yield_mc_history.jsonl and stays a miss). The next step that note 66 named, run
+    unchanged otherwise: the same pilots (13, 1 and 5 failures of 400 at -0.06, -0.03 and
+    -0.045 ns; the same seeds give the same reads), importance sampling at -0.045 ns with
+    --cv-target 0.03 converged after 37 rounds and 8,231 simulations to 8.685e-3 (cv 0.0298,
+    4,261 failing samples, effective sample size 977); the plain Monte Carlo again 166 of
+    20,000 (8.30e-3, interval 7.09e-3 to 9.66e-3). is_in_mc_interval = 1: the estimate is 4.6%
+    above the Monte Carlo's point, well inside its interval. Its rounds (doc/is_vs_mc.png)
+    passed 9.8e-3 near 1,800 simulations, above the interval, before settling: the cv-0.1 stop
+    of attempt 3 fell in that excursion. Cost: 38.5 minutes on 7 workers (importance sampling
+    10.1, Monte Carlo 24.2). The estimator's default cv target stays 0.1 for make yield, whose
+    figure is a bound at 1e-6, not a comparison.

@@ -114,7 +114,7 @@ yield: setup layout
 	$(PYTHON) scripts/yield.py --vdd $(VDD) --corner $(CORNER) --workers $(or $(WORKERS),2) --column build/yield/extract/netlists/column.spice $(if $(MAX_SIMS),--max-sims $(MAX_SIMS))
 
 # The estimator against plain Monte Carlo (stretch row is_matches_mc; design review R16: too
-# long for CI, about 310 core-minutes): at slow, 1.08 V, the WL-to-SAE time relaxed to about 1e-2
+# long for CI, 230 to 270 core-minutes): at slow, 1.08 V, the WL-to-SAE time relaxed to about 1e-2
 # failure (pilots), importance sampling and 20,000 plain Monte Carlo reads on the schematic
 # column with the design's WL fall from the short read; record in runs/yield_mc.json.
 yield-mc: setup layout

@@ -142,7 +142,8 @@ netlists; **column**, `signoff run signoff/column.toml`.
        (doc/design-notes.md, notes 28 and 67); KLU on the wake bench, the model's decks and
        the short read
      - ``.ci/run``'s time on exit; doc/ci-budget.md
-     - CI-804a8a0: 47.4 min wall, 350 core-minutes (the macro 217.5 of them, the model 31.0
+     - CI-fac7b0d: 45.3 min wall, 335.5 core-minutes (the macro 207.0); CI-804a8a0: 47.4 min
+       wall, 350 core-minutes (the macro 217.5 of them, the model 31.0
        with KLU), over the budget (signoff/pending, ci-budget); CI-636fd62: 63.8 min, 373;
        CI-ae9894c without the model bench: 49.7 min, 315
    * - R16

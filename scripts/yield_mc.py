@@ -24,7 +24,7 @@ macro in this command gives the WL fall after SAE), and the WL-to-SAE time relax
 Records runs/yield_mc.json (one record: seeds, times, the pilots, the estimate, the Monte
 Carlo's failures and interval, is_in_mc_interval); an earlier run's record is first appended
 to runs/yield_mc_history.jsonl. Prints `is_in_mc_interval = 0|1`,
-`pf_is = ...`, `pf_mc = ...`. Too long for CI (about 310 core-minutes; design review R16).
+`pf_is = ...`, `pf_mc = ...`. Too long for CI (230 to 270 core-minutes in attempts 3 and 4; design review R16).
 Exit status: 0 done (whatever the comparison says), 1 a garbled result or aborts, 2 bad input,
 3 no relaxed limit found.
 """

@@ -30,16 +30,17 @@ sampling on the transistor column (highsigma/).
 
 ## Results
 
-Every figure below is from **CI-804a8a0**: `.ci/run` on a clean clone of commit 804a8a0 with an
-empty HOME, 8 cores, nothing else running, 2026-12-25 08:49 to 09:37, exit 0. Both
+Every figure below is from **CI-fac7b0d**: `.ci/run` on a clean clone of commit fac7b0d with an
+empty HOME, 8 cores, nothing else running, 2026-12-25 10:40 to 11:26, exit 0. Both
 configurations ended **SIGNOFF PASS**: signoff/column.toml (DRC, LVS, extraction, the drawn
 column's read at five corners, its layout fault) and signoff/jarrow.toml (spec 16 of 16 rows
 met, faults 3 of 3 caught). Only a run whose last line is SIGNOFF PASS is signed off. The
 stretch rows read_fail_prob and is_matches_mc are not measured in CI (design review R16): their
 records are below, and the project's own open items are on signoff/pending (CI's budget and the
-two stretch records). Commits after 804a8a0 add only the crossings
-table's solver variants (scripts/crossings.py, scripts/crossings.toml, their test; outside
-CI's configurations), records in runs/, docs and plots. Source per row: **extracted** means the
+two stretch records). The commit after fac7b0d changes only docs (this README, the
+datasheet, the review table), the ci-budget row's wording on signoff/pending and two comments.
+CI-804a8a0, the run before on the same circuits and benches, gave every figure the same, digit
+for digit; the plots were drawn from its run folders. Source per row: **extracted** means the
 bench simulated the drawn column's extraction (its bitlines, wordline wires and devices) with
 the other blocks as schematics, which signoff's table words as "met on the schematic" because
 not every block is drawn; **schematic** means no drawn block is in the bench; **model** is the
@@ -69,28 +70,29 @@ The solver's share of these figures: on the short read at slow the project's set
 reltol 1e-4, trtol 15) give an access time 1.3% longer than reltol 1e-5 and trtol 7 (design
 notes, note 67), so the transistor access times lean pessimistic by about that much.
 
-Planted faults (CI-804a8a0: 3 of 3 caught in jarrow.toml, 1 of 1 in column.toml): the
+Planted faults (CI-fac7b0d: 3 of 3 caught in jarrow.toml, 1 of 1 in column.toml): the
 retention clamp's length (rail_clamp_length_slip) and the header at minimum length
 (header_min_length, which also moves the model: at slow its access 3.332 to 2.937 ns) caught
 by retention_current; the sequencer's wake count off by one (seq_wake_count_off_by_one)
 caught by seq_bench; a dropped via in the drawn column (wd_blb_via_dropped) caught by
 column.toml's LVS.
 
-Retention split at fast (CI-804a8a0, retention bench, each branch on its own source): 131.8 nA
+Retention split at fast (CI-fac7b0d, retention bench, each branch on its own source): 131.8 nA
 in all: array 94.5 nA, keeper 15.0 nA, header (logic domain) 22.3 nA; out of VVSS through the
 footer 56.7 nA and the clamp 32.0 nA; VVSS 726.5 mV, VDDL 3.8 mV; shunts 0.0007% of the clamp's
 current. VVSS at the array's retention point per corner (hold_snm): typ 465, slow 531, fast
 733, sf_cold 420, fs_hot 616 mV. At sf_cold the retention bench with 1e13 ohm shunts gave VVSS
 463.8 mV (crossings table, -40 C, slow).
 
-CI's time (CI-804a8a0): 47.4 minutes wall and 350 core-minutes (bash `times`: 348.0 user, 1.6
-system), over the budget of 40 minutes and 200 core-minutes (signoff/pending, ci-budget). By
-bench, from the run folders' file times: macro 5 runs, 217.5 core-minutes, the longest 46.2
-min (it sets the wall time); wake 5 runs, 47.8, the longest 10.7 min; model 5 runs, 31.0, the
-longest 6.5 min (54.8 and 22.7 min in CI-636fd62, before KLU in its decks: design notes, note
-67); hold_snm 150 runs, 34.9; sa_offset 250 runs, 20.1; seq_flow 0.9; retention 0.8; seq 2 s;
-the faults check 45 s; column.toml 3 minutes beside them. Earlier runs: CI-636fd62 63.8 minutes
-and 373 core-minutes; CI-ae9894c 49.7 and 315 without the model bench.
+CI's time (CI-fac7b0d): 45.3 minutes wall and 335.5 core-minutes (bash `times`: 334.1 user,
+1.5 system), over the budget of 40 minutes and 200 core-minutes (signoff/pending, ci-budget).
+By bench, from the run folders' file times: macro 5 runs, 207.0 core-minutes, the longest 43.8
+min (it sets the wall time); wake 5 runs, 43.0, the longest 9.5 min; hold_snm 150 runs, 34.5;
+model 5 runs, 28.6, the longest 6.0 min (54.8 and 22.7 min in CI-636fd62, before KLU in its
+decks: design notes, note 67); sa_offset 250 runs, 21.6; seq_flow 0.8; retention 0.6; seq 2 s;
+the faults check 43 s; column.toml 3 minutes beside them. Earlier runs: CI-804a8a0 47.4
+minutes and 350 core-minutes; CI-636fd62 63.8 and 373; CI-ae9894c 49.7 and 315 without the
+model bench.
 
 Records made outside CI (make targets, each naming its commit):
 - runs/yield_mc.json (make yield-mc, fourth attempt, commit 5b18015; schematic column, slow,

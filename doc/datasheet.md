@@ -10,7 +10,7 @@ Sources of the figures. **CI-804a8a0** is `.ci/run` on a clean clone of commit 8
 (2026-12-25, exit 0, both configurations SIGNOFF PASS): `signoff run` of the whole
 configuration, whose benches simulate the drawn column's extraction inside the macro and every
 other block as its schematic ("extracted" in the tables: the column is the only drawn block).
-Every figure of that run but the model's at slow is the same, digit for digit, as in the
+CI-fac7b0d, the run of the submitted code (commit fac7b0d, exit 0, both SIGNOFF PASS), gave every figure the same, digit for digit. Every figure of CI-804a8a0 but the model's at slow is the same, digit for digit, as in the
 earlier runs CI-636fd62, CI-ae9894c and CI-05f71aa, whose circuits and benches were the same;
 the model bench's decks use KLU since 84a34bb, which moved the model's access at slow by 0.8 ps
 (3.3323 to 3.3331 ns) and its error from 3.874 to 3.851%. The project's solver settings make

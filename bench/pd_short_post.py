@@ -8,8 +8,8 @@ keeper_set: 1 if the keeper's state latch S rose above VDD/2 (header and footer 
 errors: bits read wrong over the 16 reads from scripts/pattern.py's PDS_FIRST_READ_EDGE, sampled
   0.3 ns before the next edge (as the wake bench).
 t_pd_rdy_ns: PD falling through 50% to RDY rising through 50% after it. rdy_edge_w: the edge RDY
-  rose at, counted from w, the first edge that sampled PD = 0 (3 by the mode table; 2 when the
-  keeper's wake reset restarted the count before w).
+  rose at, counted from w, the first edge that sampled PD = 0 (N = 2 by the mode table; N - 1
+  when the keeper's wake reset restarted the count before w).
 rst_ns, rst_lead_ns: printed when the wake reset RSTN_SEQ fell during the stay: PD's fall to its
   rise through VDD/2, and that rise's lead on edge w (negative: released after w).
 vddl_min_mv, vvss_max_mv: over the stay, PD's rise to 5 ns after its fall.
@@ -32,7 +32,7 @@ def read_errors(d, first_edge, half):
     """Bits read wrong over the 16 reads of the whole array from first_edge."""
     t = d["time"]
     errors = 0
-    for k, _, row, word in P.wake_sequence(first_edge):
+    for k, _, row, word in P.wake_sequence(first_edge, P.WORDS):
         t_sample = (P.edge_time(k) + P.T_NS - 0.3) * 1e-9
         got = sum(int(np.interp(t_sample, t, d[f"v(q{b})"]) > half) << b for b in range(P.BITS))
         errors += bin(got ^ word).count("1")

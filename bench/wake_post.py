@@ -1,10 +1,30 @@
 #!/usr/bin/env python3
 """Post-processing of the wake bench (run by signoff after the deck, in its run folder): reads
-wake.dat and prints errors and t_wake_ns.
+wake.dat and prints the wake-up figures at the run's own PD phase and at the worst phase.
 
-errors: bits read wrong over the 16 reads after wake-up, sampled 0.3 ns before the next edge.
-t_wake_ns: from PD falling through 50% to the moment the first correctly read word is complete
-  on Q (the last of its bits to cross 50% towards its value). No correct word: not printed.
+The keeper acts on PD's level at once, whatever CLK does, and releases the wake reset RSTN_SEQ
+rst_ns later; the sequencer counts N edges from the first edge after that, and the first access
+is taken at the next edge (scripts/pattern.py; design review R17). So the wake-up depends on
+where the reset lands in the clock period: a reset just after an edge waits almost a whole
+period more than one just before it.
+
+Figures:
+pd_ns: PD's fall through 50% (the bench's phase; signoff sim --at pd_ns=X moves it).
+rst_ns: PD's fall to RSTN_SEQ's rise through 0.5 V. rst_phase_ns: that rise's place in the clock
+  period, from the last CLK edge before it (CLK pin, 50%).
+first_edge: the edge of the first read that the macro takes (RDY 1 just before that edge);
+  t_first_access_ns: that edge (CLK pin, 50%) to the read's word complete on Q.
+t_wake_phase_ns: PD's fall to the first taken read's word complete on Q, at this run's phase.
+t_wake_ns: the worst phase: rst_ns + (N + 1) T + t_first_access_ns, the reset landing just after
+  an edge (the row wake_up). It bounds t_wake_phase_ns at every phase; `make wake-phase` runs the
+  bench at that phase to show it.
+errors: bits read wrong over the 16 reads from the first taken one, each sampled 0.3 ns before
+  the next edge (the row retention_data). A read the macro does not take because RDY is 0 is not
+  a lost bit; fewer than 16 taken reads in the run is a failure of the bench (exit 1).
+vddl_rdy_pct: VDDL at RDY's rise, in % of VDD; vddl_rdy_min_pct: VDDL at rst + (N - 1) T, the
+  earliest RDY at any phase (the reset just before an edge), in % of VDD.
+vvss_dc_mv, vddl_dc_mv: the rails at time 0 (the settled retention state); vvss_pd_mv,
+  vddl_pd_mv: at PD's fall; vvss_first_mv: VVSS at the first taken read's edge (footer on again).
 """
 import os
 import sys
@@ -17,30 +37,55 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import pattern as P  # noqa: E402
 from macro_post import crossing, load  # noqa: E402
 
+RST_LEVEL = 0.5   # V: RSTN_SEQ's release, as the earlier wake figures took it
 
-def read_wake(d, t_pd, half):
-    """errors and t_wake (seconds, or None) of the 16 reads after wake-up; also used by
+
+def clk_edge(d, k, half):
+    """Edge k at the CLK pin: its rise through half the supply (seconds)."""
+    t_src = P.edge_time(k) * 1e-9
+    t = crossing(d["time"], d["v(clk)"], half, t_src - 0.2e-9, rising=True)
+    if t is None or t > t_src + 2e-9:
+        raise SystemExit(f"wake.dat: CLK edge {k} not found")
+    return t
+
+
+def read_wake(d, t_pd, half, seq=None):
+    """The reads after wake-up: the first taken one (RDY 1 just before its edge) and the 16 from
+    it. Returns dict(first_edge, t_edge (its CLK pin edge, s), t_done (its word complete on Q,
+    s, or None when wrong), errors (bits wrong over the 16 reads)). Also used by
     bench/wake_ramp_post.py."""
     t = d["time"]
-    errors, t_wake = 0, None
-    prev = 0  # Q before the first read: the output latches' reset value
-    for k, _, row, word in P.wake_sequence(P.WAKE_FIRST_READ_EDGE):
-        t_edge = P.edge_time(k) * 1e-9
-        t_sample = t_edge + (P.T_NS - 0.3) * 1e-9
+    seq = seq or P.wake_sequence()
+    taken = [i for i, (k, _, _, _) in enumerate(seq)
+             if np.interp(P.edge_time(k) * 1e-9 - 0.5e-9, t, d["v(rdy)"]) > half]
+    if not taken:
+        raise SystemExit("wake.dat: RDY is 0 before every read edge: no read was taken")
+    i0 = taken[0]
+    reads = seq[i0:i0 + P.WORDS]
+    if len(reads) < P.WORDS:
+        raise SystemExit(f"wake.dat: the first read is taken at edge {seq[i0][0]}, which leaves "
+                         f"{len(reads)} reads in the bench, not {P.WORDS}")
+    errors, prev, first = 0, 0, None   # Q before the first read: the output latches' reset value
+    for n, (k, _, _, word) in enumerate(reads):
+        t_sample = (P.edge_time(k) + P.T_NS - 0.3) * 1e-9
         got = sum(int(np.interp(t_sample, t, d[f"v(q{b})"]) > half) << b for b in range(P.BITS))
-        wrong = bin(got ^ word).count("1")
-        errors += wrong
-        if t_wake is None and wrong == 0:
+        errors += bin(got ^ word).count("1")
+        if n == 0:
+            t_edge = clk_edge(d, k, half)
             done = t_edge
-            for b in range(P.BITS):
-                if ((prev ^ word) >> b) & 1:
-                    tq = crossing(t, d[f"v(q{b})"], half, t_edge, rising=bool((word >> b) & 1))
-                    if tq is None:
-                        raise SystemExit(f"wake.dat: Q{b} does not cross after edge {k}")
-                    done = max(done, tq)
-            t_wake = done - t_pd
+            if got != word:
+                done = None
+            else:
+                for b in range(P.BITS):
+                    if ((prev ^ word) >> b) & 1:
+                        tq = crossing(t, d[f"v(q{b})"], half, t_edge, rising=bool((word >> b) & 1))
+                        if tq is None:
+                            raise SystemExit(f"wake.dat: Q{b} does not cross after edge {k}")
+                        done = max(done, tq)
+            first = dict(first_edge=k, t_edge=t_edge, t_done=done)
         prev = got
-    return errors, t_wake
+    first["errors"] = errors
+    return first
 
 
 def main():
@@ -49,15 +94,38 @@ def main():
     half = vdd / 2
     d = load(folder / "wake.dat")
     t = d["time"]
+    vvss, vddl = d["v(xdut.xcore.vvss)"], d["v(xdut.xcore.vddl)"]
     t_pd = crossing(t, d["v(pd)"], half, 0.0, rising=False)
     if t_pd is None:
         raise SystemExit("wake.dat: PD never falls")
-    errors, t_wake = read_wake(d, t_pd, half)
-    print(f"errors = {errors}")
-    if t_wake is None:
-        print("note: no word was read correctly after wake-up; t_wake_ns is not printed")
+    t_rst = crossing(t, d["v(xdut.xcore.rstn_seq)"], RST_LEVEL, t_pd, rising=True)
+    if t_rst is None:
+        raise SystemExit("wake.dat: the wake reset RSTN_SEQ never rises after PD's fall")
+    k_before = int(np.floor((t_rst * 1e9 - P.T_NS / 2) / P.T_NS))
+    t_rdy = crossing(t, d["v(rdy)"], half, t_pd, rising=True)
+    r = read_wake(d, t_pd, half)
+    print(f"pd_ns = {t_pd * 1e9:.3f}")
+    print(f"rst_ns = {(t_rst - t_pd) * 1e9:.3f}")
+    print(f"rst_phase_ns = {(t_rst - clk_edge(d, k_before, half)) * 1e9:.3f}")
+    print(f"first_edge = {r['first_edge']}")
+    print(f"vvss_dc_mv = {vvss[0] * 1e3:.1f}")
+    print(f"vddl_dc_mv = {vddl[0] * 1e3:.1f}")
+    print(f"vvss_pd_mv = {np.interp(t_pd, t, vvss) * 1e3:.1f}")
+    print(f"vddl_pd_mv = {np.interp(t_pd, t, vddl) * 1e3:.1f}")
+    print(f"vvss_first_mv = {np.interp(r['t_edge'], t, vvss) * 1e3:.1f}")
+    if t_rdy is None:
+        raise SystemExit("wake.dat: RDY never rises after PD's fall")
+    print(f"vddl_rdy_pct = {100 * np.interp(t_rdy, t, vddl) / vdd:.1f}")
+    t_early = t_rst + (P.WAKE_N - 1) * P.T_NS * 1e-9
+    print(f"vddl_rdy_min_pct = {100 * np.interp(t_early, t, vddl) / vdd:.1f}")
+    print(f"errors = {r['errors']}")
+    if r["t_done"] is None:
+        print("note: the first taken read was wrong; t_wake_ns and t_wake_phase_ns are not printed")
         return 1
-    print(f"t_wake_ns = {t_wake * 1e9:.3f}")
+    t_acc = r["t_done"] - r["t_edge"]
+    print(f"t_first_access_ns = {t_acc * 1e9:.3f}")
+    print(f"t_wake_phase_ns = {(r['t_done'] - t_pd) * 1e9:.3f}")
+    print(f"t_wake_ns = {(t_rst - t_pd + t_acc) * 1e9 + P.WAKE_WORST_EDGES * P.T_NS:.3f}")
     return 0
 
 

@@ -2,17 +2,19 @@
 """Post-processing of the wake_ramp bench (run by signoff after the deck, in its run folder):
 reads wake_ramp.dat and prints the figures of one ramp and power-up state (second review, case 2).
 
-errors, t_wake_ns: as the wake bench (bench/wake_post.py): bits read wrong over the 16 reads from
-  edge 6, and PD's fall to the first correct word on Q.
+errors, t_wake_ns: as the wake bench's errors and t_wake_phase_ns (bench/wake_post.py): bits read
+  wrong over the 16 reads from the first one the macro takes (RDY 1 before its edge), and PD's
+  fall to that read's word complete on Q, at this bench's PD phase; first_edge: that read's edge.
 ramp, pup: the bench's parameters, as signoff set them (SIGNOFF_RAMP, SIGNOFF_PUP).
 rst_ns: PD falling through 50% to the wake reset RSTN_SEQ rising through 0.5 V (as the wake bench);
   rst_lead_ns: that rise's lead on the first wake edge, edge 3 (negative: after it).
 vddl90_ns: PD's fall to VDDL's first rise through 90% of VDD.
-rdy_edge: the edge RDY rose at (5 planned: the third wake edge).
+rdy_edge: the edge RDY rose at (4 planned: the N-th wake edge, N = 2).
 hold_seen: 1 if the address register's held node (xra0's slave) swings across VDD/2 during the
   reads, so the bench's power-up holds sit on the circuit's nodes, not on new floating ones.
 A missing crossing leaves its figure out and says so in a note.
-passed: 1 when the wake reset rose before the first wake edge, RDY rose at edge 5 and no bit was
+vddl_rdy_pct: VDDL at RDY's rise, in % of VDD.
+passed: 1 when the wake reset rose before the first wake edge, RDY rose at edge 4 and no bit was
   read wrong; else 0.
 """
 import os
@@ -26,6 +28,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import pattern as P  # noqa: E402
 from macro_post import crossing, load  # noqa: E402
 from wake_post import read_wake  # noqa: E402
+
+FIRST_WAKE_EDGE = 3   # the first edge after the planned wake reset (PD falls at 21 ns)
+RDY_EDGE = FIRST_WAKE_EDGE + P.WAKE_N - 1
+READS = 20            # as scripts/gen_benches.py's RAMP_READS
 
 
 def main():
@@ -46,7 +52,7 @@ def main():
         print("note: the wake reset never rose")
     else:
         print(f"rst_ns = {(t_rst - t_pd) * 1e9:.3f}")
-        print(f"rst_lead_ns = {P.edge_time(3) - t_rst * 1e9:.3f}")
+        print(f"rst_lead_ns = {P.edge_time(FIRST_WAKE_EDGE) - t_rst * 1e9:.3f}")
     t_v90 = crossing(t, d["v(xdut.xcore.vddl)"], 0.9 * vdd, t_pd, rising=True)
     if t_v90 is None:
         print("note: VDDL never reached 90% of VDD")
@@ -59,17 +65,20 @@ def main():
     else:
         rdy_edge = int(np.floor((t_rdy * 1e9 - P.T_NS / 2) / P.T_NS + 1e-9))
         print(f"rdy_edge = {rdy_edge}")
-    reads = t >= P.edge_time(P.WAKE_FIRST_READ_EDGE) * 1e-9
+        print(f"vddl_rdy_pct = {100 * np.interp(t_rdy, t, d['v(xdut.xcore.vddl)']) / vdd:.1f}")
+    reads = t >= P.edge_time(RDY_EDGE + 1) * 1e-9
     ra0 = d["v(xdut.xcore.xctl.xra0.net5)"][reads]
     print(f"hold_seen = {int(ra0.max() > half and ra0.min() < half)}")
-    errors, t_wake = read_wake(d, t_pd, half)
+    r = read_wake(d, t_pd, half, P.wake_sequence(P.WAKE_READ_FROM, READS))
+    errors = r["errors"]
+    print(f"first_edge = {r['first_edge']}")
     print(f"errors = {errors}")
-    if t_wake is None:
-        print("note: no word was read correctly after wake-up; t_wake_ns is not printed")
+    if r["t_done"] is None:
+        print("note: the first taken read was wrong; t_wake_ns is not printed")
     else:
-        print(f"t_wake_ns = {t_wake * 1e9:.3f}")
-    reset_first = t_rst is not None and t_rst * 1e9 < P.edge_time(3)
-    print(f"passed = {int(reset_first and rdy_edge == P.WAKE_FIRST_READ_EDGE - 1 and errors == 0)}")
+        print(f"t_wake_ns = {(r['t_done'] - t_pd) * 1e9:.3f}")
+    reset_first = t_rst is not None and t_rst * 1e9 < P.edge_time(FIRST_WAKE_EDGE)
+    print(f"passed = {int(reset_first and rdy_edge == RDY_EDGE and errors == 0)}")
     return 0
 
 

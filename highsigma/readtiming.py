@@ -114,7 +114,7 @@ class ReadTiming:
     def source(self) -> str:
         col = "extracted column" if self.column else "schematic column (no wire)"
         return (f"bench/read_short.sp at {self.corner}, {self.vdd} V, nominal models, {col}, "
-                f"in this command ({self.run_dir}): WL-SAE {self.t_wl_sae * 1e9:.4f} ns, "
+                f"run in the same command as this record: WL-SAE {self.t_wl_sae * 1e9:.4f} ns, "
                 f"SAE to WL fall {self.t_sae_wloff * 1e9:.4f} ns, split "
                 f"{self.figures['bl_split_mv']:.1f} mV, errors {self.figures['errors']:.0f}")
 

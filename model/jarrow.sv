@@ -1,7 +1,7 @@
 // jarrow_model: real-number model of the Jarrow macro (16 words x 16 bits, 6T SRAM, SG13G2).
 //
 // Pins as the macro's (architecture: Pins). The sequencer is the real RTL (rtl/jarrow_seq.sv,
-// N = 3); around it the model writes the keeper, the logic supply VDDL, the array, the access
+// N = 2); around it the model writes the keeper, the logic supply VDDL, the array, the access
 // time and the output latches as equations. Every parameter is a plusarg read at time 0, and
 // a missing one is a $fatal that names it: no figure of the transistors is written here.
 //
@@ -135,7 +135,7 @@ module jarrow_model (
   logic RDY_SEQ, ISO_SEQ, PARK;
   bit   seq_unk = 1'b0;  // the sequencer's state is unknown
 
-  jarrow_seq #(.N(3)) u_seq (
+  jarrow_seq u_seq (  // the RTL's own N (2)
       .CLK (CLK),
       .PD  (PD),
       .RSTN(RSTN_SEQ),

@@ -20,8 +20,12 @@
 * minimum NMOS. The Q and RDY drivers now sit on VDDL (behind the header), clamped to 0 by the
 * keeper's ISO_OUT, so they draw nothing from VDD in retention.
 * Speed: the keeper acts once at entry and once at wake-up. The wake path (PD falls: SN rises,
-* SLEEP falls, S falls, AWAKE rises; VDDL valid: VOK, RSTN_SEQ) must release the wake reset
-* before the first wake edge, about 14 ns after PD falls (scripts/pattern.py), at every corner.
+* SLEEP falls, S falls, AWAKE rises; VDDL valid: VOK, RSTN_SEQ) acts on PD's level at once,
+* whatever CLK does, so the wake reset lands at any phase of CLK; the worst phase (just after an
+* edge) costs rst + (N + 1) T + first access (design review R17; scripts/pattern.py), so every ns
+* of the reset path is a ns of wake-up. At slow VDDL itself sets most of it: 50% 4.9 ns after PD,
+* 60% 6.3 ns, then slower while the NMOS decap's channel forms, 90% 15.4 ns (hand run of the wake
+* deck's first 40 ns at slow, design notes).
 *
 * inverter: PMOS wp x lp, NMOS wn at minimum L
 .subckt kp_inv A Y VDD VSS wp=0.3u lp=0.5u wn=0.15u
@@ -105,28 +109,30 @@ xsl SN SLEEP VDD VSS kp_inv2n wp=1u lp=0.13u wn=0.5u
 * the first read
 xaw S AWAKE VDD VSS kp_inv wp=0.5u lp=1u wn=0.5u
 * VDDL detector: a high-threshold inverter (three minimum NMOS in series against a 0.5u PMOS)
-* gives VB = 1 while VDDL is low; three slow stages invert and delay it, so VOK rises some time
-* after VDDL has passed the threshold. Parked: VB = 1, VOK1 = 0, VOKN = 1, VOK = 0
+* gives VB = 1 while VDDL is low (at slow it falls as VDDL passes about 0.6 V, 6.5 ns after PD);
+* one inverter makes VOK. Parked: VB = 1, VOK = 0. Two more slow stages here (VOK1, VOKN) and
+* two in the reset's buffer delayed the reset by 1.3 ns at slow for no function: the flip-flops
+* leave reset on their own supply VDDL, and the wake count's first edge changes one flip-flop
+* only (rtl/jarrow_seq.sv), so a first edge on a VDDL still rising can delay the count by an edge
+* but not corrupt it; RDY comes N - 1 edges after the reset at the earliest, by when VDDL is
+* above 90% (the wake bench's vddl_rdy_min_pct). Removing them also removed their off devices
+* from the retention budget.
 xv0p VB VDDL VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xv0a VB VDDL v1 VSS sg13_lv_nmos w=0.15u l=0.13u
 xv0b v1 VDDL v2 VSS sg13_lv_nmos w=0.15u l=0.13u
 xv0c v2 VDDL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xv1 VB VOK1 VDD VSS kp_inv wp=0.15u lp=1u
-xv2 VOK1 VOKN VDD VSS kp_inv3n wp=0.3u lp=0.5u
-xv3 VOKN VOK VDD VSS kp_inv wp=0.15u lp=0.5u
+* VOK's PMOS is off in retention: 0.15u x 1u (0.24 nA at fast)
+xv1 VB VOK VDD VSS kp_inv wp=0.15u lp=1u
 * wake reset: RSTN_SEQ = RST_N and VOK and SN; drives the sequencer's, the control's and the 16
 * output latches' reset pins and its wire, about 100 fF. Parked: RSTN_PRE = 1 (three NMOS in
-* series off), P2 = 0 (PMOS 0.3u x 1u off), P3 = 1 (two 0.5u NMOS in series off),
-* RSTN_SEQ = 0. The reset must be released before the first wake edge, 14 ns after PD falls:
-* with a 1u x 1u PMOS on VDD for the last stage it rose 16.3 ns after PD at slow and the
-* sequencer lost a cycle (wake bench: 8 bits wrong, 56.9 ns). The last stage now sits on VDDL:
-* RSTN_SEQ resets only logic on VDDL, so it need not rise before VDDL does, and a stage on VDDL
-* draws nothing from VDD in retention (its PMOS gate at VDD over a collapsed well passes
-* 0.04 nA for 3 um2 at fast); its 2u minimum-L PMOS drives the 100 fF in a fraction of a ns
+* series off), RSTN_SEQ = 0. With a 1u x 1u PMOS on VDD for the last stage it rose 16.3 ns
+* after PD at slow (design notes). The last stage sits on VDDL: RSTN_SEQ resets only logic on
+* VDDL, so it need not rise before VDDL does, and a stage on VDDL draws nothing from VDD in
+* retention (its PMOS gate at VDD over a collapsed well passes 0.04 nA for 3 um2 at fast); its
+* 2u minimum-L PMOS drives the 100 fF in a fraction of a ns, and the NAND3's 0.3u NMOS stack
+* drives its 0.4 um2 of gate directly (the two buffer stages that stood between them are gone)
 xr0 RST_N VOK SN RSTN_PRE VDD VSS kp_nand3
-xr1 RSTN_PRE RSTN_P2 VDD VSS kp_inv wp=0.3u lp=1u wn=0.3u
-xr2 RSTN_P2 RSTN_P3 VDD VSS kp_inv2n wp=1u lp=0.13u wn=0.5u
-xr3 RSTN_P3 RSTN_SEQ VDDL VSS kp_inv wp=2u lp=0.13u wn=1u
+xr3 RSTN_PRE RSTN_SEQ VDDL VSS kp_inv wp=2u lp=0.13u wn=1u
 * park latch: I = S or (I and CLRN), CLRN = not(RSTN_SEQ and not ISO_SEQ). ISON comes from an
 * inverter on VDDL: while VDDL is down ISON = 0 and CLRN = 1, so the latch stays parked.
 * Parked: ISON = 0 (on VDDL), CLRN = 1 (NMOS stack off), IN = 0 (PMOS off), I = 1 (NMOS off)

@@ -44,8 +44,8 @@ xpd0 q   VDD VVSS VSUB sg13_lv_nmos w=0.36u l=0.13u
 xpd1 VDD q   VVSS VSUB sg13_lv_nmos w=0.36u l=0.13u
 xpg0 RBL  RWL q   VSUB sg13_lv_nmos w=0.2u l=0.13u
 xpg1 RBLB RWL VDD VSUB sg13_lv_nmos w=0.2u l=0.13u
-xpu0 q   VDD VDD VDD sg13_lv_pmos w=0.15u l=1u
-xpu1 VDD q   VDD VDD sg13_lv_pmos w=0.15u l=1u
+xpu0 q   VDD VDD VDD sg13_lv_pmos w=0.15u l=2u
+xpu1 VDD q   VDD VDD sg13_lv_pmos w=0.15u l=2u
 .ends rep_cell
 .subckt replica WLEN PRE_N DONE VDDL VSS
 * RWL path: the row driver's gates (NAND2 and a half-size wordline driver), fed by WLEN.

@@ -15,8 +15,15 @@
 //   ENTRY1    1   0   0    PD=1: PARKED (E2)    PD=0: WAKE, c=0
 //   PARKED    1   0   1    PD=0: WAKE, c=0
 //   RSTN low: WAKE, c=0. Any unused state code: WAKE, c=0 at the next edge.
-// With N = 3, RDY rises at the third edge after RSTN rises (or after the edge
+// With N = 2, RDY rises at the second edge after RSTN rises (or after the edge
 // that took PD = 0 in entry or Park) and the first access is taken at the next.
+// N = 2 because the keeper's wake reset already waits for VDDL to be valid, and
+// the keeper releases it at any phase of CLK: the worst phase (the reset just
+// after an edge) costs reset + (N + 1) T + first access, 11 + 30 + 3.6 ns at
+// slow with N = 2 against 54 ns with N = 3 (design review R17). At N = 2 each
+// wake edge changes one flip-flop (WAKE -> WLAST: ISO; WLAST -> READY: ISO
+// stays 0, RDY), so a reset released at an edge can only move the count by
+// that edge, never into a code outside the table.
 // PD is ignored during the wake count: the count always runs to READY, and a
 // PD still high there is taken at the next edge as E0. An access at E0 is
 // still taken (RDY was 1 before that edge); ISO rises one edge later.
@@ -24,11 +31,12 @@
 // The state code carries the outputs: {ISO, RDY, PARK, ENT}. Each output is
 // one flip-flop with no decoding behind it, so it cannot glitch on a change of
 // state, and no input reaches an output through logic. It also keeps the
-// flip-flop count at 4 + the count's width, 5 at N = 3: in Ready only the
-// clock toggles, so the flip-flops' clock load sets the charge of a cycle.
+// flip-flop count at 4 + the count's width; at N = 2 the count is always 0 and
+// synthesis keeps 4: in Ready only the clock toggles, so the flip-flops' clock
+// load sets the charge of a cycle.
 
 module jarrow_seq #(
-    parameter int N = 3  // CLK edges from the wake count's start to RDY; N >= 2
+    parameter int N = 2  // CLK edges from the wake count's start to RDY; N >= 2
 ) (
     input  logic CLK,
     input  logic PD,

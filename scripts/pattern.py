@@ -31,31 +31,45 @@ def macro_sequence(first_edge=5):
     return seq
 
 
-# Wake-up: PD falls 1 ns after edge 2; the keeper turns the header on and releases the wake
-# reset before edge 3; the sequencer counts edges 3, 4, 5 (N = 3) and RDY is 1 from edge 5;
-# the first read is taken at edge 6 (architecture, Domains and modes: at most 4 edges).
-WAKE_FIRST_READ_EDGE = 6
+# Wake-up (design review R17). The sequencer (rtl/jarrow_seq.sv) counts WAKE_N edges from the
+# first edge after the keeper releases its wake reset; RDY is 1 after the N-th, and the first
+# access is taken at the next edge. The keeper acts on PD's level at once, whatever CLK does, so
+# the reset lands at any phase of CLK: the worst phase (the reset just after an edge) gives
+# wake-up = rst + (N + 1) T + first access (WAKE_WORST_EDGES = N + 1).
+WAKE_N = 2
+WAKE_WORST_EDGES = WAKE_N + 1
+# The wake bench's own PD fall: 1 ns after the input change at 20 ns, 4 ns before edge 2 (25 ns).
+# signoff sim --at pd_ns=X moves it (make wake-phase: the worst phase, the reset just after an edge).
+WAKE_PD_FALL_NS = 2 * T_NS + 1.0
+# Reads are issued at every edge from WAKE_READ_FROM on, row (k - WAKE_READ_FROM) mod 16 at edge k:
+# the macro ignores those before RDY (R4), and the 16 reads from the first one taken cover the
+# whole array, whatever PD's phase. 18 reads (edges 4 to 21) leave room for the first taken read at
+# edge 5 or 6, where PD's fall anywhere from 21 to 30 ns puts it.
+WAKE_READ_FROM = 4
+WAKE_READS = 18
 
 
-def wake_sequence(first_edge):
-    """Reads of the whole array after wake-up; the array holds the checkerboard, and consecutive
-    words are complements, so a dropped read shows as errors (R4)."""
-    return [(first_edge + i, "R", row, checker(row)) for i, row in enumerate(range(WORDS))]
+def wake_sequence(first_edge=WAKE_READ_FROM, n=WAKE_READS):
+    """Reads after wake-up, one every edge from first_edge: row (k - first_edge) mod 16 at edge k.
+    The array holds the checkerboard, and consecutive words are complements, so a dropped read
+    shows as errors (R4)."""
+    return [(first_edge + i, "R", i % WORDS, checker(i % WORDS)) for i in range(n)]
 
 
 # Short power-down (second review, case 4; bench pd_short). The macro starts awake: RST_N is low
-# for edge 0, the wake count takes edges 1 to 3 and RDY is 1 from edge 3. PD rises 1 ns after the
-# input change before edge 3 (PD is ignored during the wake count), so edge 4 is E0, edge 5 E1,
-# edge 6 E2 and edges 7 and 8 are Park edges. PD is withdrawn after PD_EDGES edges have sampled it
+# for edge 0, the wake count takes edges 1 to N and RDY is 1 from edge N. PD rises 1 ns after the
+# input change before edge N (PD is ignored during the wake count), so edge N + 1 is E0, then E1,
+# E2 and two Park edges. PD is withdrawn after PD_EDGES edges have sampled it
 # (1: after E0; 2: after E1; 3: after E2; 5: after two edges in Park), 1 ns after the input change
 # that follows the last of them, as the wake bench drops PD: 6 ns after that edge, 4 ns before the
-# edge that samples PD = 0 (w = PDS_E0 + PD_EDGES). The mode table gives RDY at edge w + 3 through
-# the arc from entry or Park (at w + 2 when the keeper's wake reset restarted the count before w),
-# so the reads of the whole array start at edge w + 4 of the latest case, the same in every case.
-PDS_E0 = 4
-PDS_PD_RISE_NS = 3 * T_NS + 1.0
+# edge that samples PD = 0 (w = PDS_E0 + PD_EDGES). The mode table gives RDY at edge w + N through
+# the arc from entry or Park (at w + N - 1 when the keeper's wake reset restarted the count before
+# w), so the reads of the whole array start at edge w + N + 1 of the latest case, the same in
+# every case.
+PDS_E0 = WAKE_N + 1
+PDS_PD_RISE_NS = WAKE_N * T_NS + 1.0
 PDS_CASES = {"E0": 1, "E1": 2, "E2": 3, "Park": 5}   # withdraw edge: PD_EDGES
-PDS_FIRST_READ_EDGE = PDS_E0 + max(PDS_CASES.values()) + 4
+PDS_FIRST_READ_EDGE = PDS_E0 + max(PDS_CASES.values()) + WAKE_N + 1
 
 
 def pds_withdraw_ns(pd_edges):

@@ -183,7 +183,7 @@ def is_vs_mc(path: Path):
     save(fig, "is_vs_mc.png")
 
 
-def read_slow(models: list[Path]):
+def read_slow(models: list[Path], label: str):
     for d in models:
         dat = next(d.rglob("read_short.dat"), None)
         if dat is not None and "slow" in str(d):
@@ -207,7 +207,7 @@ def read_slow(models: list[Path]):
         ax.legend(fontsize=7, loc="right")
     axs[2].set_xlabel("time, ns (edge 7: read row 2, every Q toggles)")
     axs[0].set_title(f"One read at slow (1.08 V, 125 C), whole macro, extracted column\n"
-                     f"(model bench's short read, {dat.parent})", fontsize=8)
+                     f"(model bench's short read at slow, {label})", fontsize=8)
     save(fig, "read_slow.png")
 
 
@@ -220,7 +220,7 @@ def main():
     a = ap.parse_args()
     if a.model:
         access_corners(a.run, a.model, a.label)
-        read_slow(a.model)
+        read_slow(a.model, a.label)
     hold_butterfly(a.run, a.label)
     retention_split(a.run, a.label)
     sa_offset_hist(a.run, a.label)

@@ -43,8 +43,8 @@ xlpark park_b park vdrv 0 sg13g2_inv_1
 .control
 save v(clk) v(rstn) v(pd) v(rdy) v(iso) v(park) i(vddl)
 tran 50p 262n
-meas tran t_cq_iso_ns trig v(clk) val=0.6 rise=3 targ v(iso) val=0.6 fall=1
-meas tran t_cq_rdy_ns trig v(clk) val=0.6 rise=4 targ v(rdy) val=0.6 rise=1
+meas tran t_cq_iso_ns trig v(clk) val=0.6 rise=2 targ v(iso) val=0.6 fall=1
+meas tran t_cq_rdy_ns trig v(clk) val=0.6 rise=3 targ v(rdy) val=0.6 rise=1
 meas tran t_cq_park_ns trig v(clk) val=0.6 rise=9 targ v(park) val=0.6 rise=1
 meas tran t_rst_park_ns trig v(rstn) val=0.6 fall=1 targ v(park) val=0.6 fall=2
 meas tran i_ready_avg avg i(vddl) from=40n to=60n
@@ -63,8 +63,9 @@ linearize v(rdy) v(iso) v(park)
 * sample times (ns; the grid is 50 ps) and the mode table's ISO, RDY, PARK at each
 compose ts values 9 19 29 39 49 59 69 79 89 99 109 119 129 139 149 159 169 179 189 199
 + 209 219 222 229 239 249 259
-compose ei values 1 1 0 0 0 0 0 1 1 1 1 1 0 0 0 1 1 0 0 0 1 1 1 1 1 0 0
-compose er values 0 0 0 1 1 1 0 0 0 0 0 0 0 1 0 0 0 0 1 0 0 0 0 0 0 0 1
+* (N = 2: ISO falls at the first wake edge, RDY rises at the second)
+compose ei values 1 0 0 0 0 0 0 1 1 1 1 0 0 0 0 1 0 0 0 0 1 1 1 1 0 0 0
+compose er values 0 0 1 1 1 1 0 0 0 0 0 0 1 1 0 0 0 1 1 0 0 0 0 0 0 1 1
 compose ep values 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0
 let errors = 0
 let k = 0

@@ -1,9 +1,9 @@
 // Self-checking Icarus bench for rtl/jarrow_seq.sv.
-// Directed cases at N = 3 (reset, wake count, entry edge by edge, PD withdrawn
+// Directed cases at the product's N = 2 (reset, wake count, entry edge by edge, PD withdrawn
 // at E0, E1, E2 and in Park, PD during the wake count, reset in every state),
 // then a seeded random run of PD and RSTN compared edge by edge with a
 // reference model at N = 2, 3 and 4, with contract monitors on every instance.
-// With +define+GATE the N = 3 instance is the synthesised netlist/seq.sp
+// With +define+GATE the N = 2 instance is the synthesised netlist/seq.sp
 // (converted by sp2v.py, on the kit's standard-cell Verilog models).
 // Prints its figures, then "PASS", or "not passed: n mismatches" (its mismatch lines and that
 // last line carry no error keyword, so that signoff reads a failing run's figures as figures).
@@ -111,18 +111,19 @@ endmodule
 module tb_jarrow_seq;
   logic CLK = 1'b0, PD = 1'b0, RSTN;
   initial RSTN = 1'b0;  // an X-to-0 change at time 0, so the reset starts with an event
+  localparam int ND = 2;  // the product's N (rtl/jarrow_seq.sv's default)
   logic rdy2, iso2, park2, rdy3, iso3, park3, rdy4, iso4, park4;
   int   errors = 0;
   int   seed = 20240611;
 
   always #5 CLK = ~CLK;  // 100 MHz
 
-  jarrow_seq #(.N(2)) u2 (.CLK, .PD, .RSTN, .RDY(rdy2), .ISO(iso2), .PARK(park2));
-`ifdef GATE  // the synthesised netlist (netlist/seq.sp through sp2v.py), N = 3
-  seq u3 (.CLK, .PD, .RSTN, .RDY(rdy3), .ISO(iso3), .PARK(park3));
+`ifdef GATE  // the synthesised netlist (netlist/seq.sp through sp2v.py), N = 2
+  seq u2 (.CLK, .PD, .RSTN, .RDY(rdy2), .ISO(iso2), .PARK(park2));
 `else
-  jarrow_seq u3 (.CLK, .PD, .RSTN, .RDY(rdy3), .ISO(iso3), .PARK(park3));  // default N = 3
+  jarrow_seq u2 (.CLK, .PD, .RSTN, .RDY(rdy2), .ISO(iso2), .PARK(park2));  // default N = 2
 `endif
+  jarrow_seq #(.N(3)) u3 (.CLK, .PD, .RSTN, .RDY(rdy3), .ISO(iso3), .PARK(park3));
   jarrow_seq #(.N(4)) u4 (.CLK, .PD, .RSTN, .RDY(rdy4), .ISO(iso4), .PARK(park4));
 
   // Spare RTL instance for the unused state codes (no monitor: it is forced).
@@ -133,17 +134,17 @@ module tb_jarrow_seq;
   seq_check #(.N(3), .NAME("N=3")) c3 (.CLK, .PD, .RSTN, .RDY(rdy3), .ISO(iso3), .PARK(park3));
   seq_check #(.N(4), .NAME("N=4")) c4 (.CLK, .PD, .RSTN, .RDY(rdy4), .ISO(iso4), .PARK(park4));
 
-  // One rising edge with PD set 3 ns before it, then the N = 3 outputs
+  // One rising edge with PD set 3 ns before it, then the product's (N = 2) outputs
   // checked 1 ns after it against the expected ISO RDY PARK.
   task automatic step(input logic pd, input logic [2:0] exp, input string what);
     @(negedge CLK);
     #2 PD = pd;
     @(posedge CLK);
     #1;
-    if ({iso3, rdy3, park3} !== exp) begin
+    if ({iso2, rdy2, park2} !== exp) begin
       errors++;
-      $display("%0t directed mismatch: %s: ISO RDY PARK = %b%b%b, expected %b", $time, what, iso3,
-               rdy3, park3, exp);
+      $display("%0t directed mismatch: %s: ISO RDY PARK = %b%b%b, expected %b", $time, what, iso2,
+               rdy2, park2, exp);
     end
   endtask
 
@@ -151,7 +152,7 @@ module tb_jarrow_seq;
     @(negedge CLK);
     #1 RSTN = 1'b0;
     #2;
-    if ({iso3, rdy3, park3} !== 3'b100) begin
+    if ({iso2, rdy2, park2} !== 3'b100) begin
       errors++;
       $display("%0t directed mismatch: reset state wrong", $time);
     end
@@ -159,10 +160,9 @@ module tb_jarrow_seq;
     #1 RSTN = 1'b1;  // held over one edge, released 9 ns before the next
   endtask
 
-  task automatic wake_count(input string what);
-    step(1'b0, 3'b100, {what, ": wake edge 1"});
-    step(1'b0, 3'b000, {what, ": wake edge 2, ISO falls"});
-    step(1'b0, 3'b010, {what, ": wake edge 3, RDY rises"});
+  task automatic wake_count(input string what);  // N = 2
+    step(1'b0, 3'b000, {what, ": wake edge 1, ISO falls"});
+    step(1'b0, 3'b010, {what, ": wake edge 2, RDY rises"});
   endtask
 
   task automatic enter(input int upto);  // E0 .. E<upto> with PD = 1
@@ -191,9 +191,8 @@ module tb_jarrow_seq;
     // Case: reset release then the wake count (PD = 1 held during it: the
     // count runs to RDY, then that PD is taken as E0).
     $display("case: wake count with PD = 1 held over it");
-    step(1'b1, 3'b100, "PD = 1 in wake edge 1");
-    step(1'b1, 3'b000, "PD = 1 in wake edge 2, ISO falls");
-    step(1'b1, 3'b010, "PD = 1 in wake edge 3, RDY rises");
+    step(1'b1, 3'b000, "PD = 1 in wake edge 1, ISO falls");
+    step(1'b1, 3'b010, "PD = 1 in wake edge 2, RDY rises");
     step(1'b1, 3'b000, "PD = 1 after wake: E0");
     step(1'b0, 3'b100, "PD withdrawn after E0: wake start");
     wake_count("after PD = 0 in entry0");
@@ -231,8 +230,7 @@ module tb_jarrow_seq;
     $display("case: PD pulses during the wake count");
     enter(1);
     step(1'b0, 3'b100, "PD = 0 in entry1: wake start (count 0)");
-    step(1'b1, 3'b100, "PD = 1 in wake edge 1 is ignored");
-    step(1'b1, 3'b000, "PD = 1 in wake edge 2 is ignored, ISO falls");
+    step(1'b1, 3'b000, "PD = 1 in wake edge 1 is ignored, ISO falls");
     step(1'b0, 3'b010, "RDY rises on time");
 
     // Case: the real wake-up: Park, keeper resets the sequencer (VDDL back).
@@ -248,7 +246,7 @@ module tb_jarrow_seq;
     enter(1); reset_release(); wake_count("reset in entry1");
     enter(2); reset_release(); wake_count("reset in park");
     step(1'b0, 3'b010, "ready"); reset_release();
-    step(1'b0, 3'b100, "reset in wake edge 1");
+    step(1'b0, 3'b000, "wake edge 1, ISO falls");
     reset_release(); wake_count("reset in the wake count");
 
     // Case: the unused state codes recover to the wake count start.
@@ -265,7 +263,7 @@ module tb_jarrow_seq;
         errors++;
         $display("%0t directed mismatch: state code %0d did not go to the wake count start", $time, k);
       end
-      repeat (3) @(posedge CLK);
+      repeat (ND) @(posedge CLK);
       #1;
       if ({iso5, rdy5, park5} !== 3'b010) begin
         errors++;
@@ -295,8 +293,8 @@ module tb_jarrow_seq;
     $display("failures = %0d", errors);
     $display("reset_unknowns = %0d", reset_unknowns);
     errors += reset_unknowns;
-    $display("N=3 arcs: wake->ready %0d, ready->E0 %0d, E0->E1 %0d, E0->wake %0d, E1->park %0d, E1->wake %0d, park->wake %0d",
-             c3.seen[0][1], c3.seen[1][2], c3.seen[2][3], c3.seen[2][0], c3.seen[3][4], c3.seen[3][0], c3.seen[4][0]);
+    $display("N=2 arcs: wake->ready %0d, ready->E0 %0d, E0->E1 %0d, E0->wake %0d, E1->park %0d, E1->wake %0d, park->wake %0d",
+             c2.seen[0][1], c2.seen[1][2], c2.seen[2][3], c2.seen[2][0], c2.seen[3][4], c2.seen[3][0], c2.seen[4][0]);
     if (errors == 0) $display("PASS");
     else $display("not passed: %0d mismatches", errors);
     $finish;

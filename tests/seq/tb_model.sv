@@ -1,4 +1,4 @@
-// Self-checking Icarus bench of the sequencer (rtl/jarrow_seq.sv, N = 3) inside the macro's
+// Self-checking Icarus bench of the sequencer (rtl/jarrow_seq.sv, N = 2) inside the macro's
 // model (model/jarrow.sv): the keeper, VDDL, the array and Q around the real RTL.
 // Run with the model's plusargs (tests/seq/model_typ.args), from the project's root:
 //   iverilog -g2012 -o /tmp/tb_model.vvp rtl/jarrow_seq.sv model/jarrow.sv tests/seq/tb_model.sv
@@ -19,7 +19,7 @@
 `timescale 1ns / 1ps
 
 module tb_model;
-  localparam int N = 3;
+  localparam int N = 2;  // the sequencer's default, as the model instantiates it
 
   logic clk_src = 1'b0, clk_x = 1'b0;
   wire  CLK = clk_x ? 1'bx : clk_src;
@@ -180,7 +180,8 @@ module tb_model;
   endtask
 
   // The wake: steps with PD = 0 (and an ignored write at each) until RDY; the wake reset must
-  // be low until it is released, then edges 1 and 2 in the count (ISO falls at 2) and RDY at 3.
+  // be low until it is released, then edges 1 .. N - 1 in the count (ISO falls at N - 1) and
+  // RDY at N.
   task automatic wake(input string what);
     int k;
     mode_t m;
@@ -188,7 +189,7 @@ module tb_model;
       step(1'b0, 1'b1, 1'b1, 4'd3, 16'hdead);  // not ready: must be ignored
       // 0 edges: still in reset, or released after this edge (then in the count's start)
       m = (edges_since == 0) ? ((dut.RSTN_SEQ === 1'b1 && t_rstn_rise > te) ? M_WAKE : M_RESET) :
-          (edges_since == 1) ? M_WAKE : (edges_since == 2) ? M_WLAST : M_READY;
+          (edges_since < N - 1) ? M_WAKE : (edges_since == N - 1) ? M_WLAST : M_READY;
       expect_mode(m, $sformatf("%s: wake, %0d edges after the reset's release", what,
                                edges_since));
       if (m == M_READY) break;
@@ -203,18 +204,20 @@ module tb_model;
   endtask
 
   // The wake count without a reset (PD withdrawn in entry, before Park): the withdrawing edge
-  // starts it, ISO falls at the second edge after, RDY rises at the third.
+  // starts it, ISO falls at the (N - 1)-th edge after, RDY rises at the N-th.
   task automatic withdraw(input string what);
     step(1'b0, 1'b1, 1'b1, 4'd3, 16'hbeef);
     expect_mode(M_WAKE, {what, ": PD = 0 taken, wake count starts"});
+    for (int k = 1; k < N - 1; k++) begin
+      step(1'b0, 1'b1, 1'b1, 4'd3, 16'hbeef);
+      expect_mode(M_WAKE, $sformatf("%s: wake edge %0d", what, k));
+    end
     step(1'b0, 1'b1, 1'b1, 4'd3, 16'hbeef);
-    expect_mode(M_WAKE, {what, ": wake edge 1"});
+    expect_mode(M_WLAST, $sformatf("%s: wake edge %0d, ISO falls", what, N - 1));
+    if (t_iso_fall != te) fail({what, ": ISO did not fall at wake edge N - 1"});
     step(1'b0);
-    expect_mode(M_WLAST, {what, ": wake edge 2, ISO falls"});
-    if (t_iso_fall != te) fail({what, ": ISO did not fall at wake edge 2"});
-    step(1'b0);
-    expect_mode(M_READY, {what, ": wake edge 3, RDY rises"});
-    if (t_rdy_rise != te || !(t_iso_fall < t_rdy_rise)) fail({what, ": RDY not at wake edge 3"});
+    expect_mode(M_READY, $sformatf("%s: wake edge %0d, RDY rises", what, N));
+    if (t_rdy_rise != te || !(t_iso_fall < t_rdy_rise)) fail({what, ": RDY not at wake edge N"});
   endtask
 
   // Entry up to E<upto>, with a read at E0 (taken: RDY was 1) and an ignored write at E1, E2.
@@ -350,12 +353,13 @@ module tb_model;
 
     $display("case: RST_N low in the wake count, and at its last edge");
     reset_pulse(1'b0, 1, "reset before the count");
-    step(1'b0);
-    expect_mode(M_WAKE, "wake edge 1");
-    reset_pulse(1'b0, 1, "reset in the wake count");
-    step(1'b0);
-    step(1'b0);
-    expect_mode(M_WLAST, "wake edge 2");
+    if (N > 2) begin  // a state inside the count exists only for N > 2
+      step(1'b0);
+      expect_mode(M_WAKE, "wake edge 1");
+      reset_pulse(1'b0, 1, "reset in the wake count");
+    end
+    for (int k = 1; k < N; k++) step(1'b0);
+    expect_mode(M_WLAST, $sformatf("wake edge %0d", N - 1));
     reset_pulse(1'b0, 1, "reset at the wake count's last edge");
     wake("reset in the wake count");
     read_all("after reset in the wake count");

@@ -8,8 +8,8 @@ Run from the project's root.
   reference model at N = 2, 3, 4; prints `failures` and `reset_unknowns`.
 - `tb_model.sv`: self-checking Icarus bench of the RTL inside the macro's real-number model
   (`model/jarrow.sv`: keeper, VDDL, array, Q): entry edge by edge with an access at E0, Park
-  (Q and RDY at 0, isolated, header off, VOK low), wake with its count (RDY at the third edge
-  after the wake reset's release, ISO one edge before), PD withdrawn at E0, E1, E2 and in Park,
+  (Q and RDY at 0, isolated, header off, VOK low), wake with its count (RDY at the N-th edge
+  after the wake reset's release, N = 2, ISO one edge before), PD withdrawn at E0, E1, E2 and in Park,
   RST_N low in every state, accesses while not ready ignored, data written before each
   power-down read back after every wake; then X on CE, WE, A, D, PD, RST_N and CLK must reach
   the outputs or words, and a reset must recover; prints `failures` and `reset_unknowns`.

@@ -8,7 +8,7 @@ VDD ?= 1.08
 CORNER ?= slow
 CORNERS := typ slow fast sf_cold fs_hot
 
-.PHONY: all setup benches check-generated typ corners seq model layout layout-png column yield yield-mc write-margin crossings pd-short wake-ramp test ci clean
+.PHONY: all setup benches check-generated typ corners seq model layout layout-png column yield yield-mc write-margin crossings pd-short wake-ramp wake-phase read-stability test ci clean
 
 all: typ
 
@@ -92,6 +92,26 @@ build/pd_short/%.done:
 	  withdraw=$(WITHDRAW_$(lastword $(subst -, ,$*))) --at pd_edges=$(lastword $(subst -, ,$*))
 	@touch $@
 
+# Read stability (design review R19): bench/read_stab.sp (four reads of the drawn column, far and
+# near cell, each value, and one cell's static read SNM) at fast and fs_hot with READ_STAB_N
+# mismatch samples each, one `signoff sim` a corner (-j 1), JOBS at a time; one summary row a
+# corner appended to runs/read_stability.csv (samples, flips, read SNM, bumps, wall and CPU
+# minutes). WL_NS=X sets the wordline pulse (--at wl_ns=X; default the deck's). Not in CI.
+READ_STAB_CORNERS ?= fast fs_hot
+READ_STAB_N ?= 50
+READ_STAB_STATS := --stat flips:sum --stat start_errors:sum --stat read_snm_mv:min,mean,sigma \
+  --stat bump_max_mv:max --stat bump_far0_mv:max --stat bump_far1_mv:max \
+  --stat bump_near0_mv:max --stat bump_near1_mv:max --stat wl_pulse_ns:min,max \
+  --stat vvss_max_mv:max
+read-stability: setup layout
+	@mkdir -p build/read_stab && rm -f build/read_stab/*.done
+	$(MAKE) --no-print-directory -j$(JOBS) $(foreach c,$(READ_STAB_CORNERS),build/read_stab/$(c).done)
+
+build/read_stab/%.done:
+	RECORD_STATS="$(READ_STAB_STATS)" sh scripts/sim_record.sh read_stab $* build/read_stab/$* \
+	  runs/read_stability.csv wl_ns=$(or $(WL_NS),deck) --samples $(READ_STAB_N) $(if $(WL_NS),--at wl_ns=$(WL_NS))
+	@touch $@
+
 # Case 2: wake-up with slower VDDL ramps and chosen power-up states (bench/wake_ramp.sp): each run
 # CORNER-RAMP-PUP, RAMP the decap on VDDL as a multiple of the header's 2 pF, PUP 0 (all-0) or 1
 # (all-1): runs/wake_ramp.csv. Other runs: make wake-ramp WAKE_RAMP_RUNS="fast-2-0 ...".
@@ -103,6 +123,24 @@ wake-ramp: setup layout
 build/wake_ramp/%.done:
 	sh scripts/sim_record.sh wake_ramp $(word 1,$(subst -, ,$*)) build/wake_ramp/$* runs/wake_ramp.csv \
 	  powerup=all-$(word 3,$(subst -, ,$*)) --at ramp=$(word 2,$(subst -, ,$*)) --at pup=$(word 3,$(subst -, ,$*))
+	@touch $@
+
+# Wake-up at its PD phases (design review R17): the wake bench with PD's fall moved (--at pd_ns=X)
+# so that the keeper's wake reset lands 0.3 ns after CLK edge 3 (worst: the count starts an edge
+# later) or 0.3 ns before it (early: the edge right after the reset counts, on a VDDL still
+# rising), at the corners named: each run CORNER-PDNS-PHASE, its figures appended to
+# runs/wake_phase.csv. The wake bench in CI prints the worst phase's figure as rst + (N + 1) T +
+# first access from its own run; these runs show it. X = edge 3 at the CLK pin +-0.3 ns - rst_ns -
+# PD's pin delay, from the wake bench's run at that corner (doc/design-notes.md). About 10
+# core-minutes a run.
+WAKE_PHASE_RUNS ?= slow-25.52-worst slow-24.92-early fast-28.30-worst fast-27.70-early
+wake-phase: setup layout
+	@mkdir -p build/wake_phase && rm -f build/wake_phase/*.done
+	$(MAKE) --no-print-directory -j$(JOBS) $(foreach r,$(WAKE_PHASE_RUNS),build/wake_phase/$(r).done)
+
+build/wake_phase/%.done:
+	sh scripts/sim_record.sh wake $(word 1,$(subst -, ,$*)) build/wake_phase/$* runs/wake_phase.csv \
+	  phase=$(word 3,$(subst -, ,$*)) --at pd_ns=$(word 2,$(subst -, ,$*))
 	@touch $@
 
 # Importance sampling on the schematic column; appends its record to runs/yield.csv.
@@ -130,10 +168,11 @@ model: setup layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# What .ci/run runs: tests, the generated files, the layout, sign-off on each configuration, the pending list.
+# What .ci/run runs after the README's test command (make test, which it runs first, once): the
+# generated files, the layout, sign-off on each configuration, the pending list.
 # The configurations run side by side (the column's few minutes under the macro's corners), each
 # into its own log, printed whole once both have ended.
-ci: test check-generated layout
+ci: setup check-generated layout
 	@mkdir -p build/ci; status=0; pids=""; \
 	for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \

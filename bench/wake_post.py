@@ -18,6 +18,9 @@ t_wake_phase_ns: PD's fall to the first taken read's word complete on Q, at this
 t_wake_ns: the worst phase: rst_ns + (N + 1) T + t_first_access_ns, the reset landing just after
   an edge (the row wake_up). It bounds t_wake_phase_ns at every phase; `make wake-phase` runs the
   bench at that phase to show it.
+q_early_bits: Q bits at 1 at the first taken read's edge: 0 unless the output latches were set
+  during the wake (Q is 0 while isolated and until the first read); the first access is timed
+  on the bits that change at that read.
 errors: bits read wrong over the 16 reads from the first taken one, each sampled 0.3 ns before
   the next edge (the row retention_data). A read the macro does not take because RDY is 0 is not
   a lost bit; fewer than 16 taken reads in the run is a failure of the bench (exit 1).
@@ -65,7 +68,12 @@ def read_wake(d, t_pd, half, seq=None):
     if len(reads) < P.WORDS:
         raise SystemExit(f"wake.dat: the first read is taken at edge {seq[i0][0]}, which leaves "
                          f"{len(reads)} reads in the bench, not {P.WORDS}")
-    errors, prev, first = 0, 0, None   # Q before the first read: the output latches' reset value
+    errors, first = 0, None
+    # Q just before the first taken read (CLK pin edge): the output latches' reset value, 0,
+    # unless something set them during the wake (counted in q_early_bits)
+    t_edge0 = clk_edge(d, reads[0][0], half)
+    prev = sum(int(np.interp(t_edge0, t, d[f"v(q{b})"]) > half) << b for b in range(P.BITS))
+    q_early = bin(prev).count("1")
     for n, (k, _, _, word) in enumerate(reads):
         t_sample = (P.edge_time(k) + P.T_NS - 0.3) * 1e-9
         got = sum(int(np.interp(t_sample, t, d[f"v(q{b})"]) > half) << b for b in range(P.BITS))
@@ -85,6 +93,7 @@ def read_wake(d, t_pd, half, seq=None):
             first = dict(first_edge=k, t_edge=t_edge, t_done=done)
         prev = got
     first["errors"] = errors
+    first["q_early_bits"] = q_early
     return first
 
 
@@ -118,6 +127,7 @@ def main():
     print(f"vddl_rdy_pct = {100 * np.interp(t_rdy, t, vddl) / vdd:.1f}")
     t_early = t_rst + (P.WAKE_N - 1) * P.T_NS * 1e-9
     print(f"vddl_rdy_min_pct = {100 * np.interp(t_early, t, vddl) / vdd:.1f}")
+    print(f"q_early_bits = {r['q_early_bits']}")
     print(f"errors = {r['errors']}")
     if r["t_done"] is None:
         print("note: the first taken read was wrong; t_wake_ns and t_wake_phase_ns are not printed")

@@ -21,9 +21,25 @@ opposite to the other 15 (.ic on xcol.xcN.q / qb). The time from WL 50% to SAE 5
 timing limit (the kit buffers' delays are measured in a nominal read and SAE placed to hold
 it within 0.2 ps; each sample's own WL-to-SAE time is checked). The margin is the SA output
 difference a fixed resolve time after SAE 50%, signed so that it is positive where the read
-is right (stored 1: SO - SOB; stored 0: SOB - SO). Failure is margin <= 0. The resolve time
-is a parameter; by default it is the time the nominal read takes to split SO and SOB by
-VDD/2, so that the margin is graded rather than saturated at the supply.
+is right (stored 1: SO - SOB; stored 0: SOB - SO). The resolve time is a parameter; by
+default it is the time the nominal read takes to split SO and SOB by VDD/2, so that the margin
+is graded rather than saturated at the supply.
+
+A read that flips the accessed cell fails too (design review R19): timing.t_settle (0.5 ns)
+after the nominal read's WL 50% falling, the cell's node difference in the stored sense
+(stored 1: q - qb; stored 0: qb - q) is the cell margin, about VDD when the cell held and
+about -VDD when it flipped. The limit state is min(SA margin, cell margin), both in volts:
+finite and signed, and failing where either fails. Where the cell holds, its margin (near
+VDD) lies above the SA's (VDD/2 nominally), so the minimum is the SA margin and keeps its
+grading for the estimator's search. The cell margin is graded only while a cell is still
+resolving at the check (a flip is a switch), so a failure region made of flips alone is found
+by the search only if its samples reach it. Each sample's WL fall is checked against the
+nominal one, so that the check follows the read.
+
+VVSS is not ideal: the column's VVSS sits behind one column's share of the rail's footer
+(two stacked NMOS, footer_w = 1u each against the rail's 16u, gate at VDD) and the drawn
+column's extracted VVSS wire; FOOTER_NOTE has the reasons and the VVSS rise measured against
+the macro's. Failure is margin <= 0.
 
 One ngspice process evaluates a batch of samples (a control block of alter/print/tran lines
 written to a file); up to `workers` processes run at once, each in its own folder with one
@@ -61,6 +77,21 @@ OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 ABORT_MARGIN = -1e-6      # V: a read whose transient aborted twice counts as failing
 N_ROWS = 16
+# The deck's comment on its footer: the reasons for its size, with the figures measured.
+FOOTER_NOTE = [
+    "* VVSS: the macro's array ground is VVSS behind the rail's footer (netlist/rail.sp: two",
+    "* stacked 16u NMOS, gate AWAKE at VDD while awake), shared by the 16 columns that all read",
+    "* at once, one cell each. This column gets its share: the same stack at 1/16 of the width",
+    "* (1u each) carries one cell's current at the same drop, with no ideal resistor; the rail's",
+    "* clamp (a PMOS diode, off at tens of mV) is left out. Measured at fast (1.32 V, 125 C, nominal,",
+    "* WL-SAE 0.153 ns, WL fall 0.295 ns after SAE): the macro's short read (extracted column)",
+    "* raised VVSS to 50.9 mV peak, 40.2 mV at SAE; this deck 67.6 and 51.3 mV, its WL at the",
+    "* full 1.32 V where the macro's reaches 1.155 V (VDDL drooped by the header); with VDDL at",
+    "* 1.155 V here, 53.3 and 39.2 mV. At slow: macro 28.7 / 27.7 mV (WL 0.954 V), here 30.6 /",
+    "* 25.4 mV with VDDL at 0.954 V. Against a 0 V VVSS (fast) the split at SAE fell from 466 to",
+    "* 435 mV and the accessed cell's low node rose from 145 to 190 mV peak",
+    "* VVSS wire: the drawn column's extracted capacitance on VVSS (29.9 fF, to ground here)",
+]
 
 
 class SimulatorAbort(RuntimeError):
@@ -392,7 +423,13 @@ class SampleResult:
     t_sae: float = math.nan
     v_so: float = math.nan
     v_sob: float = math.nan
+    t_wlf: float = math.nan      # WL 50% falling
+    v_q: float = math.nan        # the accessed cell's q and qb at the flip check, after WL
+    v_qb: float = math.nan       # has fallen and the cell has settled
     text: str = ""               # the sample's block of output, kept for aborts
+
+
+RES_FIELDS = 8                   # end t_wl t_sae v_so v_sob t_wlf v_q v_qb
 
 
 def _float(tok: str) -> float | None:
@@ -408,9 +445,11 @@ def parse_output(text: str, expected: list[list[tuple[str, float]]], t_stop: flo
     """Read one batch's ngspice standard output.
 
     expected[k] lists (parameter, value) set for sample k; each must be printed back equal to
-    6 significant digits. A sample whose transient stopped short of t_stop is an abort; so is
-    a missing one when the process crashed. Anything else missing or unparsable raises
-    GarbledResult."""
+    6 significant digits. A completed sample's result line holds RES_FIELDS finite numbers:
+    the transient's end, WL and SAE 50% rising, SO and SOB at the margin read, WL 50% falling,
+    and the accessed cell's q and qb at the flip check. A sample whose transient stopped short
+    of t_stop is an abort; so is a missing one when the process crashed. Anything else missing
+    or unparsable (a cell figure too) raises GarbledResult."""
     n = len(expected)
     blocks: dict[int, list[str]] = {}
     results: dict[int, SampleResult] = {}
@@ -433,7 +472,7 @@ def parse_output(text: str, expected: list[list[tuple[str, float]]], t_stop: flo
             vals = [_float(t) for t in toks]
             block = "\n".join(blocks.get(k, []))
             if len(toks) >= 1 and vals[0] is not None and vals[0] >= t_stop * (1 - 2e-5):
-                if len(toks) != 5 or any(v is None for v in vals):
+                if len(toks) != RES_FIELDS or any(v is None for v in vals):
                     raise GarbledResult(f"sample {k}: transient completed but its result line "
                                         f"is garbled: {s!r}")
                 results[k] = SampleResult("ok", *vals)
@@ -495,6 +534,12 @@ class Timing:
                                  # fall to hold it. None: the source delay below, unchecked
     wl_off_delay: float = 0.1e-9 # SAE edge to WL fall at the sources: an estimate of the
                                  # WLEN path through the row NAND and WL driver (two gates)
+    t_settle: float = 0.5e-9     # WL 50% falling (nominal read) to the flip check of the
+                                 # accessed cell. At fast, nominal, the low node is back under
+                                 # 20 mV 0.1 ns after WL falls; a cell near its trip point takes
+                                 # longer, and one still resolving shows a small difference. The
+                                 # transient runs to the check: about 0.53 s a read at fast
+                                 # against 0.46 s with 0.2 ns (24 reads, one thread each)
 
 
 @dataclass
@@ -514,12 +559,19 @@ class ColumnEvaluator:
     options: str = "method=gear"
     tight_options: str = "method=gear reltol=1e-4"
     tight_max_step: float = 1e-12
+    footer_w: float = 1e-6             # m, each of the footer's two stacked NMOS: one column's
+                                       # share of the rail's 16u (see FOOTER_NOTE)
 
     def __post_init__(self):
         if not 0 <= self.row < N_ROWS:
             raise ValueError("row must be 0..15")
         if self.stored not in (0, 1):
             raise ValueError("stored must be 0 or 1")
+        if not self.timing.wl_off_at_sae:
+            raise ValueError("the flip check reads the accessed cell after WL has fallen: "
+                             "timing.wl_off_at_sae must be True")
+        if not self.footer_w > 0:
+            raise ValueError("the footer's width must be positive")
         self.run_dir = Path(self.run_dir).resolve()
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.ngspice = ngspice_binary()
@@ -544,6 +596,12 @@ class ColumnEvaluator:
         self.t_sae_in: float | None = None
         self.nominal_margin: float | None = None
         self.timing_error_max = 0.0
+        self.t_cell: float | None = None      # the flip check's time (calibrate)
+        self.t_wlf: float | None = None       # the nominal read's WL 50% falling (calibrate)
+        self.n_flips = 0                      # samples whose accessed cell flipped
+        self.vvss_peak: float | None = None   # VVSS's peak in the nominal read (calibrate)
+        self.last_sa = np.empty(0)            # the last call's SA and cell margins, V
+        self.last_cell = np.empty(0)
 
     @property
     def dim(self) -> int:
@@ -556,7 +614,7 @@ class ColumnEvaluator:
         return t_wl_in
 
     def deck(self, shifts: np.ndarray, tight: bool, t_sae_in: float, t_read: float,
-             t_stop: float, probe_cell: bool = False) -> str:
+             t_cell: float, t_stop: float, probe_cell: bool = False) -> str:
         tm, vdd = self.timing, self.vdd
         t_wl_in = self._times()
         # WL falls wl_off_delay after the SAE edge (never before its own rise is done)
@@ -570,10 +628,13 @@ class ColumnEvaluator:
             f".include {self.run_dir / 'header.spice'}",
             f".include {self.stdcell}",
             f".include {self.run_dir / 'cells.spice'}",
-            "* the column's supplies; VVSS tied to ground through a 0 V source",
+            "* the column's supplies; VVSS behind one column's share of the rail's footer",
             "vdd vdd 0 {vdd}",
             "vddl vddl 0 {vdd}",
-            "vvvss vvss 0 0",
+            *FOOTER_NOTE,
+            f"xft0 vvss vdd vft 0 sg13_lv_nmos w={self.footer_w:.4g} l=0.13u",
+            f"xft1 vft vdd 0 0 sg13_lv_nmos w={self.footer_w:.4g} l=0.13u",
+            "xvvw vvss 0 cparasitic c=30f",
             "* the bench's own drivers and loads on their own supply",
             "vbench vbench 0 {vdd}",
             f"vprein prein 0 pwl(0 0 {tm.t_pre:.6e} 0 {tm.t_pre + tm.t_edge:.6e} {{vdd}})",
@@ -614,10 +675,11 @@ class ColumnEvaluator:
         half = f"{vdd / 2:.6g}"
         tran = (f"tran 1p {t_stop:.6e} 0 {self.tight_max_step:.3e}" if tight
                 else f"tran 5p {t_stop:.6e}")
+        q, qb = f"v(xcol.xc{self.row}.q)", f"v(xcol.xc{self.row}.qb)"
         lines += [".control", "set num_threads=1", "set numdgt=12",
                   f"option noinit {self.tight_options if tight else self.options}",
-                  f"save v(wl{self.row}) v(sae) v(so) v(sob)" +
-                  (f" v(xcol.xc{self.row}.q)" if probe_cell else "")]
+                  f"save v(wl{self.row}) v(sae) v(so) v(sob) {q} {qb}" +
+                  (" v(vvss)" if probe_cell else "")]
         for k, sh in enumerate(shifts):
             lines.append(f"echo HSBEGIN {k}")
             lines += [f"alter {d.param}={v:.5e}" for d, v in zip(self.devices, sh)]
@@ -626,27 +688,30 @@ class ColumnEvaluator:
                       f"meas tran hs_twl{k} when v(wl{self.row})={half} rise=1",
                       f"meas tran hs_tsae{k} when v(sae)={half} rise=1",
                       f"meas tran hs_so{k} find v(so) at={t_read:.6e}",
-                      f"meas tran hs_sob{k} find v(sob) at={t_read:.6e}"]
+                      f"meas tran hs_sob{k} find v(sob) at={t_read:.6e}",
+                      f"meas tran hs_twlf{k} when v(wl{self.row})={half} fall=1",
+                      f"meas tran hs_q{k} find {q} at={t_cell:.6e}",
+                      f"meas tran hs_qb{k} find {qb} at={t_cell:.6e}"]
             if probe_cell:
                 right = "v(so)-v(sob)" if self.stored else "v(sob)-v(so)"
-                lines += [f"meas tran hs_q{k} find v(xcol.xc{self.row}.q) at={tm.t_pre:.6e}",
+                lines += [f"meas tran hs_q0_{k} find {q} at={tm.t_pre:.6e}",
                           f"let hs_md{k} = {right}",
                           f"meas tran hs_tres{k} when hs_md{k}={half} rise=1",
-                          f"meas tran hs_twlf{k} when v(wl{self.row})={half} fall=1",
-                          f"echo HSCELL {k} $&hs_q{k} $&hs_tres{k} $&hs_twlf{k}"]
+                          f"meas tran hs_vv{k} max v(vvss)",
+                          f"echo HSCELL {k} $&hs_q0_{k} $&hs_tres{k} $&hs_vv{k}"]
             lines += [f"let hs_end{k} = time[length(time)-1]",
                       f"echo HSRES {k} $&hs_end{k} $&hs_twl{k} $&hs_tsae{k} $&hs_so{k} "
-                      f"$&hs_sob{k}",
+                      f"$&hs_sob{k} $&hs_twlf{k} $&hs_q{k} $&hs_qb{k}",
                       "destroy all"]
         lines += ["quit", ".endc", ".end", ""]
         return "\n".join(lines)
 
     # running ---------------------------------------------------------------
-    def _run_batch(self, shifts: np.ndarray, tight: bool, t_sae_in, t_read, t_stop,
+    def _run_batch(self, shifts: np.ndarray, tight: bool, t_sae_in, t_read, t_cell, t_stop,
                    probe_cell=False):
         wd = self._free.get()
         try:
-            deck = self.deck(shifts, tight, t_sae_in, t_read, t_stop, probe_cell)
+            deck = self.deck(shifts, tight, t_sae_in, t_read, t_cell, t_stop, probe_cell)
             (wd / "batch.sp").write_text(deck)
             env = dict(os.environ, SPICE_USERINIT_DIR=str(wd), OMP_NUM_THREADS="1")
             with open(wd / "batch.log", "w") as out, open(wd / "batch.err", "w") as err:
@@ -668,13 +733,14 @@ class ColumnEvaluator:
         finally:
             self._free.put(wd)
 
-    def _run(self, shifts: np.ndarray, tight: bool, t_sae_in, t_read, t_stop):
+    def _run(self, shifts: np.ndarray, tight: bool, t_sae_in, t_read, t_cell, t_stop):
         n = len(shifts)
         size = max(1, min(self.batch_max, math.ceil(n / max(1, self.workers))))
         chunks = [np.arange(i, min(n, i + size)) for i in range(0, n, size)]
         out: list[SampleResult | None] = [None] * n
         with ThreadPoolExecutor(max_workers=max(1, self.workers)) as ex:
-            futs = [(c, ex.submit(self._run_batch, shifts[c], tight, t_sae_in, t_read, t_stop))
+            futs = [(c, ex.submit(self._run_batch, shifts[c], tight, t_sae_in, t_read, t_cell,
+                                  t_stop))
                     for c in chunks]
             for c, f in futs:
                 res, _, _ = f.result()
@@ -686,7 +752,7 @@ class ColumnEvaluator:
         """Place SAE so that WL 50% to SAE 50% is the timing limit (the kit buffers' delays
         are measured, not assumed), and, when timing.t_wl_off is given, the WL source's fall so
         that SAE 50% to WL 50% falling is that time; check that the accessed cell holds its .ic
-        value."""
+        value; place the flip check timing.t_settle after the nominal read's WL 50% falling."""
         tm = self.timing
         t_wl_in = self._times()
         t_sae_in = t_wl_in + tm.t_lim
@@ -698,23 +764,25 @@ class ColumnEvaluator:
             tm.wl_off_delay = tm.t_wl_off
         for _ in range(6):
             t_read = t_sae_in + tm.t_edge / 2 + (tm.t_resolve or 1.5e-9) + 100e-12
-            t_stop = max(t_read, t_sae_in + tm.wl_off_delay + tm.t_edge + 0.5e-9) + 20e-12
-            res, cells, rc = self._run_batch(zero, False, t_sae_in, t_read, t_stop,
-                                             probe_cell=True)
+            t_stop = max(t_read, t_sae_in + tm.wl_off_delay + tm.t_edge + 0.5e-9
+                         + tm.t_settle) + 20e-12
+            res, cells, rc = self._run_batch(zero, False, t_sae_in, t_read, t_stop - 10e-12,
+                                             t_stop, probe_cell=True)
             r = res[0]
             if r.status != "ok":
                 raise SimulatorAbort(f"the nominal read aborted (ngspice exit {rc}): "
                                      f"{r.text[-2000:]}")
-            q, t_half, t_wlf = cells.get(0, (None, None, None))
+            q, t_half, vv_peak = cells.get(0, (None, None, None))
+            t_wlf = r.t_wlf
             want = self.vdd if self.stored else 0.0
             if q is None or abs(q - want) > 0.1 * self.vdd:
                 raise GarbledResult(f"the accessed cell xcol.xc{self.row}.q is {q} V before "
                                     f"the read, not {want} V: check its .ic node names")
             err = (r.t_sae - r.t_wl) - tm.t_lim
             err_off = 0.0
+            if not t_wlf > r.t_sae:
+                raise GarbledResult("the nominal read's WL never fell after SAE")
             if tm.t_wl_off is not None:
-                if t_wlf is None or not t_wlf > r.t_sae:
-                    raise GarbledResult("the nominal read's WL never fell after SAE")
                 err_off = (t_wlf - r.t_sae) - tm.t_wl_off
             if abs(err) < 0.2e-12 and abs(err_off) < 0.5e-12:
                 break
@@ -724,26 +792,35 @@ class ColumnEvaluator:
             raise GarbledResult(f"SAE and the WL fall could not be placed at the design's timing "
                                 f"(errors {err:.3g} s, {err_off:.3g} s)")
         self.t_sae_in = t_sae_in
-        self.wl_off_measured = None if t_wlf is None else t_wlf - r.t_sae
+        self.wl_off_measured = t_wlf - r.t_sae
+        if vv_peak is None:
+            raise GarbledResult("the nominal read printed no VVSS peak")
+        self.vvss_peak = vv_peak              # V, VVSS's highest in the nominal read
         if tm.t_resolve is None:
             if t_half is None or not t_half > r.t_sae:
                 raise GarbledResult("the nominal read never split SO and SOB by VDD/2 the "
                                     "right way within 1.5 ns of SAE")
             tm.t_resolve = round(t_half - r.t_sae, 13)
         self.t_read = r.t_sae + tm.t_resolve
-        self.t_stop = self.t_read + 20e-12
+        self.t_wlf = t_wlf
+        self.t_cell = t_wlf + tm.t_settle
+        self.t_stop = max(self.t_read, self.t_cell) + 20e-12
         self.nominal_margin = None
         self.nominal_margin = float(self(zero)[0])
+        self.nominal_sa, self.nominal_cell = float(self.last_sa[0]), float(self.last_cell[0])
         self.n_sims -= 1                      # the nominal read is calibration, not a sample
+        self.n_flips = 0
 
     def split_time(self, split: float) -> float:
         """Time from WL 50% until the nominal bitline split (falling line below the other,
         nets xcol.bl and xcol.blb) first reaches `split` volts, before the SA fires."""
         tm = self.timing
         t_wl_in = self._times()
-        t_stop = t_wl_in + 2e-9
         t_sae_in = t_wl_in + 1.8e-9
-        deck = self.deck(np.zeros((1, self.dim)), False, t_sae_in, t_stop - 10e-12, t_stop)
+        # the result line holds the WL fall and the cell check: run past them
+        t_stop = t_sae_in + tm.wl_off_delay + tm.t_edge + 0.5e-9
+        deck = self.deck(np.zeros((1, self.dim)), False, t_sae_in, t_sae_in - 10e-12,
+                         t_stop - 10e-12, t_stop)
         far, near = ("xcol.bl", "xcol.blb") if self.stored == 0 else ("xcol.blb", "xcol.bl")
         deck = deck.replace(f"save v(wl{self.row})", f"save v({far}) v({near}) v(wl{self.row})")
         deck = deck.replace(
@@ -767,8 +844,19 @@ class ColumnEvaluator:
         return t - res.t_wl
 
     def margins(self, res: list[SampleResult]) -> np.ndarray:
+        """min(SA margin, cell margin), V, each signed positive where the read is right: the
+        SA margin is SO - SOB (stored 1) or SOB - SO (stored 0) at the margin read; the cell
+        margin is the accessed cell's q - qb (stored 1) or qb - q (stored 0) at the flip check,
+        timing.t_settle after WL has fallen, so a read that flipped the cell fails with a
+        negative margin of about the supply. Nominally the cell margin is about VDD and the
+        SA margin about VDD/2, so the minimum is the SA's and its grading near the SA's
+        boundary is kept; near a flip the cell margin is graded only where the cell is still
+        resolving at the check (a cell's flip is a switch, not a slope). An aborted read
+        counts as failing (ABORT_MARGIN)."""
         sign = 1.0 if self.stored else -1.0
         m = np.empty(len(res))
+        self.last_sa = np.full(len(res), np.nan)
+        self.last_cell = np.full(len(res), np.nan)
         for i, r in enumerate(res):
             if r.status == "ok":
                 terr = abs((r.t_sae - r.t_wl) - self.timing.t_lim)
@@ -776,7 +864,15 @@ class ColumnEvaluator:
                 if terr > self.timing.tolerance:
                     raise GarbledResult(f"sample {i}: WL to SAE was {r.t_sae - r.t_wl:.4e} s, "
                                         f"not the timing limit {self.timing.t_lim:.4e} s")
-                m[i] = sign * (r.v_so - r.v_sob)
+                if not (r.t_sae < r.t_wlf and abs(r.t_wlf - self.t_wlf) <= self.timing.tolerance):
+                    raise GarbledResult(f"sample {i}: WL fell at {r.t_wlf:.4e} s, not at the "
+                                        f"nominal read's {self.t_wlf:.4e} s: the flip check "
+                                        f"at {self.t_cell:.4e} s would not follow the read")
+                sa = sign * (r.v_so - r.v_sob)
+                cell = sign * (r.v_q - r.v_qb)
+                self.last_sa[i], self.last_cell[i] = sa, cell
+                self.n_flips += int(cell <= 0)
+                m[i] = min(sa, cell)
             else:
                 m[i] = ABORT_MARGIN
         return m
@@ -790,11 +886,12 @@ class ColumnEvaluator:
         if self.t_sae_in is None:
             self.calibrate()
         shifts = x * self.sigmas
-        res = self._run(shifts, False, self.t_sae_in, self.t_read, self.t_stop)
+        res = self._run(shifts, False, self.t_sae_in, self.t_read, self.t_cell, self.t_stop)
         bad = [i for i, r in enumerate(res) if r.status != "ok"]
         if bad:
             self.n_retried += len(bad)
-            again = self._run(shifts[bad], True, self.t_sae_in, self.t_read, self.t_stop)
+            again = self._run(shifts[bad], True, self.t_sae_in, self.t_read, self.t_cell,
+                              self.t_stop)
             for i, r in zip(bad, again):
                 res[i] = r
                 if r.status != "ok":

@@ -10,7 +10,7 @@
 * delayed (precharge off during the access, back on only after the wordline has fallen);
 * WEN = WLEN and a write; SAE = DONE on a read. END = DONE on a read, DONE delayed by a write
 * delay on a write, so reads and writes end WLEN, WEN and PRE_N from one event (R2). RSTN (the
-* keeper's wake reset) holds the pulse idle (second review, case 1).
+* keeper's wake reset) holds the pulse idle and SAE low (second review, case 1).
 
 .subckt control CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RDY RSTN DONE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 DRB0 DRB1 DRB2 DRB3 DRB4 DRB5 DRB6 DRB7 DRB8 DRB9 DRB10 DRB11 DRB12 DRB13 DRB14 DRB15 PRE_N WLEN WEN SAE VDD VSS
 * clock gates
@@ -72,6 +72,13 @@ xwe1 WEN WENP VDD VSS sg13g2_buf_8
 * SAE: 16 sense-amplifier tails and resets and the wire, about 60 fF. Two stages, NAND2 and
 * an x8 inverter: the first path (AND2 and an x8 buffer, four inversions) took 0.37 ns from
 * DONE to SAE at slow, while a bitline falls about 1.3 V/ns there (design notes)
-xsa0 SAEN DONE WERN VDD VSS sg13g2_nand2_2
+* SAE = DONE and not a write and not in the wake reset. While VDDL ramps at wake-up the
+* replica's bitline lags VDDL behind its weak precharge and DONE pulses (at slow 5.5 to 7.8 ns
+* after PD); ungated, SAE fired the 16 sense amplifiers under the reset, and with the reset
+* released 0.6 ns after SAE fell, SOB was still low and the output latches took 1 (wake bench
+* at slow, PD at 25.52 ns: Q 0xFFFF before the first read; design notes). The reset enters on
+* the static input (an AND2 with WERN), so DONE's path to SAE keeps its two gates
+xsok SAEOK WERN RSTN VDD VSS sg13g2_and2_1
+xsa0 SAEN DONE SAEOK VDD VSS sg13g2_nand2_2
 xsa1 SAE SAEN VDD VSS sg13g2_inv_8
 .ends control

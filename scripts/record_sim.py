@@ -12,11 +12,16 @@ KEY=VALUE pairs add columns with the same value on every row written (a run's la
 command); column=auto writes "extracted" when the run's cells.spice holds the column as Magic
 extracted it, else "schematic". A record whose header lacks a new column is rewritten with it
 (earlier rows left empty there); the record is locked while it is written.
+
+    --stat NAME:STAT[,STAT...]   (repeatable) one summary row for the whole run in place of a row
+per sample: samples (the number of samples) and NAME_STAT for each, STAT one of sum, min, max,
+mean, sigma (the samples' standard deviation, n - 1). A sample that lacks NAME is an error.
 """
 import csv
 import datetime
 import fcntl
 import re
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -45,7 +50,35 @@ def column_netlist(run: Path) -> str:
     return "extracted" if "column, extracted by" in text else "schematic"
 
 
+STATS = {"sum": sum, "min": min, "max": max, "mean": statistics.fmean,
+         "sigma": statistics.stdev}
+
+
+def summary(rows: list, fixed: dict, stats: list) -> dict:
+    """One row for a multi-sample run: the fixed columns, samples, and NAME_STAT columns."""
+    out = {**fixed, "samples": len(rows)}
+    for spec in stats:
+        name, _, which = spec.partition(":")
+        for st in which.split(","):
+            if st not in STATS:
+                sys.exit(f"record_sim: unknown statistic {st!r} in --stat {spec}")
+            vals = [r.get(name) for r in rows]
+            if any(v is None for v in vals):
+                sys.exit(f"record_sim: {name} is missing from a sample")
+            if st == "sigma" and len(vals) < 2:
+                sys.exit(f"record_sim: {name}_sigma needs two samples or more")
+            out[f"{name}_{st}"] = f"{STATS[st](vals):.6g}"
+    return out
+
+
 def main(argv):
+    stats = []
+    while "--stat" in argv:
+        i = argv.index("--stat")
+        if i + 1 >= len(argv) or ":" not in argv[i + 1]:
+            sys.exit(__doc__)
+        stats.append(argv[i + 1])
+        argv = argv[:i] + argv[i + 2:]
     if len(argv) < 4 or any("=" not in a for a in argv[4:]):
         sys.exit(__doc__)
     bench, corner, folder, record = argv[0], argv[1], Path(argv[2]), Path(argv[3])
@@ -72,6 +105,13 @@ def main(argv):
                      "run": run.name, **extra, **figs})
     fixed = ["date", "commit", "bench", "corner", "run", *extras]
     names = sorted({k for r in rows for k in r} - set(fixed))
+    per_sample = rows
+    if stats:
+        first = rows[0]
+        rows = [summary(rows, {**{k: first[k] for k in fixed},
+                               "run": f"{runs[0].name} .. {runs[-1].name}"}, stats)]
+        fixed = fixed + ["samples"]
+        names = sorted(set(rows[0]) - set(fixed))
     fields = fixed + names
     record.touch()
     with open(record, "r+", newline="") as f:
@@ -91,8 +131,11 @@ def main(argv):
         else:
             f.seek(0, 2)
         w.writerows(rows)
+    if stats:
+        print(", ".join(f"{k}={rows[0][k]}" for k in ["samples", *names]))
+        return
     for n in names:
-        vals = [r[n] for r in rows if n in r]
+        vals = [r[n] for r in per_sample if n in r]
         print(f"{n}: {min(vals):.6g} .. {max(vals):.6g} over {len(vals)} runs")
 
 

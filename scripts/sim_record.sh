@@ -6,7 +6,8 @@
 #   sh scripts/sim_record.sh BENCH CORNER OUT RECORD LABEL=VALUE [--at NAME=VALUE ...]
 # OUT is emptied by signoff; its log goes to OUT.log. The figures are recorded whatever the
 # verdict (a hang or lost data is a finding, printed as figures); a run that printed none stops
-# here with an error and writes nothing.
+# here with an error and writes nothing. RECORD_STATS, if set, is passed to record_sim.py
+# (e.g. "--stat flips:sum --stat snm_mv:min,mean"): one summary row for a multi-sample run.
 set -e
 bench=$1 corner=$2 out=$3 record=$4 label=$5
 shift 5
@@ -24,6 +25,7 @@ tail -3 "$out.log"
 read -r wall user sys < "$out.time"
 wall_min=$(awk -v s="$wall" 'BEGIN { printf "%.1f", s / 60 }')
 cpu_min=$(awk -v u="$user" -v s="$sys" 'BEGIN { printf "%.1f", (u + s) / 60 }')
-"$PYTHON" scripts/record_sim.py "$bench" "$corner" "$out/spec" "$record" "$label" \
+# shellcheck disable=SC2086
+"$PYTHON" scripts/record_sim.py $RECORD_STATS "$bench" "$corner" "$out/spec" "$record" "$label" \
   "wall_min=$wall_min" "cpu_min=$cpu_min" "load1=$load" "sim_status=$status" \
   "command=$cmd" column=auto

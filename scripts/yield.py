@@ -15,6 +15,13 @@ and SAE 50% to WL 50% falling (the longer); the evaluator's SAE and WL sources a
 to hold both. The record names that source. --tlim replaces only the WL-to-SAE time (for a
 relaxed check), and says so.
 
+The limit state is the evaluator's: the sense amplifier's margin, or the accessed cell's
+node difference after the read where the read flipped it (design review R19), with VVSS behind
+one column's share of the footer (highsigma/column.py). The record counts the flipped reads
+(`flips`) and VVSS's peak in the nominal read; its `note` column takes --note, or the
+environment's YIELD_NOTE (make yield passes the environment), e.g. to say that the evaluator
+run was not yet committed.
+
 Prints `pfail = <number>`, `cv = <number>`, `sims = <number>`. Exit status: 0 converged;
 3 not converged, or no failure seen (pfail is then a 95% upper bound: never a pass);
 2 a bad corner or argument; 1 a garbled simulator result or too many aborted reads.
@@ -91,6 +98,8 @@ def main(argv=None) -> int:
                          "column's schematic, which has no wire")
     ap.add_argument("--record", default=None,
                     help="record file (.csv appends a row, .json writes one record)")
+    ap.add_argument("--note", default=os.environ.get("YIELD_NOTE", ""),
+                    help="a note for the record (default: the environment's YIELD_NOTE)")
     a = ap.parse_args(argv)
 
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
@@ -126,7 +135,8 @@ def main(argv=None) -> int:
     rec = {"date": datetime.datetime.now().isoformat(timespec="seconds"),
            "commit": git_commit(), "corner": corner, "process": process, "temp": temp,
            "vdd": vdd, "seed": seed, "tlim_ns": a.tlim, "resolve_ns": a.resolve,
-           "row": a.row, "stored": a.stored, "workers": a.workers, "max_sims": a.max_sims}
+           "row": a.row, "stored": a.stored, "workers": a.workers, "max_sims": a.max_sims,
+           "note": a.note}
     try:
         # the design's read timing at this corner, in this command
         print(f"yield: the short read (bench/read_short.sp) at {corner}, {vdd} V for the "
@@ -157,7 +167,10 @@ def main(argv=None) -> int:
         print(f"yield: {ev.dim} threshold variables; WL-SAE {a.tlim} ns ({how}); SAE to WL "
               f"fall {ev.wl_off_measured * 1e9:.4f} ns (the design's {rt.t_sae_wloff * 1e9:.4f}); "
               f"margin read {a.resolve} ns after SAE; nominal margin "
-              f"{ev.nominal_margin:.4f} V at {corner}, {vdd} V", file=sys.stderr, flush=True)
+              f"{ev.nominal_margin:.4f} V at {corner}, {vdd} V (SA {ev.nominal_sa:.4f} V, cell "
+              f"{ev.nominal_cell:.4f} V {ev.timing.t_settle * 1e9:.2f} ns after WL falls; VVSS "
+              f"peak {ev.vvss_peak * 1e3:.1f} mV behind the footer's share)", file=sys.stderr,
+              flush=True)
 
         def progress(h):
             if h["round"] == 0:
@@ -181,7 +194,8 @@ def main(argv=None) -> int:
                 "center_norm": round(r.center_norm, 4),
                 "nominal_margin_v": ev.nominal_margin, "aborted": len(ev.aborts),
                 "retried": ev.n_retried, "wall_s": round(time.time() - t0, 1),
-                "message": r.message})
+                "flips": ev.n_flips, "vvss_peak_mv": round(ev.vvss_peak * 1e3, 1),
+                "message": ("converged: " if r.converged else "not converged: ") + r.message})
     write_record(record, rec)
     if ev.aborts:
         (run_dir / "aborts.json").write_text(json.dumps(ev.aborts, indent=1))
@@ -203,7 +217,8 @@ FIELDS = ["date", "commit", "corner", "process", "temp", "vdd", "seed", "tlim_ns
           "wl_off_ns", "design_wl_sae_ns", "design_split_mv", "timing_source", "read_short_s",
           "resolve_ns", "row", "stored", "workers", "max_sims", "dim", "pfail", "cv", "sims",
           "n_fail", "ess", "converged", "upper_bound", "tail_k", "center_norm",
-          "nominal_margin_v", "aborted", "retried", "wall_s", "message", "error"]
+          "nominal_margin_v", "aborted", "retried", "wall_s", "message", "error", "flips",
+          "vvss_peak_mv", "note"]
 
 
 def write_record(path: Path, rec: dict):

@@ -88,8 +88,9 @@ def block(k, rb=None, res=None):
     rb = EXPECTED[k] if rb is None else rb
     lines = [f"HSBEGIN {k}"] + [f"{p} = {v:.11e}" for p, v in rb]
     lines += ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", "No. of Data Rows : 300"]
-    if res is None:
-        res = f"HSRES {k} 1.04E-09 5.71334E-10 9.71353E-10 0.00207783 1.07296"
+    if res is None:       # end, WL and SAE rising, SO, SOB, WL falling, then the cell's q, qb
+        res = (f"HSRES {k} 1.04E-09 5.71334E-10 9.71353E-10 0.00207783 1.07296 8.1E-10 "
+               "0.00281 1.19972")
     return lines + [res]
 
 
@@ -105,17 +106,32 @@ def test_good_output_parses():
     res = C.parse_output(text, EXPECTED, T_STOP)
     assert [r.status for r in res] == ["ok", "ok"]
     assert res[0].v_so == 0.00207783 and res[0].v_sob == 1.07296
+    assert (res[0].t_wlf, res[0].v_q, res[0].v_qb) == (8.1e-10, 0.00281, 1.19972)
 
 
 GARBLED_CASES = {
     "missing_result.log": (block(0) + block(1)[:-1], "no result line"),
     "missing_sample.log": (block(0), "missing"),
     "garbled_margin.log": (block(0) + block(1, res="HSRES 1 1.04E-09 5.7E-10 9.7E-10 0.0021 "
-                                                   "1.07x"), "garbled"),
+                                                   "1.07x 8.1E-10 0.0028 1.19"), "garbled"),
     "short_margin.log": (block(0) + block(1, res="HSRES 1 1.04E-09 5.7E-10 9.7E-10 0.0021"),
                          "garbled"),
-    "nan_margin.log": (block(0) + block(1, res="HSRES 1 1.04E-09 5.7E-10 9.7E-10 nan 1.07"),
-                       "garbled"),
+    "nan_margin.log": (block(0) + block(1, res="HSRES 1 1.04E-09 5.7E-10 9.7E-10 nan 1.07 "
+                                               "8.1E-10 0.0028 1.19"), "garbled"),
+    # the flip check's figures: the WL fall and the accessed cell's q and qb
+    "old_result_line.log": (block(0) + block(1, res="HSRES 1 1.04E-09 5.7E-10 9.7E-10 0.0021 "
+                                                    "1.07"), "garbled"),
+    "missing_cell.log": (block(0) + ["Error: &hs_qb1: no such variable."] +
+                         block(1, res="HSRES 1 1.04E-09 5.7E-10 9.7E-10 0.0021 1.07 8.1E-10 "
+                                      "0.0028"), "garbled"),
+    "garbled_cell.log": (block(0) + block(1, res="HSRES 1 1.04E-09 5.7E-10 9.7E-10 0.0021 1.07 "
+                                                 "8.1E-10 0.0028 1.1.9"), "garbled"),
+    "nan_cell.log": (block(0) + block(1, res="HSRES 1 1.04E-09 5.7E-10 9.7E-10 0.0021 1.07 "
+                                             "8.1E-10 nan 1.19"), "garbled"),
+    "inf_cell.log": (block(0) + block(1, res="HSRES 1 1.04E-09 5.7E-10 9.7E-10 0.0021 1.07 "
+                                             "8.1E-10 0.0028 -inf"), "garbled"),
+    "extra_cell.log": (block(0) + block(1, res="HSRES 1 1.04E-09 5.7E-10 9.7E-10 0.0021 1.07 "
+                                               "8.1E-10 0.0028 1.19 1.19"), "garbled"),
     "readback_differs.log": (block(0, rb=[(P0, 1.2e-02), EXPECTED[0][1]]) + block(1),
                              "read back"),
     "readback_missing.log": (block(0, rb=[EXPECTED[0][1]]) + block(1), "not read back"),
@@ -176,3 +192,27 @@ def test_evaluator_on_standin_column(tmp_path):
     ev.devices[0] = C.Device("xcol.xc99.xpd0", d.kind, d.w_um, d.l_um, d.m, d.avt)
     with pytest.raises(GarbledResult, match="not read back"):
         ev(np.zeros((1, ev.dim)))
+
+
+def test_margin_is_the_smaller_of_the_sa_and_the_cell(tmp_path):
+    """min(SA margin, cell margin), each in the stored value's sense; a flipped cell fails
+    with a finite negative margin; a WL fall away from the nominal read's raises. No ngspice
+    run: the results are written here."""
+    for stored in (0, 1):
+        ev = C.ColumnEvaluator(C.build_header("tt", 25, 1.2), [STANDIN], 1.2,
+                               tmp_path / f"run{stored}", stored=stored, workers=1,
+                               timing=C.Timing(t_lim=150e-12, t_resolve=200e-12))
+        ev.t_wlf, ev.t_cell = 8.1e-10, 13.1e-10
+        s = 1.0 if stored else -1.0        # SO - SOB and q - qb are positive for a stored 1
+
+        def res(sa, cell, t_wlf=8.1e-10):
+            return C.SampleResult("ok", 1.4e-9, 4.0e-10, 5.5e-10, 0.6 + s * sa / 2,
+                                  0.6 - s * sa / 2, t_wlf, 0.6 + s * cell / 2, 0.6 - s * cell / 2)
+
+        m = ev.margins([res(0.6, 1.19), res(0.6, -1.19), res(-0.2, 1.19), res(0.6, 0.05),
+                        C.SampleResult("abort")])
+        assert np.allclose(m[:4], [0.6, -1.19, -0.2, 0.05]) and m[4] == C.ABORT_MARGIN
+        assert np.allclose(ev.last_cell[:4], [1.19, -1.19, 1.19, 0.05])
+        assert ev.n_flips == 1
+        with pytest.raises(GarbledResult, match="WL fell"):
+            ev.margins([res(0.6, 1.19, t_wlf=9.0e-10)])

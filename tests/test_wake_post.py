@@ -23,10 +23,11 @@ def step_up(t, at, lo=0.0, hi=VDD, ramp=0.1):
     return lo + (hi - lo) * np.clip((t - at) / ramp, 0.0, 1.0)
 
 
-def write_case(name, t_pd=21.15, t_rst=31.9, rdy_edge=4, acc=3.0, wrong_bit=None):
+def write_case(name, t_pd=21.15, t_rst=31.9, rdy_edge=4, acc=3.0, wrong_bit=None, early=0):
     """A wake.dat: PD falls at t_pd, RSTN_SEQ rises at t_rst, RDY rises 0.3 ns after edge
     rdy_edge; every read taken (edges after rdy_edge) puts its word on Q acc ns after its
-    edge, bit wrong_bit of the first taken read inverted when given."""
+    edge, bit wrong_bit of the first taken read inverted when given; Q = early from 2 ns before
+    the first taken read's edge (output latches set during the wake)."""
     t = np.arange(0.0, 222.0 + STEP / 2, STEP)
     cols = {"time": t * 1e-9}
     clk = np.zeros_like(t)
@@ -38,8 +39,11 @@ def write_case(name, t_pd=21.15, t_rst=31.9, rdy_edge=4, acc=3.0, wrong_bit=None
     cols["v(pd)"] = VDD - step_up(t, t_pd - 0.05)
     cols["v(rdy)"] = step_up(t, P.edge_time(rdy_edge) + 0.25)
     q = np.zeros((P.BITS, len(t)))
-    prev = 0
     taken = [s for s in P.wake_sequence() if s[0] > rdy_edge]
+    prev = early
+    for b in range(P.BITS):
+        if (early >> b) & 1:
+            q[b] = step_up(t, P.edge_time(taken[0][0]) - 2.0)
     for n, (k, _, _, word) in enumerate(taken):
         if n == 0 and wrong_bit is not None:
             word ^= 1 << wrong_bit
@@ -77,7 +81,7 @@ def run(folder):
 def test_worst_phase_formula_and_phase_figure():
     rc, f, out = run(write_case("bench_phase"))
     assert rc == 0, out
-    assert f["first_edge"] == 5 and f["errors"] == 0
+    assert f["first_edge"] == 5 and f["errors"] == 0 and f["q_early_bits"] == 0
     assert abs(f["rst_ns"] - (31.9 - 21.15)) < 0.05
     assert abs(f["t_first_access_ns"] - 3.0) < 0.1
     # this run's phase: edge 5's read, 3 ns after the edge
@@ -107,3 +111,12 @@ def test_too_few_reads_left_fails():
     assert rc != 0
     assert "reads in the bench" in out
     assert "errors" not in f
+
+
+def test_q_set_before_the_first_read_is_counted_and_timed_on_the_changing_bits():
+    # the output latches set to all ones during the wake: 16 early bits; the first read
+    # (row 1, 0x5555, at edge 5) is timed on the 8 bits that fall
+    rc, f, out = run(write_case("q_early", early=0xFFFF))
+    assert rc == 0, out
+    assert f["q_early_bits"] == 16 and f["errors"] == 0
+    assert abs(f["t_first_access_ns"] - 3.0) < 0.1

@@ -24,13 +24,13 @@ runs/ and their commit. Nothing here is measured on silicon.
 
 | Pin | Dir | Meaning |
 |---|---|---|
-| CLK | in | clock; CE, WE, A, D and PD are sampled on its rising edge |
+| CLK | in | clock; CE, WE, A and D are sampled on its rising edge, and PD in the sequencer's entry |
 | CE | in | 1: an access at this edge, taken only if RDY was already 1 before the edge |
 | WE | in | 1: write D to A; 0: read A |
 | A[3:0] | in | word address |
 | D[15:0] | in | write data |
 | Q[15:0] | out | read data, held until the next read; 0 while isolated (reset, power-down, wake count) |
-| PD | in | 1: enter retention; 0: wake; synchronous to CLK, held for the whole stay |
+| PD | in | 1: enter retention (sampled at E0, E1, E2); 0: wake. Its fall acts on the keeper at once, whatever CLK does (wake-up below); it must come from a glitch-free source, such as a flip-flop, and be held for the whole stay |
 | RST_N | in | asynchronous reset, low active; the array's data survive it |
 | RDY | out | 1: an access at the next edge will be taken |
 | VDD, VSS | supply | one supply, 1.08 to 1.32 V; VSS is also the substrate |
@@ -49,7 +49,7 @@ their own. Each Q is loaded in the benches by a kit inverter and 5 fF of wire.
 | Ready | on | 0 | 1 | CLK when CE and RDY |
 | Entry (edge E0: PD = 1 sampled) | on | 0, then 1 at E1 | 0 from E0 | gated |
 | Park (E2) | off: keeper latched | 1 | 0 | stopped |
-| Wake (PD = 0 clears the keeper) | on | 1 | 0 | gated, N = 3 edges |
+| Wake (PD = 0 clears the keeper) | on | 1, then 0 at the first wake edge | 0, then 1 at the second | gated, N = 2 edges |
 
 ## Timing diagrams
 
@@ -68,7 +68,7 @@ Write: as a read, with WE = 1 and D sampled at the edge; the wordline stays on f
 write delay (three kit delay cells, at least 3.2 times a cell's flip time at sf_cold,
 runs/write_margin.csv), and Q keeps the last read value.
 
-Power-down entry and wake-up (N = 3):
+Power-down entry and wake-up (N = 2):
 
 ```
 CLK   _/~\_/~\_/~\_/~\____ (may stop) ____/~\_/~\_/~\_/~\_/~\_

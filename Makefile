@@ -133,7 +133,7 @@ build/wake_ramp/%.done:
 # first access from its own run; these runs show it. X = edge 3 at the CLK pin +-0.3 ns - rst_ns -
 # PD's pin delay, from the wake bench's run at that corner (doc/design-notes.md). About 10
 # core-minutes a run.
-WAKE_PHASE_RUNS ?= slow-25.52-worst slow-24.92-early fast-28.30-worst fast-27.70-early
+WAKE_PHASE_RUNS ?= slow-25.52-worst slow-24.40-early fast-28.30-worst fast-27.70-early
 wake-phase: setup layout
 	@mkdir -p build/wake_phase && rm -f build/wake_phase/*.done
 	$(MAKE) --no-print-directory -j$(JOBS) $(foreach r,$(WAKE_PHASE_RUNS),build/wake_phase/$(r).done)

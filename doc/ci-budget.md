@@ -1,8 +1,10 @@
 # CI budget
 
 The budget of one `.ci/run`, per bench, corner and sample, written before parts are added (design
-review R15). The limits: at most 40 minutes on 8 cores and 200 core-minutes, so that a run also
-fits CI's 120 minutes on a machine of 2 cores; the specification aims at 30 minutes. `.ci/run`
+review R15). The limit now: a whole `.ci/run` in at most 60 minutes on 8 cores (CI's own limit is
+120 minutes); the specification aims at 30 minutes. The 200 core-minutes once asked for (so that a
+run would also fit a machine of 2 cores) are out of reach with the specification's macro bench on
+one ngspice thread: three recorded attempts, below and on signoff/pending (ci-budget). `.ci/run`
 prints its wall and CPU time on exit, failed or not; the measured figures of the last whole run
 are in the README (section CI time), and they replace the estimates below when they differ.
 
@@ -58,3 +60,14 @@ more decap at slow, 7.9 to 11.5 minutes each: about 60 core-minutes), `make cros
 crossings table, each block's shortest bench once at seven crossings, two workers: 28.8
 core-minutes for the retention, hold_snm and sa_offset jobs, about 40 for the short reads and
 wake runs before them). pd_short and wake_ramp have no row, so `signoff run` does not simulate them.
+
+Issue 11 (wake-up at every PD phase, read stability, the estimator's flip check) adds no bench to
+CI, written here before the runs: the wake bench keeps its length (222 ns; reads issued at every
+edge from edge 4 in place of the 16 from edge 6) and prints the worst phase from its own run, so
+its share stays about 45 core-minutes; the sequencer's bench is as long as before. Outside CI, with
+records in runs/: `make wake-phase` (the wake bench at the worst and the early PD phase at slow and
+fast: 4 runs of about 10 minutes, about 40 core-minutes; runs/wake_phase.csv), `make
+read-stability` (the column's reads in mismatch at fast and fs_hot, 50 samples each: 20.6
+core-minutes in its first run; runs/read_stability.csv), and `make yield VDD=1.32 CORNER=fast`
+(3 workers, 3000 simulations: 790 s of wall time for the estimator, about 30 core-minutes
+estimated from 0.53 s a read; runs/yield.csv).

@@ -6,7 +6,9 @@ The keeper acts on PD's level at once, whatever CLK does, and releases the wake 
 rst_ns later; the sequencer counts N edges from the first edge after that, and the first access
 is taken at the next edge (scripts/pattern.py; design review R17). So the wake-up depends on
 where the reset lands in the clock period: a reset just after an edge waits almost a whole
-period more than one just before it.
+period more than one just before it; and an edge that comes less than the flip-flops' recovery
+window after the reset (on a VDDL still rising) may not count, so the worst phase is the reset
+just less than that window before an edge.
 
 Figures:
 pd_ns: PD's fall through 50% (the bench's phase; signoff sim --at pd_ns=X moves it).
@@ -15,9 +17,9 @@ rst_ns: PD's fall to RSTN_SEQ's rise through 0.5 V. rst_phase_ns: that rise's pl
 first_edge: the edge of the first read that the macro takes (RDY 1 just before that edge);
   t_first_access_ns: that edge (CLK pin, 50%) to the read's word complete on Q.
 t_wake_phase_ns: PD's fall to the first taken read's word complete on Q, at this run's phase.
-t_wake_ns: the worst phase: rst_ns + (N + 1) T + t_first_access_ns, the reset landing just after
-  an edge (the row wake_up). It bounds t_wake_phase_ns at every phase; `make wake-phase` runs the
-  bench at that phase to show it.
+t_wake_ns: the worst phase: rst_ns + WAKE_REC_NS + (N + 1) T + t_first_access_ns (the row
+  wake_up), WAKE_REC_NS (1.0 ns) bounding the recovery window that `make wake-phase` measured
+  (scripts/pattern.py). It bounds t_wake_phase_ns at every phase; runs/wake_phase.csv shows it.
 q_early_bits: Q bits at 1 at the first taken read's edge: 0 unless the output latches were set
   during the wake (Q is 0 while isolated and until the first read); the first access is timed
   on the bits that change at that read.
@@ -135,7 +137,7 @@ def main():
     t_acc = r["t_done"] - r["t_edge"]
     print(f"t_first_access_ns = {t_acc * 1e9:.3f}")
     print(f"t_wake_phase_ns = {(r['t_done'] - t_pd) * 1e9:.3f}")
-    print(f"t_wake_ns = {(t_rst - t_pd + t_acc) * 1e9 + P.WAKE_WORST_EDGES * P.T_NS:.3f}")
+    print(f"t_wake_ns = {(t_rst - t_pd + t_acc) * 1e9 + P.WAKE_REC_NS + P.WAKE_WORST_EDGES * P.T_NS:.3f}")
     return 0
 
 

@@ -13,7 +13,8 @@ rdy_edge: the edge RDY rose at (4 planned: the N-th wake edge, N = 2).
 hold_seen: 1 if the address register's held node (xra0's slave) swings across VDD/2 during the
   reads, so the bench's power-up holds sit on the circuit's nodes, not on new floating ones.
 A missing crossing leaves its figure out and says so in a note.
-vddl_rdy_pct: VDDL at RDY's rise, in % of VDD.
+vddl_rdy_pct: VDDL at RDY's rise, in % of VDD; vddl_rdy_min_pct: VDDL at rst + (N - 1) T, the
+  earliest RDY at any PD phase (the reset just before an edge that counts), in % of VDD.
 passed: 1 when the wake reset rose before the first wake edge, RDY rose at edge 4 and no bit was
   read wrong; else 0.
 """
@@ -53,6 +54,8 @@ def main():
     else:
         print(f"rst_ns = {(t_rst - t_pd) * 1e9:.3f}")
         print(f"rst_lead_ns = {P.edge_time(FIRST_WAKE_EDGE) - t_rst * 1e9:.3f}")
+        t_early = t_rst + (P.WAKE_N - 1) * P.T_NS * 1e-9
+        print(f"vddl_rdy_min_pct = {100 * np.interp(t_early, t, d['v(xdut.xcore.vddl)']) / vdd:.1f}")
     t_v90 = crossing(t, d["v(xdut.xcore.vddl)"], 0.9 * vdd, t_pd, rising=True)
     if t_v90 is None:
         print("note: VDDL never reached 90% of VDD")

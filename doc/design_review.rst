@@ -1,9 +1,10 @@
 Design review table
 ===================
 
-The project's own table of every finding of Jarrow's design review (R1 to R16, the document
-"Design review of the plan" and its section "Review of the revision after the first circuit")
-and of the second review's five cases. For each: the failing case, its severity, the fix or the
+The project's own table of every finding of Jarrow's design review (R1 to R19, the document
+"Design review of the plan" and its sections "Review of the revision after the first circuit"
+and "Review of the margin step (after the specification was built)") and of the second
+review's five cases. For each: the failing case, its severity, the fix or the
 reason for none, the test or run that would show it if it came back, and its latest figure with
 the run that made it. Severity: **high** breaks a binding row or the function, **medium** breaks
 a budget or a check's honesty, **low** costs margin. "Schematic" figures come from the transistor
@@ -40,10 +41,12 @@ netlists; **column**, `signoff run signoff/column.toml`.
      - high
      - Write pulse = DONE plus a write delay (kit delay cell); reads and writes end from one
        event
-     - ``macro`` at sf_cold (row function: every write checked by the reads after it); the
-       separate write-margin run with mismatch is not built (signoff/pending,
-       review-R2-write-margin)
-     - function at sf_cold: see README, Results (CI-final macro); write margin: not run
+     - ``macro`` at sf_cold (row function: every write checked by the reads after it);
+       ``write_margin`` (``make write-margin``, not in CI: the column's write at sf_cold with
+       30 mismatch samples against the control's write delay; runs/write_margin.csv)
+     - function at sf_cold: 0 bits (CI-final macro); write margin: the write delay at least
+       3.23 times the slowest sample's flip time (1122 ps against 245 ps; sim write_margin,
+       extracted column, commit 0b0a451; 4.23 times on the schematic column, commit d368d0d)
    * - R3
      - Blocks on a virtual rail with their body on that rail
      - medium
@@ -208,3 +211,42 @@ netlists; **column**, `signoff run signoff/column.toml`.
        sources on VVSS
      - ``retention`` header branch and ``bl_mv``
      - see README, Results (CI-final retention)
+   * - R17
+     - Wake-up met only at the bench's PD phase: PD acts on the keeper at once, whatever CLK
+       does, so the wake reset lands at any phase, and a reset just after an edge costs
+       reset + (N + 1) T + first access (52.69 ns at slow with PD 0.3 ns after edge 2, N = 3)
+     - high
+     - The sequencer counts N = 2 edges (one flip-flop changes at each); the keeper's reset
+       path lost two detector and two buffer stages; SAE is held low under the wake reset
+       (DONE pulsed during VDDL's ramp and set the output latches); the datasheet says PD acts
+       at once and must not glitch (design notes 70 to 73)
+     - ``wake`` (rows wake_up and retention_data) prints the worst phase's figure, rst + (N + 1)
+       T + first access from its own run, beside its own phase's; ``make wake-phase`` (not in
+       CI; runs/wake_phase.csv) runs the bench with the reset just after and just before an
+       edge at slow and fast; ``seq`` with its planted wake-count fault; ``make wake-ramp`` and
+       ``make pd-short`` again with N = 2
+     - WAKE_FIGURES
+   * - R18
+     - The split would be cut before the periphery that sets it is drawn; the spread of WL to
+       SAE over the shared control, decoder and replica is measured nowhere
+     - high
+     - Not built yet: wire estimates at the level above the leaves, the mismatch short read,
+       WL to SAE from the estimator less three sigma of that spread, column_read at the
+       design's WL to SAE (the margin issue's first part)
+     - signoff/pending, review-R18
+     - not run
+   * - R19
+     - Read stability has no bench, and the estimator counts only the sense amplifier
+     - high
+     - ``read_stab`` bench: the drawn column's reads in mismatch, far and near cell, each value,
+       with the static read SNM beside them; the column evaluator fails a read that flips the
+       accessed cell and carries one column's share of the footer on VVSS (design notes 74 to
+       77)
+     - ``make read-stability`` (not in CI; runs/read_stability.csv); tests/test_highsigma_flip.py
+       (a planted weak cell flips; a narrower footer moves the margin); ``make yield
+       VDD=1.32 CORNER=fast`` (runs/yield.csv)
+     - sim read_stab, extracted column, 50 samples a corner (commits 921d37e and d151e13, the
+       column unchanged between them): 0 flips at fast and fs_hot; static read SNM worst 0 mV
+       at fast (1 of 50; mean 28.3, sigma 13.0 mV) and 37.7 mV at fs_hot. make yield at fast,
+       1.32 V: no failure in 3000 simulations, 95% upper bound 1.53e-3, not converged (the
+       search does not reach the flips: design notes 76)

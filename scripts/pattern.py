@@ -34,12 +34,20 @@ def macro_sequence(first_edge=5):
 # Wake-up (design review R17). The sequencer (rtl/jarrow_seq.sv) counts WAKE_N edges from the
 # first edge after the keeper releases its wake reset; RDY is 1 after the N-th, and the first
 # access is taken at the next edge. The keeper acts on PD's level at once, whatever CLK does, so
-# the reset lands at any phase of CLK: the worst phase (the reset just after an edge) gives
-# wake-up = rst + (N + 1) T + first access (WAKE_WORST_EDGES = N + 1).
+# the reset lands at any phase of CLK: a reset just after an edge waits almost a whole period
+# more than one just before it (WAKE_WORST_EDGES = N + 1 edges to the first access).
 WAKE_N = 2
 WAKE_WORST_EDGES = WAKE_N + 1
+# The sequencer's flip-flops leave reset on a VDDL still rising (about 70% of VDD at the reset's
+# 0.5 V crossing): a CLK edge that comes less than their recovery window after that crossing may
+# not count, and the count then starts an edge later. So the worst phase is the reset just less
+# than the window before an edge: wake-up = rst + WAKE_REC_NS + (N + 1) T + first access.
+# make wake-phase (runs/wake_phase.csv, commit 0fe5ebf and after): an edge 0.34 ns after the
+# reset did not count at slow and 0.85 ns did; 0.36 ns did not at sf_cold, 0.14 ns not at fs_hot;
+# 0.41 ns did at fast. 1.0 ns covers every window seen.
+WAKE_REC_NS = 1.0
 # The wake bench's own PD fall: 1 ns after the input change at 20 ns, 4 ns before edge 2 (25 ns).
-# signoff sim --at pd_ns=X moves it (make wake-phase: the worst phase, the reset just after an edge).
+# signoff sim --at pd_ns=X moves it (make wake-phase: the reset just before or just after an edge).
 WAKE_PD_FALL_NS = 2 * T_NS + 1.0
 # Reads are issued at every edge from WAKE_READ_FROM on, row (k - WAKE_READ_FROM) mod 16 at edge k:
 # the macro ignores those before RDY (R4), and the 16 reads from the first one taken cover the

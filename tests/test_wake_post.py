@@ -86,8 +86,10 @@ def test_worst_phase_formula_and_phase_figure():
     assert abs(f["t_first_access_ns"] - 3.0) < 0.1
     # this run's phase: edge 5's read, 3 ns after the edge
     assert abs(f["t_wake_phase_ns"] - (P.edge_time(5) + 3.0 - 21.15)) < 0.1
-    # the worst phase: rst + (N + 1) T + first access, never below this run's phase
-    assert abs(f["t_wake_ns"] - (f["rst_ns"] + (P.WAKE_N + 1) * P.T_NS + f["t_first_access_ns"])) < 0.01
+    # the worst phase: rst + the recovery bound + (N + 1) T + first access, never below this
+    # run's phase
+    assert abs(f["t_wake_ns"] - (f["rst_ns"] + P.WAKE_REC_NS + (P.WAKE_N + 1) * P.T_NS
+                                 + f["t_first_access_ns"])) < 0.01
     assert f["t_wake_ns"] >= f["t_wake_phase_ns"]
 
 

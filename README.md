@@ -132,7 +132,9 @@ does not judge.
 Two commands do all set-up on a fresh machine of this kind (ngspice, Yosys, Icarus and
 `signoff` are on the machine; the Python packages come from the registry):
 
-    make typ     # the main job: writes and reads checkerboard and inverse through the whole macro at typical
+    make typ     # the main job: writes and reads checkerboard and inverse through the whole macro at
+                 # typical; about 40 minutes of one core (one ngspice thread; the five whole-macro
+                 # runs of CI-fac7b0d took 207 core-minutes, the longest 43.8 minutes)
     make test    # the tests (pytest: estimator, column evaluator, generated files, sequencer bench,
                  # layout rules, crossings, the model bench's fits)
 
@@ -142,7 +144,10 @@ and `make layout-png`, `make model CORNER=slow` (the real-number model held to t
 row model_access), `make seq` (the sequencer's netlist from the RTL and its Icarus benches),
 `make yield VDD=1.08 CORNER=slow` (importance sampling at the design's timing, runs/yield.csv),
 `make write-margin`, `make crossings`, `make pd-short`, `make wake-ramp` (records in runs/,
-outside CI), `make benches` (regenerates the bench decks), `make ci` (what `.ci/run` runs).
+outside CI), `make wake-phase` (the wake bench with the reset just after and just before a CLK
+edge at slow and fast, runs/wake_phase.csv), `make read-stability` (the column's reads in
+mismatch at fast and fs_hot, runs/read_stability.csv), `make benches` (regenerates the bench
+decks), `make ci` (what `.ci/run` runs after `make test`).
 `make yield-mc` (the estimator against 20,000 plain Monte Carlo reads at a relaxed timing limit,
 runs/yield_mc.json; 40 to 60 minutes on 7 to 4 workers; CV= sets the estimator's cv target).
 

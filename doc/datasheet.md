@@ -80,8 +80,30 @@ VDDL  ~~~~~~~~~~~\___(collapses)... __/~~~~~~~~~~~~~~~~~~~~~~~~~
 Q     =data==X 0 (isolated) ======= ... ========== 0 ==X first read
 ```
 
-Wake-up, PD falling to the first correct read's Q: at most 46.97 ns (slow, CI-804a8a0), within
-50 ns. The first access is taken at the edge after RDY rises.
+Wake-up. PD acts on the keeper at once, whatever CLK does: its fall turns the header and the
+footer on, and the keeper releases the wake reset rst after it (6.5 to 10.1 ns over the
+corners), at whatever phase of CLK that falls. The sequencer then counts N = 2 edges from the
+first edge after the reset (ISO falls at the first, RDY rises at the second), and the first
+access is taken at the next edge. So the wake-up depends on PD's phase: a reset just after an
+edge waits almost a whole period more than one just before it. For any PD phase, wake-up (PD
+falling to the first read's word complete on Q) is at most rst + 3 T + the first access; at
+100 MHz:
+
+| | typ | slow | fast | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| wake-up, any PD phase, ns (at most 50) | 38.42 | 43.09 | 38.05 | 38.85 | 41.95 |
+| wake reset after PD, ns | 6.61 | 10.09 | 6.80 | 6.52 | 9.60 |
+| first access after wake-up, ns | 1.81 | 3.01 | 1.25 | 2.34 | 2.35 |
+| wake-up at the wake bench's phase (PD 4 ns before an edge), ns | 35.77 | 36.98 | 35.22 | 36.31 | 36.32 |
+| VDDL at the earliest RDY of any phase, % of VDD | 98.9 | 96.5 | 98.6 | 99.1 | 96.6 |
+
+(signoff sim wake, extracted column, commit 36bd7d2: the wake bench prints the worst phase's
+figure from its own run.) Runs at that phase (make wake-phase, runs/wake_phase.csv): at slow,
+the reset 0.21 and 0.85 ns after an edge, 43.07 and 42.46 ns; at fast, 0.15 ns after, 37.92 ns;
+each within its run's bound. PD must therefore come from a glitch-free source (a flip-flop, or a
+synchronised power controller): a glitch low on PD starts a wake-up, and a PD withdrawn during
+the entry is handled (runs/pd_short.csv). Q stays 0 until the first read after wake-up. The
+design target of 40 ns is missed at slow and fs_hot (margin table below).
 
 ## Every row of the specification at every corner (CI-804a8a0 unless named)
 

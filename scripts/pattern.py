@@ -42,9 +42,9 @@ WAKE_WORST_EDGES = WAKE_N + 1
 # 0.5 V crossing): a CLK edge that comes less than their recovery window after that crossing may
 # not count, and the count then starts an edge later. So the worst phase is the reset just less
 # than the window before an edge: wake-up = rst + WAKE_REC_NS + (N + 1) T + first access.
-# make wake-phase (runs/wake_phase.csv, commit 0fe5ebf and after): an edge 0.34 ns after the
-# reset did not count at slow and 0.85 ns did; 0.36 ns did not at sf_cold, 0.14 ns not at fs_hot;
-# 0.41 ns did at fast. 1.0 ns covers every window seen.
+# make wake-phase (runs/wake_phase.csv, commits 0fe5ebf and d0c0ab5): an edge 0.34 ns after the
+# reset did not count at slow, 0.85 ns did; at sf_cold 0.36 ns did not, 1.00 ns did; at fs_hot
+# 0.14 ns did not, 0.85 ns did; at fast 0.41 ns did. 1.0 ns covers every window seen.
 WAKE_REC_NS = 1.0
 # The wake bench's own PD fall: 1 ns after the input change at 20 ns, 4 ns before edge 2 (25 ns).
 # signoff sim --at pd_ns=X moves it (make wake-phase: the reset just before or just after an edge).

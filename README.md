@@ -115,7 +115,8 @@ Datasheet: doc/datasheet.md (pins, timing diagrams, modes, every row with its ma
 source, the model, the estimator against Monte Carlo). Plots, made by
 scripts/plot_datasheet.py from CI-804a8a0's run folders unless named: doc/access_corners.png
 (access over the corners, the model beside the transistors), doc/read_slow.png (one read at
-slow, the model bench's short read), doc/hold_butterfly.png, doc/retention_split.png,
+slow, the model bench's short read; from `signoff sim` of the model bench at slow, commit
+d0c0ab5), doc/hold_butterfly.png, doc/retention_split.png,
 doc/sa_offset_hist.png, doc/is_vs_mc.png (runs/yield_mc.json); doc/column_layout.png
 (`make layout-png`); doc/read_short_slow.png (scripts/read_short.py --plot, commit b5a2cf4).
 

@@ -85,22 +85,23 @@ footer on, and the keeper releases the wake reset rst after it (6.5 to 10.1 ns o
 corners), at whatever phase of CLK that falls. The sequencer then counts N = 2 edges from the
 first edge after the reset (ISO falls at the first, RDY rises at the second), and the first
 access is taken at the next edge. So the wake-up depends on PD's phase: a reset just after an
-edge waits almost a whole period more than one just before it. For any PD phase, wake-up (PD
-falling to the first read's word complete on Q) is at most rst + 3 T + the first access; at
-100 MHz:
+edge waits almost a whole period more than one just before it, and an edge that comes within
+the flip-flops' recovery window after the reset (on a VDDL still rising) may not count. For any
+PD phase, wake-up (PD falling to the first read's word complete on Q) is at most rst + 1.0 ns
+(a bound on that window) + 3 T + the first access; at 100 MHz:
 
 | | typ | slow | fast | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| wake-up, any PD phase, ns (at most 50) | 38.42 | 43.09 | 38.05 | 38.85 | 41.95 |
+| wake-up, any PD phase, ns (at most 50) | 39.42 | 44.09 | 39.05 | 39.85 | 42.95 |
 | wake reset after PD, ns | 6.61 | 10.09 | 6.80 | 6.52 | 9.60 |
 | first access after wake-up, ns | 1.81 | 3.01 | 1.25 | 2.34 | 2.35 |
 | wake-up at the wake bench's phase (PD 4 ns before an edge), ns | 35.77 | 36.98 | 35.22 | 36.31 | 36.32 |
 | VDDL at the earliest RDY of any phase, % of VDD | 98.9 | 96.5 | 98.6 | 99.1 | 96.6 |
 
 (signoff sim wake, extracted column, commit 36bd7d2: the wake bench prints the worst phase's
-figure from its own run.) Runs at that phase (make wake-phase, runs/wake_phase.csv): at slow,
-the reset 0.21 and 0.85 ns after an edge, 43.07 and 42.46 ns; at fast, 0.15 ns after, 37.92 ns;
-each within its run's bound. PD must therefore come from a glitch-free source (a flip-flop, or a
+figure from its own run.) Runs at chosen phases (make wake-phase, runs/wake_phase.csv): at slow
+the reset 0.34 ns before an edge (that edge not counted) 43.58 ns, 0.21 and 0.85 ns after an
+edge 43.07 and 42.46 ns; at fast 0.15 ns after an edge 37.92 ns; each within its run's bound. PD must therefore come from a glitch-free source (a flip-flop, or a
 synchronised power controller): a glitch low on PD starts a wake-up, and a PD withdrawn during
 the entry is handled (runs/pd_short.csv). Q stays 0 until the first read after wake-up. The
 design target of 40 ns is missed at slow and fs_hot (margin table below).
@@ -183,6 +184,39 @@ accesses and takes the worst.
 The planted header fault (tests/faults/header_min_length.patch) moves the model at slow from
 3.332 to 2.937 ns (VDDL during reads 1.011 to 1.051 V before SAE, 0.899 to 0.989 V after).
 
+## Read stability
+
+A read must not flip the cell it reads (design review R19). `make read-stability`
+(bench/read_stab.sp, runs/read_stability.csv; not in CI): the drawn column's extraction, every
+cell its own mismatch draw, 50 samples at fast and at fs_hot, four reads a sample (a stored 0 and
+a stored 1 at the far cell, row 15, and the near cell, row 0), the other columns' read current
+on VVSS, and a wordline pulse at least the macro's (0.99 ns at fast and 0.93 ns at fs_hot at the
+wordline, against the macro's 0.45 and 0.90 ns from its short read at each corner):
+
+| Corner | reads | flips | stored-0 node's peak, mV | static read SNM worst / mean / sigma, mV |
+|---|---|---|---|---|
+| fast (1.32 V, 125 C) | 200 | 0 | 209 | 0 / 28.3 / 13.0 |
+| fs_hot (1.08 V, 125 C) | 200 | 0 | 150 | 37.7 / 66.3 / 11.9 |
+
+No read flipped its cell. The static read SNM (both bitlines and the wordline held at VDD) is
+the cell's weak point at fast: one sample of 50 has none left, about 2.2 sigma below the mean;
+the dynamic read holds because the low bitline falls during the read. The importance-sampling
+evaluator counts a read that flips its cell as a failure (next section).
+
+## Importance sampling at the design's timing (make yield, runs/yield.csv)
+
+| Corner | record | result |
+|---|---|---|
+| slow, 1.08 V | commit 76294b8, before the flip check and the footer on VVSS | 1.0e-146 estimated, not converged (cv 0.245 at its 3000-simulation limit) |
+| fast, 1.32 V | commit 921d37e with the evaluator's flip check and one column's share of the footer on VVSS (uncommitted then) | no failing read in 3000 simulations: a 95% upper bound of 1.53e-3, not converged |
+
+Neither is a figure for the stretch row read_fail_prob (at most 1e-6 at slow). At fast the
+search follows the sense amplifier's margin, whose failure plane lies near 61 sigma, while a
+flip of the accessed cell was found by hand near 24 to 28 sigma; the cell margin is flat until
+the cell flips, so the search does not reach it (design notes, notes 75 to 77; signoff/pending,
+bench-yield). The evaluator's VDDL is still an ideal source (its wordline 13 to 14% above the
+macro's).
+
 ## The estimator against Monte Carlo
 
 make yield-mc (slow, 1.08 V, schematic column, the same evaluator as make yield; WL fall
@@ -206,7 +240,8 @@ their 300 simulations in the centre search.
 ## Plots (doc/, made by scripts/plot_datasheet.py unless named)
 
 - `read_slow.png`: one read at slow: CLK, WL, SAE, BL/BLB of the far column, VDDL, Q (model
-  bench's short read, extracted column).
+  bench's short read, extracted column; `signoff sim` of the model bench at slow, commit
+  d0c0ab5, drawn by scripts/plot_datasheet.py's read_slow).
 - `access_corners.png`: access time over the corners, the model beside the transistors.
 - `hold_butterfly.png`: the retention butterfly of the worst hold SNM (fs_hot sample 11,
   CI-804a8a0).

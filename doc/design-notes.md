@@ -512,10 +512,11 @@ that signoff wrote, said so where they are.
     0.5 V crossing now waits for VDDL itself (RSTN_SEQ swings to VDDL, about 0.65 V then), so
     attempt 3, a lower detector threshold (two NMOS in series in place of three), gained only
     0.5 ns in the hand run for a reset on a lower VDDL, and was not taken. Result (signoff sim
-    wake at the five corners, commit 36bd7d2, PD 4 ns before edge 2): worst phase 38.42 / 43.09
-    / 38.05 / 38.85 / 41.95 ns at typ / slow / fast / sf_cold / fs_hot (reset 6.61 / 10.09 /
-    6.80 / 6.52 / 9.60 ns), within the 50 ns limit by 13.8% at slow; the 40 ns design target is
-    missed at slow and fs_hot. What remains is VDDL's ramp, the header's strength against the
+    wake at the five corners, commit 36bd7d2, PD 4 ns before edge 2; the worst phase with note
+    73's recovery bound, from the same runs' waveforms): worst phase 39.42 / 44.09 / 39.05 /
+    39.85 / 42.95 ns at typ / slow / fast / sf_cold / fs_hot (reset 6.61 / 10.09 / 6.80 / 6.52 /
+    9.60 ns), within the 50 ns limit by 11.8% at slow; the 40 ns design target is missed at slow
+    and fs_hot. What remains is VDDL's ramp, the header's strength against the
     domain's capacitance, and the first access (3.0 ns at slow): the header trades against
     retention (about 1.4 nA/um at fast), which the margin issue weighs.
 72. **SAE fired under the wake reset and set the output latches** (make wake-phase, slow, PD at
@@ -530,45 +531,18 @@ that signoff wrote, said so where they are.
     Q bits set before the first read (q_early_bits, 0 at every corner and phase since) and times
     that read on the bits it changes. Residual: DONE's ramp pulse ended 2.1 ns before the
     reset's release at slow; a reset before DONE's end would let SAE fire once after it.
-73. **At slow a CLK edge just after the reset's release does not count** (make wake-phase, commit
-    d151e13: reset 0.3 ns before edge 3 on a VDDL of about 0.75 V, RDY two edges later than
-    that edge would give). The flip-flops' recovery on a low VDDL; it only delays the count by an
-    edge, which the worst phase's figure already holds. Worst-phase runs (commit 36bd7d2,
-    runs/wake_phase.csv): at slow, reset 0.21 and 0.85 ns after edge 3: 43.07 and 42.46 ns
-    against the bench's formula from the same runs, 43.27 and 43.31 ns; at fast, 0.15 ns after:
-    37.92 against 38.07 ns; at fast 0.41 ns before edge 3 the edge counted (28.52 ns). The
-    formula bounds every run by 0.15 to 0.85 ns, its reset's distance past the edge.
-74. **Read stability: no read flipped a cell, but the static read SNM reaches 0 at fast**
-    (make read-stability, runs/read_stability.csv: bench/read_stab.sp, the drawn column's
-    extraction, 50 mismatch samples at each corner, every cell its own draw, four reads a sample:
-    a stored 0 and a stored 1 at the far cell, row 15, and at the near cell, row 0, with the
-    other 12 columns' read current on VVSS and a wordline pulse of 0.99 ns at fast and 0.93 ns at
-    fs_hot at the wordline, against the macro's 0.45 and 0.90 ns from the short read). Flips: 0
-    of 200 reads at fast and at fs_hot. The stored-0 node rose to at most 209 mV at fast and 150
-    mV at fs_hot. Static read SNM (both bitlines and WL held at VDD): fast worst 0 mV (1 sample of
-    50; the next 2.4 mV), mean 28.3, sigma 13.0 mV; fs_hot worst 37.7, mean 66.3, sigma 11.9 mV.
-    So the dynamic read holds because the low bitline falls during the read, as the review found,
-    but the cell statically has lost read stability at fast at about 2.2 sigma: the cell is not
-    mended here (no flip found), and its read disturb stays the estimator's business (notes 75
-    and 76). Not checked: the 15 unread cells of each column.
-75. **The estimator counted only the sense amplifier, on an ideal VVSS** (design notes 61 and 63;
-    review R19). Fix: the column evaluator reads the accessed cell 0.5 ns after the nominal
-    read's WL falls and takes min(SA margin, cell margin) in volts (the cell margin q - qb in the
-    stored sense, near -VDD for a flipped cell), and its VVSS sits behind one column's share of
-    the rail's footer (two stacked 1u NMOS, gate at VDD) with the drawn column's VVSS wire. At
-    fast, nominal, this VVSS rose 53.3 mV peak with VDDL at the macro's 1.155 V, against 50.9 mV
-    in the macro's short read (slow 30.6 against 28.7 mV); against a 0 V VVSS the split at SAE
-    fell from 466 to 435 mV and the cell's low node rose from 145 to 190 mV. Tests: a planted weak
-    cell (a deliberate test bug patched into a copy of the stand-in column) flips and gives a
-    negative margin while the SA reads right; a narrower footer lowers the margin.
-76. **make yield at fast found no failure** (runs/yield.csv, VDD 1.32 V, the design's timing from
-    the short read, 3 workers, 3000 simulations, the evaluator of note 75 uncommitted on
-    921d37e): no failing read, pfail a 95% upper bound of 1.53e-3, not converged. Cause: the
-    search follows the SA margin's slope, whose failure plane lies near 61 sigma (beyond its 40
-    sigma reach), while the cell margin is flat until a flip; hand runs (not recorded) flipped
-    the accessed cell between 24 and 28 sigma along one direction of its four devices, nearer
-    than the SA's failure. Open (signoff/pending, bench-yield): a graded cell margin (the
-    smallest node difference while WL is high) and a flip estimate added to the SA's.
-77. **The evaluator's VDDL is ideal** (open): its wordline reaches 1.32 V at fast and 1.08 V at
-    slow where the macro's, behind the header's droop, reaches 1.155 and 0.954 V, so its SA
-    margin is optimistic and its read disturb pessimistic. On signoff/pending with bench-yield.
+73. **A CLK edge just after the reset's release does not count, so the first worst-phase figure
+    was short** (make wake-phase, runs/wake_phase.csv). The wake bench first printed the worst
+    phase as rst + (N + 1) T + first access, taking the reset's 0.5 V crossing as the moment the
+    count may start. The flip-flops leave reset on a VDDL of about 70% of VDD there, and an edge
+    that comes within their recovery window after it does not count; the count then starts an
+    edge later, and the wake-up is longer than that figure by up to the window. Runs (reset's
+    distance before edge 3, counted or not): slow 0.34 ns not counted (43.58 ns against the old
+    figure's 43.24, commit 0fe5ebf; also 0.3 ns in commit d151e13), 0.85 and 1.69 ns counted;
+    sf_cold 0.36 ns not counted (39.19 against 38.82), 1.00 ns counted; fs_hot 0.14 ns not
+    counted (42.29 against 42.15), 0.85 ns counted; fast 0.41 ns counted. Fix: the bench's worst phase adds WAKE_REC_NS = 1.0 ns, a bound
+    on every window seen (scripts/pattern.py): rst + 1.0 ns + (N + 1) T + first access. Against
+    it (commit 36bd7d2 and after): slow, reset 0.21 and 0.85 ns after edge 3: 43.07 and 42.46 ns
+    within 44.27 and 44.31 ns; fast 0.15 ns after: 37.92 within 39.07 ns; the runs before an
+    edge all lie within it too. Each count that slipped delayed RDY by one edge and lost no bit
+    (errors 0, Q 0 before the first read in every run since note 72's fix).

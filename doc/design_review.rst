@@ -182,7 +182,10 @@ netlists; **column**, `signoff run signoff/column.toml`.
        reset came 0.59 and 6.13 ns after the first wake edge, RDY at edge 6, the read planned
        at edge 6 refused as the protocol says (8 bits), no data lost, no hang, 56.9 and 56.8 ns:
        the four-edge wake holds up to about 1.8 times VDDL's capacitance at slow, a design rule
-       (design notes, note 59)
+       (design notes, note 59). Again with N = 2 (commit 0fe5ebf): the four runs at 2 pF 0
+       bits, RDY at edge 4, VDDL at the earliest RDY of any phase 96.1 to 98.6%; 2x decap 0
+       bits, 92.6%; 4x 0 bits but 86.8%, and its worst phase about 52.9 ns: the rule is now 2
+       times at slow (design notes, note 78)
    * - Case 3
      - A wake bench could pass without reaching retention
      - high
@@ -199,11 +202,11 @@ netlists; **column**, `signoff run signoff/column.toml`.
        words read
      - seq_bench 0 (CI-final); sim pd_short, extracted column (commits d63d291 and, fast E1,
        76294b8), 8 runs: 0 bits
-       wrong, RDY back in every run. With w the first edge that sampled PD = 0: after E0 and
-       E1, RDY at edge w + 3 (the arc to the wake count), PD withdrawal to RDY 34.6 ns at slow,
-       34.2 ns at fast; after E2 and in Park the keeper latched and its wake reset, released
-       1.5 ns (slow) and 2.6 ns (fast) before w, restarted the count: RDY at w + 2, 24.6 and
-       24.2 ns
+       wrong, RDY back in every run (N = 3 then). Again with N = 2 (commit 0fe5ebf, 8 runs): 0
+       bits wrong, RDY back in every run; after E0 and E1 RDY at edge w + 2 (w the first edge
+       that sampled PD = 0), 24.6 ns at slow and 24.2 ns at fast from PD's withdrawal; after E2
+       and in Park the keeper's reset restarted the count, RDY at w + 1, 14.6 and 14.2 ns
+       (design notes, note 79)
    * - Case 5
      - Bitline leakage left out of the retention budget
      - high

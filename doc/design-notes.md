@@ -546,3 +546,19 @@ that signoff wrote, said so where they are.
     within 44.27 and 44.31 ns; fast 0.15 ns after: 37.92 within 39.07 ns; the runs before an
     edge all lie within it too. Each count that slipped delayed RDY by one edge and lost no bit
     (errors 0, Q 0 before the first read in every run since note 72's fix).
+78. **With N = 2, four times VDDL's decap leaves VDDL under 90% at the earliest RDY** (make
+    wake-ramp again, runs/wake_ramp.csv, commit 0fe5ebf; VDDL at rst + T, the earliest RDY of
+    any PD phase, computed from the runs' waveforms by wake_ramp_post.py's new vddl_rdy_min_pct):
+    at the design's 2 pF, slow all-1 / all-0 96.1 / 96.9%, fast 98.6 / 98.6%, every run 0 bits
+    wrong and RDY at edge 4; with 2x decap (all-1, slow) 92.6%, the reset 0.04 ns after the
+    first wake edge, RDY an edge later (the bench's `passed` wants edge 4), 0 bits wrong, 46.87
+    ns at its phase; with 4x (all-0, slow) 86.8%, the reset 5.04 ns after that edge, 0 bits
+    wrong, 46.93 ns at its phase, but rst + 1.0 + 3 T + first access about 52.9 ns at the worst
+    phase. Cause: N = 2 leaves one period between the reset and the earliest RDY, where N = 3
+    left two. So the design rule of note 59 becomes: VDDL's capacitance may not grow (nor the
+    header weaken) by more than 2 times at slow without make wake-ramp again.
+79. **PD withdrawn at each entry edge with N = 2** (make pd-short, runs/pd_short.csv, commit
+    0fe5ebf, slow and fast): 8 runs, 0 bits wrong, RDY back in each: after E0 and E1 at edge
+    w + 2 (PD's withdrawal to RDY 24.6 ns at slow, 24.2 ns at fast), after E2 and in Park at
+    w + 1 with the keeper's reset released 2.3 ns (slow) and 3.1 ns (fast) before w (14.6 and
+    14.2 ns).

@@ -9,8 +9,8 @@ reason for none, the test or run that would show it if it came back, and its lat
 the run that made it. Severity: **high** breaks a binding row or the function, **medium** breaks
 a budget or a check's honesty, **low** costs margin. "Schematic" figures come from the transistor
 netlists in netlist/; "extracted" from the drawn column (layout/column.tcl) after extraction.
-Runs named here: **CI-final**, the `.ci/run` of the submitted commit on a clean clone (README,
-section Results, names its commit); **sim**, `signoff sim` of the named bench on the submitted
+Runs named here: **CI-424e059**, the `.ci/run` of commit 424e059 on a clean clone (README,
+section Results; the commits after it change docs, .ci/run's install line and .gitignore); **sim**, `signoff sim` of the named bench on the submitted
 netlists; **column**, `signoff run signoff/column.toml`.
 
 .. list-table::
@@ -34,7 +34,7 @@ netlists; **column**, `signoff run signoff/column.toml`.
        (design notes 55 to 57)
      - ``macro``: ``bl_split_mv`` at the far column at SAE, every corner (row bitline_split);
        ``column_read`` on the extracted column
-     - see README, Results (CI-final macro); column_read 555 mV worst at slow (column with the
+     - bitline_split at SAE 401.1 / 379.9 / 349.0 / 329.5 / 374.3 mV at typ / slow / fast / sf_cold / fs_hot (CI-424e059 macro); column_read 555 mV worst at slow (column with the
        2 um pull-ups, fixed 0.4 ns WL to SAE, extracted; 691 mV with the 1 um ones)
    * - R2
      - Writes ended by the read replica do not complete at sf_cold
@@ -44,7 +44,7 @@ netlists; **column**, `signoff run signoff/column.toml`.
      - ``macro`` at sf_cold (row function: every write checked by the reads after it);
        ``write_margin`` (``make write-margin``, not in CI: the column's write at sf_cold with
        30 mismatch samples against the control's write delay; runs/write_margin.csv)
-     - function at sf_cold: 0 bits (CI-final macro); write margin: the write delay at least
+     - function at sf_cold: 0 bits (CI-424e059 macro); write margin: the write delay at least
        3.23 times the slowest sample's flip time (1122 ps against 245 ps; sim write_margin,
        extracted column, commit 0b0a451; 4.23 times on the schematic column, commit d368d0d)
    * - R3
@@ -62,14 +62,14 @@ netlists; **column**, `signoff run signoff/column.toml`.
        latch-based clock gate
      - Sequencer's Icarus bench (``seq``: RTL and netlist, edge by edge); ``wake`` reads from
        the first edge after RDY
-     - seq_bench 0, seq_reset 0 (CI-final); wake_up: see README, Results
+     - seq_bench 0, seq_reset 0 (CI-424e059); wake_up 44.09 ns worst (slow, any PD phase) and 0 bits lost at every corner (CI-424e059 wake)
    * - R5
      - Retention benches never reached retention
      - high
      - Retention, wake and hold-SNM benches start from the DC-solved retention state; the
        retention bench prints no current if VVSS or VDDL moves over 2% from DC
      - ``retention`` (its 2% check), ``wake`` (rails at PD against DC), ``hold_snm``
-     - see README, Results (CI-final retention, wake)
+     - retention_current 129.5 nA at fast with VVSS 726.5 mV and VDDL 3.9 mV, settled (CI-424e059 retention); wake: VVSS 532.3 mV at PD's fall against 532.3 mV at DC at slow (CI-424e059 wake)
    * - R6
      - Retention budget ten times wrong
      - high
@@ -77,28 +77,28 @@ netlists; **column**, `signoff run signoff/column.toml`.
        issue 6: PMOS diode clamp, 2 um pull-ups, precharge and replica on VDDL, keeper's off
        devices stacked or long
      - ``retention`` at fast with the split by supply branch (row retention_current)
-     - see README, Results (CI-final retention)
+     - retention_current 129.5 nA at fast: array 94.5, keeper 12.7, header 22.3 nA (CI-424e059 retention)
    * - R7
      - CI over 30 minutes
      - medium
      - Benches budgeted per corner and sample (doc/ci-budget.md); hold_snm on a small deck;
        long sweeps are make targets
      - ``.ci/run`` prints its wall and CPU time on exit
-     - see README, CI time (CI-final)
+     - CI-424e059: 47.7 min wall, 359.1 core-minutes (README, CI time)
    * - R8
      - Read charge half the real figure
      - medium
      - Budget 2.0 pC; D registers clocked on writes only; issue 6: the replica fires earlier,
        so the bitlines swing less
      - ``macro`` ``i_read_ua`` at typ (row read_current)
-     - see README, Results (CI-final macro)
+     - read_current 241.0 uA at typ (CI-424e059 macro)
    * - R9
      - SA offset budget could not be met as planned
      - high
      - Budget 11 mV; input pair 0.6 um2; p and q capacitors; issue 6: the offset bench feeds
        the SA from floating bitlines, so kickback counts
      - ``sa_offset``, 50 samples at every corner (row sa_offset_sigma)
-     - see README, Results (CI-final sa_offset)
+     - sa_offset_sigma 10.30 / 10.11 / 13.21 / 8.94 / 11.24 mV (CI-424e059 sa_offset)
    * - R10
      - Estimator degenerates in the column's dimension; its error paths fail
      - high
@@ -106,13 +106,13 @@ netlists; **column**, `signoff run signoff/column.toml`.
        directions, 100 weighted failures and ESS 100 before the stop, upper bound on zero
        failures, garbled results raise
      - tests/test_highsigma_estimator.py, tests/test_highsigma_column.py (``make test``)
-     - passed in CI-final's ``make test``
+     - passed in CI-424e059's ``make test`` (94 tests)
    * - R11
      - A read that upsets its cell after sensing is never caught
      - high
      - ``macro`` reads the inverse pattern twice
      - ``macro`` errors (rows function_typ, function)
-     - see README, Results (CI-final macro)
+     - function 0 bits at every corner, the inverse read twice (CI-424e059 macro)
    * - R12
      - No clamp to VSS holds array retention near 90 nA at fast and the hold SNM at cold and
        slow
@@ -121,7 +121,7 @@ netlists; **column**, `signoff run signoff/column.toml`.
        the cells over the corners (strong at sf, body effect larger at 1.32 V); the replica
        leaves the retained rail
      - ``retention`` (fast) with VVSS; ``hold_snm`` at every corner with VVSS
-     - see README, Results (CI-final retention, hold_snm)
+     - retention_current 129.5 nA at fast (VVSS 726.5 mV); hold SNM worst 291.6 / 185.2 / 195.9 / 190.9 / 143.4 mV (CI-424e059 retention, hold_snm)
    * - R13
      - The benches' 1 TOhm shunts would set VVSS at sf_cold
      - high
@@ -129,7 +129,7 @@ netlists; **column**, `signoff run signoff/column.toml`.
        the clamp current (``shunt_pct``)
      - ``retention`` prints ``shunt_pct``; VVSS at sf_cold with and without the shunts is in
        doc/design-notes.md
-     - see README, Results
+     - shunt_pct 0.0007% at fast (CI-424e059 retention); VVSS at sf_cold 420.25 mV without shunts, 420.23 mV with 1e15 ohm (design notes, note 54)
    * - R14
      - A series isolation device cannot both meet a 10 nA bitline share and keep the read
      - high
@@ -137,7 +137,7 @@ netlists; **column**, `signoff run signoff/column.toml`.
        retention the bitlines float near the collapsed VDDL and the SA gates no longer tunnel;
        nothing stands between a bitline and the SA, so the split is read where the SA sees it
      - ``retention`` (bitline voltage ``bl_mv`` and the header branch); ``macro`` read
-     - see README, Results
+     - bitline 129.5 mV in retention at fast with VDDL at 3.9 mV (column 0, floating), header branch 22.3 nA (CI-424e059 retention); the read: function 0 bits (CI-424e059 macro)
    * - R15
      - The CI-time levers named do not reach 40 minutes
      - high
@@ -165,7 +165,7 @@ netlists; **column**, `signoff run signoff/column.toml`.
      - The keeper's wake reset (RST_N and VDDL valid and not parked) into the sequencer, the
        access-pulse flop and the output latches
      - ``wake`` (starts with VDDL collapsed); ``seq`` reset test
-     - see README, Results (CI-final wake, seq)
+     - retention_data 0 bits at every corner, Q 0 before the first read (CI-424e059 wake); seq_reset 0 (CI-424e059 seq)
    * - Case 2
      - Wordline parks released with the drivers unpowered
      - high
@@ -191,7 +191,7 @@ netlists; **column**, `signoff run signoff/column.toml`.
      - high
      - Benches start from the DC-solved retention state; rails printed at PD against DC
      - ``retention`` 2% check; ``wake`` prints ``vvss_pd_mv`` against ``vvss_dc_mv``
-     - see README, Results (CI-final wake)
+     - vvss_pd_mv against vvss_dc_mv: 532.3 against 532.3 mV at slow, 726.4 against 726.5 mV at fast (CI-424e059 wake)
    * - Case 4
      - PD withdrawn during entry could hang the macro
      - high
@@ -200,7 +200,7 @@ netlists; **column**, `signoff run signoff/column.toml`.
        (``make pd-short``, not in CI; runs/pd_short.csv): the whole macro from awake, PD
        withdrawn after E0, E1, E2 and two Park edges, at slow and fast, then RDY and the 16
        words read
-     - seq_bench 0 (CI-final); sim pd_short, extracted column (commits d63d291 and, fast E1,
+     - seq_bench 0 (CI-424e059); sim pd_short, extracted column (commits d63d291 and, fast E1,
        76294b8), 8 runs: 0 bits
        wrong, RDY back in every run (N = 3 then). Again with N = 2 (commit 0fe5ebf, 8 runs): 0
        bits wrong, RDY back in every run; after E0 and E1 RDY at edge w + 2 (w the first edge
@@ -213,7 +213,7 @@ netlists; **column**, `signoff run signoff/column.toml`.
      - Issue 6: bitlines float near the collapsed VDDL in retention (see R14); write-driver
        sources on VVSS
      - ``retention`` header branch and ``bl_mv``
-     - see README, Results (CI-final retention)
+     - header branch 22.3 nA; bitline 129.5 mV in retention at fast, VDDL 3.9 mV (CI-424e059 retention)
    * - R17
      - Wake-up met only at the bench's PD phase: PD acts on the keeper at once, whatever CLK
        does, so the wake reset lands at any phase, and a reset just after an edge costs
@@ -228,7 +228,11 @@ netlists; **column**, `signoff run signoff/column.toml`.
        CI; runs/wake_phase.csv) runs the bench with the reset just after and just before an
        edge at slow and fast; ``seq`` with its planted wake-count fault; ``make wake-ramp`` and
        ``make pd-short`` again with N = 2
-     - WAKE_FIGURES
+     - wake_up at any PD phase 39.42 / 44.09 / 39.05 / 39.85 / 42.95 ns at typ / slow / fast /
+       sf_cold / fs_hot, 0 bits lost (CI-424e059 wake); runs at chosen phases within their
+       bench's figure, e.g. slow with the reset 0.34 ns before an edge that did not count 43.58
+       ns (runs/wake_phase.csv); seq_bench 0 and the planted wake-count fault caught
+       (CI-424e059)
    * - R18
      - The split would be cut before the periphery that sets it is drawn; the spread of WL to
        SAE over the shared control, decoder and replica is measured nowhere

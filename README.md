@@ -30,95 +30,113 @@ sampling on the transistor column (highsigma/).
 
 ## Results
 
-Every figure below is from **CI-fac7b0d**: `.ci/run` on a clean clone of commit fac7b0d with an
-empty HOME, 8 cores, nothing else running, 2026-12-25 10:40 to 11:26, exit 0. Both
+Every figure below is from **CI-424e059**: `.ci/run` on a clean clone of commit 424e059 with an
+empty HOME, 8 cores, nothing else running, 2026-12-25 15:13 to 16:00, exit 0. Both
 configurations ended **SIGNOFF PASS**: signoff/column.toml (DRC, LVS, extraction, the drawn
 column's read at five corners, its layout fault) and signoff/jarrow.toml (spec 16 of 16 rows
 met, faults 3 of 3 caught). Only a run whose last line is SIGNOFF PASS is signed off. The
 stretch rows read_fail_prob and is_matches_mc are not measured in CI (design review R16): their
-records are below, and the project's own open items are on signoff/pending (CI's budget and the
-two stretch records). The commit after fac7b0d changes only docs (this README, the
-datasheet, the review table), the ci-budget row's wording on signoff/pending and two comments.
-CI-804a8a0, the run before on the same circuits and benches, gave every figure the same, digit
-for digit; the plots were drawn from its run folders. Source per row: **extracted** means the
-bench simulated the drawn column's extraction (its bitlines, wordline wires and devices) with
-the other blocks as schematics, which signoff's table words as "met on the schematic" because
-not every block is drawn; **schematic** means no drawn block is in the bench; **model** is the
-real-number SystemVerilog model.
+records are below, and the project's own open items are on signoff/pending (CI's core-minutes,
+the two stretch records, and design review R18, not built yet). The commits after 424e059 change
+docs (this README, the datasheet, the review table), .ci/run's install line (it now also installs
+`patch` where missing) and .gitignore (a test's generated copy is no longer committed). Source per
+row: **extracted** means the bench simulated the drawn column's extraction (its bitlines,
+wordline wires and devices) with the other blocks as schematics, which signoff's table words as
+"met on the schematic" because not every block is drawn; **schematic** means no drawn block is
+in the bench; **model** is the real-number SystemVerilog model.
 
 | Row (limit) | typ | slow | fast | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|
 | function_typ / function: bits read wrong (0) | 0 | 0 | 0 | 0 | 0 | extracted, macro |
-| access_time, ns (at most 4) | 1.937 | 3.581 | 1.317 | 2.541 | 2.662 | extracted, macro |
-| bitline_split at SAE, far column, mV (at least 100) | 402.3 | 381.0 | 352.1 | 333.1 | 375.6 | extracted, macro |
-| read_current, uA (at most 250, typ) | 242.3 | | | | | extracted, macro |
+| access_time, ns (at most 4) | 1.931 | 3.568 | 1.314 | 2.532 | 2.650 | extracted, macro |
+| bitline_split at SAE, far column, mV (at least 100) | 401.1 | 379.9 | 349.0 | 329.5 | 374.3 | extracted, macro |
+| read_current, uA (at most 250, typ) | 241.0 | | | | | extracted, macro |
 | sa_offset_sigma, mV, 50 samples (at most 15) | 10.30 | 10.11 | 13.21 | 8.94 | 11.24 | schematic, sa_offset |
 | retention_hold_snm, worst of 30 samples, mV (at least 60) | 291.6 | 185.2 | 195.9 | 190.9 | 143.4 | extracted (VVSS from the whole array's retention point), hold_snm |
-| wake_up, ns (at most 50) | 45.77 | 46.97 | 45.22 | 46.30 | 46.31 | extracted, wake |
+| wake_up, any PD phase, ns (at most 50) | 39.42 | 44.09 | 39.05 | 39.85 | 42.95 | extracted, wake (worst phase: rst + 1.0 ns + 3 T + first access, from each run) |
 | retention_data, bits (0) | 0 | 0 | 0 | 0 | 0 | extracted, wake |
-| retention_current, nA (at most 150, fast) | | | 131.8 | | | extracted, retention |
-| model_access, % (at most 10) | 0.685 | 3.851 | 0.312 | 0.188 | 2.874 | model against the whole macro's short read (extracted), model bench |
-| (model bench) model access, ns | 1.915 | 3.333 | 1.294 | 2.494 | 2.520 | model |
-| (model bench) short-read access, ns | 1.902 | 3.467 | 1.298 | 2.489 | 2.595 | extracted |
+| retention_current, nA (at most 150, fast) | | | 129.5 | | | extracted, retention |
+| model_access, % (at most 10) | 0.989 | 3.578 | 0.111 | 0.460 | 2.636 | model against the whole macro's short read (extracted), model bench |
+| (model bench) model access, ns | 1.915 | 3.331 | 1.295 | 2.494 | 2.519 | model |
+| (model bench) short-read access, ns | 1.896 | 3.454 | 1.296 | 2.482 | 2.587 | extracted |
 | seq_bench, seq_reset (0) | 0, 0 | | | | | Icarus: RTL, netlist, and around the model (seq) |
-| seq_route, seq_slack_slow, seq_slack_fast | 0, 0.352 ns, 0.104 ns | | | | | stock flow (seq_flow) |
+| seq_route, seq_slack_slow, seq_slack_fast | 0, 0.293 ns, 0.083 ns | | | | | stock flow (seq_flow) |
 | column: bitline_split, extracted column alone, 0.4 ns WL to SAE, mV (at least 100) | 1089 | 555.4 | 1236 | 797.0 | 822.1 | extracted, column_read (column.toml: DRC 0, LVS match) |
 | read_fail_prob (stretch, at most 1e-6, slow) | | not converged | | | | make yield, runs/yield.csv (below) |
 | is_matches_mc (stretch, 1) | | 1 (attempt 4, cv 0.03); 0 (attempt 3, cv 0.1) | | | | make yield-mc, runs/yield_mc.json and its history (below) |
+
+Wake-up is taken at its worst PD phase (design review R17): the keeper acts on PD at once,
+whatever CLK does, and the sequencer counts N = 2 edges from the first edge after the wake
+reset; the wake bench prints rst + 1.0 ns (a bound on the flip-flops' recovery window) + 3 T +
+the first access from each run (reset 6.61 / 10.09 / 6.80 / 6.52 / 9.60 ns after PD at typ /
+slow / fast / sf_cold / fs_hot; first access 1.81 / 3.01 / 1.25 / 2.34 / 2.35 ns), beside its own
+phase's figure (35.77 to 36.98 ns). Runs at chosen phases are in runs/wake_phase.csv (make
+wake-phase: at slow, a reset 0.34 ns before an edge that then did not count, 43.58 ns; the
+datasheet has the rest).
 
 The solver's share of these figures: on the short read at slow the project's settings (gear,
 reltol 1e-4, trtol 15) give an access time 1.3% longer than reltol 1e-5 and trtol 7 (design
 notes, note 67), so the transistor access times lean pessimistic by about that much.
 
-Planted faults (CI-fac7b0d: 3 of 3 caught in jarrow.toml, 1 of 1 in column.toml): the
+Planted faults (CI-424e059: 3 of 3 caught in jarrow.toml, 1 of 1 in column.toml): the
 retention clamp's length (rail_clamp_length_slip) and the header at minimum length
-(header_min_length, which also moves the model: at slow its access 3.332 to 2.937 ns) caught
-by retention_current; the sequencer's wake count off by one (seq_wake_count_off_by_one)
-caught by seq_bench; a dropped via in the drawn column (wd_blb_via_dropped) caught by
-column.toml's LVS.
+(header_min_length, which also moves the model: at slow its access 3.332 to 2.937 ns in
+CI-636fd62's bench, before this issue) caught by retention_current; the sequencer's wake count
+off by one (seq_wake_count_off_by_one; at N = 2 it makes RDY one edge late) caught by seq_bench;
+a dropped via in the drawn column (wd_blb_via_dropped) caught by column.toml's LVS.
 
-Retention split at fast (CI-fac7b0d, retention bench, each branch on its own source): 131.8 nA
-in all: array 94.5 nA, keeper 15.0 nA, header (logic domain) 22.3 nA; out of VVSS through the
-footer 56.7 nA and the clamp 32.0 nA; VVSS 726.5 mV, VDDL 3.8 mV; shunts 0.0007% of the clamp's
-current. VVSS at the array's retention point per corner (hold_snm): typ 465, slow 531, fast
-733, sf_cold 420, fs_hot 616 mV. At sf_cold the retention bench with 1e13 ohm shunts gave VVSS
-463.8 mV (crossings table, -40 C, slow).
+Retention split at fast (CI-424e059, retention bench, each branch on its own source): 129.5 nA
+in all: array 94.5 nA, keeper 12.7 nA (15.0 before the reset path lost four gates), header
+(logic domain) 22.3 nA; out of VVSS through the footer 56.7 nA and the clamp 32.0 nA; VVSS
+726.5 mV, VDDL 3.9 mV; shunts 0.0007% of the clamp's current. VVSS at the array's retention
+point per corner (hold_snm): typ 465, slow 531, fast 733, sf_cold 420, fs_hot 616 mV.
 
-CI's time (CI-fac7b0d): 45.3 minutes wall and 335.5 core-minutes (bash `times`: 334.1 user,
-1.5 system), over the budget of 40 minutes and 200 core-minutes (signoff/pending, ci-budget).
-By bench, from the run folders' file times: macro 5 runs, 207.0 core-minutes, the longest 43.8
-min (it sets the wall time); wake 5 runs, 43.0, the longest 9.5 min; hold_snm 150 runs, 34.5;
-model 5 runs, 28.6, the longest 6.0 min (54.8 and 22.7 min in CI-636fd62, before KLU in its
-decks: design notes, note 67); sa_offset 250 runs, 21.6; seq_flow 0.8; retention 0.6; seq 2 s;
-the faults check 43 s; column.toml 3 minutes beside them. Earlier runs: CI-804a8a0 47.4
-minutes and 350 core-minutes; CI-636fd62 63.8 and 373; CI-ae9894c 49.7 and 315 without the
-model bench.
+CI's time (CI-424e059): 47.7 minutes wall (2859 s) and 359.1 core-minutes (bash `times`:
+357.7 user, 1.4 system), within 60 minutes on 8 cores and over the 200 core-minutes once asked
+for (out of reach: signoff/pending, ci-budget). By bench, from the run folders' file times:
+macro 5 runs, 215.2 core-minutes, the longest 45.4 min (it sets the wall time); wake 5 runs,
+47.4, the longest 10.5 min; hold_snm 150 runs, 39.8; model 5 runs, 28.7, the longest 6.2 min;
+sa_offset 250 runs, 24.7; retention 0.9; seq_flow 0.7; seq under a minute; the faults check
+54 s; column.toml 3 minutes beside them. Earlier runs: CI-fac7b0d 45.3 minutes and 335.5
+core-minutes; CI-804a8a0 47.4 and 350; CI-636fd62 63.8 and 373.
 
 Records made outside CI (make targets, each naming its commit):
+- runs/wake_phase.csv (make wake-phase): the wake bench with PD placed so that the reset lands
+  just before or after a CLK edge at slow, fast, sf_cold and fs_hot; since the SAE fix every
+  run's own-phase figure lies within rst + 1.0 ns + 3 T + first access from the same run (the
+  recovery bound of note 73; rows recorded before the bound carry the figure without it, and
+  the first four rows show the SAE fault of note 72).
+- runs/read_stability.csv (make read-stability, 50 mismatch samples at fast and at fs_hot): 0
+  flips in 200 reads at each; static read SNM worst 0 mV at fast (1 sample of 50; mean 28.3,
+  sigma 13.0 mV), 37.7 mV at fs_hot (design notes, note 74).
+- runs/yield.csv (make yield): at fast, 1.32 V, the design's timing, with the evaluator's flip
+  check and footer: no failure in 3000 simulations, 95% upper bound 1.53e-3, not converged; at
+  slow, 1.08 V (commit 76294b8, before the flip check): 1.0e-146 estimated, not converged
+  (datasheet; signoff/pending, bench-yield).
 - runs/yield_mc.json (make yield-mc, fourth attempt, commit 5b18015; schematic column, slow,
-  1.08 V, WL-to-SAE relaxed to -0.045 ns by plain Monte Carlo pilots): importance sampling
-  8.685e-3 (converged at cv 0.03, 8,231 simulations) inside the plain Monte Carlo's 95%
-  interval (166 of 20,000 = 8.30e-3, 7.09e-3 to 9.66e-3): is_in_mc_interval = 1 (design notes,
-  note 69; doc/is_vs_mc.png). The third attempt, at the estimator's default cv 0.1, gave
-  9.674e-3, just outside (0), and stays a listed miss; it and the first two (no limit found)
-  are in runs/yield_mc_history.jsonl (notes 64, 66).
-- runs/yield.csv (importance sampling at slow, 1.08 V, at the design's timing from the short
-  read with the extracted column): see the datasheet and signoff/pending (bench-yield).
-- runs/crossings.csv (each block's shortest bench at seven crossings of the ranges; at
-  ss_cold the wake rows from the wake bench with 1e13 ohm shunts and the sparse solver:
-  47.02 ns, 0 bits lost; design notes, note 68); runs/pd_short.csv (PD withdrawn at each entry edge, slow and
-  fast, 0 bits lost); runs/wake_ramp.csv (slower VDDL ramps and both power-up states; design
-  notes, 59); runs/write_margin.csv (sf_cold, 30 mismatch samples: the write delay at least
-  3.23 times the cell's flip time).
+  1.08 V, WL-to-SAE relaxed to -0.045 ns by plain Monte Carlo pilots; the evaluator before its
+  flip check): importance sampling 8.685e-3 (converged at cv 0.03, 8,231 simulations) inside the
+  plain Monte Carlo's 95% interval (166 of 20,000 = 8.30e-3, 7.09e-3 to 9.66e-3):
+  is_in_mc_interval = 1 (design notes, note 69; doc/is_vs_mc.png). The third attempt, at the
+  estimator's default cv 0.1, gave 9.674e-3, just outside (0), and stays a listed miss; it and
+  the first two (no limit found) are in runs/yield_mc_history.jsonl (notes 64, 66).
+- runs/pd_short.csv (PD withdrawn at each entry edge, slow and fast: with N = 2, 8 runs, 0 bits
+  lost, commit 0fe5ebf; design notes, note 79); runs/wake_ramp.csv (slower VDDL ramps and both
+  power-up states: with N = 2 every run 0 bits lost; VDDL at the earliest RDY 92.6% with twice
+  the decap, 86.8% with four times, so the decap rule is now 2 times at slow: note 78);
+  runs/crossings.csv (each block's shortest bench at seven crossings of the ranges; its wake rows
+  again with N = 2, commit 424e059: any PD phase 41.58 ns at ss, 1.08 V, -40 C with the sparse
+  solver and 41.66 ns at ff, 1.08 V, 125 C, 0 bits lost: design notes, notes 68 and 80); runs/write_margin.csv (sf_cold, 30 mismatch samples:
+  the write delay at least 3.23 times the cell's flip time).
 
-Datasheet: doc/datasheet.md (pins, timing diagrams, modes, every row with its margin and
-source, the model, the estimator against Monte Carlo). Plots, made by
+Datasheet: doc/datasheet.md (pins, timing diagrams, modes, wake-up for any PD phase, every row
+with its margin and source, read stability, the model, the estimator). Plots, made by
 scripts/plot_datasheet.py from CI-804a8a0's run folders unless named: doc/access_corners.png
 (access over the corners, the model beside the transistors), doc/read_slow.png (one read at
 slow, the model bench's short read; from `signoff sim` of the model bench at slow, commit
-d0c0ab5), doc/hold_butterfly.png, doc/retention_split.png,
-doc/sa_offset_hist.png, doc/is_vs_mc.png (runs/yield_mc.json); doc/column_layout.png
-(`make layout-png`); doc/read_short_slow.png (scripts/read_short.py --plot, commit b5a2cf4).
+d0c0ab5), doc/hold_butterfly.png, doc/retention_split.png, doc/sa_offset_hist.png,
+doc/is_vs_mc.png (runs/yield_mc.json); doc/column_layout.png (`make layout-png`);
+doc/read_short_slow.png (scripts/read_short.py --plot, commit b5a2cf4).
 
 ## Sign-off
 

@@ -71,3 +71,6 @@ read-stability` (the column's reads in mismatch at fast and fs_hot, 50 samples e
 core-minutes in its first run; runs/read_stability.csv), and `make yield VDD=1.32 CORNER=fast`
 (3 workers, 3000 simulations: 790 s of wall time for the estimator, about 30 core-minutes
 estimated from 0.53 s a read; runs/yield.csv).
+Measured with this issue's circuits and benches: CI-424e059 took 47.7 minutes and 359.1
+core-minutes; by run-folder times macro 215.2 (the longest 45.4 minutes), wake 47.4, hold_snm
+39.8, model 28.7, sa_offset 24.7 core-minutes (README).

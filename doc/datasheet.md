@@ -6,14 +6,14 @@ for an automotive microcontroller's always-on domain: one read or write per CLK 
 data-retaining power-down mode with a defined wake-up. One supply, VDD; VSS is also the
 substrate.
 
-Sources of the figures. **CI-804a8a0** is `.ci/run` on a clean clone of commit 804a8a0
+Sources of the figures. **CI-424e059** is `.ci/run` on a clean clone of commit 424e059
 (2026-12-25, exit 0, both configurations SIGNOFF PASS): `signoff run` of the whole
 configuration, whose benches simulate the drawn column's extraction inside the macro and every
 other block as its schematic ("extracted" in the tables: the column is the only drawn block).
-CI-fac7b0d, the run of the submitted code (commit fac7b0d, exit 0, both SIGNOFF PASS), gave every figure the same, digit for digit. Every figure of CI-804a8a0 but the model's at slow is the same, digit for digit, as in the
-earlier runs CI-636fd62, CI-ae9894c and CI-05f71aa, whose circuits and benches were the same;
-the model bench's decks use KLU since 84a34bb, which moved the model's access at slow by 0.8 ps
-(3.3323 to 3.3331 ns) and its error from 3.874 to 3.851%. The project's solver settings make
+Against the run before it (CI-fac7b0d) the circuits changed in the sequencer (N = 2), the
+keeper's reset path, SAE's gate and the replica cell's pull-up length (design notes, notes 70
+to 73), which moved the read figures by under 1% and the retention current by 2.3 nA.
+The project's solver settings make
 the transistor access times about 1.3% longer than tight settings (short read at slow, design
 notes, note 67). The model bench's figures are named model (the real-number
 SystemVerilog model in Icarus), block (transistor runs of single blocks) or transistors (the
@@ -53,7 +53,7 @@ their own. Each Q is loaded in the benches by a kit inverter and 5 fF of wire.
 
 ## Timing diagrams
 
-Read (edge k takes A; Q valid t_access later, at most 3.58 ns at slow):
+Read (edge k takes A; Q valid t_access later, at most 3.57 ns at slow):
 
 ```
 CLK  ____/~~~~~~~~~\_________/~~~~~~~~~\____
@@ -71,14 +71,17 @@ runs/write_margin.csv), and Q keeps the last read value.
 Power-down entry and wake-up (N = 2):
 
 ```
-CLK   _/~\_/~\_/~\_/~\____ (may stop) ____/~\_/~\_/~\_/~\_/~\_
-PD    __/~~~~~~~~~~~~~~~~~~ ... ~~~~~~\__________________________
-          E0  E1  E2                   (PD = 0: keeper clears, header and footer on)
-RDY   ~~~\_____________________ ... ____________________/~~~~~~~  after the wake count
-ISO   _______/~~~~~~~~~~~~~~~~~ ... ~~~~~~~~~~~~~~~~~~\__________
-VDDL  ~~~~~~~~~~~\___(collapses)... __/~~~~~~~~~~~~~~~~~~~~~~~~~
-Q     =data==X 0 (isolated) ======= ... ========== 0 ==X first read
+CLK    _/~\_/~\_/~\_/~\____ (may stop) ____/~\_/~\_/~\_/~\_/~\_/~\_
+PD     __/~~~~~~~~~~~~~~~~~~ ... ~~~\______________________________
+           E0  E1  E2                  (PD = 0: keeper clears at once, header and footer on)
+RSTN*  ~~~~~~~~~~~~\_______ ... ___________/~~~~~~~~~~~~~~~~~~~~~~~  wake reset, rst after PD
+                                              W1  W2  A             (W1, W2: wake count; A: first access)
+ISO    _______/~~~~~~~~~~~~~~ ... ~~~~~~~~~~~~~~\__________________  falls at W1
+RDY    ~~~\__________________ ... __________________/~~~~~~~~~~~~~~  rises at W2
+VDDL   ~~~~~~~~~~~\___(collapses)... __/~~~~~~~~~~~~~~~~~~~~~~~~~~
+Q      =data==X 0 (isolated) ======= ... ============ 0 ===X first read (edge A)
 ```
+(* internal: the keeper's wake reset to the sequencer, the control and the output latches.)
 
 Wake-up. PD acts on the keeper at once, whatever CLK does: its fall turns the header and the
 footer on, and the keeper releases the wake reset rst after it (6.5 to 10.1 ns over the
@@ -106,53 +109,62 @@ synchronised power controller): a glitch low on PD starts a wake-up, and a PD wi
 the entry is handled (runs/pd_short.csv). Q stays 0 until the first read after wake-up. The
 design target of 40 ns is missed at slow and fs_hot (margin table below).
 
-## Every row of the specification at every corner (CI-804a8a0 unless named)
+## Every row of the specification at every corner (CI-424e059 unless named)
 
 Corners (locked): typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V, 125 C, resistors and capacitors
 wcs), fast (ff, 1.32 V, 125 C, bcs), sf_cold (sf, 1.08 V, -40 C), fs_hot (fs, 1.08 V, 125 C).
+Margin: the worst corner's distance to the limit, and that as a share of the limit (the margin
+step's aim is 20%).
 
 | Row (limit) | typ | slow | fast | sf_cold | fs_hot | Worst margin | Source |
 |---|---|---|---|---|---|---|---|
 | function_typ, function: bits wrong (0) | 0 | 0 | 0 | 0 | 0 | met | extracted, macro bench |
-| access_time, ns (at most 4) | 1.937 | 3.581 | 1.317 | 2.541 | 2.662 | 0.419 ns (slow) | extracted, macro bench |
-| bitline_split at SAE, mV (at least 100) | 402.3 | 381.0 | 352.1 | 333.1 | 375.6 | 233 mV (sf_cold) | extracted, macro bench |
-| sa_offset_sigma, mV, 50 samples (at most 15) | 10.30 | 10.11 | 13.21 | 8.94 | 11.24 | 1.79 mV (fast) | schematic, sa_offset bench |
+| access_time, ns (at most 4) | 1.931 | 3.568 | 1.314 | 2.532 | 2.650 | 0.432 ns, 10.8% (slow) | extracted, macro bench |
+| bitline_split at SAE, mV (at least 100) | 401.1 | 379.9 | 349.0 | 329.5 | 374.3 | 229.5 mV (sf_cold) | extracted, macro bench |
+| sa_offset_sigma, mV, 50 samples (at most 15) | 10.30 | 10.11 | 13.21 | 8.94 | 11.24 | 1.79 mV, 11.9% (fast) | schematic, sa_offset bench |
 | retention_hold_snm, worst of 30 samples, mV (at least 60) | 291.6 | 185.2 | 195.9 | 190.9 | 143.4 | 83.4 mV (fs_hot) | extracted, hold_snm bench |
-| wake_up, ns (at most 50) | 45.77 | 46.97 | 45.22 | 46.30 | 46.31 | 3.03 ns (slow) | extracted, wake bench |
+| wake_up, any PD phase, ns (at most 50) | 39.42 | 44.09 | 39.05 | 39.85 | 42.95 | 5.91 ns, 11.8% (slow) | extracted, wake bench (worst phase from each run) |
 | retention_data, bits lost (0) | 0 | 0 | 0 | 0 | 0 | met | extracted, wake bench |
-| read_current, uA at 100 MHz (at most 250; typ) | 242.3 | | | | | 7.7 uA | extracted, macro bench |
-| retention_current, nA (at most 150; fast) | | | 131.8 | | | 18.2 nA | extracted, retention bench |
-| model_access, % (at most 10) | 0.685 | 3.851 | 0.312 | 0.188 | 2.874 | 6.1 % (slow) | model bench: model against the transistors' short read (extracted) |
+| read_current, uA at 100 MHz (at most 250; typ) | 241.0 | | | | | 9.0 uA, 3.6% | extracted, macro bench |
+| retention_current, nA (at most 150; fast) | | | 129.5 | | | 20.5 nA, 13.7% | extracted, retention bench |
+| model_access, % (at most 10) | 0.989 | 3.578 | 0.111 | 0.460 | 2.636 | 6.4 % (slow) | model bench: model against the transistors' short read (extracted) |
 | seq_bench, seq_reset (0) | 0, 0 | | | | | met | Icarus: RTL, netlist, and around the model |
-| seq_route (0); seq_slack_slow, seq_slack_fast (at least 0 ns) | 0; 0.352; 0.104 | | | | | 0.104 ns | the stock OpenROAD flow |
+| seq_route (0); seq_slack_slow, seq_slack_fast (at least 0 ns) | 0; 0.293; 0.083 | | | | | 0.083 ns | the stock OpenROAD flow |
 | read_fail_prob, stretch (at most 1e-6, slow) | | not converged | | | | | runs/yield.csv |
 | is_matches_mc, stretch (1) | | 1 (attempt 4, cv 0.03: 8.685e-3 in 7.09e-3 to 9.66e-3); 0 (attempt 3, cv 0.1: 9.674e-3) | | | | met in attempt 4 | schematic column, runs/yield_mc.json and its history |
 
-Unmet or open: read_fail_prob has no figure (the importance-sampling run at the design's timing
-did not converge: pfail 1.0e-146 estimated with cv 0.245 at its 3000-simulation limit, commit
-76294b8); is_matches_mc is 1 in make yield-mc's fourth attempt and was 0 in its third
-(below). The CI run itself is over its
-budget of 40 minutes and 200 core-minutes (README; signoff/pending).
+Design targets of the margin step not met yet (architecture, "After the specification"): access
+at most 3.2 ns at slow (3.568), read current at most 200 uA (241.0), SA offset sigma at most
+12 mV at every corner (13.21 at fast), retention at most 120 nA (129.5), wake-up at most 40 ns
+at every PD phase (44.09 at slow, 42.95 at fs_hot: the VDDL ramp through the header, design
+notes, note 71), split 150 to 250 mV (329.5 to 401.1). They are the margin issue's; none is a
+limit of the specification.
+
+Unmet or open: read_fail_prob has no figure (neither importance-sampling record at the design's
+timing converged: below); is_matches_mc is 1 in make yield-mc's fourth attempt and was 0 in its
+third, both with the evaluator before its flip check. The CI run itself is within 60 minutes on
+8 cores but over the 200 core-minutes once asked for (README; signoff/pending).
 
 Outside the locked corners (runs/crossings.csv, make crossings, each block's shortest bench):
 read access 3.34 ns at slow and -40 C; read current 276.1 uA at ff, 1.32 V, -40 C and 285.5 uA
 at ff with the wcs resistors and capacitors (the read-current row is specified at typ only);
-retention 127.6 nA at ff, 1.08 V, 125 C. At ss, 1.08 V, -40 C (ss_cold): wake-up 47.02 ns and
-0 bits lost, from the wake bench with 1e13 ohm shunts and the sparse solver (the committed
-deck, with 1e15 ohm shunts and KLU, stops on a too-small time step there; design notes, note
-68), retention 1.38 nA with 1e13 ohm shunts, hold SNM 171.0 mV (nominal), SA offset sigma
+retention 127.6 nA at ff, 1.08 V, 125 C; wake-up at any PD phase 41.66 ns and 0 bits lost at
+ff, 1.08 V, 125 C (commit 424e059). At ss, 1.08 V, -40 C (ss_cold): wake-up at any PD phase
+41.58 ns and 0 bits lost (commit 424e059), from the wake bench with 1e13 ohm shunts and the
+sparse solver (the committed deck, with 1e15 ohm shunts and KLU, stops on a too-small time step
+there; design notes, notes 68 and 80), retention 1.38 nA with 1e13 ohm shunts, hold SNM 171.0 mV (nominal), SA offset sigma
 8.74 mV (20 samples, schematic); the others with the extracted column, other blocks schematic.
 
-## Retention current by branch (fast, 1.32 V, 125 C; CI-804a8a0, retention bench)
+## Retention current by branch (fast, 1.32 V, 125 C; CI-424e059, retention bench)
 
 | Branch | nA |
 |---|---|
 | array (bitcells, the clamp's well) | 94.5 |
-| keeper (always on) | 15.0 |
+| keeper (always on; 15.0 before its reset path lost four gates) | 12.7 |
 | logic domain through the header (off) | 22.3 |
-| total | 131.8 |
+| total | 129.5 |
 
-VVSS 726.5 mV, VDDL 3.8 mV at fast. VVSS at the array's retention point (hold_snm bench): typ
+VVSS 726.5 mV, VDDL 3.9 mV at fast. VVSS at the array's retention point (hold_snm bench): typ
 465, slow 531, fast 733, sf_cold 420, fs_hot 616 mV.
 
 ## The model
@@ -163,26 +175,27 @@ split = g (t_WL-SAE - t0). Its parameters come, at each corner, from transistor 
 blocks (model/char_*.sp: the column loads, the control with decoder and replica, the 16 columns
 on the decoder and the rail's footer, the header under the domain's read current), and the
 model bench compares the model's access with the whole macro's short read in the same command.
-Model bench in CI-804a8a0 (each corner: block runs, fits, the model in Icarus, the whole
+Model bench in CI-424e059 (each corner: block runs, fits, the model in Icarus, the whole
 macro's short read):
 
-| Corner | model access, ns | transistors (short read), ns | error, % | model split, mV | transistors' split, mV | VDDL before / after SAE, V |
+| Corner | model access, ns | transistors (short read), ns | error, % | model split, mV | transistors' split, mV | VDDL before / after SAE, V (block runs) |
 |---|---|---|---|---|---|---|
-| typ | 1.915 | 1.902 | 0.685 | 422 | 404 | 1.146 / 1.006 |
-| slow | 3.333 | 3.467 | 3.851 | 379 | 384 | 1.011 / 0.899 |
-| fast | 1.294 | 1.298 | 0.312 | 408 | 353 | 1.254 / 1.087 |
-| sf_cold | 2.494 | 2.489 | 0.188 | 348 | 333 | 1.034 / 0.926 |
-| fs_hot | 2.520 | 2.595 | 2.874 | 384 | 377 | 1.016 / 0.895 |
+| typ | 1.915 | 1.896 | 0.989 | 420 | 401 | 1.146 / 1.006 |
+| slow | 3.331 | 3.454 | 3.578 | 378 | 381 | 1.011 / 0.899 |
+| fast | 1.295 | 1.296 | 0.111 | 406 | 348 | 1.254 / 1.086 |
+| sf_cold | 2.494 | 2.482 | 0.460 | 346 | 334 | 1.034 / 0.926 |
+| fs_hot | 2.519 | 2.587 | 2.636 | 382 | 375 | 1.016 / 0.895 |
 
 The model's access is within 4% of the transistors at every corner, and its split at SAE
 within 16%: the split is a straight line in time fitted to the far column's reads, and the
 access time depends on it only through the sense amplifier's weak log law (tau 2 to 20 ps), so
 the model is a timing view, not a split estimator (the yield evaluator is that). The macro
-bench's access (3.581 ns at slow) is longer than the short read's (3.467 ns): it reads 80
+bench's access (3.568 ns at slow) is longer than the short read's (3.454 ns): it reads 80
 accesses and takes the worst.
 
-The planted header fault (tests/faults/header_min_length.patch) moves the model at slow from
-3.332 to 2.937 ns (VDDL during reads 1.011 to 1.051 V before SAE, 0.899 to 0.989 V after).
+The planted header fault (tests/faults/header_min_length.patch) moved the model at slow from
+3.332 to 2.937 ns (VDDL during reads 1.011 to 1.051 V before SAE, 0.899 to 0.989 V after; the
+model bench with the patch before this issue's changes, CI-636fd62's session).
 
 ## Read stability
 

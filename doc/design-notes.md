@@ -500,8 +500,8 @@ that signoff wrote, said so where they are.
     now issues reads at every edge, counts bits from the first read taken, and prints the worst
     phase's figure t_wake_ns = rst + (N + 1) T + first access from its own run beside its own
     phase's t_wake_phase_ns. With N = 2 and the old keeper (signoff sim wake, working tree of
-    921d37e with N = 2): worst phase 43.78 ns at slow (reset 10.77 ns after PD), 38.94 ns at
-    fast.
+    921d37e with N = 2; the formula before note 73's recovery bound): worst phase 43.78 ns at
+    slow (reset 10.77 ns after PD), 38.94 ns at fast.
 71. **The reset path, and the 40 ns design target.** A hand run of the wake deck's first 40 ns at
     slow (the deck signoff wrote, with the keeper's nodes saved) split the reset: PD to SLEEP
     1.45 ns; VDDL 50% 4.9 ns after PD, 60% 6.3 ns, then slow while the 2 pF NMOS decap's channel
@@ -562,3 +562,8 @@ that signoff wrote, said so where they are.
     w + 2 (PD's withdrawal to RDY 24.6 ns at slow, 24.2 ns at fast), after E2 and in Park at
     w + 1 with the keeper's reset released 2.3 ns (slow) and 3.1 ns (fast) before w (14.6 and
     14.2 ns).
+80. **The crossings' wake rows again with N = 2** (scripts/crossings.py --only
+    ss_cold:wake_rshunt13_sparse --only ff_lowv_hot:wake, commit 424e059, runs/crossings.csv):
+    at ss, 1.08 V, -40 C (the sparse-solver variant of note 68) any PD phase 41.58 ns, reset
+    7.52 ns after PD, 0 bits lost, 17.8 minutes of one core; at ff, 1.08 V, 125 C 41.66 ns,
+    reset 8.86 ns, 0 bits lost. Both within 50 ns.

@@ -54,7 +54,7 @@ def clk_edge(d, k, half):
     return t
 
 
-def read_wake(d, t_pd, half, seq=None):
+def read_wake(d, half, seq=None):
     """The reads after wake-up: the first taken one (RDY 1 just before its edge) and the 16 from
     it. Returns dict(first_edge, t_edge (its CLK pin edge, s), t_done (its word complete on Q,
     s, or None when wrong), errors (bits wrong over the 16 reads)). Also used by
@@ -73,15 +73,14 @@ def read_wake(d, t_pd, half, seq=None):
     errors, first = 0, None
     # Q just before the first taken read (CLK pin edge): the output latches' reset value, 0,
     # unless something set them during the wake (counted in q_early_bits)
-    t_edge0 = clk_edge(d, reads[0][0], half)
-    prev = sum(int(np.interp(t_edge0, t, d[f"v(q{b})"]) > half) << b for b in range(P.BITS))
+    t_edge = clk_edge(d, reads[0][0], half)
+    prev = sum(int(np.interp(t_edge, t, d[f"v(q{b})"]) > half) << b for b in range(P.BITS))
     q_early = bin(prev).count("1")
     for n, (k, _, _, word) in enumerate(reads):
         t_sample = (P.edge_time(k) + P.T_NS - 0.3) * 1e-9
         got = sum(int(np.interp(t_sample, t, d[f"v(q{b})"]) > half) << b for b in range(P.BITS))
         errors += bin(got ^ word).count("1")
         if n == 0:
-            t_edge = clk_edge(d, k, half)
             done = t_edge
             if got != word:
                 done = None
@@ -114,7 +113,7 @@ def main():
         raise SystemExit("wake.dat: the wake reset RSTN_SEQ never rises after PD's fall")
     k_before = int(np.floor((t_rst * 1e9 - P.T_NS / 2) / P.T_NS))
     t_rdy = crossing(t, d["v(rdy)"], half, t_pd, rising=True)
-    r = read_wake(d, t_pd, half)
+    r = read_wake(d, half)
     print(f"pd_ns = {t_pd * 1e9:.3f}")
     print(f"rst_ns = {(t_rst - t_pd) * 1e9:.3f}")
     print(f"rst_phase_ns = {(t_rst - clk_edge(d, k_before, half)) * 1e9:.3f}")

@@ -32,7 +32,6 @@ from wake_post import read_wake  # noqa: E402
 
 FIRST_WAKE_EDGE = 3   # the first edge after the planned wake reset (PD falls at 21 ns)
 RDY_EDGE = FIRST_WAKE_EDGE + P.WAKE_N - 1
-READS = 20            # as scripts/gen_benches.py's RAMP_READS
 
 
 def main():
@@ -72,7 +71,7 @@ def main():
     reads = t >= P.edge_time(RDY_EDGE + 1) * 1e-9
     ra0 = d["v(xdut.xcore.xctl.xra0.net5)"][reads]
     print(f"hold_seen = {int(ra0.max() > half and ra0.min() < half)}")
-    r = read_wake(d, t_pd, half, P.wake_sequence(P.WAKE_READ_FROM, READS))
+    r = read_wake(d, half, P.wake_sequence(P.WAKE_READ_FROM, P.WAKE_RAMP_READS))
     errors = r["errors"]
     print(f"first_edge = {r['first_edge']}")
     print(f"errors = {errors}")

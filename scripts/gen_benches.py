@@ -438,14 +438,13 @@ def powerup_nodes(core="xdut.xcore"):
 
 
 RAMP_HOLD_NS = 34.0   # the power-up states are held until 1 ns before the first wake edge
-RAMP_READS = 20       # edges 4 to 23: a reset up to two edges late still leaves 16 taken reads
 
 
 def wake_ramp():
     """The wake bench with a slower VDDL ramp (kit MOS decap added on VDDL) and the logic domain's
     state elements starting from a chosen power-up state (second review, case 2)."""
     pd_fall = P.WAKE_PD_FALL_NS
-    seq = P.wake_sequence(P.WAKE_READ_FROM, RAMP_READS)
+    seq = P.wake_sequence(P.WAKE_READ_FROM, P.WAKE_RAMP_READS)
     first = seq[0][0]
     t_end = (seq[-1][0] + 1) * P.T_NS + 2
     nodes = powerup_nodes()

@@ -55,6 +55,9 @@ WAKE_PD_FALL_NS = 2 * T_NS + 1.0
 # edge 5 or 6, where PD's fall anywhere from 21 to 30 ns puts it.
 WAKE_READ_FROM = 4
 WAKE_READS = 18
+# The wake_ramp bench's reads (edges 4 to 23): a reset up to two edges late still leaves 16
+# taken reads; its deck (scripts/gen_benches.py) and its post-processing both use this.
+WAKE_RAMP_READS = 20
 
 
 def wake_sequence(first_edge=WAKE_READ_FROM, n=WAKE_READS):

@@ -546,6 +546,40 @@ that signoff wrote, said so where they are.
     within 44.27 and 44.31 ns; fast 0.15 ns after: 37.92 within 39.07 ns; the runs before an
     edge all lie within it too. Each count that slipped delayed RDY by one edge and lost no bit
     (errors 0, Q 0 before the first read in every run since note 72's fix).
+74. **Read stability: no read flipped a cell, but the static read SNM reaches 0 at fast**
+    (make read-stability, runs/read_stability.csv: bench/read_stab.sp, the drawn column's
+    extraction, 50 mismatch samples at each corner, every cell its own draw, four reads a sample:
+    a stored 0 and a stored 1 at the far cell, row 15, and at the near cell, row 0, with the
+    other 12 columns' read current on VVSS and a wordline pulse of 0.99 ns at fast and 0.93 ns at
+    fs_hot at the wordline, against the macro's 0.45 and 0.90 ns from the short read). Flips: 0
+    of 200 reads at fast and at fs_hot. The stored-0 node rose to at most 209 mV at fast and 150
+    mV at fs_hot. Static read SNM (both bitlines and WL held at VDD): fast worst 0 mV (1 sample of
+    50; the next 2.4 mV), mean 28.3, sigma 13.0 mV; fs_hot worst 37.7, mean 66.3, sigma 11.9 mV.
+    So the dynamic read holds because the low bitline falls during the read, as the review found,
+    but the cell statically has lost read stability at fast at about 2.2 sigma: the cell is not
+    mended here (no flip found), and its read disturb stays the estimator's business (notes 75
+    and 76). Not checked: the 15 unread cells of each column.
+75. **The estimator counted only the sense amplifier, on an ideal VVSS** (design notes 61 and 63;
+    review R19). Fix: the column evaluator reads the accessed cell 0.5 ns after the nominal
+    read's WL falls and takes min(SA margin, cell margin) in volts (the cell margin q - qb in the
+    stored sense, near -VDD for a flipped cell), and its VVSS sits behind one column's share of
+    the rail's footer (two stacked 1u NMOS, gate at VDD) with the drawn column's VVSS wire. At
+    fast, nominal, this VVSS rose 53.3 mV peak with VDDL at the macro's 1.155 V, against 50.9 mV
+    in the macro's short read (slow 30.6 against 28.7 mV); against a 0 V VVSS the split at SAE
+    fell from 466 to 435 mV and the cell's low node rose from 145 to 190 mV. Tests: a planted weak
+    cell (a deliberate test bug patched into a copy of the stand-in column) flips and gives a
+    negative margin while the SA reads right; a narrower footer lowers the margin.
+76. **make yield at fast found no failure** (runs/yield.csv, VDD 1.32 V, the design's timing from
+    the short read, 3 workers, 3000 simulations, the evaluator of note 75 uncommitted on
+    921d37e): no failing read, pfail a 95% upper bound of 1.53e-3, not converged. Cause: the
+    search follows the SA margin's slope, whose failure plane lies near 61 sigma (beyond its 40
+    sigma reach), while the cell margin is flat until a flip; hand runs (not recorded) flipped
+    the accessed cell between 24 and 28 sigma along one direction of its four devices, nearer
+    than the SA's failure. Open (signoff/pending, bench-yield): a graded cell margin (the
+    smallest node difference while WL is high) and a flip estimate added to the SA's.
+77. **The evaluator's VDDL is ideal** (open): its wordline reaches 1.32 V at fast and 1.08 V at
+    slow where the macro's, behind the header's droop, reaches 1.155 and 0.954 V, so its SA
+    margin is optimistic and its read disturb pessimistic. On signoff/pending with bench-yield.
 78. **With N = 2, four times VDDL's decap leaves VDDL under 90% at the earliest RDY** (make
     wake-ramp again, runs/wake_ramp.csv, commit 0fe5ebf; VDDL at rst + T, the earliest RDY of
     any PD phase, computed from the runs' waveforms by wake_ramp_post.py's new vddl_rdy_min_pct):

@@ -8,7 +8,7 @@ VDD ?= 1.08
 CORNER ?= slow
 CORNERS := typ slow fast sf_cold fs_hot
 
-.PHONY: all setup benches check-generated typ corners seq model layout layout-png column yield yield-mc write-margin crossings pd-short wake-ramp wake-phase read-stability test ci clean
+.PHONY: all setup benches check-generated ci-ref typ corners seq model layout layout-png column yield yield-mc write-margin crossings pd-short wake-ramp wake-phase read-stability read-short-mc test ci clean
 
 all: typ
 
@@ -112,6 +112,27 @@ build/read_stab/%.done:
 	  runs/read_stability.csv wl_ns=$(or $(WL_NS),deck) --samples $(READ_STAB_N) $(if $(WL_NS),--at wl_ns=$(WL_NS))
 	@touch $@
 
+# The mismatch short read (design review R18): bench/read_short.sp (the whole macro, one write and
+# two reads, the drawn column's extraction) with READ_SHORT_MC_N mismatch samples at slow and at
+# fast, each sample its own draw of every device (control, decoder, replica, columns), SIM_JOBS
+# cores a corner: the spread of WL to SAE over the shared control, decoder and replica, and the
+# split it leaves at the far column. One summary row a corner in runs/read_short_mc.csv. Not in
+# CI: about 5 core-minutes a sample.
+READ_SHORT_MC_CORNERS ?= slow fast
+READ_SHORT_MC_N ?= 30
+READ_SHORT_MC_STATS := --stat t_wl_sae_ns_6:min,mean,sigma --stat t_wl_sae_ns_7:min,mean,sigma \
+  --stat split_mv_6:min,mean,sigma --stat split_mv_7:min,mean,sigma \
+  --stat t_sae_wloff_ns_6:min,max --stat t_sae_wloff_ns_7:min,max \
+  --stat t_access_ns:mean,max --stat errors:sum
+read-short-mc: setup layout
+	@mkdir -p build/read_short_mc && rm -f build/read_short_mc/*.done
+	$(MAKE) --no-print-directory -j$(JOBS) $(foreach c,$(READ_SHORT_MC_CORNERS),build/read_short_mc/$(c).done)
+
+build/read_short_mc/%.done:
+	SIM_JOBS=$(or $(SIM_JOBS),2) RECORD_STATS="$(READ_SHORT_MC_STATS)" sh scripts/sim_record.sh read_short $* \
+	  build/read_short_mc/$* runs/read_short_mc.csv samples=$(READ_SHORT_MC_N) --samples $(READ_SHORT_MC_N)
+	@touch $@
+
 # Case 2: wake-up with slower VDDL ramps and chosen power-up states (bench/wake_ramp.sp): each run
 # CORNER-RAMP-PUP, RAMP the decap on VDDL as a multiple of the header's 2 pF, PUP 0 (all-0) or 1
 # (all-1): runs/wake_ramp.csv. Other runs: make wake-ramp WAKE_RAMP_RUNS="fast-2-0 ...".
@@ -168,11 +189,21 @@ model: setup layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# CI's reference run (design review R27): bench/ref.sp, the macro bench's first 20 ns at typ with
+# fixed solver settings, alone on the machine, before sign-off; scripts/ci_times.py gives CI's
+# cost as a ratio to its time. A run that prints no figure fails.
+ci-ref: setup check-generated layout
+	@mkdir -p build/ci
+	$(SIGNOFF) sim $(CONFIG) ref --corner typ -j 1 --out build/ci/ref > build/ci/ref.log 2>&1 \
+	  || { cat build/ci/ref.log; exit 1; }
+	@grep -q '^ref typ: .*ref_vddl_mv=' build/ci/ref.log || { cat build/ci/ref.log; echo "ci-ref: no figure"; exit 1; }
+	@$(PYTHON) scripts/ci_times.py build/ci/ref | grep '^reference run'
+
 # What .ci/run runs after the README's test command (make test, which it runs first, once): the
-# generated files, the layout, sign-off on each configuration, the pending list.
-# The configurations run side by side (the column's few minutes under the macro's corners), each
-# into its own log, printed whole once both have ended.
-ci: setup check-generated layout
+# generated files, the layout, the reference run, sign-off on each configuration, the pending
+# list. The configurations run side by side (the column's few minutes under the macro's
+# corners), each into its own log, printed whole once both have ended.
+ci: setup check-generated layout ci-ref
 	@mkdir -p build/ci; status=0; pids=""; \
 	for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \

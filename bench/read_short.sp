@@ -112,44 +112,46 @@ xlrdy lrdy RDY vddb 0 sg13g2_inv_1
 xwrdy RDY 0 cparasitic c=5f
 
 * a defined start for every bitcell, its high node at VDD (design notes, item 1): the
-* checkerboard, row r bit b high when r + b is odd
-.ic v(xdut.xcol0.xc0.qb)={vdd} v(xdut.xcol1.xc0.q)={vdd} v(xdut.xcol2.xc0.qb)={vdd} v(xdut.xcol3.xc0.q)={vdd} v(xdut.xcol4.xc0.qb)={vdd} v(xdut.xcol5.xc0.q)={vdd} v(xdut.xcol6.xc0.qb)={vdd} v(xdut.xcol7.xc0.q)={vdd}
-.ic v(xdut.xcol8.xc0.qb)={vdd} v(xdut.xcol9.xc0.q)={vdd} v(xdut.xcol10.xc0.qb)={vdd} v(xdut.xcol11.xc0.q)={vdd} v(xdut.xcol12.xc0.qb)={vdd} v(xdut.xcol13.xc0.q)={vdd} v(xdut.xcol14.xc0.qb)={vdd} v(xdut.xcol15.xc0.q)={vdd}
-.ic v(xdut.xcol0.xc1.q)={vdd} v(xdut.xcol1.xc1.qb)={vdd} v(xdut.xcol2.xc1.q)={vdd} v(xdut.xcol3.xc1.qb)={vdd} v(xdut.xcol4.xc1.q)={vdd} v(xdut.xcol5.xc1.qb)={vdd} v(xdut.xcol6.xc1.q)={vdd} v(xdut.xcol7.xc1.qb)={vdd}
-.ic v(xdut.xcol8.xc1.q)={vdd} v(xdut.xcol9.xc1.qb)={vdd} v(xdut.xcol10.xc1.q)={vdd} v(xdut.xcol11.xc1.qb)={vdd} v(xdut.xcol12.xc1.q)={vdd} v(xdut.xcol13.xc1.qb)={vdd} v(xdut.xcol14.xc1.q)={vdd} v(xdut.xcol15.xc1.qb)={vdd}
-.ic v(xdut.xcol0.xc2.qb)={vdd} v(xdut.xcol1.xc2.q)={vdd} v(xdut.xcol2.xc2.qb)={vdd} v(xdut.xcol3.xc2.q)={vdd} v(xdut.xcol4.xc2.qb)={vdd} v(xdut.xcol5.xc2.q)={vdd} v(xdut.xcol6.xc2.qb)={vdd} v(xdut.xcol7.xc2.q)={vdd}
-.ic v(xdut.xcol8.xc2.qb)={vdd} v(xdut.xcol9.xc2.q)={vdd} v(xdut.xcol10.xc2.qb)={vdd} v(xdut.xcol11.xc2.q)={vdd} v(xdut.xcol12.xc2.qb)={vdd} v(xdut.xcol13.xc2.q)={vdd} v(xdut.xcol14.xc2.qb)={vdd} v(xdut.xcol15.xc2.q)={vdd}
-.ic v(xdut.xcol0.xc3.q)={vdd} v(xdut.xcol1.xc3.qb)={vdd} v(xdut.xcol2.xc3.q)={vdd} v(xdut.xcol3.xc3.qb)={vdd} v(xdut.xcol4.xc3.q)={vdd} v(xdut.xcol5.xc3.qb)={vdd} v(xdut.xcol6.xc3.q)={vdd} v(xdut.xcol7.xc3.qb)={vdd}
-.ic v(xdut.xcol8.xc3.q)={vdd} v(xdut.xcol9.xc3.qb)={vdd} v(xdut.xcol10.xc3.q)={vdd} v(xdut.xcol11.xc3.qb)={vdd} v(xdut.xcol12.xc3.q)={vdd} v(xdut.xcol13.xc3.qb)={vdd} v(xdut.xcol14.xc3.q)={vdd} v(xdut.xcol15.xc3.qb)={vdd}
-.ic v(xdut.xcol0.xc4.qb)={vdd} v(xdut.xcol1.xc4.q)={vdd} v(xdut.xcol2.xc4.qb)={vdd} v(xdut.xcol3.xc4.q)={vdd} v(xdut.xcol4.xc4.qb)={vdd} v(xdut.xcol5.xc4.q)={vdd} v(xdut.xcol6.xc4.qb)={vdd} v(xdut.xcol7.xc4.q)={vdd}
-.ic v(xdut.xcol8.xc4.qb)={vdd} v(xdut.xcol9.xc4.q)={vdd} v(xdut.xcol10.xc4.qb)={vdd} v(xdut.xcol11.xc4.q)={vdd} v(xdut.xcol12.xc4.qb)={vdd} v(xdut.xcol13.xc4.q)={vdd} v(xdut.xcol14.xc4.qb)={vdd} v(xdut.xcol15.xc4.q)={vdd}
-.ic v(xdut.xcol0.xc5.q)={vdd} v(xdut.xcol1.xc5.qb)={vdd} v(xdut.xcol2.xc5.q)={vdd} v(xdut.xcol3.xc5.qb)={vdd} v(xdut.xcol4.xc5.q)={vdd} v(xdut.xcol5.xc5.qb)={vdd} v(xdut.xcol6.xc5.q)={vdd} v(xdut.xcol7.xc5.qb)={vdd}
-.ic v(xdut.xcol8.xc5.q)={vdd} v(xdut.xcol9.xc5.qb)={vdd} v(xdut.xcol10.xc5.q)={vdd} v(xdut.xcol11.xc5.qb)={vdd} v(xdut.xcol12.xc5.q)={vdd} v(xdut.xcol13.xc5.qb)={vdd} v(xdut.xcol14.xc5.q)={vdd} v(xdut.xcol15.xc5.qb)={vdd}
-.ic v(xdut.xcol0.xc6.qb)={vdd} v(xdut.xcol1.xc6.q)={vdd} v(xdut.xcol2.xc6.qb)={vdd} v(xdut.xcol3.xc6.q)={vdd} v(xdut.xcol4.xc6.qb)={vdd} v(xdut.xcol5.xc6.q)={vdd} v(xdut.xcol6.xc6.qb)={vdd} v(xdut.xcol7.xc6.q)={vdd}
-.ic v(xdut.xcol8.xc6.qb)={vdd} v(xdut.xcol9.xc6.q)={vdd} v(xdut.xcol10.xc6.qb)={vdd} v(xdut.xcol11.xc6.q)={vdd} v(xdut.xcol12.xc6.qb)={vdd} v(xdut.xcol13.xc6.q)={vdd} v(xdut.xcol14.xc6.qb)={vdd} v(xdut.xcol15.xc6.q)={vdd}
-.ic v(xdut.xcol0.xc7.q)={vdd} v(xdut.xcol1.xc7.qb)={vdd} v(xdut.xcol2.xc7.q)={vdd} v(xdut.xcol3.xc7.qb)={vdd} v(xdut.xcol4.xc7.q)={vdd} v(xdut.xcol5.xc7.qb)={vdd} v(xdut.xcol6.xc7.q)={vdd} v(xdut.xcol7.xc7.qb)={vdd}
-.ic v(xdut.xcol8.xc7.q)={vdd} v(xdut.xcol9.xc7.qb)={vdd} v(xdut.xcol10.xc7.q)={vdd} v(xdut.xcol11.xc7.qb)={vdd} v(xdut.xcol12.xc7.q)={vdd} v(xdut.xcol13.xc7.qb)={vdd} v(xdut.xcol14.xc7.q)={vdd} v(xdut.xcol15.xc7.qb)={vdd}
-.ic v(xdut.xcol0.xc8.qb)={vdd} v(xdut.xcol1.xc8.q)={vdd} v(xdut.xcol2.xc8.qb)={vdd} v(xdut.xcol3.xc8.q)={vdd} v(xdut.xcol4.xc8.qb)={vdd} v(xdut.xcol5.xc8.q)={vdd} v(xdut.xcol6.xc8.qb)={vdd} v(xdut.xcol7.xc8.q)={vdd}
-.ic v(xdut.xcol8.xc8.qb)={vdd} v(xdut.xcol9.xc8.q)={vdd} v(xdut.xcol10.xc8.qb)={vdd} v(xdut.xcol11.xc8.q)={vdd} v(xdut.xcol12.xc8.qb)={vdd} v(xdut.xcol13.xc8.q)={vdd} v(xdut.xcol14.xc8.qb)={vdd} v(xdut.xcol15.xc8.q)={vdd}
-.ic v(xdut.xcol0.xc9.q)={vdd} v(xdut.xcol1.xc9.qb)={vdd} v(xdut.xcol2.xc9.q)={vdd} v(xdut.xcol3.xc9.qb)={vdd} v(xdut.xcol4.xc9.q)={vdd} v(xdut.xcol5.xc9.qb)={vdd} v(xdut.xcol6.xc9.q)={vdd} v(xdut.xcol7.xc9.qb)={vdd}
-.ic v(xdut.xcol8.xc9.q)={vdd} v(xdut.xcol9.xc9.qb)={vdd} v(xdut.xcol10.xc9.q)={vdd} v(xdut.xcol11.xc9.qb)={vdd} v(xdut.xcol12.xc9.q)={vdd} v(xdut.xcol13.xc9.qb)={vdd} v(xdut.xcol14.xc9.q)={vdd} v(xdut.xcol15.xc9.qb)={vdd}
-.ic v(xdut.xcol0.xc10.qb)={vdd} v(xdut.xcol1.xc10.q)={vdd} v(xdut.xcol2.xc10.qb)={vdd} v(xdut.xcol3.xc10.q)={vdd} v(xdut.xcol4.xc10.qb)={vdd} v(xdut.xcol5.xc10.q)={vdd} v(xdut.xcol6.xc10.qb)={vdd} v(xdut.xcol7.xc10.q)={vdd}
-.ic v(xdut.xcol8.xc10.qb)={vdd} v(xdut.xcol9.xc10.q)={vdd} v(xdut.xcol10.xc10.qb)={vdd} v(xdut.xcol11.xc10.q)={vdd} v(xdut.xcol12.xc10.qb)={vdd} v(xdut.xcol13.xc10.q)={vdd} v(xdut.xcol14.xc10.qb)={vdd} v(xdut.xcol15.xc10.q)={vdd}
-.ic v(xdut.xcol0.xc11.q)={vdd} v(xdut.xcol1.xc11.qb)={vdd} v(xdut.xcol2.xc11.q)={vdd} v(xdut.xcol3.xc11.qb)={vdd} v(xdut.xcol4.xc11.q)={vdd} v(xdut.xcol5.xc11.qb)={vdd} v(xdut.xcol6.xc11.q)={vdd} v(xdut.xcol7.xc11.qb)={vdd}
-.ic v(xdut.xcol8.xc11.q)={vdd} v(xdut.xcol9.xc11.qb)={vdd} v(xdut.xcol10.xc11.q)={vdd} v(xdut.xcol11.xc11.qb)={vdd} v(xdut.xcol12.xc11.q)={vdd} v(xdut.xcol13.xc11.qb)={vdd} v(xdut.xcol14.xc11.q)={vdd} v(xdut.xcol15.xc11.qb)={vdd}
-.ic v(xdut.xcol0.xc12.qb)={vdd} v(xdut.xcol1.xc12.q)={vdd} v(xdut.xcol2.xc12.qb)={vdd} v(xdut.xcol3.xc12.q)={vdd} v(xdut.xcol4.xc12.qb)={vdd} v(xdut.xcol5.xc12.q)={vdd} v(xdut.xcol6.xc12.qb)={vdd} v(xdut.xcol7.xc12.q)={vdd}
-.ic v(xdut.xcol8.xc12.qb)={vdd} v(xdut.xcol9.xc12.q)={vdd} v(xdut.xcol10.xc12.qb)={vdd} v(xdut.xcol11.xc12.q)={vdd} v(xdut.xcol12.xc12.qb)={vdd} v(xdut.xcol13.xc12.q)={vdd} v(xdut.xcol14.xc12.qb)={vdd} v(xdut.xcol15.xc12.q)={vdd}
-.ic v(xdut.xcol0.xc13.q)={vdd} v(xdut.xcol1.xc13.qb)={vdd} v(xdut.xcol2.xc13.q)={vdd} v(xdut.xcol3.xc13.qb)={vdd} v(xdut.xcol4.xc13.q)={vdd} v(xdut.xcol5.xc13.qb)={vdd} v(xdut.xcol6.xc13.q)={vdd} v(xdut.xcol7.xc13.qb)={vdd}
-.ic v(xdut.xcol8.xc13.q)={vdd} v(xdut.xcol9.xc13.qb)={vdd} v(xdut.xcol10.xc13.q)={vdd} v(xdut.xcol11.xc13.qb)={vdd} v(xdut.xcol12.xc13.q)={vdd} v(xdut.xcol13.xc13.qb)={vdd} v(xdut.xcol14.xc13.q)={vdd} v(xdut.xcol15.xc13.qb)={vdd}
-.ic v(xdut.xcol0.xc14.qb)={vdd} v(xdut.xcol1.xc14.q)={vdd} v(xdut.xcol2.xc14.qb)={vdd} v(xdut.xcol3.xc14.q)={vdd} v(xdut.xcol4.xc14.qb)={vdd} v(xdut.xcol5.xc14.q)={vdd} v(xdut.xcol6.xc14.qb)={vdd} v(xdut.xcol7.xc14.q)={vdd}
-.ic v(xdut.xcol8.xc14.qb)={vdd} v(xdut.xcol9.xc14.q)={vdd} v(xdut.xcol10.xc14.qb)={vdd} v(xdut.xcol11.xc14.q)={vdd} v(xdut.xcol12.xc14.qb)={vdd} v(xdut.xcol13.xc14.q)={vdd} v(xdut.xcol14.xc14.qb)={vdd} v(xdut.xcol15.xc14.q)={vdd}
-.ic v(xdut.xcol0.xc15.q)={vdd} v(xdut.xcol1.xc15.qb)={vdd} v(xdut.xcol2.xc15.q)={vdd} v(xdut.xcol3.xc15.qb)={vdd} v(xdut.xcol4.xc15.q)={vdd} v(xdut.xcol5.xc15.qb)={vdd} v(xdut.xcol6.xc15.q)={vdd} v(xdut.xcol7.xc15.qb)={vdd}
-.ic v(xdut.xcol8.xc15.q)={vdd} v(xdut.xcol9.xc15.qb)={vdd} v(xdut.xcol10.xc15.q)={vdd} v(xdut.xcol11.xc15.qb)={vdd} v(xdut.xcol12.xc15.q)={vdd} v(xdut.xcol13.xc15.qb)={vdd} v(xdut.xcol14.xc15.q)={vdd} v(xdut.xcol15.xc15.qb)={vdd}
+* checkerboard, row r bit b high when r + b is odd. Nodes as the drawn column's extraction names
+* them (xcR_q, flat in the column), which signoff simulates; scripts that run the schematic
+* column rename them (highsigma.readtiming.cell_nodes)
+.ic v(xdut.xcol0.xc0_qb)={vdd} v(xdut.xcol1.xc0_q)={vdd} v(xdut.xcol2.xc0_qb)={vdd} v(xdut.xcol3.xc0_q)={vdd} v(xdut.xcol4.xc0_qb)={vdd} v(xdut.xcol5.xc0_q)={vdd} v(xdut.xcol6.xc0_qb)={vdd} v(xdut.xcol7.xc0_q)={vdd}
+.ic v(xdut.xcol8.xc0_qb)={vdd} v(xdut.xcol9.xc0_q)={vdd} v(xdut.xcol10.xc0_qb)={vdd} v(xdut.xcol11.xc0_q)={vdd} v(xdut.xcol12.xc0_qb)={vdd} v(xdut.xcol13.xc0_q)={vdd} v(xdut.xcol14.xc0_qb)={vdd} v(xdut.xcol15.xc0_q)={vdd}
+.ic v(xdut.xcol0.xc1_q)={vdd} v(xdut.xcol1.xc1_qb)={vdd} v(xdut.xcol2.xc1_q)={vdd} v(xdut.xcol3.xc1_qb)={vdd} v(xdut.xcol4.xc1_q)={vdd} v(xdut.xcol5.xc1_qb)={vdd} v(xdut.xcol6.xc1_q)={vdd} v(xdut.xcol7.xc1_qb)={vdd}
+.ic v(xdut.xcol8.xc1_q)={vdd} v(xdut.xcol9.xc1_qb)={vdd} v(xdut.xcol10.xc1_q)={vdd} v(xdut.xcol11.xc1_qb)={vdd} v(xdut.xcol12.xc1_q)={vdd} v(xdut.xcol13.xc1_qb)={vdd} v(xdut.xcol14.xc1_q)={vdd} v(xdut.xcol15.xc1_qb)={vdd}
+.ic v(xdut.xcol0.xc2_qb)={vdd} v(xdut.xcol1.xc2_q)={vdd} v(xdut.xcol2.xc2_qb)={vdd} v(xdut.xcol3.xc2_q)={vdd} v(xdut.xcol4.xc2_qb)={vdd} v(xdut.xcol5.xc2_q)={vdd} v(xdut.xcol6.xc2_qb)={vdd} v(xdut.xcol7.xc2_q)={vdd}
+.ic v(xdut.xcol8.xc2_qb)={vdd} v(xdut.xcol9.xc2_q)={vdd} v(xdut.xcol10.xc2_qb)={vdd} v(xdut.xcol11.xc2_q)={vdd} v(xdut.xcol12.xc2_qb)={vdd} v(xdut.xcol13.xc2_q)={vdd} v(xdut.xcol14.xc2_qb)={vdd} v(xdut.xcol15.xc2_q)={vdd}
+.ic v(xdut.xcol0.xc3_q)={vdd} v(xdut.xcol1.xc3_qb)={vdd} v(xdut.xcol2.xc3_q)={vdd} v(xdut.xcol3.xc3_qb)={vdd} v(xdut.xcol4.xc3_q)={vdd} v(xdut.xcol5.xc3_qb)={vdd} v(xdut.xcol6.xc3_q)={vdd} v(xdut.xcol7.xc3_qb)={vdd}
+.ic v(xdut.xcol8.xc3_q)={vdd} v(xdut.xcol9.xc3_qb)={vdd} v(xdut.xcol10.xc3_q)={vdd} v(xdut.xcol11.xc3_qb)={vdd} v(xdut.xcol12.xc3_q)={vdd} v(xdut.xcol13.xc3_qb)={vdd} v(xdut.xcol14.xc3_q)={vdd} v(xdut.xcol15.xc3_qb)={vdd}
+.ic v(xdut.xcol0.xc4_qb)={vdd} v(xdut.xcol1.xc4_q)={vdd} v(xdut.xcol2.xc4_qb)={vdd} v(xdut.xcol3.xc4_q)={vdd} v(xdut.xcol4.xc4_qb)={vdd} v(xdut.xcol5.xc4_q)={vdd} v(xdut.xcol6.xc4_qb)={vdd} v(xdut.xcol7.xc4_q)={vdd}
+.ic v(xdut.xcol8.xc4_qb)={vdd} v(xdut.xcol9.xc4_q)={vdd} v(xdut.xcol10.xc4_qb)={vdd} v(xdut.xcol11.xc4_q)={vdd} v(xdut.xcol12.xc4_qb)={vdd} v(xdut.xcol13.xc4_q)={vdd} v(xdut.xcol14.xc4_qb)={vdd} v(xdut.xcol15.xc4_q)={vdd}
+.ic v(xdut.xcol0.xc5_q)={vdd} v(xdut.xcol1.xc5_qb)={vdd} v(xdut.xcol2.xc5_q)={vdd} v(xdut.xcol3.xc5_qb)={vdd} v(xdut.xcol4.xc5_q)={vdd} v(xdut.xcol5.xc5_qb)={vdd} v(xdut.xcol6.xc5_q)={vdd} v(xdut.xcol7.xc5_qb)={vdd}
+.ic v(xdut.xcol8.xc5_q)={vdd} v(xdut.xcol9.xc5_qb)={vdd} v(xdut.xcol10.xc5_q)={vdd} v(xdut.xcol11.xc5_qb)={vdd} v(xdut.xcol12.xc5_q)={vdd} v(xdut.xcol13.xc5_qb)={vdd} v(xdut.xcol14.xc5_q)={vdd} v(xdut.xcol15.xc5_qb)={vdd}
+.ic v(xdut.xcol0.xc6_qb)={vdd} v(xdut.xcol1.xc6_q)={vdd} v(xdut.xcol2.xc6_qb)={vdd} v(xdut.xcol3.xc6_q)={vdd} v(xdut.xcol4.xc6_qb)={vdd} v(xdut.xcol5.xc6_q)={vdd} v(xdut.xcol6.xc6_qb)={vdd} v(xdut.xcol7.xc6_q)={vdd}
+.ic v(xdut.xcol8.xc6_qb)={vdd} v(xdut.xcol9.xc6_q)={vdd} v(xdut.xcol10.xc6_qb)={vdd} v(xdut.xcol11.xc6_q)={vdd} v(xdut.xcol12.xc6_qb)={vdd} v(xdut.xcol13.xc6_q)={vdd} v(xdut.xcol14.xc6_qb)={vdd} v(xdut.xcol15.xc6_q)={vdd}
+.ic v(xdut.xcol0.xc7_q)={vdd} v(xdut.xcol1.xc7_qb)={vdd} v(xdut.xcol2.xc7_q)={vdd} v(xdut.xcol3.xc7_qb)={vdd} v(xdut.xcol4.xc7_q)={vdd} v(xdut.xcol5.xc7_qb)={vdd} v(xdut.xcol6.xc7_q)={vdd} v(xdut.xcol7.xc7_qb)={vdd}
+.ic v(xdut.xcol8.xc7_q)={vdd} v(xdut.xcol9.xc7_qb)={vdd} v(xdut.xcol10.xc7_q)={vdd} v(xdut.xcol11.xc7_qb)={vdd} v(xdut.xcol12.xc7_q)={vdd} v(xdut.xcol13.xc7_qb)={vdd} v(xdut.xcol14.xc7_q)={vdd} v(xdut.xcol15.xc7_qb)={vdd}
+.ic v(xdut.xcol0.xc8_qb)={vdd} v(xdut.xcol1.xc8_q)={vdd} v(xdut.xcol2.xc8_qb)={vdd} v(xdut.xcol3.xc8_q)={vdd} v(xdut.xcol4.xc8_qb)={vdd} v(xdut.xcol5.xc8_q)={vdd} v(xdut.xcol6.xc8_qb)={vdd} v(xdut.xcol7.xc8_q)={vdd}
+.ic v(xdut.xcol8.xc8_qb)={vdd} v(xdut.xcol9.xc8_q)={vdd} v(xdut.xcol10.xc8_qb)={vdd} v(xdut.xcol11.xc8_q)={vdd} v(xdut.xcol12.xc8_qb)={vdd} v(xdut.xcol13.xc8_q)={vdd} v(xdut.xcol14.xc8_qb)={vdd} v(xdut.xcol15.xc8_q)={vdd}
+.ic v(xdut.xcol0.xc9_q)={vdd} v(xdut.xcol1.xc9_qb)={vdd} v(xdut.xcol2.xc9_q)={vdd} v(xdut.xcol3.xc9_qb)={vdd} v(xdut.xcol4.xc9_q)={vdd} v(xdut.xcol5.xc9_qb)={vdd} v(xdut.xcol6.xc9_q)={vdd} v(xdut.xcol7.xc9_qb)={vdd}
+.ic v(xdut.xcol8.xc9_q)={vdd} v(xdut.xcol9.xc9_qb)={vdd} v(xdut.xcol10.xc9_q)={vdd} v(xdut.xcol11.xc9_qb)={vdd} v(xdut.xcol12.xc9_q)={vdd} v(xdut.xcol13.xc9_qb)={vdd} v(xdut.xcol14.xc9_q)={vdd} v(xdut.xcol15.xc9_qb)={vdd}
+.ic v(xdut.xcol0.xc10_qb)={vdd} v(xdut.xcol1.xc10_q)={vdd} v(xdut.xcol2.xc10_qb)={vdd} v(xdut.xcol3.xc10_q)={vdd} v(xdut.xcol4.xc10_qb)={vdd} v(xdut.xcol5.xc10_q)={vdd} v(xdut.xcol6.xc10_qb)={vdd} v(xdut.xcol7.xc10_q)={vdd}
+.ic v(xdut.xcol8.xc10_qb)={vdd} v(xdut.xcol9.xc10_q)={vdd} v(xdut.xcol10.xc10_qb)={vdd} v(xdut.xcol11.xc10_q)={vdd} v(xdut.xcol12.xc10_qb)={vdd} v(xdut.xcol13.xc10_q)={vdd} v(xdut.xcol14.xc10_qb)={vdd} v(xdut.xcol15.xc10_q)={vdd}
+.ic v(xdut.xcol0.xc11_q)={vdd} v(xdut.xcol1.xc11_qb)={vdd} v(xdut.xcol2.xc11_q)={vdd} v(xdut.xcol3.xc11_qb)={vdd} v(xdut.xcol4.xc11_q)={vdd} v(xdut.xcol5.xc11_qb)={vdd} v(xdut.xcol6.xc11_q)={vdd} v(xdut.xcol7.xc11_qb)={vdd}
+.ic v(xdut.xcol8.xc11_q)={vdd} v(xdut.xcol9.xc11_qb)={vdd} v(xdut.xcol10.xc11_q)={vdd} v(xdut.xcol11.xc11_qb)={vdd} v(xdut.xcol12.xc11_q)={vdd} v(xdut.xcol13.xc11_qb)={vdd} v(xdut.xcol14.xc11_q)={vdd} v(xdut.xcol15.xc11_qb)={vdd}
+.ic v(xdut.xcol0.xc12_qb)={vdd} v(xdut.xcol1.xc12_q)={vdd} v(xdut.xcol2.xc12_qb)={vdd} v(xdut.xcol3.xc12_q)={vdd} v(xdut.xcol4.xc12_qb)={vdd} v(xdut.xcol5.xc12_q)={vdd} v(xdut.xcol6.xc12_qb)={vdd} v(xdut.xcol7.xc12_q)={vdd}
+.ic v(xdut.xcol8.xc12_qb)={vdd} v(xdut.xcol9.xc12_q)={vdd} v(xdut.xcol10.xc12_qb)={vdd} v(xdut.xcol11.xc12_q)={vdd} v(xdut.xcol12.xc12_qb)={vdd} v(xdut.xcol13.xc12_q)={vdd} v(xdut.xcol14.xc12_qb)={vdd} v(xdut.xcol15.xc12_q)={vdd}
+.ic v(xdut.xcol0.xc13_q)={vdd} v(xdut.xcol1.xc13_qb)={vdd} v(xdut.xcol2.xc13_q)={vdd} v(xdut.xcol3.xc13_qb)={vdd} v(xdut.xcol4.xc13_q)={vdd} v(xdut.xcol5.xc13_qb)={vdd} v(xdut.xcol6.xc13_q)={vdd} v(xdut.xcol7.xc13_qb)={vdd}
+.ic v(xdut.xcol8.xc13_q)={vdd} v(xdut.xcol9.xc13_qb)={vdd} v(xdut.xcol10.xc13_q)={vdd} v(xdut.xcol11.xc13_qb)={vdd} v(xdut.xcol12.xc13_q)={vdd} v(xdut.xcol13.xc13_qb)={vdd} v(xdut.xcol14.xc13_q)={vdd} v(xdut.xcol15.xc13_qb)={vdd}
+.ic v(xdut.xcol0.xc14_qb)={vdd} v(xdut.xcol1.xc14_q)={vdd} v(xdut.xcol2.xc14_qb)={vdd} v(xdut.xcol3.xc14_q)={vdd} v(xdut.xcol4.xc14_qb)={vdd} v(xdut.xcol5.xc14_q)={vdd} v(xdut.xcol6.xc14_qb)={vdd} v(xdut.xcol7.xc14_q)={vdd}
+.ic v(xdut.xcol8.xc14_qb)={vdd} v(xdut.xcol9.xc14_q)={vdd} v(xdut.xcol10.xc14_qb)={vdd} v(xdut.xcol11.xc14_q)={vdd} v(xdut.xcol12.xc14_qb)={vdd} v(xdut.xcol13.xc14_q)={vdd} v(xdut.xcol14.xc14_qb)={vdd} v(xdut.xcol15.xc14_q)={vdd}
+.ic v(xdut.xcol0.xc15_q)={vdd} v(xdut.xcol1.xc15_qb)={vdd} v(xdut.xcol2.xc15_q)={vdd} v(xdut.xcol3.xc15_qb)={vdd} v(xdut.xcol4.xc15_q)={vdd} v(xdut.xcol5.xc15_qb)={vdd} v(xdut.xcol6.xc15_q)={vdd} v(xdut.xcol7.xc15_qb)={vdd}
+.ic v(xdut.xcol8.xc15_q)={vdd} v(xdut.xcol9.xc15_qb)={vdd} v(xdut.xcol10.xc15_q)={vdd} v(xdut.xcol11.xc15_qb)={vdd} v(xdut.xcol12.xc15_q)={vdd} v(xdut.xcol13.xc15_qb)={vdd} v(xdut.xcol14.xc15_q)={vdd} v(xdut.xcol15.xc15_qb)={vdd}
 * the logic domain's supply already up and VVSS at VSS, as in the macro bench
 .ic v(xdut.vddl)={vdd} v(xdut.vvss)=0
 
 .save v(clk) v(xdut.wl0) v(xdut.wl2) v(xdut.sae) v(xdut.done) v(xdut.wlen) v(xdut.pre_n)
-+ v(xdut.xrep.rwl) v(xdut.xrep.rbl) v(xdut.xrep.pre_nr) v(xdut.xcol15.bl)
++ v(xdut.rwl) v(xdut.rbl) v(xdut.xrep.pre_nr) v(xdut.xcol15.bl)
 + v(xdut.xcol15.blb) v(xdut.so15) v(xdut.sob15) v(xdut.vddl) i(vdd)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 * KLU: the default sparse solver's pivot order made char_read at fs_hot take 870 s against
@@ -168,7 +170,7 @@ meas tran twl6 when v(xdut.wl0)=$&half rise=1 from=65n to=75n
 meas tran twlf6 when v(xdut.wl0)=$&half fall=1 from=65n to=75n
 meas tran tsae6 when v(xdut.sae)=$&half rise=1 from=65n to=75n
 meas tran tdone6 when v(xdut.done)=$&half rise=1 from=65n to=75n
-meas tran trbl6 when v(xdut.xrep.rbl)=$&half fall=1 from=65n to=75n
+meas tran trbl6 when v(xdut.rbl)=$&half fall=1 from=65n to=75n
 meas tran bl6 find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 from=65n to=75n
 meas tran blb6 find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 from=65n to=75n
 let t_wl_sae_ns_6 = (tsae6 - twl6) * 1e9
@@ -182,7 +184,7 @@ meas tran twl7 when v(xdut.wl2)=$&half rise=1 from=75n to=85n
 meas tran twlf7 when v(xdut.wl2)=$&half fall=1 from=75n to=85n
 meas tran tsae7 when v(xdut.sae)=$&half rise=1 from=75n to=85n
 meas tran tdone7 when v(xdut.done)=$&half rise=1 from=75n to=85n
-meas tran trbl7 when v(xdut.xrep.rbl)=$&half fall=1 from=75n to=85n
+meas tran trbl7 when v(xdut.rbl)=$&half fall=1 from=75n to=85n
 meas tran bl7 find v(xdut.xcol15.bl) when v(xdut.sae)=$&half rise=1 from=75n to=85n
 meas tran blb7 find v(xdut.xcol15.blb) when v(xdut.sae)=$&half rise=1 from=75n to=85n
 let t_wl_sae_ns_7 = (tsae7 - twl7) * 1e9
@@ -226,6 +228,6 @@ print t_access_ns bl_split_mv errors i_read_ua
 set wr_singlescale
 set wr_vecnames
 option numdgt=5
-wrdata read_short.dat v(clk) v(xdut.wl0) v(xdut.wl2) v(xdut.sae) v(xdut.done) v(xdut.wlen) v(xdut.pre_n) v(xdut.xrep.rwl) v(xdut.xrep.rbl) v(xdut.xcol15.bl) v(xdut.xcol15.blb) v(xdut.so15) v(xdut.sob15) v(xdut.vddl) v(q0) v(q15)
+wrdata read_short.dat v(clk) v(xdut.wl0) v(xdut.wl2) v(xdut.sae) v(xdut.done) v(xdut.wlen) v(xdut.pre_n) v(xdut.rwl) v(xdut.rbl) v(xdut.xcol15.bl) v(xdut.xcol15.blb) v(xdut.so15) v(xdut.sob15) v(xdut.vddl) v(q0) v(q15)
 .endc
 .end

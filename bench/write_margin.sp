@@ -45,8 +45,17 @@ xbsae sae saes vddb 0 sg13g2_buf_2
 vrst rsts 0 pwl(0 0 0.3n 0 0.4n {vdd})
 xbrst rstn rsts vddb 0 sg13g2_buf_2
 
-* the row decoder (address 0), its wordlines on the column
-xdec a0 a0 a0 a0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddl 0 row_decoder
+* the row decoder (address 0), its wordlines on the column, its predecode lines with the top
+* level's estimates (6 fF each, as netlist/jarrow.sp)
+xcpa0 pa0 0 cparasitic c=6f
+xcpa1 pa1 0 cparasitic c=6f
+xcpa2 pa2 0 cparasitic c=6f
+xcpa3 pa3 0 cparasitic c=6f
+xcpb0 pb0 0 cparasitic c=6f
+xcpb1 pb1 0 cparasitic c=6f
+xcpb2 pb2 0 cparasitic c=6f
+xcpb3 pb3 0 cparasitic c=6f
+xdec a0 a0 a0 a0 wlen pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddl 0 row_decoder
 * the other 15 columns' access gates on WL0 and their wordline wire as drawn (3.54 fF a
 * column extracted, 53 fF for 15; the drawn column here brings its own)
 xgl 0 wl0 0 0 sg13_lv_nmos w=0.2u l=0.13u m=30

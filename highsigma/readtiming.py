@@ -77,6 +77,14 @@ def header(c: dict, vdd: float | None = None, column: Path | None = None) -> str
         ""])
 
 
+def cell_nodes(text: str, extracted: bool) -> str:
+    """The decks name a bitcell's nodes as the extraction does (xcR_q, flat in the column), as
+    signoff simulates them; the schematic column holds them as xcR.q."""
+    if extracted:
+        return re.sub(r"(xcol\d*)\.(xc\d+)\.(qb?)\b", r"\1.\2_\3", text)
+    return re.sub(r"(xcol\d*)\.(xc\d+)_(qb?)\b", r"\1.\2.\3", text)
+
+
 def deck(c: dict, vdd: float | None = None, bench: Path = BENCH,
          column: Path | None = None) -> str:
     lines = Path(bench).read_text().splitlines()
@@ -85,10 +93,7 @@ def deck(c: dict, vdd: float | None = None, bench: Path = BENCH,
         if column is not None and re.match(r"^\.include\s+netlist/column\.sp", s):
             continue                      # the extracted column comes in the header
         s = re.sub(r"^\.include\s+(netlist/\S+)", lambda m: f".include {ROOT / m.group(1)}", s)
-        if column is not None:
-            # a cell's nodes in the extraction are xcR_q and xcR_qb, flat in the column
-            s = re.sub(r"(xcol\d+)\.(xc\d+)\.(qb?)\b", r"\1.\2_\3", s)
-        body.append(s)
+        body.append(cell_nodes(s, column is not None))
     return "\n".join([lines[0], header(c, vdd, column), *body, ""])
 
 

@@ -168,8 +168,17 @@ va1s a1s 0 {vddl_wl}
 xba1 a1 a1s vbw 0 sg13g2_buf_2
 xba2 a2 a1s vbw 0 sg13g2_buf_2
 xba3 a3 a1s vbw 0 sg13g2_buf_2
-xdec a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vbw 0 row_decoder
-* the top level's wire stubs on WLEN (4 fF) and the registered address (3 fF)
+xdec a0 a1 a2 a3 wlen pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vbw 0 row_decoder
+* the top level's wire stubs on WLEN (4 fF) and the registered address (3 fF), and its
+* estimates on the predecode lines (6 fF each), as netlist/jarrow.sp
+xcpa0 pa0 0 cparasitic c=6f
+xcpa1 pa1 0 cparasitic c=6f
+xcpa2 pa2 0 cparasitic c=6f
+xcpa3 pa3 0 cparasitic c=6f
+xcpb0 pb0 0 cparasitic c=6f
+xcpb1 pb1 0 cparasitic c=6f
+xcpb2 pb2 0 cparasitic c=6f
+xcpb3 pb3 0 cparasitic c=6f
 xcwlen wlen 0 cparasitic c=4f
 xca0 a0 0 cparasitic c=3f
 xca1 a1 0 cparasitic c=3f

@@ -45,7 +45,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from highsigma.column import STDCELL, ngspice_binary, spiceinit  # noqa: E402
-from highsigma.readtiming import figures  # noqa: E402
+from highsigma.readtiming import cell_nodes, figures  # noqa: E402
 
 MODEL = ROOT / "model"
 READ_SHORT = ROOT / "bench" / "read_short.sp"
@@ -69,14 +69,6 @@ def parse(text: str, what: str) -> dict[str, float]:
 
 def column_is_extracted(netlist: Path) -> bool:
     return "* column, extracted by Magic" in netlist.read_text(errors="replace")
-
-
-def cell_nodes(text: str, extracted: bool) -> str:
-    """The decks name a bitcell's nodes as the extraction does (xcR_q, flat in the column);
-    the schematic column holds them as xcR.q."""
-    if extracted:
-        return re.sub(r"(xcol\d*)\.(xc\d+)\.(qb?)\b", r"\1.\2_\3", text)
-    return re.sub(r"(xcol\d*)\.(xc\d+)_(qb?)\b", r"\1.\2.\3", text)
 
 
 def run_deck(name: str, body: str, params: dict[str, float], work: Path, header: Path,

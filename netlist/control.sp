@@ -43,6 +43,7 @@ xrd14 DR14 DRB14 DCLK D14 RSTN VDD VSS sg13g2_dfrbp_1
 xrd15 DR15 DRB15 DCLK D15 RSTN VDD VSS sg13g2_dfrbp_1
 * the pulse flop: D tied high, clocked by GCLK, reset by END or the wake reset
 xth ONE VDD VSS sg13g2_tiehi
+* (the x2 flop gave the same 0.42 ns from GCLK to P at slow as this x1: short read bench)
 xp P GCLK ONE PRSTN VDD VSS sg13g2_dfrbpq_1
 * END: ENDN = not(DONE and (not WE or DONE_D)); the write delay is three 4-stage kit delay
 * cells in series, at least three times the cell's flip time at sf_cold (R2): one cell gave
@@ -60,12 +61,15 @@ xpr PRSTN RSTN ENDN VDD VSS sg13g2_and2_1
 xpdl PDL P VDD VSS sg13g2_dlygate4sd1_1
 xpor PRE_NP P PDL VDD VSS sg13g2_or2_1
 xpre PRE_N PRE_NP VDD VSS sg13g2_buf_8
-* WLEN: P and P delayed by two buffers (about 0.1 ns after the address registers settle), and
-* ENDN: on a read the wordline falls 0.2 ns after DONE rather than after the pulse flop's
-* reset (0.6 ns at typical), which kept every column's low bitline discharging to 0 V
+* WLEN: P and P delayed by a buffer (so that WLEN rises only once the address has settled at
+* the predecoders), and ENDN: on a read the wordline falls 0.2 ns after DONE rather than after
+* the pulse flop's reset (0.6 ns at typical), which kept every column's low bitline discharging
+* to 0 V. At slow the registered address's complement (A1N) settled 0.46 ns before WLEN rose
+* with two buffers, so one buffer went (0.12 ns; A1N still settles 0.38 ns before WLEN). A
+* NAND3 and an x4 inverter in place of the AND3_2 took 0.35 ns from PD1 to WLEN against its
+* 0.32 ns (short read bench, extracted column, slow)
 xwd0 PD1 P VDD VSS sg13g2_buf_1
-xwd1 PD2 PD1 VDD VSS sg13g2_buf_1
-xwl WLEN P PD2 ENDN VDD VSS sg13g2_and3_2
+xwl WLEN P PD1 ENDN VDD VSS sg13g2_and3_2
 * WEN: 16 write drivers' two 0.8u gates and the wire, about 40 fF
 xwe0 WENP WLEN WER VDD VSS sg13g2_and2_1
 xwe1 WEN WENP VDD VSS sg13g2_buf_8
@@ -80,5 +84,7 @@ xwe1 WEN WENP VDD VSS sg13g2_buf_8
 * the static input (an AND2 with WERN), so DONE's path to SAE keeps its two gates
 xsok SAEOK WERN RSTN VDD VSS sg13g2_and2_1
 xsa0 SAEN DONE SAEOK VDD VSS sg13g2_nand2_2
+* (an x16 in place of the x8 loaded the NAND2 so that DONE to SAE went from 0.34 to 0.42 ns
+* at slow: short read bench, extracted column)
 xsa1 SAE SAEN VDD VSS sg13g2_inv_8
 .ends control

@@ -22,9 +22,9 @@ xkeep PD RST_N PARK ISO_SEQ RDY_SEQ QN0 QN1 QN2 QN3 QN4 QN5 QN6 QN7 QN8 QN9 QN10
 * control
 xctl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RDY_SEQ RSTN_SEQ DONE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 DRB0 DRB1 DRB2 DRB3 DRB4 DRB5 DRB6 DRB7 DRB8 DRB9 DRB10 DRB11 DRB12 DRB13 DRB14 DRB15 PRE_N WLEN WEN SAE VDDL VSS control
 * row decoder and wordline drivers
-xdec AR0 AR1 AR2 AR3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDL VSS row_decoder
+xdec AR0 AR1 AR2 AR3 WLEN PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDL VSS row_decoder
 * replica column and DONE detector, on the logic domain (it keeps no data)
-xrep WLEN PRE_N DONE VDDL VSS replica
+xrep WLEN PRE_N RWL RBL RBLB DONE VDDL VSS replica
 * 16 columns and their output latches
 xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR0 DRB0 SAE SO0 SOB0 VDDA VDDL VVSS VSS column
 xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR1 DRB1 SAE SO1 SOB1 VDDA VDDL VVSS VSS column
@@ -67,6 +67,25 @@ xol15 SO15 SOB15 RSTN_SEQ QN15 VDDL VSS output_latch
 xwpre PRE_N VSS cparasitic c=2f
 xwwen WEN VSS cparasitic c=2f
 xwsae SAE VSS cparasitic c=2f
+* the predecode lines, each from its predecoder along the 16 row drivers' NAND2 inputs (one
+* 2.12 um slot a row): about 30 um, 6 fF (design review R18: modelled nowhere before)
+xwpa0 PA0 VSS cparasitic c=6f
+xwpa1 PA1 VSS cparasitic c=6f
+xwpa2 PA2 VSS cparasitic c=6f
+xwpa3 PA3 VSS cparasitic c=6f
+xwpb0 PB0 VSS cparasitic c=6f
+xwpb1 PB1 VSS cparasitic c=6f
+xwpb2 PB2 VSS cparasitic c=6f
+xwpb3 PB3 VSS cparasitic c=6f
+* the replica's lines (design review R18: out of its leaf, so that a drawn replica replaces
+* them). RWL: half a drawn row's wire, from the column's extraction (3.54 fF a column, of which
+* 2.1 fF to the cells' qb nodes, taken here to VSS): 8 x 3.54 = 28.5 fF. With the first
+* estimate (7 fF for a whole row) against the extracted rows' 57 fF, the replica fired before
+* the wordline had risen and the far column split 14.9 mV at slow in the macro (design notes).
+* RBL and RBLB: a drawn bitline's extracted wire (9.5 and 8.8 fF; the first estimate was 5 fF)
+xwrwl RWL VSS cparasitic c=28.5f
+xwrbl RBL VSS cparasitic c=9.5f
+xwrblb RBLB VSS cparasitic c=9.5f
 * WLEN to the 4 predecoders and the replica: 20 um
 xwwlen WLEN VSS cparasitic c=4f
 * DONE from the replica to the control block: 20 um

@@ -61,12 +61,14 @@ xnc m2 C VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends kp_nand3
 * Q and RDY drivers: NOR2(XN, ISO), on VDDL. In retention VDDL has collapsed and ISO = 1
 * holds Y at 0 through xni. The ISO PMOS (nearest VDDL) no longer leaks from VDD, so it is
-* 0.6u at minimum L (it was 0.3u x 0.5u on VDD, which made Q rise in about 1.5 ns at slow,
-* design notes); the XN PMOS and both NMOS are sized for the pin load (a gate and about 5 fF of
-* wire) in about 0.2 ns.
+* at minimum L (it was 0.3u x 0.5u on VDD, which made Q rise in about 1.5 ns at slow, design
+* notes); the NMOS are sized for the pin load (a gate and about 5 fF of wire). The series
+* PMOS were 0.6u and 1u: Q rose 0.36 ns after QN fell at slow, the largest stage of the
+* access after the wordline driver (short read bench, extracted column), so 1.2u and 1.6u.
+* The ISO PMOS adds 17 x 0.6 um of gate to ISO_OUT, which only moves at entry and wake-up.
 .subckt kp_nor2q XN ISO Y VDDL VSS
-xpi m  ISO VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u
-xpx Y  XN  m    VDDL sg13_lv_pmos w=1u l=0.13u
+xpi m  ISO VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u
+xpx Y  XN  m    VDDL sg13_lv_pmos w=1.6u l=0.13u
 xnx Y  XN  VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 xni Y  ISO VSS  VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends kp_nor2q

@@ -15,12 +15,14 @@
 * corners, below the losing output's dip for a 100 mV split (0.63 V at fs_hot, its lowest).
 * A decision near the trip point can pulse r or s for a moment; the winner's input stays
 * asserted until SAE falls, so the latch ends on the winner's side.
-xp1 r SO VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+* (the input PMOS 0.6 um: with 0.4 um s rose 0.21 ns after SOB fell at slow, a fifth of SAE to
+* Q; short read bench, extracted column)
+xp1 r SO VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xp2 r RSTN VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 xn1 r SO n1 VSS sg13_lv_nmos w=0.6u l=0.13u
 xn2 n1 RSTN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 * s = NAND2(SOB, VDD): high on SOB low (read 1); the same devices as r's, second input tied high
-xp3 s SOB VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+xp3 s SOB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xp4 s VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 xn3 s SOB n3 VSS sg13_lv_nmos w=0.6u l=0.13u
 xn4 n3 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u

@@ -1,13 +1,15 @@
 * replica: the replica column and its DONE detector (architecture, block 3; design review R1).
-* Ports: WLEN PRE_N DONE VDDL VSS. All of it is on the logic domain VDDL and VSS: the replica
+* Ports: WLEN PRE_N RWL RBL RBLB DONE VDDL VSS. RWL, RBL and RBLB are ports so that their wires
+* (half a row's, and a bitline's) are estimated at the level above, where a drawn replica's
+* extraction replaces them (design review R18). All of it is on the logic domain VDDL and VSS: the replica
 * keeps no data, so it sits behind the header and draws nothing in retention.
 * RWL is driven from WLEN through a copy of a row's NAND2 and a half-size copy of its wordline
-* driver, and carries half a row's load: the 8 replica cells' 16 access gates and half a drawn
+* driver, and carries about half a row's load: the 14 active replica cells' 28 access gates and half a drawn
 * row's extracted wire (28.5 fF of 57 fF), so that it rises and falls as a row's WL does. RBL
 * carries a real bitline's loads: 16 cells' access drains, a precharge-equalize, a write
 * driver's drains, a sense-amplifier input gate, and the drawn bitline's extracted wire.
 * Timing (short read bench, extracted column, nominal models): RWL leads a row's WL by the
-* predecoder's two gates; K = 8 replica cells, each with q tied low, pull RBL down about
+* predecoder's two gates; K replica cells (K = 14), each with q tied low, pull RBL down about
 * K times faster than a cell pulls its bitline, and the one-stage detector raises DONE once RBL
 * has fallen by about a PMOS threshold, near WL 50%. The control's two SAE gates then set most
 * of WL-to-SAE (0.27 ns at typical, 0.52 at slow): the far column's split at SAE is 404, 384
@@ -47,7 +49,7 @@ xpg1 RBLB RWL VDD VSUB sg13_lv_nmos w=0.2u l=0.13u
 xpu0 q   VDD VDD VDD sg13_lv_pmos w=0.15u l=2u
 xpu1 VDD q   VDD VDD sg13_lv_pmos w=0.15u l=2u
 .ends rep_cell
-.subckt replica WLEN PRE_N DONE VDDL VSS
+.subckt replica WLEN PRE_N RWL RBL RBLB DONE VDDL VSS
 * RWL path: the row driver's gates (NAND2 and a half-size wordline driver), fed by WLEN.
 * The row decoder's predecode pair (NAND3 and inverter) is left out, so that RWL rises about
 * two gate delays before a row's WL: the detector and SAE's two gates after RBL then end
@@ -57,7 +59,9 @@ xpu1 VDD q   VDD VDD sg13_lv_pmos w=0.15u l=2u
 * current, short read bench on the extracted column, design notes)
 xr2 WLEN VDDL RWLN VDDL VSS rp_nand2
 xr3 RWLN RWL VDDL VSS rp_inv wp=0.75u wn=0.6u
-* K = 8 active replica cells (sets the split at sense enable: R1, tuned by simulation)
+* K = 14 active replica cells (sets the split at sense enable: R1, tuned by simulation). K = 8
+* gave a split of 277 / 314 / 287 mV at sf_cold / slow / fast on the short read with the
+* predecode wires (design notes); the margin step sets it for 150 to 250 mV at the worst corner
 xa0 RBL RBLB RWL VDDL VSS VSS rep_cell
 xa1 RBL RBLB RWL VDDL VSS VSS rep_cell
 xa2 RBL RBLB RWL VDDL VSS VSS rep_cell
@@ -66,20 +70,16 @@ xa4 RBL RBLB RWL VDDL VSS VSS rep_cell
 xa5 RBL RBLB RWL VDDL VSS VSS rep_cell
 xa6 RBL RBLB RWL VDDL VSS VSS rep_cell
 xa7 RBL RBLB RWL VDDL VSS VSS rep_cell
-* 8 idle replica cells: their access drains load RBL as the other cells of a column do
+xa8 RBL RBLB RWL VDDL VSS VSS rep_cell
+xa9 RBL RBLB RWL VDDL VSS VSS rep_cell
+xa10 RBL RBLB RWL VDDL VSS VSS rep_cell
+xa11 RBL RBLB RWL VDDL VSS VSS rep_cell
+xa12 RBL RBLB RWL VDDL VSS VSS rep_cell
+xa13 RBL RBLB RWL VDDL VSS VSS rep_cell
+* 2 idle replica cells: their access drains load RBL as the other cells of a column do
 xi0 RBL RBLB VSS VDDL VSS VSS rep_cell
 xi1 RBL RBLB VSS VDDL VSS VSS rep_cell
-xi2 RBL RBLB VSS VDDL VSS VSS rep_cell
-xi3 RBL RBLB VSS VDDL VSS VSS rep_cell
-xi4 RBL RBLB VSS VDDL VSS VSS rep_cell
-xi5 RBL RBLB VSS VDDL VSS VSS rep_cell
-xi6 RBL RBLB VSS VDDL VSS VSS rep_cell
-xi7 RBL RBLB VSS VDDL VSS VSS rep_cell
-* RWL wire: half a drawn row's, from the column's extraction (3.54 fF a column, of which
-* 2.1 fF to the cells' qb nodes, taken here to VSS): 8 x 3.54 = 28.5 fF. With the first
-* estimate (7 fF for a whole row) against the extracted rows' 57 fF, the replica fired before
-* the wordline had risen and the far column split 14.9 mV at slow in the macro (design notes)
-xwrwl RWL VSS cparasitic c=28.5f
+* RWL's wire (half a drawn row's, 28.5 fF) is estimated at the level above (netlist/jarrow.sp)
 * RBL loads as a real bitline's: precharge-equalize, write driver (idle), sense-amplifier input
 * the precharge-equalize's devices and sizes (its gate on the replica's PRE_NR)
 xpp0 RBL  PRE_NR VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u
@@ -92,10 +92,7 @@ xwn2 RBLB VSS wn1 VSS sg13_lv_nmos w=0.8u l=0.13u
 xwn3 wn1  VSS VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 xsal VSS RBL VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2
 xsalb VSS RBLB VSS VSS sg13_lv_nmos w=3u l=0.2u ng=2
-* bitline wire, as the drawn column's extracted bitlines (9.5 and 8.8 fF; the first estimate
-* was 5 fF)
-xwr RBL VSS cparasitic c=9.5f
-xwrb RBLB VSS cparasitic c=9.5f
+* RBL's and RBLB's wires (a drawn bitline's, 9.5 fF each) are estimated at the level above
 * replica precharge: PRE_NR rises with PRE_N but falls about 0.4 ns after it, so that DONE
 * (and the sense enable it makes) stays up while the sense amplifiers resolve and the output
 * latches take the result
@@ -110,5 +107,7 @@ xo1 PRNN PRE_NR VDDL VSS rp_inv
 * drives DONE's load (the control's NAND2 and END gates, about 4 fF of wire) in one stage.
 * The first detector (1u/0.3u, then two more stages) tripped only at RBL about 0.35 V at slow
 * and took 0.27 ns from RBL 50% to DONE 50% (design notes)
-xdt0 RBL DONE VDDL VSS rp_inv wp=2u wn=0.15u
+* The margin step widened the PMOS to 3u (trips at a higher RBL, so DONE comes sooner) with
+* K = 14, to set the split (design notes)
+xdt0 RBL DONE VDDL VSS rp_inv wp=3u wn=0.15u
 .ends replica

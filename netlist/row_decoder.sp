@@ -1,5 +1,8 @@
 * row_decoder: 4-to-16 static row decoder with wordline drivers, on the logic supply.
-* Ports: A0 A1 A2 A3 WLEN WL0..WL15 VDD VSS (VDD is VDDL at the top).
+* Ports: A0 A1 A2 A3 WLEN PA0..PA3 PB0..PB3 WL0..WL15 VDD VSS (VDD is VDDL at the top). The
+* predecode lines PA and PB are ports so that their wire (about 30 um each, running along the 16
+* row drivers) is estimated at the level above, where a drawn decoder's extraction replaces it
+* (design review R18).
 * Predecode A1A0 into PA0..PA3 gated by WLEN (NAND3 + inverter), A3A2 into PB0..PB3 (NAND2 +
 * inverter); row r = 4j + i is WL = not(nand(PA_i, PB_j)) through its driver. WLEN arrives last,
 * so the wordline rises only once the address has settled, and falls with WLEN.
@@ -25,13 +28,14 @@ xnb m1 B m2 VSS sg13_lv_nmos w=0.9u l=0.13u
 xnc m2 C VSS VSS sg13_lv_nmos w=0.9u l=0.13u
 .ends rd_nand3
 
-.subckt row_decoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+.subckt row_decoder A0 A1 A2 A3 WLEN PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 * address complements: minimum inverters, each drives two predecode NANDs
 xia0 A0 A0N VDD VSS rd_inv
 xia1 A1 A1N VDD VSS rd_inv
 xia2 A2 A2N VDD VSS rd_inv
 xia3 A3 A3N VDD VSS rd_inv
-* predecode A1A0 with WLEN: each PA line drives 4 row NANDs and about 30 um of wire
+* predecode A1A0 with WLEN: each PA line drives 4 row NANDs and about 30 um of wire (its
+* estimate at the level above)
 xpa0 A0N A1N WLEN PAN0 VDD VSS rd_nand3
 xpai0 PAN0 PA0 VDD VSS rd_inv wp=1.2u wn=0.6u
 xpa1 A0 A1N WLEN PAN1 VDD VSS rd_nand3

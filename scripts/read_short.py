@@ -35,10 +35,10 @@ def plot(folder: Path, corner: str, out: Path):
     t = col["time"] * 1e9
     sel = (t >= 66.0) & (t <= 69.5)
     fig, ax = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True)
-    for n, lab in (("v(xdut.wl0)", "WL0"), ("v(xdut.xrep.rwl)", "RWL"),
+    for n, lab in (("v(xdut.wl0)", "WL0"), ("v(xdut.rwl)", "RWL"),
                    ("v(xdut.done)", "DONE"), ("v(xdut.sae)", "SAE")):
         ax[0].plot(t[sel], col[n][sel], label=lab)
-    ax[1].plot(t[sel], col["v(xdut.xrep.rbl)"][sel], label="RBL (replica)")
+    ax[1].plot(t[sel], col["v(xdut.rbl)"][sel], label="RBL (replica)")
     ax[1].plot(t[sel], col["v(xdut.xcol15.bl)"][sel], label="BL, column 15")
     ax[1].plot(t[sel], col["v(xdut.xcol15.blb)"][sel], label="BLB, column 15")
     ax[2].plot(t[sel], col["v(xdut.so15)"][sel], label="SO, column 15")

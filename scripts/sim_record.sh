@@ -8,18 +8,20 @@
 # verdict (a hang or lost data is a finding, printed as figures); a run that printed none stops
 # here with an error and writes nothing. RECORD_STATS, if set, is passed to record_sim.py
 # (e.g. "--stat flips:sum --stat snm_mv:min,mean"): one summary row for a multi-sample run.
+# SIM_JOBS (default 1) is the cores the run's samples share, one ngspice thread each.
 set -e
 bench=$1 corner=$2 out=$3 record=$4 label=$5
 shift 5
 SIGNOFF=${SIGNOFF:-signoff}
 PYTHON=${PYTHON:-python3}
 mkdir -p "$(dirname "$out")"
-cmd="signoff sim signoff/jarrow.toml $bench --corner $corner $* -j 1 --out $out"
+jobs=${SIM_JOBS:-1}
+cmd="signoff sim signoff/jarrow.toml $bench --corner $corner $* -j $jobs --out $out"
 load=$(cut -d' ' -f1 /proc/loadavg)
 echo "== $cmd"
 status=0
 /usr/bin/time -f "%e %U %S" -o "$out.time" \
-  "$SIGNOFF" sim signoff/jarrow.toml "$bench" --corner "$corner" "$@" -j 1 --out "$out" \
+  "$SIGNOFF" sim signoff/jarrow.toml "$bench" --corner "$corner" "$@" -j "$jobs" --out "$out" \
   > "$out.log" 2>&1 || status=$?
 tail -3 "$out.log"
 read -r wall user sys < "$out.time"

@@ -52,13 +52,6 @@ def test_crossings_lie_in_the_range_and_are_new():
     assert len(keys) == len(cross)
 
 
-def test_the_short_read_deck_on_the_extracted_names():
-    X.extracted_deck()
-    text = (ROOT / X.BUILD / "read_short_extracted.sp").read_text()
-    assert "xdut.xcol15.xc15_qb)" in text and ".xc0.q)" not in text
-    assert text.splitlines()[0] == (ROOT / "bench/read_short.sp").read_text().splitlines()[0]
-
-
 def test_the_shunt_decks_change_one_line():
     X.shunt13_decks()
     for b in ("retention", "wake"):

@@ -19,9 +19,9 @@
 vddl VDDL 0 {vddl}
 vddb vddb 0 {vdd}
 
-xctl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RDY RSTN DONE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 DRB0 DRB1 DRB2 DRB3 DRB4 DRB5 DRB6 DRB7 DRB8 DRB9 DRB10 DRB11 DRB12 DRB13 DRB14 DRB15 PRE_N WLEN WEN SAE VDDL 0 control
+xctl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RDY RSTN DONE PRE_NR AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 DRB0 DRB1 DRB2 DRB3 DRB4 DRB5 DRB6 DRB7 DRB8 DRB9 DRB10 DRB11 DRB12 DRB13 DRB14 DRB15 PRE_N WLEN WEN SAE VDDL 0 control
 xdec AR0 AR1 AR2 AR3 WLEN PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDL 0 row_decoder
-xrep WLEN PRE_N RWL RBL RBLB DONE VDDL 0 replica
+xrep WLEN PRE_N RWL RBL RBLB DONE PRE_NR VDDL 0 replica
 * the top level's estimates on the predecode lines (6 fF each) and the replica's lines (RWL
 * 28.5 fF, RBL and RBLB 9.5 fF), as netlist/jarrow.sp
 xcpa0 PA0 0 cparasitic c=6f
@@ -35,6 +35,8 @@ xcpb3 PB3 0 cparasitic c=6f
 xcrwl RWL 0 cparasitic c=28.5f
 xcrbl RBL 0 cparasitic c=9.5f
 xcrblb RBLB 0 cparasitic c=9.5f
+* PRE_NR to the control's SAE gate (4 fF, as netlist/jarrow.sp)
+xcprenr PRE_NR 0 cparasitic c=4f
 * loads: 16 columns on each shared line, and the top level's stubs (2 fF, 4 fF, 3 fF, 12 fF)
 xcwl0 WL0 0 cparasitic c={16*c_wl}
 xcwl1 WL1 0 cparasitic c={16*c_wl}

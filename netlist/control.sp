@@ -1,6 +1,6 @@
 * control: clock gating, input registers and the self-timed access pulse, of kit standard cells
 * on the logic supply (VDD port = VDDL at the top).
-* Ports: CLK CE WE A0..A3 D0..D15 RDY RSTN DONE | AR0..AR3 DR0..DR15 DRB0..DRB15 PRE_N WLEN WEN SAE
+* Ports: CLK CE WE A0..A3 D0..D15 RDY RSTN DONE PRE_NR | AR0..AR3 DR0..DR15 DRB0..DRB15 PRE_N WLEN WEN SAE
 *        | VDD VSS
 * An access is taken at a CLK edge where CE = 1 and RDY was already 1 (R4): the core clock GCLK
 * goes through a latch-based gate (sg13g2_lgcp_1), so an enable from a flip-flop makes no runt.
@@ -12,7 +12,7 @@
 * delay on a write, so reads and writes end WLEN, WEN and PRE_N from one event (R2). RSTN (the
 * keeper's wake reset) holds the pulse idle and SAE low (second review, case 1).
 
-.subckt control CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RDY RSTN DONE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 DRB0 DRB1 DRB2 DRB3 DRB4 DRB5 DRB6 DRB7 DRB8 DRB9 DRB10 DRB11 DRB12 DRB13 DRB14 DRB15 PRE_N WLEN WEN SAE VDD VSS
+.subckt control CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RDY RSTN DONE PRE_NR AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 DRB0 DRB1 DRB2 DRB3 DRB4 DRB5 DRB6 DRB7 DRB8 DRB9 DRB10 DRB11 DRB12 DRB13 DRB14 DRB15 PRE_N WLEN WEN SAE VDD VSS
 * clock gates
 xga GATE CE RDY VDD VSS sg13g2_and2_1
 xicg GCLK CLK GATE VDD VSS sg13g2_lgcp_1
@@ -81,8 +81,15 @@ xwe1 WEN WENP VDD VSS sg13g2_buf_8
 * after PD); ungated, SAE fired the 16 sense amplifiers under the reset, and with the reset
 * released 0.6 ns after SAE fell, SOB was still low and the output latches took 1 (wake bench
 * at slow, PD at 25.52 ns: Q 0xFFFF before the first read; design notes). The reset enters on
-* the static input (an AND2 with WERN), so DONE's path to SAE keeps its two gates
-xsok SAEOK WERN RSTN VDD VSS sg13g2_and2_1
+* the static input, so DONE's path to SAE keeps its two gates. That kept SAE from the ramp by
+* timing only (the reset's release came 2.1 ns after DONE's pulse ended at slow; design review
+* R20): the static input now also takes the replica's PRE_NR, high only from the start of an
+* access's own pulse to 0.4 ns after PRE_N falls, and low whenever the pulse flop is in reset
+* (PRE_N is then low, and the keeper parks it low from entry until late in the wake count).
+* So SAE = DONE and PRE_NR and not a write and not in the wake reset: no ramp of DONE can
+* reach the sense amplifiers. PRE_NR rises long before DONE in an access, and falls after
+* PRE_N, about 0.9 ns after DONE at slow, after the output latches have taken the read
+xsok SAEOK WERN RSTN PRE_NR VDD VSS sg13g2_and3_1
 xsa0 SAEN DONE SAEOK VDD VSS sg13g2_nand2_2
 * (an x16 in place of the x8 loaded the NAND2 so that DONE to SAE went from 0.34 to 0.42 ns
 * at slow: short read bench, extracted column)

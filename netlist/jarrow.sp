@@ -20,11 +20,11 @@ xseq CLK PD RSTN_SEQ RDY_SEQ ISO_SEQ PARK VDDL VSS seq
 * the always-on keeper
 xkeep PD RST_N PARK ISO_SEQ RDY_SEQ QN0 QN1 QN2 QN3 QN4 QN5 QN6 QN7 QN8 QN9 QN10 QN11 QN12 QN13 QN14 QN15 VDDL SLEEP AWAKE RSTN_SEQ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N VDDK VSS keeper
 * control
-xctl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RDY_SEQ RSTN_SEQ DONE AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 DRB0 DRB1 DRB2 DRB3 DRB4 DRB5 DRB6 DRB7 DRB8 DRB9 DRB10 DRB11 DRB12 DRB13 DRB14 DRB15 PRE_N WLEN WEN SAE VDDL VSS control
+xctl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 RDY_SEQ RSTN_SEQ DONE PRE_NR AR0 AR1 AR2 AR3 DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 DRB0 DRB1 DRB2 DRB3 DRB4 DRB5 DRB6 DRB7 DRB8 DRB9 DRB10 DRB11 DRB12 DRB13 DRB14 DRB15 PRE_N WLEN WEN SAE VDDL VSS control
 * row decoder and wordline drivers
 xdec AR0 AR1 AR2 AR3 WLEN PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDL VSS row_decoder
 * replica column and DONE detector, on the logic domain (it keeps no data)
-xrep WLEN PRE_N RWL RBL RBLB DONE VDDL VSS replica
+xrep WLEN PRE_N RWL RBL RBLB DONE PRE_NR VDDL VSS replica
 * 16 columns and their output latches
 xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR0 DRB0 SAE SO0 SOB0 VDDA VDDL VVSS VSS column
 xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WEN DR1 DRB1 SAE SO1 SOB1 VDDA VDDL VVSS VSS column
@@ -90,6 +90,8 @@ xwrblb RBLB VSS cparasitic c=9.5f
 xwwlen WLEN VSS cparasitic c=4f
 * DONE from the replica to the control block: 20 um
 xwdone DONE VSS cparasitic c=4f
+* PRE_NR from the replica to the control block's SAE gate: 20 um
+xwprenr PRE_NR VSS cparasitic c=4f
 * registered address to the decoder: 15 um each
 xwa0 AR0 VSS cparasitic c=3f
 xwa1 AR1 VSS cparasitic c=3f

@@ -1,5 +1,7 @@
 * replica: the replica column and its DONE detector (architecture, block 3; design review R1).
-* Ports: WLEN PRE_N RWL RBL RBLB DONE VDDL VSS. RWL, RBL and RBLB are ports so that their wires
+* Ports: WLEN PRE_N RWL RBL RBLB DONE PRE_NR VDDL VSS. PRE_NR (its precharge's gate, high
+* from the start of an access's pulse to 0.4 ns after PRE_N falls) also gates the control's
+* SAE (design review R20). RWL, RBL and RBLB are ports so that their wires
 * (half a row's, and a bitline's) are estimated at the level above, where a drawn replica's
 * extraction replaces them (design review R18). All of it is on the logic domain VDDL and VSS: the replica
 * keeps no data, so it sits behind the header and draws nothing in retention.
@@ -12,9 +14,12 @@
 * predecoder's two gates; K replica cells (K = 14), each with q tied low, pull RBL down about
 * K times faster than a cell pulls its bitline, and the one-stage detector raises DONE once RBL
 * has fallen by about a PMOS threshold, near WL 50%. The control's two SAE gates then set most
-* of WL-to-SAE (0.27 ns at typical, 0.52 at slow): the far column's split at SAE is 404, 384
-* and 333 mV at typical, slow and sf_cold. The first cut (K = 4, RWL through all four row
-* gates, a three-stage detector, a four-inversion SAE path) gave 0.95 V (design notes).
+* of WL-to-SAE (0.20 ns at typical, 0.40 at slow): the far column's split at SAE, in a read
+* right after a write and in a read after a read, is 237 / 314, 236 / 303, 197 / 276 and
+* 208 / 271 mV at typical, slow, fast and sf_cold (short read bench, extracted column, commit
+* 72bdf9a; with K = 8 and the 2u detector 404, 384 and 333 mV at typical, slow and sf_cold
+* before the predecode wires). The first cut (K = 4, RWL through all four row gates, a
+* three-stage detector, a four-inversion SAE path) gave 0.95 V (design notes).
 .subckt rp_inv A Y VDD VSS wp=0.6u wn=0.3u
 xp Y A VDD VDD sg13_lv_pmos w=wp l=0.13u
 xn Y A VSS VSS sg13_lv_nmos w=wn l=0.13u
@@ -49,7 +54,7 @@ xpg1 RBLB RWL VDD VSUB sg13_lv_nmos w=0.2u l=0.13u
 xpu0 q   VDD VDD VDD sg13_lv_pmos w=0.15u l=2u
 xpu1 VDD q   VDD VDD sg13_lv_pmos w=0.15u l=2u
 .ends rep_cell
-.subckt replica WLEN PRE_N RWL RBL RBLB DONE VDDL VSS
+.subckt replica WLEN PRE_N RWL RBL RBLB DONE PRE_NR VDDL VSS
 * RWL path: the row driver's gates (NAND2 and a half-size wordline driver), fed by WLEN.
 * The row decoder's predecode pair (NAND3 and inverter) is left out, so that RWL rises about
 * two gate delays before a row's WL: the detector and SAE's two gates after RBL then end

@@ -158,8 +158,11 @@ def macro_lines(seq=None, name="macro"):
         *AWAKE_IC,
         "* KLU: the same figures as the default solver. Looser tolerances (reltol above 1e-4 or",
         "* trtol above 15) stopped this deck at node VDDL at one corner or another, or moved the",
-        "* access time by about 60 ps (design notes)",
-        ".options klu",
+        "* access time by about 60 ps (design notes). Trapezoidal integration (design review R27):",
+        "* on the landed circuit the same errors, access within 0.4% and split within 11 mV of gear",
+        "* at the five corners in about a fifth less time; plain trap stopped at node VDDL at fs_hot",
+        "* (461 ns), so xmu = 0.4 damps it slightly (design notes)",
+        TRAP_OPTIONS,
         "* largest step 0.2 ns: a 1 ns step let the short read bench stop at node VDDL at fast on a",
         "* clock edge after a quiet stretch; on this deck at fast the first 200 ns took the same time",
         "* with either (569 s against 566 s; design notes)",
@@ -183,6 +186,12 @@ def macro_lines(seq=None, name="macro"):
     ]
     return lines
 
+
+# The solver of the two whole-macro benches in CI, macro and wake (design review R27): KLU, and
+# trapezoidal integration slightly damped (xmu 0.4; plain trap, xmu 0.5, stopped the macro bench
+# at node VDDL at fs_hot). The global options (signoff/jarrow.toml: gear, reltol 1e-4, trtol 15)
+# come first in the deck signoff writes; these follow and override the method.
+TRAP_OPTIONS = ".options klu method=trap xmu=0.4"
 
 # The reference run that CI times first, alone, so that CI's cost reads as a ratio to it on any
 # machine (design review R27; machines of the project's kind differ twice in speed): the macro
@@ -351,8 +360,9 @@ def wake():
         *loads(),
         *retention_state("xdut.xcore"),
         "* KLU: the same figures as the default solver on this bench, and 4.7 times faster at fast",
-        "* (tool notes)",
-        ".options klu",
+        "* (tool notes); trapezoidal integration as the macro bench (design review R27: the same",
+        "* figures as gear at the five corners, within 0.03 ns of wake-up, in about a fifth less time)",
+        TRAP_OPTIONS,
         ".save " + " ".join(WAKE_PROBES),
         f".tran 25p {t_end:.1f}n 0 1n",
         ".control",

@@ -601,3 +601,79 @@ that signoff wrote, said so where they are.
     at ss, 1.08 V, -40 C (the sparse-solver variant of note 68) any PD phase 41.58 ns, reset
     7.52 ns after PD, 0 bits lost, 17.8 minutes of one core; at ff, 1.08 V, 125 C 41.66 ns,
     reset 8.86 ns, 0 bits lost. Both within 50 ns.
+
+## Issue 15: margin at every corner, first session
+
+81. **CI's reference run** (design review R27): machines of the project's kind differ twice in
+    speed, so CI's cost is read as a ratio to a fixed run that CI times itself. bench/ref.sp
+    (generated with the macro bench) is the macro deck's first 20 ns at typ with the solver
+    settings fixed in it (gear, reltol 1e-4, trtol 15, KLU: the macro bench's own before this
+    issue); `make ci` runs it alone before sign-off (`make ci-ref`), and .ci/run prints, on
+    exit, each bench's core-minutes from the run folders and CI's CPU time as a ratio to the
+    reference run (scripts/ci_times.py). Its own share: one run of about 40 s, about 0.2% of a
+    CI run.
+82. **Trapezoidal integration on the whole-macro benches** (R27; `signoff sim` of macro, wake
+    and model at the five corners on the landed circuit, commit 4aa4713, with
+    `method=trap` in the decks, 15 runs sharing 8 cores with two other workers, so the times
+    are loaded ones). Against CI-424e059 (gear), macro: access 1.9291 / 3.5546 / 1.3183 /
+    2.5296 ns at typ / slow / fast / sf_cold (gear 1.931 / 3.568 / 1.314 / 2.532), split 399.8 /
+    377.8 / 352.7 / 335.6 mV (401.1 / 379.9 / 349.0 / 329.5), read current at typ 240.78 uA
+    (241.0), 0 bits wrong, 31 to 37 minutes a run (CI-424e059: 43 on average, 45.4 the longest);
+    wake: every figure within 0.03 ns (44.076 ns at slow against 44.09), 0 bits lost, 6.8 to
+    8.3 minutes a run (CI-424e059: 47.4 core-minutes for five). **Failed:** the macro bench at
+    fs_hot stopped at 461 ns on a too-small step at node VDDL (the node that stops looser
+    tolerances too, notes 28 and 67), during the inverse pattern's writes. Cause: the
+    trapezoidal rule does not damp; VDDL (the header, the 2 pF MOS decap and the domain's
+    current steps) rings numerically where gear damps. Fix: `xmu=0.4` (slight damping): the
+    fs_hot run then completed, access 2.6451 ns (gear 2.650), split 385.1 mV (374.3), 0 bits
+    wrong, 27.4 CPU minutes (hand run of the deck signoff wrote). The macro and wake benches
+    now carry `.options klu method=trap xmu=0.4` (scripts/gen_benches.py); the model's decks,
+    the short read and the benches outside CI keep gear. Solver error, short read at slow on
+    the landed circuit: 3.4113 ns at gear, reltol 1e-5, trtol 7; 3.4544 ns at the project's
+    gear settings (+1.26%); 3.4506 ns with trap (+1.15%): the trapezoidal figures lie within
+    the solver error of the gear ones.
+83. **The predecode lines' wire** (R18): PA0..PA3 and PB0..PB3 (about 30 um each along the 16
+    row drivers) were modelled nowhere. They are now ports of row_decoder with 6 fF each at
+    the level above (netlist/jarrow.sp, and the block decks char_front, char_read and
+    write_margin), and the replica's RWL (28.5 fF), RBL and RBLB (9.5 fF) wires moved out of
+    its leaf the same way, so that drawing the decoder and the replica replaces them. The
+    wordline then rises later against RWL: the short read (extracted column, K = 8) split
+    277 / 314 / 287 mV at sf_cold / slow / fast in its read right after a write (the lower of
+    its two reads), access 3.461 ns at slow.
+84. **Read timing from the short read** (the short read bench at slow, sf_cold, fast and typ,
+    extracted column, nominal; a probed copy at slow for the stages). At slow the read after a
+    read spent CLK to GCLK 0.25 ns, GCLK to P 0.42, P through two buffers to WLEN 0.56, WLEN to
+    WL 0.73 (predecoder 0.27, row NAND2 0.11, driver into the 70 fF row 0.35), WL to SAE 0.47
+    (RBL 50% 0.03 ns before WL 50%, DONE 0.15 after RBL, SAE 0.34 after DONE), SAE to SOB 0.28,
+    SOB to the latch's s 0.21, s to QN 0.14, QN to Q 0.36. Attempts:
+    - one WLEN delay buffer (the address complement A1N settled 0.46 ns before WLEN; 0.38 ns
+      after), an x2 pulse flop, WLEN's AND3_2 as a NAND3 and an x4 inverter, K = 10, the Q
+      driver's series PMOS 0.6/1 um to 1.2/1.6 um: access 3.381 ns at slow; split 248 / 286 /
+      254 mV at sf_cold / slow / fast.
+    - **Failed:** an x16 SAE inverter (for the x8), with K = 12 and the output latch's input
+      PMOS at 0.6 um (from 0.4): DONE to SAE went from 0.34 to 0.42 ns at slow, since the
+      NAND2_2 before it could not drive the larger gate; access 3.409 ns. Fix: the x8 stays.
+      In the same run the x2 pulse flop gave GCLK to P 0.42 ns as the x1 did, and the NAND3
+      with x4 inverter took 0.35 ns from PD1 to WLEN against the AND3_2's 0.32: both went back.
+      The output path gained: SOB to s 0.18 ns (0.21), QN to Q 0.25 ns (0.36).
+    - x8 SAE inverter, x1 pulse flop, AND3_2, K = 12: access 3.302 ns at slow.
+    - K = 14 and the detector's PMOS at 3 um (from 2 um; it trips at a higher RBL): access
+      1.798 / 3.278 / 1.227 / 2.363 ns at typ / slow / fast / sf_cold; split (read after a
+      write / read after a read) 237 / 314, 236 / 303, 197 / 276 and 208 / 271 mV; read
+      current at typ 241.3 uA over the short read's read cycle; 0 bits wrong (commit 72bdf9a).
+    So the worst read's split, a read right after a write at fast, is 197 mV, inside the
+    design's 150 to 250 mV; the macro bench's figure (reads after reads and after a write to
+    another row) lies near the short read's second read. The read current did not move with the
+    timing: the bitline charge is a small part of it (note 56), and the sense amplifiers' is the
+    largest.
+85. **SAE kept from the wake ramp by logic** (design review R20). SAE was DONE and not a write
+    and not in the wake reset; while VDDL ramps the replica's bitline lags and DONE pulses, and
+    only the reset's release 2.1 ns after that pulse (slow) kept the sense amplifiers from
+    firing. A faster VDDL ramp, the margin step's wake target, moves the release earlier. Fix:
+    SAE's static input (an AND3 in the control) also takes the replica's PRE_NR, high only from
+    the start of an access's own pulse until 0.4 ns after PRE_N falls, and low whenever the
+    pulse flop is in reset (PRE_N low, parked low by the keeper from entry until late in the
+    wake count). Short read at slow: access 3.274 ns, split 243 / 309 mV, 0 bits wrong; wake
+    bench at slow: q_early_bits 0, 0 bits lost, wake-up at the worst phase 43.754 ns (reset
+    10.057 ns after PD, first access 2.697 ns; `signoff sim`, extracted column, before the
+    header's change).

@@ -8,8 +8,10 @@
 * q = 0, one word line at a time with WEN and a precharge between, then two reads: cell 15 (q = 0 among
 * fifteen q = 1 on the same bitlines: BL falls, SO falls, QN high) and cell 0 (q = 1, next to
 * the sense amplifier: BLB falls, SOB falls, QN low). Each read precharges, raises one word line
-* and fires SAE a fixed time after it: tws = 0.4 ns from the word line's PWL edge to SAE's, the
-* architecture's budget for the split (Timing and split: bitline split to SAE, 0.40 ns at slow).
+* and fires SAE a fixed time after it: tws from the word line's PWL edge to SAE's, set by each
+* corner of signoff/column.toml to the design's WL-to-SAE time there (design review R18; the
+* bench's WL 50% to SAE 50%, t_ws_ns, comes out 3 to 7 ps longer). 0.4 ns stands here for a run
+* without the corner's setting.
 * Figures:
 *   bl_split_mv   the smaller bitline split |BL - BLB| at SAE 50% of the two reads, at the SA's
 *                 inputs (the column's nets BL and BLB)

@@ -8,7 +8,7 @@ VDD ?= 1.08
 CORNER ?= slow
 CORNERS := typ slow fast sf_cold fs_hot
 
-.PHONY: all setup benches check-generated typ corners seq model layout layout-png column yield yield-mc write-margin crossings pd-short wake-ramp wake-phase read-stability test ci clean
+.PHONY: all setup benches check-generated typ corners seq model layout layout-png column yield yield-mc write-margin sa-offset-200 crossings pd-short wake-ramp wake-phase read-stability test ci clean
 
 all: typ
 
@@ -63,6 +63,21 @@ column: layout
 write-margin: setup
 	$(SIGNOFF) sim $(CONFIG) write_margin --corner sf_cold --samples 30 | tee build/write_margin.log
 	$(PYTHON) scripts/record_sim.py write_margin sf_cold build/signoff/jarrow.sim.write_margin/spec runs/write_margin.csv
+
+# The sense amplifier's offset on SA_N mismatch samples (default 200) at SA_CORNER (default fast,
+# the largest sigma of the five corners on 50 samples), the drawn amplifier's extraction, JOBS
+# workers; appends commit, corner, samples, mean, sigma, the 95% upper confidence limit of sigma
+# (chi-square, n - 1 degrees of freedom), wall and CPU minutes to runs/sa_offset_200.csv
+# (scripts/sa_offset_record.py). About 20 core-minutes. Not in CI.
+SA_CORNER ?= fast
+SA_N ?= 200
+sa-offset-200: setup layout
+	@mkdir -p build/sa_offset_200
+	/usr/bin/time -f "%e %U %S" -o build/sa_offset_200/time \
+	  $(SIGNOFF) sim $(CONFIG) sa_offset --corner $(SA_CORNER) --samples $(SA_N) -j $(JOBS) --out build/sa_offset_200/run \
+	  > build/sa_offset_200/run.log 2>&1 || { tail -5 build/sa_offset_200/run.log; exit 1; }
+	@tail -4 build/sa_offset_200/run.log
+	$(PYTHON) scripts/sa_offset_record.py build/sa_offset_200/run/spec/sa_offset $(SA_CORNER) build/sa_offset_200/time runs/sa_offset_200.csv
 
 # The crossings table (not in CI): each block's shortest bench once at the crossings of the
 # specification's ranges that the locked corners leave out (scripts/crossings.toml), two

@@ -23,12 +23,13 @@ set EQ_W 0.4;   set EQ_L 0.13           ;# xeq
 set WD_W 0.8;   set WD_L 0.13           ;# xn0..xn3
 # sense amplifier
 set SAT_W 1.0;  set SAT_L 0.13          ;# xtail
-set SAI_W 3.0;  set SAI_L 0.2;  set SAI_NG 2   ;# xin1, xin2: input pair
+set SAI_W 4.6;  set SAI_L 0.13; set SAI_NG 2   ;# xin1, xin2: input pair
 set SAN_W 2.0;  set SAN_L 0.25; set SAN_NG 2   ;# xn1, xn2: cross-coupled NMOS
 set SAP_W 0.6;  set SAP_L 0.2           ;# xp1, xp2: cross-coupled PMOS
 set SAR_W 0.4;  set SAR_L 0.13          ;# xr1, xr2: output reset
 set SAQ_W 0.3;  set SAQ_L 0.13          ;# xr3, xr4: internal-node reset
-set SAC_W 0.6;  set SAC_L 0.8           ;# xc1, xc2: p and q capacitors (netlist/sense_amp.sp)
+set SAC_W 0.5;  set SAC_L 0.8           ;# xc1, xc2: p and q capacitors (netlist/sense_amp.sp)
+set SA_DGAP 0.2                         ;# R1, R2: outer dummies this much further out (p-VSS)
 
 # ---- layout choices ----
 set NCELLS 16                           ;# bitcells in the column
@@ -431,13 +432,21 @@ proc write_driver {} {
 #       contacts p | SOB, SO | q | SO, SOB | p
 #   R3a cross-coupled PMOS between dummies (xp1 | xp2), gates crossed to the other's drain
 #   R3b resets xr3 (p), xr1 (SOB), xr2 (SO), xr4 (q) on SAE; a well tie strip between R3a and R3b
-# Metal2 verticals carry p (outer), q (centre), SO, SOB and SAE between the rows; Metal3 lines
-# join p's and q's verticals; the dummies (all terminals on VSS, or VDD for the PMOS) are dropped
-# by LVS as shorted devices.
+# Metal2 verticals carry p (outer), q (centre), SO and SOB between the rows; Metal3 lines join
+# p's and q's verticals; the dummies (all terminals on VSS, or VDD for the PMOS) are dropped by
+# LVS as shorted devices. SAE runs on Metal3 across the bottom (R3b's gates) and across above
+# the tail's line (xtail's gate), the two joined by a Metal4 vertical at each side.
+# Symmetry: the inputs float while SAE rises, so a few tenths of a fF of wiring that only one
+# side has moves the trip point by millivolts (drawn with the SAE line beside INP on Metal1 and
+# the dummies 0.25 um from p's contacts: -30 mV mean offset at fast, 50 samples; each coupling
+# taken out of the extraction in turn, nominal models: SAE to INP -62 mV, SAE to p +11, p's
+# 0.5 fF more to VSS than q's +11, INP's 0.2 fF more to the tail +8). Hence: SAE away from
+# INP and met by p and q alike, INN's line under A1 as INP's is over it, q's Metal3 line the
+# mirror of p's, and the outer dummies SA_DGAP further out.
 array set SC {}
 proc sense_amp {} {
     global SAT_W SAT_L SAI_W SAI_L SAI_NG SAN_W SAN_L SAN_NG SAP_W SAP_L SAR_W SAR_L SAQ_W SAQ_L \
-        SAC_W SAC_L D BC SC MARGIN
+        SAC_W SAC_L SA_DGAP D BC SC MARGIN
     if {$SAI_NG != 2 || $SAN_NG != 2} {
         error "sense_amp: the matched rows are drawn for two fingers a device (A B B A); SAI_NG $SAI_NG SAN_NG $SAN_NG"
     }
@@ -451,9 +460,11 @@ proc sense_amp {} {
     set cdn [expr {[dict get $gn r] - [dict get $gn x]}]
     set pitch [expr {max([dict get $gi dr] - [dict get $gi dl], [dict get $gn dr] - [dict get $gn dl]) + 0.25}]
     for {set k 0} {$k < 6} {incr k} { set gx($k) [g [expr {$xc + ($k - 2.5) * $pitch}]] }
+    set gx(0) [g [expr {$gx(0) - $SA_DGAP}]]; set gx(5) [g [expr {$gx(5) + $SA_DGAP}]]
     set xpv $gx(0)                       ;# p's vertical to xc1 and xr3, over the left dummies
     set xqv $gx(5)                       ;# q's vertical to xc2 and xr4, over the right dummies
-    set xsae [stackx $BC(bl) $BC(vsl)]   ;# SAE's vertical, left of the rows
+    set xsae [stackx $BC(bl) $BC(vsl)]   ;# SAE's Metal4 verticals, left of the rows and (xsaer)
+                                         ;# mirrored right
     set xsob [g [expr {$gx(2) - $cdn}]]  ;# SOB's vertical (D1's outer contact x)
     set xso  [g [expr {$gx(3) + $cdn}]]  ;# SO's vertical (D2's outer contact)
     set xpl  [g [expr {$gx(1) - $cdi}]]  ;# p's verticals between R1 and R2
@@ -474,9 +485,13 @@ proc sense_amp {} {
     mos xr4 pmos $SAQ_W $SAQ_L [expr {$xqv - $cdq}] $y3b bottom
     set ysae [expr {min($D(xr3,gb), $D(xr1,gb))}]
     foreach d {xr3 xr1 xr2 xr4} { vwire m1 $D($d,x) $D($d,gb) $ysae 0.26 }
-    hwire m1 $ysae $xsae $D(xr4,x) 0.16 0.13
-    rect m1 [expr {$xsae - 0.15}] [expr {$ysae - 0.105}] [expr {$xsae + 0.15}] [expr {$ysae + 0.105}]
-    via1 $xsae $ysae; via2 $xsae $ysae
+    # (from one outer vertical to the other, so that it passes xr3's and xr4's drains alike)
+    set xsaer [g [expr {$BC(w) - $xsae}]]
+    hwire m1 $ysae $xsae $xsaer 0.16
+    foreach x [list $xsae $xsaer] {
+        rect m1 [expr {$x - 0.15}] [expr {$ysae - 0.105}] [expr {$x + 0.15}] [expr {$ysae + 0.105}]
+        via12 $x $ysae
+    }
     hwire m3 $ysae 0 $BC(w) 0.2
     # drains on the verticals
     foreach {d side dir} {xr3 l -1 xr1 r 1 xr2 l -1 xr4 r 1} {
@@ -554,32 +569,44 @@ proc sense_amp {} {
     vwire m2 $xpl $y1 $y2 0.2; vwire m2 $xpr $y1 $y2 0.2; vwire m2 $xc $y1 $y2 0.2
     set yinp $D(a1,gt); set yinn $D(b1,gb)
     hwire m1 $yinp $BC(bl) $D(a2,x) 0.16 0.13
-    hwire m1 $yinn $D(b1,x) $BC(blb) 0.16 0.13
+    # (INN from A1's gate, under A1 as INP runs over it to A2: each input line passes the same
+    # tail and p contacts; from B1 only, INP saw 0.40 fF of tail against INN's 0.20)
+    hwire m1 $yinn $D(a1,x) $BC(blb) 0.16 0.13
     via1 $BC(bl) $yinp; via1 $BC(blb) $yinn
     # p and q: Metal3 lines between R1 and R2 join the verticals
     set yp [expr {($yinn + $yso) / 2.0 + 0.3}]
     set yq [expr {($yinn + $yso) / 2.0 - 0.3}]
-    hwire m3 $yp $xpv $xpr 0.2; hwire m3 $yq $xc $xqv 0.2
+    # (q's line reaches as far left, to xpl, as p's reaches right, to xpr: mirror images)
+    hwire m3 $yp $xpv $xpr 0.2; hwire m3 $yq $xpl $xqv 0.2
     foreach x [list $xpv $xpl $xpr] { via2 $x $yp }
     foreach x [list $xc $xqv] { via2 $x $yq }
 
     # ---- R0: xc1 (gate p), xtail (gate SAE), xc2 (gate q), gates down ----
     set gt0 [devcell nmos $SAT_W $SAT_L bottom]
     set gc0 [devcell nmos $SAC_W $SAC_L bottom]
-    set ysae1 [expr {$yinp + 0.5}]
-    set ytt [expr {$yinp + 0.25}]
+    set ysae1 [expr {$yinp + 0.75}]
+    set ytt [expr {$yinp + 0.3}]
     set y0 [expr {$ysae1 + 0.5 + max([dict get $gt0 y] - [dict get $gt0 gb], [dict get $gc0 y] - [dict get $gc0 gb])}]
     mos xc1 nmos $SAC_W $SAC_L $xpv $y0 bottom
     mos xtail nmos $SAT_W $SAT_L $xc $y0 bottom
     mos xc2 nmos $SAC_W $SAC_L $xqv $y0 bottom
     via1 $xpv $D(xc1,gb); via1 $xqv $D(xc2,gb)
     vwire m2 $xpv $D(xc1,gb) $y3b 0.2; vwire m2 $xqv $D(xc2,gb) $y3b 0.2
-    # SAE: xtail's gate down, across to the SAE vertical, down to R3b
+    # SAE: xtail's gate down to ysae1, right (under xtail's source, clear of its drain's Metal2)
+    # to a via stack, and a Metal3 line across the block at ysae1, fed from the SAE line of R3b
+    # by two Metal4 verticals, one outside each bitline's VSS rail. Metal4 and a line above the
+    # tail's, not Metal1 beside INP: the SAE edge couples into a floating input one-sidedly
+    # (0.645 fF to INP, 0.244 fF to p with the Metal1 line along INP: -30 mV of offset at fast)
+    set xsr [g [expr {$D(xtail,x) + 0.55}]]
     vwire m1 $D(xtail,x) $D(xtail,gb) $ysae1 0.26
-    hwire m1 $ysae1 $xsae $D(xtail,x) 0.16 0.13
-    rect m1 [expr {$xsae - 0.15}] [expr {$ysae1 - 0.105}] [expr {$xsae + 0.15}] [expr {$ysae1 + 0.105}]
-    via1 $xsae $ysae1
-    vwire m2 $xsae $ysae1 $ysae 0.2
+    hwire m1 $ysae1 $D(xtail,x) $xsr 0.16 0.13
+    rect m1 [expr {$xsr - 0.15}] [expr {$ysae1 - 0.105}] [expr {$xsr + 0.15}] [expr {$ysae1 + 0.105}]
+    via12 $xsr $ysae1
+    hwire m3 $ysae1 $xsae $xsaer 0.2 0.1
+    foreach x [list $xsae $xsaer] {
+        via 3 $x $ysae1; via 3 $x $ysae
+        vwire m4 $x $ysae $ysae1 0.2
+    }
     # tail: R1's tail contacts and xtail's drain on a Metal3 line
     vwire m2 $xt1 $y1 $ytt 0.2; vwire m2 $xt2 $y1 $ytt 0.2
     via1 $D(xtail,l) $y0; vwire m2 $D(xtail,l) $y0 $ytt 0.2

@@ -11,21 +11,36 @@
 * 1 um x 0.13 um, tail 2 um, no p and q capacitors) a threshold step on xn1 moved the trip
 * point 2.06 times as far as the same step on the input: 33 mV sigma estimated at typ. The
 * input's lead is built while p and q still hold their first drop, so p and q carry NMOS
-* capacitors (xc1, xc2) and the tail is kept moderate: xn1's weight is now 0.81 at typ (1.57
-* without xc1, xc2) and 1.05 at fast. Weights from single threshold steps, nominal models,
-* sa_offset bench; the offset sigma itself from that bench's mismatch runs.
+* capacitors (xc1, xc2) and the tail is kept moderate: with the former input pair (3 um x
+* 0.2 um) and 0.6 um capacitors xn1's weight was 0.81 at typ (1.57 without xc1, xc2) and 1.05
+* at fast. Weights from single threshold steps, nominal models, sa_offset bench; the offset
+* sigma itself from that bench's mismatch runs.
+* Budget at fast (the worst corner), schematic, nominal models in the sa_offset deck, the trip
+* point's shift for +1 sigma of each of the kit's mismatch terms on one device of each pair
+* (delvto, factuo taken as a W scale, dl 2 nm, dw 4 nm), summed in quadrature over both sides:
+* with the input pair at 3 um x 0.2 um and xc at 0.6 um, input pair 7.8 mV (its 2 nm length
+* term 2.05 mV a device), xn 8.7, xp 2.5, xc 2.1: 12.1 mV (the mismatch run: 13.2). With the
+* input pair at 4.6 um x 0.13 um (the same 0.6 um2) and xc at 0.5 um: input pair 7.1, xn 7.3,
+* xp 2.0, xc 1.3: 10.5 mV, the same charge a decision (below) and the same decision time.
 .subckt sense_amp INP INN SAE SO SOB VDD VSS
 * tail: 1 um at minimum L; 2 um made SO and SOB 50% apart 76 ps sooner at slow but raised xn1's
 * weight from 0.81 to 0.94 at typ
 xtail tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u
-* input pair: 3 um x 0.2 um = 0.6 um2 each, the largest area the plan allows; its threshold
-* term alone is 7.1 mV sigma for the pair. A 2 nm longer channel moved the trip point under
-* 0.1 mV at typ. Two fingers, drain on the shared middle diffusion at the tail and sources on
-* the outer (larger) ones at p and q: capacitance moved from the tail node to p and q
-xin1 tail INP p VSS sg13_lv_nmos w=3u l=0.2u ng=2
-xin2 tail INN q VSS sg13_lv_nmos w=3u l=0.2u ng=2
-* cross-coupled NMOS: 2 um x 0.25 um = 0.5 um2, the second-largest offset term (6.4 mV sigma
-* for the pair at typ, 8.3 mV at fast); two fingers, outer diffusions on p and q
+* input pair: 4.6 um x 0.13 um = 0.6 um2 each, the largest area the plan allows; its threshold
+* term alone is 7.1 mV sigma for the pair. At 3 um x 0.2 um (the same area) its 2 nm length
+* term was 2.05 mV a device at fast and xn1's threshold weight 1.10; at minimum length and
+* 4.6 um (xc at 0.5 um) the length term is 0.1 mV and the weight 0.93 (a higher W/L builds
+* more of the lead before the latch takes over). Two fingers, drain on the shared middle
+* diffusion at the tail and sources on the outer (larger) ones at p and q: capacitance moved
+* from the tail node to p and q
+xin1 tail INP p VSS sg13_lv_nmos w=4.6u l=0.13u ng=2
+xin2 tail INN q VSS sg13_lv_nmos w=4.6u l=0.13u ng=2
+* cross-coupled NMOS: 2 um x 0.25 um = 0.5 um2, the second-largest offset term (7.3 mV for the
+* pair at fast in the budget above; 8.7 with the 3 um x 0.2 um input pair). Longer is worse:
+* at 0.4 um and 0.5 um xn1's threshold weight at fast rose from 1.10 to 1.26 and 1.37 and xp1's
+* from 0.22 to 0.49 and 0.77; wider costs charge (4 um, with the former input pair: 1.1 mV
+* less in the budget for 10 fC more a decision at typ).
+* Two fingers, outer diffusions on p and q
 xn1 SOB SO p VSS sg13_lv_nmos w=2u l=0.25u ng=2
 xn2 SO SOB q VSS sg13_lv_nmos w=2u l=0.25u ng=2
 * cross-coupled PMOS: 0.6 um x 0.2 um; at 0.13 um their 2 nm length term alone was 2.1 mV per
@@ -37,15 +52,19 @@ xp2 SO SOB VDD VDD sg13_lv_pmos w=0.6u l=0.2u
 * weight from 0.81 to 0.86
 xr1 SOB SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 xr2 SO SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-* internal-node reset: 0.3 um brings p and q (with xc1, xc2) back to 95% in 0.67 ns at slow
+* internal-node reset: 0.3 um brought p and q back to 95% in 0.67 ns at slow (with the former
+* input pair and 0.6 um capacitors; not measured again with the present sizes, whose charge a
+* decision, mostly p's and q's, is 0.5 fC lower)
 xr3 p SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xr4 q SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-* p and q capacitors: NMOS gates, 0.6 um x 0.8 um, about 6 fF while p is above 0.8 V, which is
-* when the input's lead is built. At 1 um they cost about 18 fC a decision at typ (with the
+* p and q capacitors: NMOS gates, 0.5 um x 0.8 um (5/6 of the 0.6 um gate's 6 fF while p is
+* above 0.8 V), which is when the input's lead is built. At 1 um they cost about 18 fC a decision at typ (with the
 * output latch, 66 fC against 48 fC without them), 16 decisions a read, and the read current
-* was over its limit; at 0.6 um the offset sigma (sa_offset, 50 samples) is 10.3, 10.1, 13.2,
-* 8.9 and 11.2 mV at typ, slow, fast, sf_cold and fs_hot (at 1 um: 9.5, 9.4, 12.0, 8.3, 10.3;
-* at 0.5 um, 10.6 at typ and 13.7 at fast)
-xc1 VSS p VSS VSS sg13_lv_nmos w=0.6u l=0.8u
-xc2 VSS q VSS VSS sg13_lv_nmos w=0.6u l=0.8u
+* was over its limit. With the 3 um x 0.2 um input pair, at 0.6 um the offset sigma (sa_offset,
+* 50 samples, schematic) was 10.3, 10.1, 13.2, 8.9 and 11.2 mV at typ, slow, fast, sf_cold and
+* fs_hot (at 1 um: 9.5, 9.4, 12.0, 8.3, 10.3; at 0.5 um, 10.6 at typ and 13.7 at fast). With
+* the 4.6 um x 0.13 um input pair, 0.5 um takes the 0.5 fC a decision that the wider input's
+* junctions add back out (bench/sa_charge.sp at typ, schematic: 40.4 fC before, 39.9 after)
+xc1 VSS p VSS VSS sg13_lv_nmos w=0.5u l=0.8u
+xc2 VSS q VSS VSS sg13_lv_nmos w=0.5u l=0.8u
 .ends sense_amp

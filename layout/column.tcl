@@ -28,7 +28,7 @@ set SAN_W 2.0;  set SAN_L 0.25; set SAN_NG 2   ;# xn1, xn2: cross-coupled NMOS
 set SAP_W 0.6;  set SAP_L 0.2           ;# xp1, xp2: cross-coupled PMOS
 set SAR_W 0.4;  set SAR_L 0.13          ;# xr1, xr2: output reset
 set SAQ_W 0.3;  set SAQ_L 0.13          ;# xr3, xr4: internal-node reset
-set SAC_W 0.5;  set SAC_L 0.8           ;# xc1, xc2: p and q capacitors (netlist/sense_amp.sp)
+set SAC_W 0.45; set SAC_L 0.8           ;# xc1, xc2: p and q capacitors (netlist/sense_amp.sp)
 set SA_DGAP 0.2                         ;# R1, R2: outer dummies this much further out (p-VSS)
 
 # ---- layout choices ----
@@ -434,8 +434,8 @@ proc write_driver {} {
 #   R3b resets xr3 (p), xr1 (SOB), xr2 (SO), xr4 (q) on SAE; a well tie strip between R3a and R3b
 # Metal2 verticals carry p (outer), q (centre), SO and SOB between the rows; Metal3 lines join
 # p's and q's verticals; the dummies (all terminals on VSS, or VDD for the PMOS) are dropped by
-# LVS as shorted devices. SAE runs on Metal3 across the bottom (R3b's gates) and across above
-# the tail's line (xtail's gate), the two joined by a Metal4 vertical at each side.
+# LVS as shorted devices. SAE runs on Metal3 across the bottom (R3b's gates) and above the
+# tail's line (xtail's gate), the two joined by a Metal4 vertical at the left.
 # Symmetry: the inputs float while SAE rises, so a few tenths of a fF of wiring that only one
 # side has moves the trip point by millivolts (drawn with the SAE line beside INP on Metal1 and
 # the dummies 0.25 um from p's contacts: -30 mV mean offset at fast, 50 samples; each coupling
@@ -463,8 +463,7 @@ proc sense_amp {} {
     set gx(0) [g [expr {$gx(0) - $SA_DGAP}]]; set gx(5) [g [expr {$gx(5) + $SA_DGAP}]]
     set xpv $gx(0)                       ;# p's vertical to xc1 and xr3, over the left dummies
     set xqv $gx(5)                       ;# q's vertical to xc2 and xr4, over the right dummies
-    set xsae [stackx $BC(bl) $BC(vsl)]   ;# SAE's Metal4 verticals, left of the rows and (xsaer)
-                                         ;# mirrored right
+    set xsae [stackx $BC(bl) $BC(vsl)]   ;# SAE's Metal4 vertical, left of the rows
     set xsob [g [expr {$gx(2) - $cdn}]]  ;# SOB's vertical (D1's outer contact x)
     set xso  [g [expr {$gx(3) + $cdn}]]  ;# SO's vertical (D2's outer contact)
     set xpl  [g [expr {$gx(1) - $cdi}]]  ;# p's verticals between R1 and R2
@@ -584,7 +583,7 @@ proc sense_amp {} {
     # ---- R0: xc1 (gate p), xtail (gate SAE), xc2 (gate q), gates down ----
     set gt0 [devcell nmos $SAT_W $SAT_L bottom]
     set gc0 [devcell nmos $SAC_W $SAC_L bottom]
-    set ysae1 [expr {$yinp + 0.75}]
+    set ysae1 [expr {$yinp + 1.0}]
     set ytt [expr {$yinp + 0.3}]
     set y0 [expr {$ysae1 + 0.5 + max([dict get $gt0 y] - [dict get $gt0 gb], [dict get $gc0 y] - [dict get $gc0 gb])}]
     mos xc1 nmos $SAC_W $SAC_L $xpv $y0 bottom
@@ -593,20 +592,20 @@ proc sense_amp {} {
     via1 $xpv $D(xc1,gb); via1 $xqv $D(xc2,gb)
     vwire m2 $xpv $D(xc1,gb) $y3b 0.2; vwire m2 $xqv $D(xc2,gb) $y3b 0.2
     # SAE: xtail's gate down to ysae1, right (under xtail's source, clear of its drain's Metal2)
-    # to a via stack, and a Metal3 line across the block at ysae1, fed from the SAE line of R3b
-    # by two Metal4 verticals, one outside each bitline's VSS rail. Metal4 and a line above the
-    # tail's, not Metal1 beside INP: the SAE edge couples into a floating input one-sidedly
-    # (0.645 fF to INP, 0.244 fF to p with the Metal1 line along INP: -30 mV of offset at fast)
+    # to a via stack, and a Metal3 line at ysae1 from SAE's Metal4 vertical on the left (from
+    # the SAE line of R3b) to just past q's vertical, so that it crosses p's and q's alike.
+    # Metal4 and a line 0.5 um above the tail's, not Metal1 beside INP: the SAE edge couples
+    # into a floating input one-sidedly (0.645 fF to INP, 0.244 fF to p with the Metal1 line
+    # along INP: -29 mV mean offset at fast). A second Metal4 vertical on the right and the line
+    # across the block, 0.25 um from the tail's, added 1.25 fF to SAE (2.1 fC a decision).
     set xsr [g [expr {$D(xtail,x) + 0.55}]]
     vwire m1 $D(xtail,x) $D(xtail,gb) $ysae1 0.26
     hwire m1 $ysae1 $D(xtail,x) $xsr 0.16 0.13
     rect m1 [expr {$xsr - 0.15}] [expr {$ysae1 - 0.105}] [expr {$xsr + 0.15}] [expr {$ysae1 + 0.105}]
     via12 $xsr $ysae1
-    hwire m3 $ysae1 $xsae $xsaer 0.2 0.1
-    foreach x [list $xsae $xsaer] {
-        via 3 $x $ysae1; via 3 $x $ysae
-        vwire m4 $x $ysae $ysae1 0.2
-    }
+    hwire m3 $ysae1 $xsae [expr {$xqv + 0.4}] 0.2 0.1
+    via 3 $xsae $ysae1; via 3 $xsae $ysae
+    vwire m4 $xsae $ysae $ysae1 0.2
     # tail: R1's tail contacts and xtail's drain on a Metal3 line
     vwire m2 $xt1 $y1 $ytt 0.2; vwire m2 $xt2 $y1 $ytt 0.2
     via1 $D(xtail,l) $y0; vwire m2 $D(xtail,l) $y0 $ytt 0.2

@@ -21,7 +21,9 @@
 * with the input pair at 3 um x 0.2 um and xc at 0.6 um, input pair 7.8 mV (its 2 nm length
 * term 2.05 mV a device), xn 8.7, xp 2.5, xc 2.1: 12.1 mV (the mismatch run: 13.2). With the
 * input pair at 4.6 um x 0.13 um (the same 0.6 um2) and xc at 0.5 um: input pair 7.1, xn 7.3,
-* xp 2.0, xc 1.3: 10.5 mV, the same charge a decision (below) and the same decision time.
+* xp 2.0, xc 1.3: 10.5 mV, at the same charge a decision and decision time (xc at 0.45 um,
+* below, for the drawn amplifier's wiring). The drawn amplifier, 50 samples: 8.2, 8.2, 10.0,
+* 7.5 and 8.9 mV at typ, slow, fast, sf_cold and fs_hot, means 3.0, 2.0, 3.8, 2.3, 2.2 mV.
 .subckt sense_amp INP INN SAE SO SOB VDD VSS
 * tail: 1 um at minimum L; 2 um made SO and SOB 50% apart 76 ps sooner at slow but raised xn1's
 * weight from 0.81 to 0.94 at typ
@@ -57,14 +59,18 @@ xr2 SO SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 * decision, mostly p's and q's, is 0.5 fC lower)
 xr3 p SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xr4 q SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-* p and q capacitors: NMOS gates, 0.5 um x 0.8 um (5/6 of the 0.6 um gate's 6 fF while p is
+* p and q capacitors: NMOS gates, 0.45 um x 0.8 um (3/4 of the 0.6 um gate's 6 fF while p is
 * above 0.8 V), which is when the input's lead is built. At 1 um they cost about 18 fC a decision at typ (with the
 * output latch, 66 fC against 48 fC without them), 16 decisions a read, and the read current
 * was over its limit. With the 3 um x 0.2 um input pair, at 0.6 um the offset sigma (sa_offset,
 * 50 samples, schematic) was 10.3, 10.1, 13.2, 8.9 and 11.2 mV at typ, slow, fast, sf_cold and
 * fs_hot (at 1 um: 9.5, 9.4, 12.0, 8.3, 10.3; at 0.5 um, 10.6 at typ and 13.7 at fast). With
-* the 4.6 um x 0.13 um input pair, 0.5 um takes the 0.5 fC a decision that the wider input's
-* junctions add back out (bench/sa_charge.sp at typ, schematic: 40.4 fC before, 39.9 after)
-xc1 VSS p VSS VSS sg13_lv_nmos w=0.5u l=0.8u
-xc2 VSS q VSS VSS sg13_lv_nmos w=0.5u l=0.8u
+* the 4.6 um x 0.13 um input pair, 0.45 um takes out the charge that the wider input's junctions
+* and the drawn amplifier's mirrored wiring add: bench/sa_charge.sp at typ, a decision from the
+* amplifier's supply 48.4 fC before (drawn, 3 um x 0.2 um input, 0.6 um here) and 47.4 fC
+* after (drawn; schematic 40.4 and 39.0), SO falling 148 and 144 ps after SAE (slow: 42.7 and
+* 42.3 fC, 240 and 235 ps). 0.5 um with the same input pair: 9.55 mV at fast (drawn, 50
+* samples) against 9.98 mV at 0.45 um
+xc1 VSS p VSS VSS sg13_lv_nmos w=0.45u l=0.8u
+xc2 VSS q VSS VSS sg13_lv_nmos w=0.45u l=0.8u
 .ends sense_amp

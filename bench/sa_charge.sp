@@ -16,7 +16,8 @@
 * (the current at rest read from 5.5 to 6 ns, after the resets), in fC; q_sae_fc the charge
 * from the source of the buffer that drives SAE over its rise, less the same for the buffer
 * alone (xbs0, unloaded), so the SAE pin's load. t_dec_ps: SAE at half supply to SO at half
-* supply (INP is the lower input, so SO falls).
+* supply (INP is the lower input, so SO falls). t_rst_pq_ps and t_rst_so_ps: SAE's fall at half
+* supply to the later of p and q, and to SO, back at 95% of the supply.
 .param tsw=0.8n
 .param tsae=1n
 .param dvin=0.1
@@ -59,7 +60,7 @@ xld qnld qn 0 vbn 0 sg13g2_nor2_1
 xcw qn 0 cparasitic c=5f
 
 .control
-save so sob qn inp inn sae i(vsa) i(vbs) i(vbs0)
+save so sob qn inp inn sae xsa.p xsa.q i(vsa) i(vbs) i(vbs0)
 tran 10p 6n
 meas tran qall integ i(vsa) from=0.9n to=5n
 meas tran qleak integ i(vsa) from=5.5n to=6n
@@ -73,6 +74,14 @@ meas tran tsae when v(sae)=$&vh rise=1
 meas tran tso when v(so)=$&vh fall=1
 let t_dec_ps = 1e12 * (tso - tsae)
 print t_dec_ps
+let v95 = 0.95 * @vdd[dc]
+meas tran tsaef when v(sae)=$&vh fall=1
+meas tran tpr when v(xsa.p)=$&v95 rise=1 from=3n
+meas tran tqr when v(xsa.q)=$&v95 rise=1 from=3n
+meas tran tsor when v(so)=$&v95 rise=1 from=3n
+let t_rst_pq_ps = 1e12 * (max(tpr, tqr) - tsaef)
+let t_rst_so_ps = 1e12 * (tsor - tsaef)
+print t_rst_pq_ps t_rst_so_ps
 meas tran sob_at2n find v(sob) at=2n
 meas tran so_at2n find v(so) at=2n
 .endc

@@ -21,8 +21,8 @@
 * with the input pair at 3 um x 0.2 um and xc at 0.6 um, input pair 7.8 mV (its 2 nm length
 * term 2.05 mV a device), xn 8.7, xp 2.5, xc 2.1: 12.1 mV (the mismatch run: 13.2). With the
 * input pair at 4.6 um x 0.13 um (the same 0.6 um2) and xc at 0.5 um: input pair 7.1, xn 7.3,
-* xp 2.0, xc 1.3: 10.5 mV, at the same charge a decision and decision time (xc at 0.45 um,
-* below, for the drawn amplifier's wiring). The drawn amplifier, 50 samples: 8.2, 8.2, 10.0,
+* xp 2.0, xc 1.3: 10.5 mV, at the same charge a decision and decision time; with xc at
+* 0.45 um (below, for the drawn amplifier's wiring): 7.2, 7.6, 2.0, 1.3: 10.7 mV. The drawn amplifier, 50 samples: 8.2, 8.2, 10.0,
 * 7.5 and 8.9 mV at typ, slow, fast, sf_cold and fs_hot, means 3.0, 2.0, 3.8, 2.3, 2.2 mV.
 .subckt sense_amp INP INN SAE SO SOB VDD VSS
 * tail: 1 um at minimum L; 2 um made SO and SOB 50% apart 76 ps sooner at slow but raised xn1's
@@ -55,8 +55,8 @@ xp2 SO SOB VDD VDD sg13_lv_pmos w=0.6u l=0.2u
 xr1 SOB SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 xr2 SO SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 * internal-node reset: 0.3 um brought p and q back to 95% in 0.67 ns at slow (with the former
-* input pair and 0.6 um capacitors; not measured again with the present sizes, whose charge a
-* decision, mostly p's and q's, is 0.5 fC lower)
+* input pair and 0.6 um capacitors); bench/sa_charge.sp at slow, drawn, SAE's fall to the later
+* of p and q at 95%: 0.58 ns with the former sizes and wiring, 0.60 ns now (SO: 0.44, 0.45 ns)
 xr3 p SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xr4 q SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * p and q capacitors: NMOS gates, 0.45 um x 0.8 um (3/4 of the 0.6 um gate's 6 fF while p is

@@ -63,7 +63,10 @@ def test_the_shunt_decks_change_one_line():
     ab = (ROOT / X.BUILD / "wake_rshunt13_abstol.sp").read_text().splitlines()
     sp = (ROOT / X.BUILD / "wake_rshunt13_sparse.sp").read_text().splitlines()
     assert [x for x in ab if x not in shunt] == [ab[1], ".options abstol=1e-9"]
-    assert [x for x in shunt if x not in sp] == [shunt[1], ".options klu"]
+    klu = [x for x in shunt if x.startswith(".options klu")]
+    assert len(klu) == 1
+    assert [x for x in shunt if x not in sp] == [shunt[1], klu[0]]
+    assert [x for x in sp if x not in shunt] == [sp[1], klu[0].replace("klu ", "")]
     assert ab[ab.index(".options rshunt=1e13") + 1] == ".options abstol=1e-9"
 
 

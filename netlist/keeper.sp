@@ -20,12 +20,15 @@
 * minimum NMOS. The Q and RDY drivers now sit on VDDL (behind the header), clamped to 0 by the
 * keeper's ISO_OUT, so they draw nothing from VDD in retention.
 * Speed: the keeper acts once at entry and once at wake-up. The wake path (PD falls: SN rises,
-* SLEEP falls, S falls, AWAKE rises; VDDL valid: VOK, RSTN_SEQ) acts on PD's level at once,
-* whatever CLK does, so the wake reset lands at any phase of CLK; the worst phase (just after an
-* edge) costs rst + (N + 1) T + first access (design review R17; scripts/pattern.py), so every ns
-* of the reset path is a ns of wake-up. At slow VDDL itself sets most of it: 50% 4.9 ns after PD,
-* 60% 6.3 ns, then slower while the NMOS decap's channel forms, 90% 15.4 ns (hand run of the wake
-* deck's first 40 ns at slow, design notes).
+* SLEEP falls, S falls, AWAKE rises; VDDL valid: VB falls, VOK rises, RSTN_SEQ rises) acts on
+* PD's level at once, whatever CLK does, so the wake reset lands at any phase of CLK; the worst
+* phase (just after an edge) costs rst + 1 ns + (N + 1) T + first access (design review R17;
+* scripts/pattern.py), so every ns of the reset path is a ns of wake-up. The reset may not come
+* before the replica's DONE pulse of the VDDL ramp has ended (design note 72: SAE = DONE and the
+* reset would fire once and set the output latches); that pulse ends when VDDL is about 0.73 V
+* at slow and 0.63 V at fs_hot (hand runs of the wake deck's first 45 ns, design notes), so at
+* slow the reset waits for VDDL's ramp itself: with the old header and keeper VDDL reached 50%
+* 4.9 ns after PD and 70% 10.3 ns, DONE's pulse ended at 8.6 ns and the reset came at 10.1 ns.
 *
 * inverter: PMOS wp x lp, NMOS wn at minimum L
 .subckt kp_inv A Y VDD VSS wp=0.3u lp=0.5u wn=0.15u
@@ -51,19 +54,20 @@ xpb Y B VDD VDD sg13_lv_pmos w=wp l=lp
 xna Y A m VSS sg13_lv_nmos w=wn l=0.13u
 xnb m B VSS VSS sg13_lv_nmos w=wn l=0.13u
 .ends kp_nand2
-.subckt kp_nand3 A B C Y VDD VSS
-xpa Y A VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-xpb Y B VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-xpc Y C VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-xna Y A m1 VSS sg13_lv_nmos w=0.3u l=0.13u
-xnb m1 B m2 VSS sg13_lv_nmos w=0.3u l=0.13u
-xnc m2 C VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-.ends kp_nand3
 * Q and RDY drivers: NOR2(XN, ISO), on VDDL. In retention VDDL has collapsed and ISO = 1
 * holds Y at 0 through xni. The ISO PMOS (nearest VDDL) no longer leaks from VDD, so it is
 * 0.6u at minimum L (it was 0.3u x 0.5u on VDD, which made Q rise in about 1.5 ns at slow,
 * design notes); the XN PMOS and both NMOS are sized for the pin load (a gate and about 5 fF of
 * wire) in about 0.2 ns.
+* NAND3 on VDDL (the wake reset's first stage): inputs at VDD levels, 1u devices
+.subckt kp_nand3l A B C Y VDDL VSS
+xpa Y A VDDL VDDL sg13_lv_pmos w=1u l=0.13u
+xpb Y B VDDL VDDL sg13_lv_pmos w=1u l=0.13u
+xpc Y C VDDL VDDL sg13_lv_pmos w=1u l=0.13u
+xna Y A m1 VSS sg13_lv_nmos w=1u l=0.13u
+xnb m1 B m2 VSS sg13_lv_nmos w=1u l=0.13u
+xnc m2 C VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends kp_nand3l
 .subckt kp_nor2q XN ISO Y VDDL VSS
 xpi m  ISO VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u
 xpx Y  XN  m    VDDL sg13_lv_pmos w=1u l=0.13u
@@ -77,11 +81,11 @@ xpb Y B m   VDD sg13_lv_pmos w=0.15u l=1u
 xna Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xnb Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends kp_nor2
-* OAI21: Y = not((A1 or A2) and B). The B PMOS is the wake path's (PD): 0.3u x 0.5u
-.subckt kp_oai21 A1 A2 B Y VDD VSS
+* OAI21: Y = not((A1 or A2) and B). The B PMOS is the wake path's (PD), sized by the instance
+.subckt kp_oai21 A1 A2 B Y VDD VSS wpb=0.3u lpb=0.5u
 xp1 m  A1 VDD VDD sg13_lv_pmos w=0.15u l=2u
 xp2 Y  A2 m   VDD sg13_lv_pmos w=0.15u l=2u
-xpb Y  B  VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xpb Y  B  VDD VDD sg13_lv_pmos w=wpb l=lpb
 xn1 Y  A1 n   VSS sg13_lv_nmos w=0.3u l=0.13u
 xn2 Y  A2 n   VSS sg13_lv_nmos w=0.3u l=0.13u
 xnb n  B  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -98,41 +102,51 @@ xnb Y  B  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 .subckt keeper PD RST_N PARK ISO_SEQ RDY_SEQ QN0 QN1 QN2 QN3 QN4 QN5 QN6 QN7 QN8 QN9 QN10 QN11 QN12 QN13 QN14 QN15 VDDL SLEEP AWAKE RSTN_SEQ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RDY WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N VDD VSS
 * state latch: SN = not(PD and (PARK or S)), S = not SN; PD = 0 clears it whatever PARK does.
-* Parked: SN = 0 (its PMOS off), S = 1 (its NMOS off: three in series)
-xs0 PARK S PD SN VDD VSS kp_oai21
+* Parked: SN = 0 (its PMOS off), S = 1 (its NMOS off: three in series). PD's PMOS starts the
+* whole wake path: 0.6u x 0.35u (about 1.2 nA off at fast, against 0.4 nA for the old 0.3u x
+* 0.5u) raises SN 0.25 ns after PD at slow, against 0.54 ns (hand runs, design notes)
+xs0 PARK S PD SN VDD VSS kp_oai21 wpb=0.6u lpb=0.35u
 xs1 SN S VDD VSS kp_inv3n wp=0.3u lp=0.5u
-* header gate (16u PMOS, about 25 fF): SLEEP = not SN, one stage. Parked high: its NMOS is off,
-* two 0.5u in series (0.8 nA), which turn the header on quickly at wake-up
-xsl SN SLEEP VDD VSS kp_inv2n wp=1u lp=0.13u wn=0.5u
+* header gate (13u x 0.35u PMOS, 4.6 um2, about 45 fF): SLEEP = not SN, one stage. Parked high:
+* its NMOS is off, two 1u in series (about 1.6 nA at fast), which pull SLEEP to 10% 0.89 ns after
+* PD at slow (two 0.5u against the old 8 um2 header: 2.43 ns; hand runs, design notes)
+xsl SN SLEEP VDD VSS kp_inv2n wp=1u lp=0.13u wn=1u
 * footer gate (two 16u NMOS, about 40 fF): AWAKE = not S, one stage. Parked low: its PMOS is
 * off, 0.5u x 1u (about 0.8 nA); it turns the footer on within a few ns at wake-up, long before
 * the first read
 xaw S AWAKE VDD VSS kp_inv wp=0.5u lp=1u wn=0.5u
-* VDDL detector: a high-threshold inverter (three minimum NMOS in series against a 0.5u PMOS)
-* gives VB = 1 while VDDL is low (at slow it falls as VDDL passes about 0.6 V, 6.5 ns after PD);
-* one inverter makes VOK. Parked: VB = 1, VOK = 0. Two more slow stages here (VOK1, VOKN) and
-* two in the reset's buffer delayed the reset by 1.3 ns at slow for no function: the flip-flops
-* leave reset on their own supply VDDL, and the wake count's first edge changes one flip-flop
-* only (rtl/jarrow_seq.sv), so a first edge on a VDDL still rising can delay the count by an edge
-* but not corrupt it; RDY comes N - 1 edges after the reset at the earliest, by when VDDL is
-* above 90% (the wake bench's vddl_rdy_min_pct). Removing them also removed their off devices
-* from the retention budget.
-xv0p VB VDDL VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xv0a VB VDDL v1 VSS sg13_lv_nmos w=0.15u l=0.13u
-xv0b v1 VDDL v2 VSS sg13_lv_nmos w=0.15u l=0.13u
-xv0c v2 VDDL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* VOK's PMOS is off in retention: 0.15u x 1u (0.24 nA at fast)
-xv1 VB VOK VDD VSS kp_inv wp=0.15u lp=1u
+* VDDL detector: a high-threshold inverter (three 0.3u minimum-L NMOS in series against a 1u
+* PMOS) gives VB = 1 while VDDL is low; one inverter on VDD makes VOK. Parked: VB = 1 (the NMOS
+* stack off, about 0.8 nA at fast), VOK = 0 (its 0.3u x 0.35u PMOS off, about 0.6 nA). Once VOK
+* rises, xv0f shorts the stack's top device, so VB falls the rest of the way at once and stays
+* down while VDDL droops in reads (hysteresis); parked, xv0f is off under two off devices. At slow
+* VB falls through 50% at VDDL 0.65 V and VOK rises 0.84 ns later (hand run, design notes). The
+* old detector (0.5u PMOS, three 0.15u NMOS) fell at 0.64 V, and its VOK stage (a 0.15u x 1u
+* PMOS, for 0.24 nA) took 1.3 ns. Two more slow stages once stood here and two in the reset's
+* buffer, for no function: the flip-flops leave reset on their own supply VDDL, and the wake
+* count's first edge changes one flip-flop only (rtl/jarrow_seq.sv), so a first edge on a VDDL
+* still rising can delay the count by an edge but not corrupt it; RDY comes N - 1 edges after the
+* reset at the earliest, by when VDDL is above 90% (the wake bench's vddl_rdy_min_pct).
+xv0p VB VDDL VDD VDD sg13_lv_pmos w=1u l=0.13u
+xv0a VB VDDL v1 VSS sg13_lv_nmos w=0.3u l=0.13u
+xv0b v1 VDDL v2 VSS sg13_lv_nmos w=0.3u l=0.13u
+xv0c v2 VDDL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xv0f VB VOK v1 VSS sg13_lv_nmos w=0.3u l=0.13u
+xv1 VB VOK VDD VSS kp_inv wp=0.3u lp=0.35u wn=0.3u
 * wake reset: RSTN_SEQ = RST_N and VOK and SN; drives the sequencer's, the control's and the 16
-* output latches' reset pins and its wire, about 100 fF. Parked: RSTN_PRE = 1 (three NMOS in
-* series off), RSTN_SEQ = 0. With a 1u x 1u PMOS on VDD for the last stage it rose 16.3 ns
-* after PD at slow (design notes). The last stage sits on VDDL: RSTN_SEQ resets only logic on
-* VDDL, so it need not rise before VDDL does, and a stage on VDDL draws nothing from VDD in
-* retention (its PMOS gate at VDD over a collapsed well passes 0.04 nA for 3 um2 at fast); its
-* 2u minimum-L PMOS drives the 100 fF in a fraction of a ns, and the NAND3's 0.3u NMOS stack
-* drives its 0.4 um2 of gate directly (the two buffer stages that stood between them are gone)
-xr0 RST_N VOK SN RSTN_PRE VDD VSS kp_nand3
-xr3 RSTN_PRE RSTN_SEQ VDDL VSS kp_inv wp=2u lp=0.13u wn=1u
+* output latches' reset pins and its wire. Both stages sit on VDDL: RSTN_SEQ resets only logic
+* on VDDL, so it need not rise before VDDL does, and a stage on VDDL draws nothing from VDD in
+* retention but its gates' tunnelling (each input at VDD or VSS over a collapsed stage).
+* Parked: VOK = 0 and SN = 0, RPL and RSTN_SEQ at the collapsed VDDL. The NAND3 takes VOK, SN and
+* RST_N at VDD levels, so its 1u NMOS stack pulls RPL down hard; the inverter's 6u PMOS, on a
+* VDDL of about 0.7 V then, raises RSTN_SEQ through 0.5 V 0.76 ns after VOK at slow (hand run):
+* the reset comes 7.55 ns after PD, 0.57 ns after DONE's ramp pulse has ended (10.09 and 1.47 ns
+* with the old header and keeper).
+* The old path (a NAND3 on VDD with 0.3u devices, then a 2u PMOS on VDDL) took 2.0 ns from VOK,
+* and with a 1u x 1u PMOS on VDD for the last stage the reset once rose 16.3 ns after PD at slow
+* (design notes)
+xr0 VOK SN RST_N RPL VDDL VSS kp_nand3l
+xr3 RPL RSTN_SEQ VDDL VSS kp_inv wp=6u lp=0.13u wn=1u
 * park latch: I = S or (I and CLRN), CLRN = not(RSTN_SEQ and not ISO_SEQ). ISON comes from an
 * inverter on VDDL: while VDDL is down ISON = 0 and CLRN = 1, so the latch stays parked.
 * Parked: ISON = 0 (on VDDL), CLRN = 1 (NMOS stack off), IN = 0 (PMOS off), I = 1 (NMOS off)

@@ -18,17 +18,24 @@
 *   48       0.48 / 0.56 / 0.82 / 0.43 / 0.64                    61
 * (hand DC estimates; the macro's retention bench puts VVSS 20 to 30 mV lower at fast, where the
 * write drivers and the bitlines take some of the array's current.) 16 um gave 144.3 nA at fast
-* in the retention bench, 5.7 nA under the row; 32 um raises VVSS at fast for margin. The hold
-* SNM is lowest at fs_hot, where VVSS is highest for the least supply: at 0.62 V a cell's nominal
-* hold SNM is about 170 mV (half-cell DC), against 60 mV with mismatch. A 0.15u x 32u device's
-* threshold mismatch is about 3 mV, a few mV of VVSS.
+* in the retention bench, 5.7 nA under the row; 32 um raises VVSS at fast for margin. The
+* retention bench at fast (signoff sim retention, extracted column), the array's share and VVSS:
+*   L 32u: 94.5 nA, 726 mV;  48u: 88.6 nA, 765 mV;  64u: 85.0 nA, 793 mV (old header and keeper)
+*   L 96u: 80.6 nA, 829 mV (with this change's header and keeper)
+* so 96 um takes 14 nA off the array, which pays for the faster wake path (the header 1.0 nA
+* more, the keeper 1.2 nA more) and brings the total from 129.5 to 117.8 nA (design notes). The hold SNM is lowest at fs_hot,
+* where VVSS is highest for the least supply: worst of 30 mismatch samples 143.4 mV at 32 um
+* (CI-424e059), 124.4 mV at 96 um (signoff sim hold_snm --corner fs_hot --samples 30; VVSS 657
+* to 683 mV), against the 60 mV row and the 72 mV design target. At 0.62 V a cell's nominal hold
+* SNM is about 170 mV (half-cell DC). A 0.15u x 96u device's threshold mismatch is under 2 mV, a
+* few mV of VVSS.
 .subckt rail VVSS AWAKE VDD VSS
 * footer: two stacked NMOS, 16u each (8 fingers of 2u), minimum L: about 25 ohm on, for the
 * 16 write drivers' peak; the stack cuts the off leakage several times against one 8u device
-* (a longer NMOS leaks more in this kit, R6, so L stays minimum). Off, it carries 24 nA out of
-* VVSS at fast (0.7 V) and under 1 pA at sf_cold
+* (a longer NMOS leaks more in this kit, R6, so L stays minimum). Off, it carries 25 nA out of
+* VVSS at fast (VVSS 0.83 V; 24.6 nA at the 32u clamp's 0.73 V) and under 1 pA at sf_cold
 xf0 VVSS AWAKE nf  VSS sg13_lv_nmos w=16u l=0.13u ng=8
 xf1 nf   AWAKE VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
-* clamp: PMOS diode, minimum W, L 32u (table above), n-well on VDD
-xcl VSS VSS VVSS VDD sg13_lv_pmos w=0.15u l=32u
+* clamp: PMOS diode, minimum W, L 96u (figures above), n-well on VDD
+xcl VSS VSS VVSS VDD sg13_lv_pmos w=0.15u l=96u
 .ends rail

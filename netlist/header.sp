@@ -11,7 +11,8 @@
 * VDDL 70% 7.7 ns after PD, against 10.3 ns (hand runs of the wake deck's first 45 ns, design
 * notes). Off: about 1.8 nA/um at ff, 125 C, 23.3 nA (the old one 22.3 nA; retention bench at
 * fast); on: 11% more current than the old header at VDDL 0.6 V and 12% more at 1.0 V (DC,
-* slow), so VDDL ramps faster at wake-up and droops less in a read
+* slow), so VDDL ramps faster at wake-up and droops less in a read (model bench at slow, char_hdr:
+* VDDL 1.019 V before SAE, 0.909 V after, 0.862 V lowest, against 1.011, 0.899 and 0.851 V)
 xh VDDL SLEEP VDD VDD sg13_lv_pmos w=13u l=0.35u ng=5
 * decap: 2 pF of NMOS gate (about 9 fF/um2: 12 devices of 10u x 2u), holds VDDL within about
 * 0.1 V while the 16 sense amplifiers fire (about 0.7 pC a read). A MOS decap rather than the

@@ -9,8 +9,10 @@ reason for none, the test or run that would show it if it came back, and its lat
 the run that made it. Severity: **high** breaks a binding row or the function, **medium** breaks
 a budget or a check's honesty, **low** costs margin. "Schematic" figures come from the transistor
 netlists in netlist/; "extracted" from the drawn column (layout/column.tcl) after extraction.
-Runs named here: **CI-424e059**, the `.ci/run` of commit 424e059 on a clean clone (README,
-section Results; the commits after it change docs, .ci/run's install line and .gitignore); **sim**, `signoff sim` of the named bench on the submitted
+Runs named here: **CI-0856e9b**, the `.ci/run` of commit 0856e9b on a clean clone (README,
+section Results), which rows R1, R17, R18, R20 and R27 cite; **CI-424e059**, the one of commit
+424e059 on the circuit before the margin step, which the other rows still cite (not updated
+row by row on this issue); **sim**, `signoff sim` of the named bench on the submitted
 netlists; **column**, `signoff run signoff/column.toml`.
 
 .. list-table::
@@ -34,7 +36,7 @@ netlists; **column**, `signoff run signoff/column.toml`.
        (design notes 55 to 57)
      - ``macro``: ``bl_split_mv`` at the far column at SAE, every corner (row bitline_split);
        ``column_read`` on the extracted column
-     - bitline_split at SAE 401.1 / 379.9 / 349.0 / 329.5 / 374.3 mV at typ / slow / fast / sf_cold / fs_hot (CI-424e059 macro); column_read 555 mV worst at slow (column with the
+     - bitline_split at SAE 255.3 / 245.1 / 223.0 / 216.5 / 232.2 mV at typ / slow / fast / sf_cold / fs_hot (CI-0856e9b macro; K = 14, design notes 84); before, 401.1 / 379.9 / 349.0 / 329.5 / 374.3 mV (CI-424e059); column_read 555 mV worst at slow (column with the
        2 um pull-ups, fixed 0.4 ns WL to SAE, extracted; 691 mV with the 1 um ones)
    * - R2
      - Writes ended by the read replica do not complete at sf_cold
@@ -228,8 +230,10 @@ netlists; **column**, `signoff run signoff/column.toml`.
        CI; runs/wake_phase.csv) runs the bench with the reset just after and just before an
        edge at slow and fast; ``seq`` with its planted wake-count fault; ``make wake-ramp`` and
        ``make pd-short`` again with N = 2
-     - wake_up at any PD phase 39.42 / 44.09 / 39.05 / 39.85 / 42.95 ns at typ / slow / fast /
-       sf_cold / fs_hot, 0 bits lost (CI-424e059 wake); runs at chosen phases within their
+     - wake_up at any PD phase 37.69 / 41.32 / 37.33 / 37.54 / 40.49 ns at typ / slow / fast /
+       sf_cold / fs_hot, 0 bits lost (CI-0856e9b wake; 39.42 / 44.09 / 39.05 / 39.85 / 42.95 ns in
+       CI-424e059); make wake-phase not run again on this circuit (signoff/pending, records-stale);
+       on the earlier circuit runs at chosen phases within their
        bench's figure, e.g. slow with the reset 0.34 ns before an edge that did not count 43.58
        ns (runs/wake_phase.csv); seq_bench 0 and the planted wake-count fault caught
        (CI-424e059)
@@ -237,11 +241,17 @@ netlists; **column**, `signoff run signoff/column.toml`.
      - The split would be cut before the periphery that sets it is drawn; the spread of WL to
        SAE over the shared control, decoder and replica is measured nowhere
      - high
-     - Not built yet: wire estimates at the level above the leaves, the mismatch short read,
-       WL to SAE from the estimator less three sigma of that spread, column_read at the
-       design's WL to SAE (the margin issue's first part)
-     - signoff/pending, review-R18
-     - not run
+     - The predecode lines PA, PB (6 fF each) and the replica's RWL, RBL, RBLB wires estimated at
+       the level above their leaves; the split set by K = 14 and the detector for 150 to 250 mV
+       at the worst corner; the mismatch short read; column_read at the design's WL to SAE per
+       corner (design notes 83, 84, 86). Open: ``make yield`` at the design's timing less three
+       sigma of the spread (signoff/pending, review-R18)
+     - ``macro`` bl_split_mv (row bitline_split); ``make read-short-mc`` (runs/read_short_mc.csv,
+       not in CI); ``column_read`` in signoff/column.toml at each corner's tws
+     - WL to SAE sigma 23.3 ps at slow, 7.6 ps at fast; split smallest of 30 samples 159 mV at
+       slow, 146 mV at fast (read right after a write; make read-short-mc, commit 72bdf9a);
+       macro split 216.5 mV at sf_cold, the worst corner (CI-0856e9b); column_read 441.3 mV
+       at fast at the design's WL to SAE (CI-0856e9b column)
    * - R19
      - Read stability has no bench, and the estimator counts only the sense amplifier
      - high
@@ -257,3 +267,36 @@ netlists; **column**, `signoff run signoff/column.toml`.
        at fast (1 of 50; mean 28.3, sigma 13.0 mV) and 37.7 mV at fs_hot. make yield at fast,
        1.32 V: no failure in 3000 simulations, 95% upper bound 1.53e-3, not converged (the
        search does not reach the flips: design notes 76)
+   * - R20
+     - SAE is kept from the wake ramp by timing, not by logic
+     - high
+     - SAE's static input also takes the replica's PRE_NR, high only inside an access's own
+       pulse and low whenever the pulse flop is in reset (design notes 85)
+     - ``wake`` (q_early_bits at every corner, row retention_data's bench); ``make wake-phase``
+       (not rerun on this circuit: signoff/pending)
+     - q_early_bits 0 at all five corners (CI-0856e9b wake)
+   * - R21
+     - The cell's read disturb has no failure probability; the estimator cannot reach a flip
+     - high
+     - Not built yet: the graded cell margin and the evaluator's VDDL behind the header
+       (design notes 76, 77); the cell's static read SNM at fast (mean over sigma at least 4)
+     - signoff/pending (review-R21, bench-yield)
+     - not run this issue; the last record: static read SNM at fast mean 28.3, sigma 13.0 mV
+       (make read-stability, commit 921d37e)
+   * - R22 to R26
+     - The drawn core's plan: data pairs joined by abutment, the SAE path outside the core, the
+       Q driver's place, no row seeing the drawn wiring, CI budgeted in core-minutes
+     - high
+     - The drawn core's issue (not started); R26's budget as wall time comes with it
+     - signoff/pending (review-R22-R26)
+     - not built
+   * - R27
+     - CI's time doubles on a slower machine of the same kind
+     - high
+     - A reference run that CI times alone first (bench/ref.sp, ``make ci-ref``), each bench's
+       core-minutes and CI's CPU time as a ratio to it printed on exit (scripts/ci_times.py);
+       trapezoidal integration (xmu 0.4) on the macro and wake benches (design notes 81, 82, 89)
+     - ``.ci/run``'s closing lines; doc/ci-budget.md
+     - CI-0856e9b: 40.6 minutes, 278.6 core-minutes, reference run 30.6 s (546 of them);
+       macro 154.3 and wake 33.3 core-minutes against 215.2 and 47.4 (CI-424e059); a quarter
+       off as a ratio not reached (signoff/pending, ci-budget)

@@ -30,77 +30,98 @@ sampling on the transistor column (highsigma/).
 
 ## Results
 
-Every figure below is from **CI-424e059**: `.ci/run` on a clean clone of commit 424e059 with an
-empty HOME, 8 cores, nothing else running, 2026-12-25 15:13 to 16:00, exit 0. Both
+Every figure below is from **CI-0856e9b**: `.ci/run` on a clean clone of commit 0856e9b with an
+empty HOME, 8 cores, nothing else running, 2026-12-25 22:33 to 23:14, exit 0. Both
 configurations ended **SIGNOFF PASS**: signoff/column.toml (DRC, LVS, extraction, the drawn
-column's read at five corners, its layout fault) and signoff/jarrow.toml (spec 16 of 16 rows
-met, faults 3 of 3 caught). Only a run whose last line is SIGNOFF PASS is signed off. The
-stretch rows read_fail_prob and is_matches_mc are not measured in CI (design review R16): their
-records are below, and the project's own open items are on signoff/pending (CI's core-minutes,
-the two stretch records, and design review R18, not built yet). The commits after 424e059 change
-docs (this README, the datasheet, the review table), .ci/run's install line (it now also installs
-`patch` where missing) and .gitignore (a test's generated copy is no longer committed). Source per
-row: **extracted** means the bench simulated the drawn column's extraction (its bitlines,
-wordline wires and devices) with the other blocks as schematics, which signoff's table words as
-"met on the schematic" because not every block is drawn; **schematic** means no drawn block is
-in the bench; **model** is the real-number SystemVerilog model.
+column's read at five corners at the design's word-line-to-SAE time, its layout fault) and
+signoff/jarrow.toml (spec 16 of 16 rows met, faults 3 of 3 caught). Only a run whose last line is
+SIGNOFF PASS is signed off. The stretch rows read_fail_prob and is_matches_mc are not measured
+in CI (design review R16): their records are below. The project's open items, the margin
+step's targets still missed among them, are on signoff/pending, which CI prints. The commits
+after 0856e9b change docs, the review table, the pending list and the column's layout picture
+only. Source per row: **extracted** means the bench simulated the drawn column's extraction
+(bitlines, wordline wires, devices; for sa_offset the drawn sense amplifier's own extraction)
+with the other blocks as schematics, which signoff's table words as "met on the schematic"
+because not every block is drawn; **schematic** means no drawn block is in the bench; **model**
+is the real-number SystemVerilog model. Margin: the worst corner's distance to the limit; the
+margin step's design targets are in the last column.
 
-| Row (limit) | typ | slow | fast | sf_cold | fs_hot | Source |
-|---|---|---|---|---|---|---|
-| function_typ / function: bits read wrong (0) | 0 | 0 | 0 | 0 | 0 | extracted, macro |
-| access_time, ns (at most 4) | 1.931 | 3.568 | 1.314 | 2.532 | 2.650 | extracted, macro |
-| bitline_split at SAE, far column, mV (at least 100) | 401.1 | 379.9 | 349.0 | 329.5 | 374.3 | extracted, macro |
-| read_current, uA (at most 250, typ) | 241.0 | | | | | extracted, macro |
-| sa_offset_sigma, mV, 50 samples (at most 15) | 10.30 | 10.11 | 13.21 | 8.94 | 11.24 | schematic, sa_offset |
-| retention_hold_snm, worst of 30 samples, mV (at least 60) | 291.6 | 185.2 | 195.9 | 190.9 | 143.4 | extracted (VVSS from the whole array's retention point), hold_snm |
-| wake_up, any PD phase, ns (at most 50) | 39.42 | 44.09 | 39.05 | 39.85 | 42.95 | extracted, wake (worst phase: rst + 1.0 ns + 3 T + first access, from each run) |
-| retention_data, bits (0) | 0 | 0 | 0 | 0 | 0 | extracted, wake |
-| retention_current, nA (at most 150, fast) | | | 129.5 | | | extracted, retention |
-| model_access, % (at most 10) | 0.989 | 3.578 | 0.111 | 0.460 | 2.636 | model against the whole macro's short read (extracted), model bench |
-| (model bench) model access, ns | 1.915 | 3.331 | 1.295 | 2.494 | 2.519 | model |
-| (model bench) short-read access, ns | 1.896 | 3.454 | 1.296 | 2.482 | 2.587 | extracted |
-| seq_bench, seq_reset (0) | 0, 0 | | | | | Icarus: RTL, netlist, and around the model (seq) |
-| seq_route, seq_slack_slow, seq_slack_fast | 0, 0.293 ns, 0.083 ns | | | | | stock flow (seq_flow) |
-| column: bitline_split, extracted column alone, 0.4 ns WL to SAE, mV (at least 100) | 1089 | 555.4 | 1236 | 797.0 | 822.1 | extracted, column_read (column.toml: DRC 0, LVS match) |
-| read_fail_prob (stretch, at most 1e-6, slow) | | not converged | | | | make yield, runs/yield.csv (below) |
-| is_matches_mc (stretch, 1) | | 1 (attempt 4, cv 0.03); 0 (attempt 3, cv 0.1) | | | | make yield-mc, runs/yield_mc.json and its history (below) |
+| Row (limit) | typ | slow | fast | sf_cold | fs_hot | Worst margin | Target (met?) | Source |
+|---|---|---|---|---|---|---|---|---|
+| function_typ / function: bits read wrong (0) | 0 | 0 | 0 | 0 | 0 | met | | extracted, macro |
+| access_time, ns (at most 4) | 1.799 | 3.228 | 1.213 | 2.377 | 2.416 | 19.3% (slow) | 3.2 (no, 28 ps over) | extracted, macro |
+| bitline_split at SAE, far column, mV (at least 100) | 255.3 | 245.1 | 223.0 | 216.5 | 232.2 | 116.5 mV (sf_cold) | 150 to 250 at the worst corner (yes) | extracted, macro |
+| read_current, uA (at most 250, typ) | 247.7 | | | | | 0.9% | 200 (no) | extracted, macro |
+| sa_offset_sigma, mV, 50 samples (at most 15) | 8.23 | 8.23 | 10.03 | 7.55 | 8.93 | 33% (fast) | 12 (yes) | extracted sense amplifier, sa_offset |
+| (sa_offset_mean, stretch, printed) mV | 2.69 | 1.71 | 3.18 | 2.09 | 1.91 | | | extracted sense amplifier |
+| retention_hold_snm, worst of 30 samples, mV (at least 60) | 271.6 | 139.4 | 154.5 | 167.7 | 121.5 | 61.5 mV (fs_hot) | 72 (yes) | extracted (VVSS from the whole array's retention point), hold_snm |
+| wake_up, any PD phase, ns (at most 50) | 37.69 | 41.32 | 37.33 | 37.54 | 40.49 | 17.4% (slow) | 40 (no at slow and fs_hot) | extracted, wake (rst + 1.0 ns + 3 T + first access, from each run) |
+| retention_data, bits (0) | 0 | 0 | 0 | 0 | 0 | met | | extracted, wake |
+| retention_current, nA (at most 150, fast) | | | 117.9 | | | 21.4% | 120 (yes) | extracted, retention |
+| model_access, % (at most 10) | 2.086 | 1.969 | 1.064 | 1.831 | 0.950 | 7.9 points (typ) | | model against the whole macro's short read (extracted), model bench |
+| (model bench) model / short-read access, ns | 1.821 / 1.784 | 3.117 / 3.180 | 1.224 / 1.211 | 2.386 / 2.343 | 2.369 / 2.391 | | | model / extracted |
+| seq_bench, seq_reset (0) | 0, 0 | | | | | met | | Icarus: RTL, netlist, and around the model (seq) |
+| seq_route, seq_slack_slow, seq_slack_fast | 0, 0.293 ns, 0.083 ns | | | | | 0.083 ns | | stock flow (seq_flow) |
+| column: bitline_split, extracted column alone, at the design's WL to SAE, mV (at least 100) | 615.3 | 534.8 | 441.3 | 539.4 | 537.1 | 341 mV (fast) | | extracted, column_read (column.toml: DRC 0, LVS match) |
+| read_fail_prob (stretch, at most 1e-6, slow) | | not run at this timing | | | | | | make yield, runs/yield.csv |
+| is_matches_mc (stretch, 1) | | 1 (attempt 4, cv 0.03); 0 (attempt 3, cv 0.1) | | | | | | make yield-mc, runs/yield_mc.json and its history |
 
-Wake-up is taken at its worst PD phase (design review R17): the keeper acts on PD at once,
-whatever CLK does, and the sequencer counts N = 2 edges from the first edge after the wake
-reset; the wake bench prints rst + 1.0 ns (a bound on the flip-flops' recovery window) + 3 T +
-the first access from each run (reset 6.61 / 10.09 / 6.80 / 6.52 / 9.60 ns after PD at typ /
-slow / fast / sf_cold / fs_hot; first access 1.81 / 3.01 / 1.25 / 2.34 / 2.35 ns), beside its own
-phase's figure (35.77 to 36.98 ns). Runs at chosen phases are in runs/wake_phase.csv (make
-wake-phase: at slow, a reset 0.34 ns before an edge that then did not count, 43.58 ns; the
-datasheet has the rest).
+What this issue changed so far (design notes, notes 81 to 91): the read timed from the short
+read (WLEN one buffer shorter, K = 14 replica cells and a 3 um detector PMOS, faster output
+latch and Q driver; access at slow 3.568 to 3.228 ns), the predecode lines' and the replica's
+wires estimated at the level above their leaves, SAE gated by the replica's PRE_NR so that it
+fires only inside an access (design review R20), the drawn sense amplifier in the offset row
+with its systematic offset removed (-23 to -29 mV before), the header at 13 um x 0.35 um with
+a faster keeper wake path and the retention clamp at 96 um (retention 129.5 to 117.9 nA, wake-up
+at slow 44.09 to 41.32 ns), and trapezoidal integration on the whole-macro benches. The read
+current rose from 241.0 to 247.7 uA (note 90).
 
-The solver's share of these figures: on the short read at slow the project's settings (gear,
-reltol 1e-4, trtol 15) give an access time 1.3% longer than reltol 1e-5 and trtol 7 (design
-notes, note 67), so the transistor access times lean pessimistic by about that much.
+Wake-up is taken at its worst PD phase (design review R17): the wake bench prints rst + 1.0 ns
++ 3 T + the first access from each run (reset 5.07 / 7.64 / 5.22 / 4.42 / 7.39 ns after PD at
+typ / slow / fast / sf_cold / fs_hot; first access 1.62 / 2.69 / 1.11 / 2.12 / 2.09 ns), with
+q_early_bits 0 at every corner (R20).
 
-Planted faults (CI-424e059: 3 of 3 caught in jarrow.toml, 1 of 1 in column.toml): the
-retention clamp's length (rail_clamp_length_slip) and the header at minimum length
-(header_min_length, which also moves the model: at slow its access 3.332 to 2.937 ns in
-CI-636fd62's bench, before this issue) caught by retention_current; the sequencer's wake count
-off by one (seq_wake_count_off_by_one; at N = 2 it makes RDY one edge late) caught by seq_bench;
-a dropped via in the drawn column (wd_blb_via_dropped) caught by column.toml's LVS.
+Retention split at fast (CI-0856e9b, retention bench): 117.9 nA = array 80.6 + keeper 14.0 +
+header (logic domain) 23.3 nA; VVSS 829.2 mV. VVSS at the array's retention point per corner
+(hold_snm, mean of 30 samples): typ 505, slow 605, fast 837, sf_cold 446, fs_hot 668 mV.
 
-Retention split at fast (CI-424e059, retention bench, each branch on its own source): 129.5 nA
-in all: array 94.5 nA, keeper 12.7 nA (15.0 before the reset path lost four gates), header
-(logic domain) 22.3 nA; out of VVSS through the footer 56.7 nA and the clamp 32.0 nA; VVSS
-726.5 mV, VDDL 3.9 mV; shunts 0.0007% of the clamp's current. VVSS at the array's retention
-point per corner (hold_snm): typ 465, slow 531, fast 733, sf_cold 420, fs_hot 616 mV.
+The read's timing spread (make read-short-mc, runs/read_short_mc.csv, commit 72bdf9a, 30
+mismatch samples a corner, extracted column): WL to SAE sigma 23.3 ps at slow and 7.6 ps at
+fast; the far column's split in a read right after a write mean 240 mV (sigma 48, smallest 159)
+at slow and 198 mV (sigma 34, smallest 146) at fast; 0 bits wrong (design notes, note 86).
 
-CI's time (CI-424e059): 47.7 minutes wall (2859 s) and 359.1 core-minutes (bash `times`:
-357.7 user, 1.4 system), within 60 minutes on 8 cores and over the 200 core-minutes once asked
-for (out of reach: signoff/pending, ci-budget). By bench, from the run folders' file times:
-macro 5 runs, 215.2 core-minutes, the longest 45.4 min (it sets the wall time); wake 5 runs,
-47.4, the longest 10.5 min; hold_snm 150 runs, 39.8; model 5 runs, 28.7, the longest 6.2 min;
-sa_offset 250 runs, 24.7; retention 0.9; seq_flow 0.7; seq under a minute; the faults check
-54 s; column.toml 3 minutes beside them. Earlier runs: CI-fac7b0d 45.3 minutes and 335.5
-core-minutes; CI-804a8a0 47.4 and 350; CI-636fd62 63.8 and 373.
+Solver: the macro and wake benches use trapezoidal integration (xmu 0.4) with KLU; on the short
+read at slow, on the landed circuit, it gives 3.4506 ns against 3.4544 ns with the earlier gear
+settings and 3.4113 ns with tight settings (design notes, note 82), so the transistor access
+times lean pessimistic by about 1.2%.
+
+Planted faults (CI-0856e9b: 3 of 3 caught in jarrow.toml, 1 of 1 in column.toml): the retention
+clamp's length (rail_clamp_length_slip, 96 um typed as 6 um) and the header at minimum length
+(header_min_length, 13 um x 0.13 um, which also moves the model) caught by retention_current;
+the sequencer's wake count off by one (seq_wake_count_off_by_one) caught by seq_bench; a
+dropped via in the drawn column (wd_blb_via_dropped) caught by column.toml's LVS.
+
+### CI's time
+
+CI-0856e9b: 40.6 minutes wall (2435 s) and 278.6 CPU core-minutes (bash `times`: 277.2 user,
+1.4 system). The reference run (bench/ref.sp: the macro deck's first 20 ns at typ with fixed
+gear settings, run alone first) took 30.6 s, so CI cost **546 reference runs**. By bench, from
+the run folders (`.ci/run` prints this on exit): macro 5 runs, 154.3 core-minutes, the longest
+33.1 min (it sets the wall time); wake 33.3; hold_snm 150 runs, 32.3; model 30.5; sa_offset 250
+runs, 25.2; column.toml's column_read 13.8; faults 3.7; retention 1.0; seq_flow 0.7; seq under
+a minute. Before (CI-424e059, another run of this machine kind): 47.7 minutes and 359.1
+core-minutes, macro 215.2 and wake 47.4; it had no reference run, and on this machine the
+reference deck takes 36.3 s on its circuit and 30.6 s on this one (design notes, notes 89 and
+91), so it was about 594 reference runs by the first and 704 by the second. The cut is 22.4% in
+core-minutes and 8% to 22% as a ratio: short of the quarter asked for (signoff/pending,
+ci-budget).
 
 Records made outside CI (make targets, each naming its commit):
+- runs/read_short_mc.csv (make read-short-mc): the mismatch short read above.
+- runs/sa_offset_200.csv (make sa-offset-200, commit 03e8ca3): 200 samples at fast on the drawn
+  sense amplifier: mean 4.47 mV, sigma 10.35 mV, one-sided 95% upper confidence limit 11.29 mV.
+- The records below were made on the earlier circuit and not run again on this issue's
+  (signoff/pending, records-stale):
 - runs/wake_phase.csv (make wake-phase): the wake bench with PD placed so that the reset lands
   just before or after a CLK edge at slow, fast, sf_cold and fs_hot; since the SAE fix every
   run's own-phase figure lies within rst + 1.0 ns + 3 T + first access from the same run (the
@@ -152,8 +173,8 @@ Two commands do all set-up on a fresh machine of this kind (ngspice, Yosys, Icar
 `signoff` are on the machine; the Python packages come from the registry):
 
     make typ     # the main job: writes and reads checkerboard and inverse through the whole macro at
-                 # typical; about 40 minutes of one core (one ngspice thread; the five whole-macro
-                 # runs of CI-fac7b0d took 207 core-minutes, the longest 43.8 minutes)
+                 # typical; about 30 minutes of one core (one ngspice thread; the five whole-macro
+                 # runs of CI-0856e9b took 154 core-minutes, the longest 33.1 minutes)
     make test    # the tests (pytest: estimator, column evaluator, generated files, sequencer bench,
                  # layout rules, crossings, the model bench's fits)
 
@@ -166,7 +187,10 @@ row model_access), `make seq` (the sequencer's netlist from the RTL and its Icar
 outside CI), `make wake-phase` (the wake bench with the reset just after and just before a CLK
 edge at slow and fast, runs/wake_phase.csv), `make read-stability` (the column's reads in
 mismatch at fast and fs_hot, runs/read_stability.csv), `make benches` (regenerates the bench
-decks), `make ci` (what `.ci/run` runs after `make test`).
+decks), `make ci` (what `.ci/run` runs after `make test`), `make ci-ref` (CI's reference run),
+`make read-short-mc` (the whole macro's short read with mismatch at slow and fast,
+runs/read_short_mc.csv), `make sa-offset-200` (200 offset samples at the worst corner,
+runs/sa_offset_200.csv).
 `make yield-mc` (the estimator against 20,000 plain Monte Carlo reads at a relaxed timing limit,
 runs/yield_mc.json; 40 to 60 minutes on 7 to 4 workers; CV= sets the estimator's cv target).
 
@@ -177,8 +201,9 @@ runs/yield_mc.json; 40 to 60 minutes on 7 to 4 workers; CV= sets the estimator's
   `column.sp` the drawn unit's schematic.
 - `layout/column.tcl`: the column drawn by Magic in batch from the kit's device generators;
   `scripts/layout_rules.py` measures two of the kit's rules (LU.b, wide-line spacing) on it.
-- `bench/`: plain ngspice decks (macro, wake, retention and hold_snm are generated by
-  scripts/gen_benches.py from scripts/pattern.py) and their post-processing scripts.
+- `bench/`: plain ngspice decks (macro, wake, retention, hold_snm and CI's reference run ref
+  are generated by scripts/gen_benches.py from scripts/pattern.py) and their post-processing
+  scripts; `scripts/ci_times.py` reads CI's cost off the run folders.
 - `model/`: the real-number SystemVerilog model (jarrow.sv), its access bench, its block decks
   and its command bench (characterise.py).
 - `rtl/`: the sequencer; `flow/`: its OpenROAD flow script. `highsigma/`: the

@@ -677,3 +677,87 @@ that signoff wrote, said so where they are.
     bench at slow: q_early_bits 0, 0 bits lost, wake-up at the worst phase 43.754 ns (reset
     10.057 ns after PD, first access 2.697 ns; `signoff sim`, extracted column, before the
     header's change).
+86. **The mismatch short read** (design review R18; `make read-short-mc`, runs/read_short_mc.csv,
+    commit 72bdf9a, before the drawn sense amplifier's change and the PRE_NR gate: 30 samples a
+    corner, every device of the macro its own draw, the drawn column's extraction). WL to SAE
+    (WL 50% to SAE 50%, far column): at slow mean 0.387 / 0.397 ns (read after a write / after
+    a read), sigma 23.3 / 22.6 ps, earliest 0.354 ns; at fast mean 0.104 / 0.107 ns, sigma 7.6
+    / 6.9 ps. The split at SAE over the same samples (it adds the column's own mismatch to the
+    timing's): slow mean 240 / 291 mV, sigma 48 / 38 mV, smallest 159 / 228 mV; fast mean 198 /
+    271 mV, sigma 34 / 29 mV, smallest 146 / 222 mV. 0 bits wrong in 120 reads, access at most
+    3.355 ns at slow. So the design's WL to SAE less three sigma of its spread is 0.317 ns at
+    slow and 0.081 ns at fast: the timing at which `make yield` is to run (not run yet:
+    signoff/pending, bench-yield). 35 and 38 minutes of wall time on three cores a corner.
+87. **The drawn sense amplifier's offset** (helper's runs, `signoff sim sa_offset`, 50 samples,
+    the amplifier's own extraction once `sense_amp` got its layout key). **Failed:** the drawn
+    amplifier had a systematic offset of -23 to -29 mV at every corner (sigma 11.66 / 11.62 /
+    13.59 / 10.72 / 12.46 mV at typ / slow / fast / sf_cold / fs_hot), one sample at fast 0.2 mV
+    inside the bench's +-60 mV bracket. Cause: one-sided wiring while the inputs float, found
+    by removing each coupling from the extraction in turn (nominal, fast): SAE's Metal1 line
+    0.34 um beside INP for 5 um (0.645 fF to INP, none to INN) -62 mV; SAE crossing p's
+    vertical only +11 mV; p 0.5 fF more to VSS than q +11 mV; INP 0.2 fF more to the tail
+    +8 mV. Fix (layout/column.tcl): SAE on a Metal3 line 1.0 um above INP fed by one Metal4
+    vertical, crossing p's and q's verticals alike; the INN line mirrored on INP's; q's
+    Metal3 mirrored on p's; the outer dummies moved out (SA_DGAP). Sigma over 12 mV: a linear
+    budget at fast gave 12.1 mV, led by the input pair's 2 nm length term and the
+    cross-coupled NMOS (weight 1.10); the input pair went from 3 x 0.2 um to 4.6 x 0.13 um (the
+    same 0.6 um2; length term 0.08 mV, weight 0.96). Rejected: longer cross-coupled NMOS
+    (weight up to 1.26 and 1.37), a 4 um one (1.1 mV less for 10 fC more a decision), a 0.7 um
+    tail (65 ps slower at slow). A first reroute added 1.25 fF on SAE (+2.1 fC a decision); one
+    vertical, the line 0.5 um from the tail's, and the p and q capacitors at 0.45 um (from
+    0.6) took it back. Result (commit 03e8ca3): sigma 8.21 / 8.21 / 9.98 / 7.55 / 8.89 mV, mean
+    +3.0 / +2.0 / +3.8 / +2.3 / +2.3 mV; `make sa-offset-200` at fast: mean 4.47 mV, sigma
+    10.35 mV, one-sided 95% upper confidence limit 11.29 mV (runs/sa_offset_200.csv); a
+    decision 47.36 fC from the amplifier's supply at typ against 48.41 before (bench/sa_charge.sp,
+    not in CI). The column grew 1.30 um along the bitline (55.39 um), still 13.04 um wide;
+    signoff/column.toml SIGNOFF PASS.
+88. **Wake-up and retention** (helper's runs, `signoff sim` of wake, retention and hold_snm,
+    extracted column, before the PRE_NR gate and the read-timing changes merged). Wake reset
+    10.09 ns after PD at slow: a 3.3 ns chain after the detector (VOK's 0.15 x 1 um PMOS 1.3 ns,
+    the NAND3 on VDD and a 2u PMOS on VDDL 2.0 ns), a header gate of 8 um2 on a weak SLEEP driver
+    (10% at 2.43 ns), and a floor: the replica's DONE pulse on the ramp ends only at VDDL about
+    0.72 V, and the reset had to follow it (note 72). Iterations (hand runs of the slow deck's
+    first 45 ns): a NOR2 on VDDL from VB 9.53 ns; a stronger detector 9.67; feedback from
+    RSTN_SEQ 9.72; VOK's inverter on VDDL 9.09; VOK on VDD with feedback and a 12u header 8.02;
+    a 13u header 7.55 ns. Fix: the header 13u at L 0.35u (from 16u at 0.5u: its on-current at
+    slow over its off-current at fast is nearly the same from L 0.3 to 0.5u, 20.0 to 20.9 uA
+    per nA, with half the gate; stacked devices gained under 4%), SLEEP's pull-down two 1u
+    NMOS, PD's PMOS in the state latch 0.6 x 0.35u, the VDDL detector a 1u PMOS against three
+    0.3u NMOS with hysteresis (a feedback NMOS on VOK), the wake reset as a NAND3 and a 6u
+    inverter on VDDL. The retention clamp's L 32u to 96u pays for them: at fast (old header and
+    keeper for 32 to 64u) 129.5 / 123.7 / 120.0 nA at L 32 / 48 / 64u, 117.8 nA at 96u (array
+    80.6, keeper 13.9, header 23.3 nA; VVSS 829 mV); hold SNM worst of 30 271.5 / 138.9 / 152.5
+    / 167.9 / 124.4 mV. Wake-up at any PD phase 37.87 / 41.54 / 37.51 / 37.69 / 40.78 ns (reset
+    5.07 / 7.55 / 5.27 / 4.36 / 7.44 ns), q_early_bits and errors 0; VDDL in a read at slow
+    1.019 / 0.909 / 0.862 V (model bench). **Missed:** 40 ns at slow and fs_hot. A trade tried
+    in a copy (17.5u header, 256u clamp, a 2u detector PMOS) gave 40.48 ns at slow and 118.8 nA,
+    still over. With the PRE_NR gate (note 85) the DONE pulse no longer reaches SAE, so the reset
+    no longer has to wait for it: the next lever, not tried yet. Faults re-aimed: header at
+    minimum length now 13u x 0.13u (265.0 nA at fast), the clamp's dropped digit 96u as 6u
+    (163.3 nA); both caught by retention_current.
+89. **CI's reference run depends on the circuit it simulates**: bench/ref.sp takes the netlists
+    as they are, so it is fixed in its deck and solver but not in its circuit: on this machine,
+    alone, 36.3 s on the landed circuit (commit 4aa4713) and 30.4 s on this issue's (commit
+    0856e9b: the keeper's and header's changes move the first 20 ns). The ratios in the README
+    name which reference they use.
+90. **The read current rose to 247.7 uA at typ** (CI-0856e9b macro bench, limit 250; 241.0 in
+    CI-424e059): the margin target of 200 uA moved the wrong way. The read timing alone left it
+    at 241.3 uA on the short read (note 84); the rise came with the merge of the drawn sense
+    amplifier's change (input pair 4.6 x 0.13 um) and the wake path's (header 13u x 0.35u, less
+    droop: VDDL before / after SAE at typ 1.148 / 0.997 V in the model's block runs, against
+    1.146 / 1.006). Cause not separated yet (no run with one change at a time); candidates: the
+    wider input pair's kickback and drain capacitance on the bitlines, and the higher VDDL during
+    a read. Open on signoff/pending (margin-read_current), with the sense amplifier's p and q
+    capacitors and the wordline's on-time after SAE (0.46 ns at typ) as the next levers.
+91. **CI's cost** (CI-0856e9b, clean clone of 0856e9b, empty HOME, 8 cores): 40.6 minutes
+    wall, 278.6 CPU core-minutes, reference run 30.6 s: 546 reference runs. By bench (run-folder
+    times): macro 154.3 core-minutes (longest 33.1 min; CI-424e059 215.2 and 45.4), wake 33.3
+    (47.4), hold_snm 32.3 (39.8), model 30.5 (28.7), sa_offset 25.2 (24.7), column_read 13.8
+    (its five runs now 2.9 minutes at most), faults 3.7, retention 1.0, seq_flow 0.7. Against
+    CI-424e059's 359.1 core-minutes: 22.4% fewer. As a ratio: CI-424e059 has no reference run;
+    on this machine, alone, the reference deck takes 36.3 s on the landed circuit and 30.6 s on
+    this one (note 89), so CI-424e059 was 594 reference runs by the first (assuming its machine
+    as fast as this one: the retention bench took 54 s here and 0.9 core-minutes there) and 704
+    by the second; 546 is 8% and 22% under them. The quarter asked for is not reached: the
+    macro and wake benches gave 28 to 30% with trapezoidal integration, the other benches
+    nothing (signoff/pending, ci-budget).

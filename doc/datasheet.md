@@ -142,7 +142,7 @@ limit 11.29 mV (runs/sa_offset_200.csv).
 | Target (at the worst corner) | Before (CI-424e059) | Now (CI-0856e9b) | Met | The trade that holds it |
 |---|---|---|---|---|
 | access at most 3.2 ns (slow) | 3.568 | 3.228 | no, 28 ps over | read timing from the short read (design notes, note 84); CLK to WL and the output path are the next levers |
-| read current at most 200 uA (typ) | 241.0 | 247.7 | no | rose with the sense amplifier's and the header's changes (note 90) |
+| read current at most 200 uA (typ) | 241.0 | 247.7 | no | rose with the header's higher VDDL (about 2.4 uA), the sense amplifier (1.8) and the PRE_NR gate (1) (note 90) |
 | wake-up at most 40 ns, any PD phase | 44.09 | 41.32 (slow), 40.49 (fs_hot) | no at slow, fs_hot | header width against retention (note 88) |
 | SA offset sigma at most 12 mV | 13.21 | 10.03 | yes | input pair 4.6 x 0.13 um, p and q capacitors 0.45 um (note 87) |
 | retention at most 120 nA (fast) | 129.5 | 117.9 | yes | clamp L 96 um against hold SNM at fs_hot (note 88) |

@@ -745,10 +745,14 @@ that signoff wrote, said so where they are.
     at 241.3 uA on the short read (note 84); the rise came with the merge of the drawn sense
     amplifier's change (input pair 4.6 x 0.13 um) and the wake path's (header 13u x 0.35u, less
     droop: VDDL before / after SAE at typ 1.148 / 0.997 V in the model's block runs, against
-    1.146 / 1.006). Cause not separated yet (no run with one change at a time); candidates: the
-    wider input pair's kickback and drain capacitance on the bitlines, and the higher VDDL during
-    a read. Open on signoff/pending (margin-read_current), with the sense amplifier's p and q
-    capacitors and the wordline's on-time after SAE (0.46 ns at typ) as the next levers.
+    1.146 / 1.006). Cause, separated on the short read at typ (read current over its read
+    cycle, extracted column, one change taken back at a time from commit e854285): 246.7 uA as
+    committed; 244.3 uA with the earlier header (16u at L 0.5u), 244.9 uA with the earlier sense
+    amplifier (netlist and layout of commit bf3f3a3), against 241.3 uA before either (note 84).
+    So the header's higher VDDL in a read costs about 2.4 uA, the new sense amplifier about 1.8
+    uA, and the rest (the PRE_NR gate's AND3 and wire) about 1 uA: no single change to undo.
+    Open on signoff/pending (margin-read_current), with the sense amplifier's p and q capacitors
+    and the wordline's on-time after SAE (0.46 ns at typ) as the next levers.
 91. **CI's cost** (CI-0856e9b, clean clone of 0856e9b, empty HOME, 8 cores): 40.6 minutes
     wall, 278.6 CPU core-minutes, reference run 30.6 s: 546 reference runs. By bench (run-folder
     times): macro 154.3 core-minutes (longest 33.1 min; CI-424e059 215.2 and 45.4), wake 33.3

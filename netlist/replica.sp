@@ -6,8 +6,9 @@
 * extraction replaces them (design review R18). All of it is on the logic domain VDDL and VSS: the replica
 * keeps no data, so it sits behind the header and draws nothing in retention.
 * RWL is driven from WLEN through a copy of a row's NAND2 and a half-size copy of its wordline
-* driver, and carries about half a row's load: the 14 active replica cells' 28 access gates and half a drawn
-* row's extracted wire (28.5 fF of 57 fF), so that it rises and falls as a row's WL does. RBL
+* driver, and carries the 14 active replica cells' 28 access gates (a row has 32) and half a
+* drawn row's extracted wire (28.5 fF of 57 fF; with K = 8 that was half a row's load, so that
+* RWL rose and fell as a row's WL; K and the detector now set the split by simulation). RBL
 * carries a real bitline's loads: 16 cells' access drains, a precharge-equalize, a write
 * driver's drains, a sense-amplifier input gate, and the drawn bitline's extracted wire.
 * Timing (short read bench, extracted column, nominal models): RWL leads a row's WL by the

@@ -12,10 +12,11 @@ CPU time divided by the reference run's time is CI's cost in reference runs, a f
 machines of different speed share (the same figures took 47.7 and 97.8 minutes on two machines of
 the project's kind).
 
-    python3 scripts/ci_times.py [--ref build/ci/ref] [--cpu-seconds S] build/signoff/NAME ...
+    python3 scripts/ci_times.py [--ref build/ci/ref] [--times FILE] build/signoff/NAME ...
 
 Prints one line a bench or folder: runs, core-minutes, the longest run in minutes; then the
-reference run's seconds and, with --cpu-seconds, CI's CPU time as a ratio to it. A folder with no
+reference run's seconds and, with --times (a file holding bash's `times` output), CI's CPU time
+as a ratio to it. A folder with no
 runs prints a line that says so; a missing reference prints that no ratio can be given.
 """
 import argparse

@@ -126,6 +126,12 @@ def loads():
     return out
 
 
+# The solver of the two whole-macro benches in CI, macro and wake (design review R27): KLU, and
+# trapezoidal integration slightly damped (xmu 0.4; plain trap, xmu 0.5, stopped the macro bench
+# at node VDDL at fs_hot). The global options (signoff/jarrow.toml: gear, reltol 1e-4, trtol 15)
+# come first in the deck signoff writes; these follow and override the method.
+TRAP_OPTIONS = ".options klu method=trap xmu=0.4"
+
 def macro_lines(seq=None, name="macro"):
     seq = seq or P.macro_sequence()
     t_end = P.edge_time(seq[-1][0]) + P.T_NS + 1
@@ -186,12 +192,6 @@ def macro_lines(seq=None, name="macro"):
     ]
     return lines
 
-
-# The solver of the two whole-macro benches in CI, macro and wake (design review R27): KLU, and
-# trapezoidal integration slightly damped (xmu 0.4; plain trap, xmu 0.5, stopped the macro bench
-# at node VDDL at fs_hot). The global options (signoff/jarrow.toml: gear, reltol 1e-4, trtol 15)
-# come first in the deck signoff writes; these follow and override the method.
-TRAP_OPTIONS = ".options klu method=trap xmu=0.4"
 
 # The reference run that CI times first, alone, so that CI's cost reads as a ratio to it on any
 # machine (design review R27; machines of the project's kind differ twice in speed): the macro

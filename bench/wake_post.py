@@ -20,9 +20,10 @@ t_wake_phase_ns: PD's fall to the first taken read's word complete on Q, at this
 t_wake_ns: the worst phase: rst_ns + WAKE_REC_NS + (N + 1) T + t_first_access_ns (the row
   wake_up), WAKE_REC_NS (1.0 ns) bounding the recovery window that `make wake-phase` measured
   (scripts/pattern.py). It bounds t_wake_phase_ns at every phase; runs/wake_phase.csv shows it.
-q_early_bits: Q bits at 1 at the first taken read's edge: 0 unless the output latches were set
-  during the wake (Q is 0 while isolated and until the first read); the first access is timed
-  on the bits that change at that read.
+q_early_bits: Q bits at 1 at the first taken read's edge: 0 in the runs made so far, whose CE was
+  low at the edge that releases the wake reset; with CE high at that edge an access can start and
+  set the output latches, so Q is undefined from the first wake edge until the first read. The
+  first access is timed on the bits that change at that read.
 errors: bits read wrong over the 16 reads from the first taken one, each sampled 0.3 ns before
   the next edge (the row retention_data). A read the macro does not take because RDY is 0 is not
   a lost bit; fewer than 16 taken reads in the run is a failure of the bench (exit 1).
@@ -71,8 +72,8 @@ def read_wake(d, half, seq=None):
         raise SystemExit(f"wake.dat: the first read is taken at edge {seq[i0][0]}, which leaves "
                          f"{len(reads)} reads in the bench, not {P.WORDS}")
     errors, first = 0, None
-    # Q just before the first taken read (CLK pin edge): the output latches' reset value, 0,
-    # unless something set them during the wake (counted in q_early_bits)
+    # Q just before the first taken read (CLK pin edge): the output latches' reset value, 0, when
+    # CE was low at the edge that releases the wake reset; counted in q_early_bits
     t_edge = clk_edge(d, reads[0][0], half)
     prev = sum(int(np.interp(t_edge, t, d[f"v(q{b})"]) > half) << b for b in range(P.BITS))
     q_early = bin(prev).count("1")

@@ -300,3 +300,10 @@ netlists; **column**, `signoff run signoff/column.toml`.
      - CI-0856e9b: 40.6 minutes, 278.6 core-minutes, reference run 30.6 s (546 of them);
        macro 154.3 and wake 33.3 core-minutes against 215.2 and 47.4 (CI-424e059); a quarter
        off as a ratio not reached (signoff/pending, ci-budget)
+   * - Wake edge
+     - CE high at the edge releasing the wake reset starts an access; Q shows an unread word
+       (sf_cold)
+     - medium
+     - Datasheet: Q undefined from the first wake edge to the first read; CE's exception
+     - none: words only
+     - not run here

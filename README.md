@@ -51,7 +51,7 @@ margin step's design targets are in the last column.
 | function_typ / function: bits read wrong (0) | 0 | 0 | 0 | 0 | 0 | met | | extracted, macro |
 | access_time, ns (at most 4) | 1.799 | 3.228 | 1.213 | 2.377 | 2.416 | 19.3% (slow) | 3.2 (no, 28 ps over) | extracted, macro |
 | bitline_split at SAE, far column, mV (at least 100) | 255.3 | 245.1 | 223.0 | 216.5 | 232.2 | 116.5 mV (sf_cold) | 150 to 250 at the worst corner (yes) | extracted, macro |
-| read_current, uA (at most 250, typ) | 247.7 | | | | | 0.9% | 200 (no) | extracted, macro |
+| read_current, uA (at most 250, typ), checkerboard read in address order | 247.7 | | | | | 0.9% | 200 (no) | extracted, macro |
 | sa_offset_sigma, mV, 50 samples (at most 15) | 8.23 | 8.23 | 10.03 | 7.55 | 8.93 | 33% (fast) | 12 (yes) | extracted sense amplifier, sa_offset |
 | (sa_offset_mean, stretch, printed) mV | 2.69 | 1.71 | 3.18 | 2.09 | 1.91 | | | extracted sense amplifier |
 | retention_hold_snm, worst of 30 samples, mV (at least 60) | 271.6 | 139.4 | 154.5 | 167.7 | 121.5 | 61.5 mV (fs_hot) | 72 (yes) | extracted (VVSS from the whole array's retention point), hold_snm |

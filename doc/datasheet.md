@@ -25,11 +25,11 @@ is measured on silicon.
 | Pin | Dir | Meaning |
 |---|---|---|
 | CLK | in | clock; CE, WE, A and D are sampled on its rising edge, and PD in the sequencer's entry |
-| CE | in | 1: an access at this edge, taken only if RDY was already 1 before the edge |
+| CE | in | 1: an access at this edge, taken only if RDY was already 1 before the edge, except that with CE high the edge at which the wake reset is released can start an access with the wordlines parked (fails at sf_cold): Q then shows a word that was not read, and no cell changes |
 | WE | in | 1: write D to A; 0: read A |
 | A[3:0] | in | word address |
 | D[15:0] | in | write data |
-| Q[15:0] | out | read data, held until the next read; 0 while isolated (reset, power-down, wake count) |
+| Q[15:0] | out | read data, held until the next read; 0 while isolated (reset, power-down, up to the first wake edge); undefined from the first wake edge until the first read after wake-up |
 | PD | in | 1: enter retention (sampled at E0, E1, E2); 0: wake. Its fall acts on the keeper at once, whatever CLK does (wake-up below); it must come from a glitch-free source, such as a flip-flop, and be held for the whole stay |
 | RST_N | in | asynchronous reset, low active; the array's data survive it |
 | RDY | out | 1: an access at the next edge will be taken |
@@ -49,7 +49,7 @@ their own. Each Q is loaded in the benches by a kit inverter and 5 fF of wire.
 | Ready | on | 0 | 1 | CLK when CE and RDY |
 | Entry (edge E0: PD = 1 sampled) | on | 0, then 1 at E1 | 0 from E0 | gated |
 | Park (E2) | off: keeper latched | 1 | 0 | stopped |
-| Wake (PD = 0 clears the keeper) | on | 1, then 0 at the first wake edge | 0, then 1 at the second | gated, N = 2 edges |
+| Wake (PD = 0 clears the keeper) | on | 1, then 0 at the first wake edge | 0, then 1 at the second | gated, N = 2 edges, except at the edge at which the wake reset is released: not gated there (the clock gate's latch has no reset), so with CE high that edge can start an access |
 
 ## Timing diagrams
 
@@ -79,7 +79,7 @@ RSTN*  ~~~~~~~~~~~~\_______ ... ___________/~~~~~~~~~~~~~~~~~~~~~~~  wake reset,
 ISO    _______/~~~~~~~~~~~~~~ ... ~~~~~~~~~~~~~~\__________________  falls at W1
 RDY    ~~~\__________________ ... __________________/~~~~~~~~~~~~~~  rises at W2
 VDDL   ~~~~~~~~~~~\___(collapses)... __/~~~~~~~~~~~~~~~~~~~~~~~~~~
-Q      =data==X 0 (isolated) ======= ... ============ 0 ===X first read (edge A)
+Q      =data==X 0 (isolated) ======= ... ====== 0 ==X undefined =X first read (edge A)
 ```
 (* internal: the keeper's wake reset to the sequencer, the control and the output latches.)
 
@@ -105,7 +105,7 @@ own run.) Runs at chosen phases (make wake-phase, runs/wake_phase.csv): at slow
 the reset 0.34 ns before an edge (that edge not counted) 43.58 ns, 0.21 and 0.85 ns after an
 edge 43.07 and 42.46 ns; at fast 0.15 ns after an edge 37.92 ns; each within its run's bound. PD must therefore come from a glitch-free source (a flip-flop, or a
 synchronised power controller): a glitch low on PD starts a wake-up, and a PD withdrawn during
-the entry is handled (runs/pd_short.csv). Q stays 0 until the first read after wake-up. The
+the entry is handled (runs/pd_short.csv). Q is undefined from the first wake edge until the first read. The
 design target of 40 ns is missed at slow and fs_hot (margin table below).
 
 ## Every row of the specification at every corner (CI-0856e9b unless named)
@@ -124,7 +124,7 @@ step's aim is 20%).
 | retention_hold_snm, worst of 30 samples, mV (at least 60) | 271.6 | 139.4 | 154.5 | 167.7 | 121.5 | 61.5 mV (fs_hot) | extracted, hold_snm bench |
 | wake_up, any PD phase, ns (at most 50) | 37.69 | 41.32 | 37.33 | 37.54 | 40.49 | 8.68 ns, 17.4% (slow) | extracted, wake bench (worst phase from each run) |
 | retention_data, bits lost (0) | 0 | 0 | 0 | 0 | 0 | met | extracted, wake bench |
-| read_current, uA at 100 MHz (at most 250; typ) | 247.7 | | | | | 2.3 uA, 0.9% | extracted, macro bench |
+| read_current, uA at 100 MHz (at most 250; typ), checkerboard read in address order | 247.7 | | | | | 2.3 uA, 0.9% | extracted, macro bench |
 | retention_current, nA (at most 150; fast) | | | 117.9 | | | 32.1 nA, 21.4% | extracted, retention bench |
 | model_access, % (at most 10) | 2.086 | 1.969 | 1.064 | 1.831 | 0.950 | 7.9 % (typ) | model bench: model against the transistors' short read (extracted) |
 | seq_bench, seq_reset (0) | 0, 0 | | | | | met | Icarus: RTL, netlist, and around the model |

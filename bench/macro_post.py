@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Post-processing of the macro bench (run by signoff after the deck, in its run folder): reads
-macro.dat written by the deck and prints errors, t_access_ns and bl_split_mv.
+macro.dat written by the deck and prints errors, t_access_ns and bl_split_mv. With the argument
+read_toggle it reads read_toggle.dat and the read_toggle bench's sequence instead.
 
 errors: bits read wrong, sampled 0.3 ns before the edge after each read.
 t_access_ns: worst read, from CLK rising through 50% to each Q bit crossing 50% towards its new
@@ -77,8 +78,12 @@ def evaluate(d, reads, vdd):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    d = load(folder / "macro.dat")
-    reads = [s for s in P.macro_sequence() if s[1] == "R"]
+    bench = sys.argv[1] if len(sys.argv) > 1 else "macro"
+    sequences = {"macro": P.macro_sequence, "read_toggle": P.toggle_sequence}
+    if bench not in sequences:
+        raise SystemExit(f"macro_post: unknown bench {bench!r}")
+    d = load(folder / f"{bench}.dat")
+    reads = [s for s in sequences[bench]() if s[1] == "R"]
     errors, access, split, misses = evaluate(d, reads, vdd)
     print(f"errors = {errors}")
     if misses:

@@ -31,6 +31,29 @@ def macro_sequence(first_edge=5):
     return seq
 
 
+# The read current's worst sequence (specification: the read current at 100 MHz holds for every
+# sequence of reads). Words 0 and 15 hold complementary words (the inverse checkerboard's 0x5555
+# and 0xAAAA), and reads alternate between them, so every address bit and every Q bit changes at
+# every edge; reading in address order changes A0 at every edge but A3 only at every eighth.
+# TOGGLE_SETTLE reads come before the measured ones, so that the first read's start (Q from the
+# write cycles, the address from row 15) is not counted.
+TOGGLE_ROWS = (0, WORDS - 1)
+TOGGLE_SETTLE = 2
+TOGGLE_READS = 14
+
+
+def toggle_sequence(first_edge=5):
+    """Accesses of the read_toggle bench: write words 0 and 15 (0x5555 and 0xAAAA), then
+    TOGGLE_SETTLE + TOGGLE_READS reads alternating between them, starting at word 0."""
+    a, b = TOGGLE_ROWS
+    seq = [(first_edge, "W", a, checker(a, inverse=True)),
+           (first_edge + 1, "W", b, checker(b, inverse=True))]
+    for i in range(TOGGLE_SETTLE + TOGGLE_READS):
+        row = TOGGLE_ROWS[i % 2]
+        seq.append((first_edge + 2 + i, "R", row, checker(row, inverse=True)))
+    return seq
+
+
 # Wake-up (design review R17). The sequencer (rtl/jarrow_seq.sv) counts WAKE_N edges from the
 # first edge after the keeper releases its wake reset; RDY is 1 after the N-th, and the first
 # access is taken at the next edge. The keeper acts on PD's level at once, whatever CLK does, so

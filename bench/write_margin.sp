@@ -67,11 +67,12 @@ xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n
 xol so sob rstn qn vddl 0 output_latch
 xlq lq qn vddb 0 sg13g2_inv_1
 
-* the control's write delay: its three kit delay cells in series, driven as in the control, into
-* the control's END gate (o21ai) input
+* the control's write delay: its write gate (DONE and WER, WER high on a write) and three kit
+* delay cells in series, driven as in the control, into the control's END gate (o21ai) input
 vdly dlys 0 pwl(0 0 1.2n 0 1.3n {vdd})
 xbdly dlyin dlys vddb 0 sg13g2_buf_2
-xdly0 dlymid dlyin vddl 0 sg13g2_dlygate4sd3_1
+xdlyg dlyg dlyin vddl vddl 0 sg13g2_and2_1
+xdly0 dlymid dlyg vddl 0 sg13g2_dlygate4sd3_1
 xdly1 dlymid2 dlymid vddl 0 sg13g2_dlygate4sd3_1
 xdly2 dlyout dlymid2 vddl 0 sg13g2_dlygate4sd3_1
 xdlyl dlyl vddl dlyout vddl vddl 0 sg13g2_o21ai_1

@@ -49,7 +49,11 @@ xp P GCLK ONE PRSTN VDD VSS sg13g2_dfrbpq_1
 * cells in series, at least three times the cell's flip time at sf_cold (R2): one cell gave
 * 372 ps against a 155 ps flip there on the schematic column, and two gave 754 ps against a
 * 313 ps flip on the extracted column (write_margin bench, nominal; design notes)
-xdw0 DONE_D0 DONE VDD VSS sg13g2_dlygate4sd3_1
+* The delay line takes DONE only on a write (DONE_W = DONE and WER): on a read ENDN does not
+* use DONE_D, and the three delay cells switching on every read cost 8.2 uA of the read current
+* at typ (read_toggle bench, 254.9 to 246.8 uA; design notes)
+xdwg DONE_W DONE WER VDD VSS sg13g2_and2_1
+xdw0 DONE_D0 DONE_W VDD VSS sg13g2_dlygate4sd3_1
 xdw1 DONE_D1 DONE_D0 VDD VSS sg13g2_dlygate4sd3_1
 xdw2 DONE_D DONE_D1 VDD VSS sg13g2_dlygate4sd3_1
 xen ENDN WERN DONE_D DONE VDD VSS sg13g2_o21ai_1

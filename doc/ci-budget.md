@@ -17,7 +17,9 @@ not run by CI; the offset row's mean (sa_offset_mean) shares the sigma row's run
 sequence (bench read_toggle, row read_current_toggle, the read-current issue): one run at typ, 236
 ns of the whole macro; `signoff sim read_toggle --corner typ` took 7.9 minutes of one core with one
 other run on the machine, about 3% of CI-0856e9b's 278.6 core-minutes, run beside the macro
-bench's longer runs, so CI's wall time is not expected to grow.
+bench's longer runs, so CI's wall time is not expected to grow. The wake bench's largest step, 1 ns to 0.2 ns (design notes,
+note 93): hand runs of its five corners took 6.5 to 7.3 minutes each with eight runs sharing the
+machine, against 5.7 minutes the longest in CI-dc1786a, so about 5 core-minutes more.
 
 | Run | Wall, min | CPU core-minutes | Reference run, s | Ratio | macro | wake | hold_snm | model | sa_offset | column_read |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -765,3 +765,58 @@ that signoff wrote, said so where they are.
     by the second; 546 is 8% and 22% under them. The quarter asked for is not reached: the
     macro and wake benches gave 28 to 30% with trapezoidal integration, the other benches
     nothing (signoff/pending, ci-budget).
+
+## Issue 21: the read current's worst sequence
+
+92. **The read current missed 250 uA when every address and Q bit changes at every read**
+    (bench read_toggle, row read_current_toggle, typ). The specification's read current names
+    no read pattern, so it holds for every sequence of reads; the macro bench reads in address
+    order (A3 changes at every eighth edge) and passed at 247.7 uA (CI-0856e9b). Reading word 0
+    (0x5555) and word 15 (0xAAAA) alternately gave **254.9 uA** (`signoff sim read_toggle`,
+    extracted column; 254.5 to 256.6 uA cycle by cycle, VDDL's drift over the window +0.3 mV).
+    Cause, by block (a hand run of the same deck with each block of the macro on its own VDDL
+    branch through a 0 V source, 14 measured reads): control 86.7 uA, columns 100.5 (sense
+    amplifiers, bitlines and their precharge), output latches 25.3, decoder 14.2, replica 12.4,
+    the keeper's Q drivers 9.8, sequencer 6.2. The charge that grows with the bits that change
+    sits where a bit's change must switch a node: the four address registers (3.9 uA each when
+    their input changes at every edge, against 1.5 uA for the WE register whose input holds),
+    the decoder's predecode lines, and each Q bit's output path (output latches and Q drivers
+    35.1 uA for 16 bits that all toggle, 2.2 uA a bit; the Q drivers' 9.8 uA, 0.6 a bit, charge
+    the pin's 5 fF and inverter and their own drains). None of these could be cut without
+    slowing the read, whose access at slow is already over its margin target. In the control (the same hand run with each of its cells on its own branch,
+    schematic column): the three kit delay cells of the write delay switched on every read and
+    drew **9.2 uA**, although ENDN uses their output only on a write (on a read WERN = 1 makes
+    ENDN = not DONE). Fix (netlist/control.sp): the delay line takes DONE_W = DONE and WER
+    through an AND2, so it is quiet on reads; the write delay gains the AND2's delay, and the
+    write_margin bench's copy of it carries the same gate. Result (the hand run): **246.8 uA**,
+    0 bits wrong, access 1.798 ns at typ (1.805 before); the short read at slow (`signoff sim
+    read_short`): access 3.153 ns against 3.180 before, its read cycle's current 206.6 against
+    212.7 uA. Also in the column's charge (the same hand run, per event in one read at typ): the
+    bitlines' restore after the read 396 fC of 970 fC, the sense amplifiers' reset 340 fC and
+    their decision 115 fC; the low bitline reaches about 0.09 V and the high one dips by
+    0.33 V as the amplifier's input pair pulls both down once SAE fires. Attempts not kept:
+    - WLEN from one gate after DONE (an A21OI_2 of DONE, WERN or DONE_D, and NAND2(P, PD1), in
+      place of the O21AI and AND3_2 path): the wordline fell 0.22 ns sooner after SAE at slow
+      (0.79 to 0.57 ns), but the A21OI's input on DONE delayed SAE (WL to SAE 0.387 to 0.415
+      ns, split 246 to 272 mV) and the short read's access at slow rose from 3.153 to 3.177 ns,
+      for 2.6 uA at typ (244.1 uA). The bitlines' swing is mostly the amplifier's pull after
+      SAE, not the wordline's extra time, so the earlier wordline bought little.
+    - The same with an A21OI_1 (less load on DONE, weaker WLEN): 246.4 uA at typ, access 3.276
+      ns at slow.
+    The margin step's 200 uA stays out of reach in the logic alone: the sense amplifiers (about
+    4.5 uA a column), the bitlines' swing and SAE's and PRE_N's lines hold most of the rest,
+    and they are drawn or set the read's timing (signoff/pending, margin-read_current).
+93. **The wake bench stopped at sf_cold after the write delay's gate** (a `.ci/run` on a clean
+    clone of commit dc1786a, 2026-12-26: every other row met; wake at sf_cold stopped at
+    37.76 ns on a too-small time step at node VDDL, after warnings of a singular matrix at
+    PRE_NR, so wake_up and retention_data had no value there and the run failed). Hand runs of
+    the deck that CI wrote, one thread each: the circuit before the gate ran through (wake-up
+    at any phase 37.541 ns); with the gate the same deck ran through with gear (37.539 ns, 0
+    bits lost, q_early_bits 0), with trap at xmu 0.4 and a 0.2 ns largest step (37.517 ns),
+    and with trap at xmu 0.3 (37.518 ns), but xmu 0.3 stopped the same way at fs_hot (29.2 ns).
+    Fix: the wake bench keeps trap at xmu 0.4 and takes the macro bench's largest step, 0.2 ns
+    (it had 1 ns). Checked at the other four corners before the next CI (hand runs of CI's
+    decks): wake-up 37.677 / 41.314 / 37.331 / 40.511 ns at typ / slow / fast / fs_hot against
+    37.681 / 41.307 / 37.313 / 40.473 ns with 1 ns in the failed run, 0 bits lost and
+    q_early_bits 0 everywhere; 6.5 to 7.3 minutes a corner with eight runs sharing the
+    machine. Failed attempt: trap at xmu 0.3 with the 1 ns step (stopped at fs_hot).

@@ -9,8 +9,9 @@ reason for none, the test or run that would show it if it came back, and its lat
 the run that made it. Severity: **high** breaks a binding row or the function, **medium** breaks
 a budget or a check's honesty, **low** costs margin. "Schematic" figures come from the transistor
 netlists in netlist/; "extracted" from the drawn column (layout/column.tcl) after extraction.
-Runs named here: **CI-0856e9b**, the `.ci/run` of commit 0856e9b on a clean clone (README,
-section Results), which rows R1, R17, R18, R20 and R27 cite; **CI-424e059**, the one of commit
+Runs named here: **CI-07034c7**, the `.ci/run` of commit 07034c7 on a clean clone (README,
+section Results), which the row Read pattern cites; **CI-0856e9b**, the `.ci/run` of commit
+0856e9b on a clean clone, which rows R1, R17, R18, R20 and R27 cite; **CI-424e059**, the one of commit
 424e059 on the circuit before the margin step, which the other rows still cite (not updated
 row by row on this issue); **sim**, `signoff sim` of the named bench on the submitted
 netlists; **column**, `signoff run signoff/column.toml`.
@@ -300,6 +301,12 @@ netlists; **column**, `signoff run signoff/column.toml`.
      - CI-0856e9b: 40.6 minutes, 278.6 core-minutes, reference run 30.6 s (546 of them);
        macro 154.3 and wake 33.3 core-minutes against 215.2 and 47.4 (CI-424e059); a quarter
        off as a ratio not reached (signoff/pending, ci-budget)
+   * - Read pattern
+     - Reads alternating words 0 and 15 change every address and Q bit: 254.9 uA at typ
+     - high
+     - Write delay line quiet on reads (design notes 92)
+     - ``read_toggle`` (row read_current_toggle)
+     - 246.8 uA (CI-07034c7)
    * - Wake edge
      - CE high at the edge releasing the wake reset starts an access; Q shows an unread word
        (sf_cold)

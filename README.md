@@ -30,16 +30,15 @@ sampling on the transistor column (highsigma/).
 
 ## Results
 
-Every figure below is from **CI-0856e9b**: `.ci/run` on a clean clone of commit 0856e9b with an
-empty HOME, 8 cores, nothing else running, 2026-12-25 22:33 to 23:14, exit 0. Both
-configurations ended **SIGNOFF PASS**: signoff/column.toml (DRC, LVS, extraction, the drawn
-column's read at five corners at the design's word-line-to-SAE time, its layout fault) and
-signoff/jarrow.toml (spec 16 of 16 rows met, faults 3 of 3 caught). Only a run whose last line is
-SIGNOFF PASS is signed off. The stretch rows read_fail_prob and is_matches_mc are not measured
-in CI (design review R16): their records are below. The project's open items, the margin
-step's targets still missed among them, are on signoff/pending, which CI prints. The commits
-after 0856e9b change docs, the review table, the pending list and the column's layout picture
-only. Source per row: **extracted** means the bench simulated the drawn column's extraction
+Every figure below is from **CI-07034c7**: `.ci/run` on a clean clone of commit 07034c7 with an
+empty HOME, 8 cores, nothing else running, 2026-12-26 09:39 to 10:17, exit 0. Both configurations ended
+**SIGNOFF PASS**: signoff/column.toml (DRC, LVS, extraction, the drawn column's read at five
+corners at the design's word-line-to-SAE time, its layout fault) and signoff/jarrow.toml (spec
+17 of 17 rows met, faults 3 of 3 caught). Only a run whose last line is SIGNOFF PASS is signed
+off. The stretch rows read_fail_prob and is_matches_mc are not measured in CI (design review
+R16): their records are below. The project's open items, the margin step's targets still
+missed among them, are on signoff/pending, which CI prints. The commits after 07034c7 change
+docs and the pending list only. Source per row: **extracted** means the bench simulated the drawn column's extraction
 (bitlines, wordline wires, devices; for sa_offset the drawn sense amplifier's own extraction)
 with the other blocks as schematics, which signoff's table words as "met on the schematic"
 because not every block is drawn; **schematic** means no drawn block is in the bench; **model**
@@ -49,39 +48,38 @@ margin step's design targets are in the last column.
 | Row (limit) | typ | slow | fast | sf_cold | fs_hot | Worst margin | Target (met?) | Source |
 |---|---|---|---|---|---|---|---|---|
 | function_typ / function: bits read wrong (0) | 0 | 0 | 0 | 0 | 0 | met | | extracted, macro |
-| access_time, ns (at most 4) | 1.799 | 3.228 | 1.213 | 2.377 | 2.416 | 19.3% (slow) | 3.2 (no, 28 ps over) | extracted, macro |
-| bitline_split at SAE, far column, mV (at least 100) | 255.3 | 245.1 | 223.0 | 216.5 | 232.2 | 116.5 mV (sf_cold) | 150 to 250 at the worst corner (yes) | extracted, macro |
-| read_current, uA (at most 250, typ), checkerboard read in address order | 247.7 | | | | | 0.9% | 200 (no) | extracted, macro |
+| access_time, ns (at most 4) | 1.793 | 3.197 | 1.210 | 2.363 | 2.402 | 20.1% (slow) | 3.2 (yes, 3 ps under) | extracted, macro |
+| bitline_split at SAE, far column, mV (at least 100) | 256.4 | 249.7 | 222.0 | 220.3 | 233.7 | 120.3 mV (sf_cold) | 150 to 250 at the worst corner (yes) | extracted, macro |
+| read_current, uA (at most 250, typ), checkerboard read in address order | 239.6 | | | | | 4.2% | 200 (no) | extracted, macro |
+| read_current_toggle, uA (at most 250, typ), words 0 and 15 read alternately: every address and Q bit changes each read | 246.8 | | | | | 1.3% | 200 (no) | extracted, read_toggle |
 | sa_offset_sigma, mV, 50 samples (at most 15) | 8.23 | 8.23 | 10.03 | 7.55 | 8.93 | 33% (fast) | 12 (yes) | extracted sense amplifier, sa_offset |
 | (sa_offset_mean, stretch, printed) mV | 2.69 | 1.71 | 3.18 | 2.09 | 1.91 | | | extracted sense amplifier |
 | retention_hold_snm, worst of 30 samples, mV (at least 60) | 271.6 | 139.4 | 154.5 | 167.7 | 121.5 | 61.5 mV (fs_hot) | 72 (yes) | extracted (VVSS from the whole array's retention point), hold_snm |
-| wake_up, any PD phase, ns (at most 50) | 37.69 | 41.32 | 37.33 | 37.54 | 40.49 | 17.4% (slow) | 40 (no at slow and fs_hot) | extracted, wake (rst + 1.0 ns + 3 T + first access, from each run) |
+| wake_up, any PD phase, ns (at most 50) | 37.68 | 41.31 | 37.33 | 37.52 | 40.51 | 17.4% (slow) | 40 (no at slow and fs_hot) | extracted, wake (rst + 1.0 ns + 3 T + first access, from each run) |
 | retention_data, bits (0) | 0 | 0 | 0 | 0 | 0 | met | | extracted, wake |
 | retention_current, nA (at most 150, fast) | | | 117.9 | | | 21.4% | 120 (yes) | extracted, retention |
-| model_access, % (at most 10) | 2.086 | 1.969 | 1.064 | 1.831 | 0.950 | 7.9 points (typ) | | model against the whole macro's short read (extracted), model bench |
-| (model bench) model / short-read access, ns | 1.821 / 1.784 | 3.117 / 3.180 | 1.224 / 1.211 | 2.386 / 2.343 | 2.369 / 2.391 | | | model / extracted |
+| model_access, % (at most 10) | 2.144 | 1.678 | 0.958 | 1.791 | 0.886 | 7.9 points (typ) | | model against the whole macro's short read (extracted), model bench |
+| (model bench) model / short-read access, ns | 1.816 / 1.778 | 3.100 / 3.153 | 1.221 / 1.209 | 2.376 / 2.335 | 2.359 / 2.380 | | | model / extracted |
 | seq_bench, seq_reset (0) | 0, 0 | | | | | met | | Icarus: RTL, netlist, and around the model (seq) |
 | seq_route, seq_slack_slow, seq_slack_fast | 0, 0.293 ns, 0.083 ns | | | | | 0.083 ns | | stock flow (seq_flow) |
 | column: bitline_split, extracted column alone, at the design's WL to SAE, mV (at least 100) | 615.3 | 534.8 | 441.3 | 539.4 | 537.1 | 341 mV (fast) | | extracted, column_read (column.toml: DRC 0, LVS match) |
 | read_fail_prob (stretch, at most 1e-6, slow) | | not run at this timing | | | | | | make yield, runs/yield.csv |
 | is_matches_mc (stretch, 1) | | 1 (attempt 4, cv 0.03); 0 (attempt 3, cv 0.1) | | | | | | make yield-mc, runs/yield_mc.json and its history |
 
-What this issue changed so far (design notes, notes 81 to 91): the read timed from the short
-read (WLEN one buffer shorter, K = 14 replica cells and a 3 um detector PMOS, faster output
-latch and Q driver; access at slow 3.568 to 3.228 ns), the predecode lines' and the replica's
-wires estimated at the level above their leaves, SAE gated by the replica's PRE_NR so that it
-fires only inside an access (design review R20), the drawn sense amplifier in the offset row
-with its systematic offset removed (-23 to -29 mV before), the header at 13 um x 0.35 um with
-a faster keeper wake path and the retention clamp at 96 um (retention 129.5 to 117.9 nA, wake-up
-at slow 44.09 to 41.32 ns), and trapezoidal integration on the whole-macro benches. The read
-current rose from 241.0 to 247.7 uA (note 90).
+The read current holds for every sequence of reads: the bench read_toggle (row
+read_current_toggle, signoff/jarrow.toml) reads words 0 and 15, holding complementary words,
+alternately, so that every address bit and every Q bit changes at every read (all the
+address and Q bits that a read can change); the locked row read_current keeps the macro bench's checkerboard read in address
+order. The control's write delay line takes DONE only on a write, so its three kit delay cells
+no longer switch on every read (design notes, note 92). The wake bench takes a largest time
+step of 0.2 ns, as the macro bench (note 93).
 
 Wake-up is taken at its worst PD phase (design review R17): the wake bench prints rst + 1.0 ns
-+ 3 T + the first access from each run (reset 5.07 / 7.64 / 5.22 / 4.42 / 7.39 ns after PD at
-typ / slow / fast / sf_cold / fs_hot; first access 1.62 / 2.69 / 1.11 / 2.12 / 2.09 ns), with
++ 3 T + the first access from each run (reset 5.07 / 7.63 / 5.22 / 4.41 / 7.42 ns after PD at
+typ / slow / fast / sf_cold / fs_hot; first access 1.61 / 2.68 / 1.11 / 2.11 / 2.09 ns), with
 q_early_bits 0 at every corner (R20).
 
-Retention split at fast (CI-0856e9b, retention bench): 117.9 nA = array 80.6 + keeper 14.0 +
+Retention split at fast (CI-07034c7, retention bench): 117.9 nA = array 80.6 + keeper 14.0 +
 header (logic domain) 23.3 nA; VVSS 829.2 mV. VVSS at the array's retention point per corner
 (hold_snm, mean of 30 samples): typ 505, slow 605, fast 837, sf_cold 446, fs_hot 668 mV.
 
@@ -95,7 +93,7 @@ read at slow, on the landed circuit, it gives 3.4506 ns against 3.4544 ns with t
 settings and 3.4113 ns with tight settings (design notes, note 82), so the transistor access
 times lean pessimistic by about 1.2%.
 
-Planted faults (CI-0856e9b: 3 of 3 caught in jarrow.toml, 1 of 1 in column.toml): the retention
+Planted faults (CI-07034c7: 3 of 3 caught in jarrow.toml, 1 of 1 in column.toml): the retention
 clamp's length (rail_clamp_length_slip, 96 um typed as 6 um) and the header at minimum length
 (header_min_length, 13 um x 0.13 um, which also moves the model) caught by retention_current;
 the sequencer's wake count off by one (seq_wake_count_off_by_one) caught by seq_bench; a
@@ -103,18 +101,18 @@ dropped via in the drawn column (wd_blb_via_dropped) caught by column.toml's LVS
 
 ### CI's time
 
-CI-0856e9b: 40.6 minutes wall (2435 s) and 278.6 CPU core-minutes (bash `times`: 277.2 user,
-1.4 system). The reference run (bench/ref.sp: the macro deck's first 20 ns at typ with fixed
-gear settings, run alone first) took 30.6 s, so CI cost **546 reference runs**. By bench, from
-the run folders (`.ci/run` prints this on exit): macro 5 runs, 154.3 core-minutes, the longest
-33.1 min (it sets the wall time); wake 33.3; hold_snm 150 runs, 32.3; model 30.5; sa_offset 250
-runs, 25.2; column.toml's column_read 13.8; faults 3.7; retention 1.0; seq_flow 0.7; seq under
-a minute. Before (CI-424e059, another run of this machine kind): 47.7 minutes and 359.1
-core-minutes, macro 215.2 and wake 47.4; it had no reference run, and on this machine the
-reference deck takes 36.3 s on its circuit and 30.6 s on this one (design notes, notes 89 and
-91), so it was about 594 reference runs by the first and 704 by the second. The cut is 22.4% in
-core-minutes and 8% to 22% as a ratio: short of the quarter asked for (signoff/pending,
-ci-budget).
+CI-07034c7: 37.1 minutes wall (2228 s) and 256.6 CPU core-minutes (bash `times`: 255.2 user,
+1.3 system). The reference run (bench/ref.sp: the macro deck's first 20 ns at typ with fixed
+gear settings, run alone first) took 25.4 s, so CI cost **605 reference runs** (635 by the run
+folders' 269.2 core-minutes). By bench, from the run folders (`.ci/run` prints this on exit):
+macro 5 runs, 138.1 core-minutes, the longest 30.2 min (it sets the wall time); wake 31.2 (the
+longest 7.0 min, with its 0.2 ns step); hold_snm 150 runs, 29.4; model 27.2; sa_offset 250 runs,
+22.5; column.toml's column_read 11.5; read_toggle 5.7 (new); faults 2.0; seq_flow 0.7;
+retention 0.4; seq under a minute. CI-0856e9b took 40.6 minutes and 278.6 core-minutes with a
+30.6 s reference run (546 reference runs); the reference deck depends on the circuit (design
+notes, note 89), so the two ratios do not compare as the core-minutes do (8% fewer here).
+CI-424e059, before the margin step: 47.7 minutes and 359.1 core-minutes. The quarter off as a
+ratio asked for by the margin step is not reached (signoff/pending, ci-budget).
 
 Records made outside CI (make targets, each naming its commit):
 - runs/read_short_mc.csv (make read-short-mc): the mismatch short read above.
@@ -174,7 +172,7 @@ Two commands do all set-up on a fresh machine of this kind (ngspice, Yosys, Icar
 
     make typ     # the main job: writes and reads checkerboard and inverse through the whole macro at
                  # typical; about 30 minutes of one core (one ngspice thread; the five whole-macro
-                 # runs of CI-0856e9b took 154 core-minutes, the longest 33.1 minutes)
+                 # runs of CI-07034c7 took 138 core-minutes, the longest 30.2 minutes)
     make test    # the tests (pytest: estimator, column evaluator, generated files, sequencer bench,
                  # layout rules, crossings, the model bench's fits)
 

@@ -6,19 +6,20 @@ for an automotive microcontroller's always-on domain: one read or write per CLK 
 data-retaining power-down mode with a defined wake-up. One supply, VDD; VSS is also the
 substrate.
 
-Sources of the figures. **CI-0856e9b** is `.ci/run` on a clean clone of commit 0856e9b
-(2026-12-25, exit 0, both configurations SIGNOFF PASS): `signoff run` of the whole
+Sources of the figures. **CI-07034c7** is `.ci/run` on a clean clone of commit 07034c7
+(2026-12-26, exit 0, both configurations SIGNOFF PASS): `signoff run` of the whole
 configuration, whose benches simulate the drawn column's extraction inside the macro (and the
 drawn sense amplifier's own extraction in the offset row) with every other block as its
-schematic ("extracted" in the tables). Against CI-424e059 before it the read timing, the sense
-amplifier, the header, the keeper's wake path, the retention clamp and SAE's gate changed
-(design notes, notes 81 to 91). The macro and wake benches now integrate with the trapezoidal
-rule; on the short read at slow the transistor access is about 1.2% longer than with tight
-settings (note 82). The model bench's figures are named model (the real-number SystemVerilog
-model in Icarus), block (transistor runs of single blocks) or transistors (the whole macro's
-short read, extracted column). Records made outside CI are named by their file in runs/ and
-their commit; those made before commit 0856e9b were made on the earlier circuit. Nothing here
-is measured on silicon.
+schematic ("extracted" in the tables). Against CI-0856e9b before it, the control's write delay
+line takes DONE only on a write, the read current is also held for the read sequence that
+changes every address and Q bit (bench read_toggle), and the wake bench takes a largest time
+step of 0.2 ns (design notes, notes 92 and 93). The macro bench integrates with the trapezoidal rule; on the
+short read at slow the transistor access is about 1.2% longer than with tight settings (note
+82). The model bench's figures are named model (the real-number SystemVerilog model in
+Icarus), block (transistor runs of single blocks) or transistors (the whole macro's short
+read, extracted column). Records made outside CI are named by their file in runs/ and their
+commit; those made before commit 0856e9b were made on the earlier circuit, and none was made
+again on the write delay's gate. Nothing here is measured on silicon.
 
 ## Pins
 
@@ -53,7 +54,7 @@ their own. Each Q is loaded in the benches by a kit inverter and 5 fF of wire.
 
 ## Timing diagrams
 
-Read (edge k takes A; Q valid t_access later, at most 3.23 ns at slow):
+Read (edge k takes A; Q valid t_access later, at most 3.20 ns at slow):
 
 ```
 CLK  ____/~~~~~~~~~\_________/~~~~~~~~~\____
@@ -84,7 +85,7 @@ Q      =data==X 0 (isolated) ======= ... ====== 0 ==X undefined =X first read (e
 (* internal: the keeper's wake reset to the sequencer, the control and the output latches.)
 
 Wake-up. PD acts on the keeper at once, whatever CLK does: its fall turns the header and the
-footer on, and the keeper releases the wake reset rst after it (4.4 to 7.6 ns over the
+footer on, and the keeper releases the wake reset rst after it (4.4 to 7.7 ns over the
 corners), at whatever phase of CLK that falls. The sequencer then counts N = 2 edges from the
 first edge after the reset (ISO falls at the first, RDY rises at the second), and the first
 access is taken at the next edge. So the wake-up depends on PD's phase: a reset just after an
@@ -95,12 +96,12 @@ PD phase, wake-up (PD falling to the first read's word complete on Q) is at most
 
 | | typ | slow | fast | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| wake-up, any PD phase, ns (at most 50) | 37.69 | 41.32 | 37.33 | 37.54 | 40.49 |
-| wake reset after PD, ns | 5.07 | 7.64 | 5.22 | 4.42 | 7.39 |
-| first access after wake-up, ns | 1.62 | 2.69 | 1.11 | 2.12 | 2.09 |
-| VDDL at the earliest RDY of any phase, % of VDD | 98.7 | 97.7 | 98.6 | 98.6 | 97.6 |
+| wake-up, any PD phase, ns (at most 50) | 37.68 | 41.31 | 37.33 | 37.52 | 40.51 |
+| wake reset after PD, ns | 5.07 | 7.63 | 5.22 | 4.41 | 7.42 |
+| first access after wake-up, ns | 1.61 | 2.68 | 1.11 | 2.11 | 2.09 |
+| VDDL at the earliest RDY of any phase, % of VDD | 98.7 | 97.8 | 98.6 | 98.6 | 97.7 |
 
-(CI-0856e9b, wake bench, extracted column: the bench prints the worst phase's figure from its
+(CI-07034c7, wake bench, extracted column: the bench prints the worst phase's figure from its
 own run.) Runs at chosen phases (make wake-phase, runs/wake_phase.csv): at slow
 the reset 0.34 ns before an edge (that edge not counted) 43.58 ns, 0.21 and 0.85 ns after an
 edge 43.07 and 42.46 ns; at fast 0.15 ns after an edge 37.92 ns; each within its run's bound. PD must therefore come from a glitch-free source (a flip-flop, or a
@@ -108,7 +109,7 @@ synchronised power controller): a glitch low on PD starts a wake-up, and a PD wi
 the entry is handled (runs/pd_short.csv). Q is undefined from the first wake edge until the first read. The
 design target of 40 ns is missed at slow and fs_hot (margin table below).
 
-## Every row of the specification at every corner (CI-0856e9b unless named)
+## Every row of the specification at every corner (CI-07034c7 unless named)
 
 Corners (locked): typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V, 125 C, resistors and capacitors
 wcs), fast (ff, 1.32 V, 125 C, bcs), sf_cold (sf, 1.08 V, -40 C), fs_hot (fs, 1.08 V, 125 C).
@@ -118,15 +119,16 @@ step's aim is 20%).
 | Row (limit) | typ | slow | fast | sf_cold | fs_hot | Worst margin | Source |
 |---|---|---|---|---|---|---|---|
 | function_typ, function: bits wrong (0) | 0 | 0 | 0 | 0 | 0 | met | extracted, macro bench |
-| access_time, ns (at most 4) | 1.799 | 3.228 | 1.213 | 2.377 | 2.416 | 0.772 ns, 19.3% (slow) | extracted, macro bench |
-| bitline_split at SAE, mV (at least 100) | 255.3 | 245.1 | 223.0 | 216.5 | 232.2 | 116.5 mV (sf_cold) | extracted, macro bench |
+| access_time, ns (at most 4) | 1.793 | 3.197 | 1.210 | 2.363 | 2.402 | 0.803 ns, 20.1% (slow) | extracted, macro bench |
+| bitline_split at SAE, mV (at least 100) | 256.4 | 249.7 | 222.0 | 220.3 | 233.7 | 120.3 mV (sf_cold) | extracted, macro bench |
 | sa_offset_sigma, mV, 50 samples (at most 15) | 8.23 | 8.23 | 10.03 | 7.55 | 8.93 | 4.97 mV, 33% (fast) | extracted sense amplifier, sa_offset bench |
 | retention_hold_snm, worst of 30 samples, mV (at least 60) | 271.6 | 139.4 | 154.5 | 167.7 | 121.5 | 61.5 mV (fs_hot) | extracted, hold_snm bench |
-| wake_up, any PD phase, ns (at most 50) | 37.69 | 41.32 | 37.33 | 37.54 | 40.49 | 8.68 ns, 17.4% (slow) | extracted, wake bench (worst phase from each run) |
+| wake_up, any PD phase, ns (at most 50) | 37.68 | 41.31 | 37.33 | 37.52 | 40.51 | 8.69 ns, 17.4% (slow) | extracted, wake bench (worst phase from each run) |
 | retention_data, bits lost (0) | 0 | 0 | 0 | 0 | 0 | met | extracted, wake bench |
-| read_current, uA at 100 MHz (at most 250; typ), checkerboard read in address order | 247.7 | | | | | 2.3 uA, 0.9% | extracted, macro bench |
+| read_current, uA at 100 MHz (at most 250; typ), checkerboard read in address order | 239.6 | | | | | 10.4 uA, 4.2% | extracted, macro bench |
+| read_current_toggle, uA at 100 MHz (at most 250; typ), words 0 and 15 read alternately: every address and Q bit changes at every read | 246.8 | | | | | 3.2 uA, 1.3% | extracted, read_toggle bench |
 | retention_current, nA (at most 150; fast) | | | 117.9 | | | 32.1 nA, 21.4% | extracted, retention bench |
-| model_access, % (at most 10) | 2.086 | 1.969 | 1.064 | 1.831 | 0.950 | 7.9 % (typ) | model bench: model against the transistors' short read (extracted) |
+| model_access, % (at most 10) | 2.144 | 1.678 | 0.958 | 1.791 | 0.886 | 7.9 % (typ) | model bench: model against the transistors' short read (extracted) |
 | seq_bench, seq_reset (0) | 0, 0 | | | | | met | Icarus: RTL, netlist, and around the model |
 | seq_route (0); seq_slack_slow, seq_slack_fast (at least 0 ns) | 0; 0.293; 0.083 | | | | | 0.083 ns | the stock OpenROAD flow |
 | read_fail_prob, stretch (at most 1e-6, slow) | | not run at this timing | | | | | runs/yield.csv |
@@ -139,15 +141,15 @@ limit 11.29 mV (runs/sa_offset_200.csv).
 
 ### Margin table: the margin step's design targets
 
-| Target (at the worst corner) | Before (CI-424e059) | Now (CI-0856e9b) | Met | The trade that holds it |
+| Target (at the worst corner) | Before (CI-424e059) | Now (CI-07034c7) | Met | The trade that holds it |
 |---|---|---|---|---|
-| access at most 3.2 ns (slow) | 3.568 | 3.228 | no, 28 ps over | read timing from the short read (design notes, note 84); CLK to WL and the output path are the next levers |
-| read current at most 200 uA (typ) | 241.0 | 247.7 | no | rose with the header's higher VDDL (about 2.4 uA), the sense amplifier (1.8) and the PRE_NR gate (1) (note 90) |
-| wake-up at most 40 ns, any PD phase | 44.09 | 41.32 (slow), 40.49 (fs_hot) | no at slow, fs_hot | header width against retention (note 88) |
+| access at most 3.2 ns (slow) | 3.568 | 3.197 | yes, 3 ps under | read timing from the short read (design notes, note 84); with the write delay line quiet on reads (note 92) the access at slow fell by 31 ps and VDDL after SAE rose from 0.896 to 0.902 V (model block runs); the cause of the 31 ps was not separated |
+| read current at most 200 uA (typ) | 241.0 | 239.6 in address order, 246.8 with every address and Q bit changing | no | the write delay line quiet on reads (note 92); the sense amplifiers, the bitlines' swing and the SAE and PRE_N lines hold most of the rest |
+| wake-up at most 40 ns, any PD phase | 44.09 | 41.31 (slow), 40.51 (fs_hot) | no at slow, fs_hot | header width against retention (note 88) |
 | SA offset sigma at most 12 mV | 13.21 | 10.03 | yes | input pair 4.6 x 0.13 um, p and q capacitors 0.45 um (note 87) |
 | retention at most 120 nA (fast) | 129.5 | 117.9 | yes | clamp L 96 um against hold SNM at fs_hot (note 88) |
 | hold SNM at least 72 mV | 143.4 | 121.5 | yes | |
-| split 150 to 250 mV | 329.5 | 216.5 (sf_cold) | yes | K = 14 and the detector; the short read's read right after a write is lower: 197 mV at fast nominal, 146 mV the smallest of 30 mismatch samples (note 86) |
+| split 150 to 250 mV | 329.5 | 220.3 (sf_cold) | yes | K = 14 and the detector; the short read's read right after a write is lower: 197 mV at fast nominal, 146 mV the smallest of 30 mismatch samples (note 86) |
 | static read SNM at fast, mean at least 4 sigma | 28.3 / 13.0 mV | not run | no | not worked on this issue |
 
 Each missed target has had one set of attempts on this issue, not three; they stay on
@@ -156,7 +158,7 @@ signoff/pending.
 Unmet or open: read_fail_prob has no figure (no importance-sampling record at the design's
 timing converged, and none was made at this issue's timing); is_matches_mc is 1 in make
 yield-mc's fourth attempt and was 0 in its third, both with the evaluator before its flip check.
-CI took 40.6 minutes and 278.6 core-minutes, 546 times its reference run (README;
+CI took 37.1 minutes and 256.6 core-minutes, 605 times its reference run (README;
 signoff/pending, ci-budget).
 
 Outside the locked corners (runs/crossings.csv, make crossings, each block's shortest bench):
@@ -169,7 +171,7 @@ sparse solver (the committed deck, with 1e15 ohm shunts and KLU, stops on a too-
 there; design notes, notes 68 and 80), retention 1.38 nA with 1e13 ohm shunts, hold SNM 171.0 mV (nominal), SA offset sigma
 8.74 mV (20 samples, schematic); the others with the extracted column, other blocks schematic.
 
-## Retention current by branch (fast, 1.32 V, 125 C; CI-0856e9b, retention bench)
+## Retention current by branch (fast, 1.32 V, 125 C; CI-07034c7, retention bench)
 
 | Branch | nA |
 |---|---|
@@ -189,22 +191,22 @@ split = g (t_WL-SAE - t0). Its parameters come, at each corner, from transistor 
 blocks (model/char_*.sp: the column loads, the control with decoder and replica, the 16 columns
 on the decoder and the rail's footer, the header under the domain's read current), and the
 model bench compares the model's access with the whole macro's short read in the same command.
-Model bench in CI-0856e9b (each corner: block runs, fits, the model in Icarus, the whole
+Model bench in CI-07034c7 (each corner: block runs, fits, the model in Icarus, the whole
 macro's short read):
 
 | Corner | model access, ns | transistors (short read), ns | error, % | model split, mV | transistors' split, mV | VDDL before / after SAE, V (block runs) |
 |---|---|---|---|---|---|---|
-| typ | 1.821 | 1.784 | 2.086 | 262 | 251 | 1.148 / 0.997 |
-| slow | 3.117 | 3.180 | 1.969 | 231 | 248 | 1.018 / 0.896 |
-| fast | 1.224 | 1.211 | 1.064 | 251 | 218 | 1.256 / 1.074 |
-| sf_cold | 2.386 | 2.343 | 1.831 | 222 | 217 | 1.036 / 0.921 |
-| fs_hot | 2.369 | 2.391 | 0.950 | 232 | 230 | 1.023 / 0.889 |
+| typ | 1.816 | 1.778 | 2.144 | 264 | 250 | 1.148 / 1.002 |
+| slow | 3.100 | 3.153 | 1.678 | 236 | 246 | 1.020 / 0.902 |
+| fast | 1.221 | 1.209 | 0.958 | 253 | 219 | 1.256 / 1.079 |
+| sf_cold | 2.376 | 2.335 | 1.791 | 226 | 220 | 1.036 / 0.926 |
+| fs_hot | 2.359 | 2.380 | 0.886 | 235 | 231 | 1.024 / 0.895 |
 
-The model's access is within 2.1% of the transistors at every corner (within 4% in CI-424e059), and its split at SAE
+The model's access is within 2.2% of the transistors at every corner (within 4% in CI-424e059), and its split at SAE
 within 16%: the split is a straight line in time fitted to the far column's reads, and the
 access time depends on it only through the sense amplifier's weak log law (tau 2 to 20 ps), so
 the model is a timing view, not a split estimator (the yield evaluator is that). The macro
-bench's access (3.228 ns at slow) is longer than the short read's (3.180 ns): it reads 80
+bench's access (3.197 ns at slow) is longer than the short read's (3.153 ns): it reads 80
 accesses and takes the worst.
 
 The planted header fault (tests/faults/header_min_length.patch) moved the model at slow from

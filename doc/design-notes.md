@@ -803,6 +803,11 @@ that signoff wrote, said so where they are.
       SAE, not the wordline's extra time, so the earlier wordline bought little.
     - The same with an A21OI_1 (less load on DONE, weaker WLEN): 246.4 uA at typ, access 3.276
       ns at slow.
+    In CI-07034c7: read_current_toggle 246.8 uA, read_current (address order) 239.6 uA against
+    247.7, access at slow 3.197 ns against 3.228, split at sf_cold 220.3 mV against 216.5,
+    wake-up at slow 41.314 ns, every other row as before. The access's 31 ps at slow was not
+    separated; the model bench's block runs give VDDL after SAE at slow 0.902 V against 0.896 V
+    in CI-0856e9b.
     The margin step's 200 uA stays out of reach in the logic alone: the sense amplifiers (about
     4.5 uA a column), the bitlines' swing and SAE's and PRE_N's lines hold most of the rest,
     and they are drawn or set the read's timing (signoff/pending, margin-read_current).

@@ -155,9 +155,10 @@ TOGGLE_HEAD = [
 ]
 
 
-def macro_lines(seq=None, name="macro", head=None, settle=0):
+def macro_lines(seq=None, name="macro", head=None, settle=0, per_cycle=False):
     """A whole-macro deck for an access sequence. The read current is averaged edge to edge over
-    the last run of consecutive reads, less its first `settle` reads."""
+    the last run of consecutive reads, less its first `settle` reads; per_cycle also prints it
+    cycle by cycle and VDDL's drift over the same window."""
     seq = seq or P.macro_sequence()
     t_end = P.edge_time(seq[-1][0]) + P.T_NS + 1
     # the read current: averaged over the last run of consecutive reads (macro: the inverse
@@ -170,7 +171,7 @@ def macro_lines(seq=None, name="macro", head=None, settle=0):
     run = run[:len(run) - settle]
     r0, r1 = P.edge_time(run[-1][0]), P.edge_time(run[0][0]) + P.T_NS
     cycles = []
-    if settle:
+    if per_cycle:
         # the same current cycle by cycle, and VDDL's drift over the window
         for i, k in enumerate(range(run[-1][0], run[0][0] + 1)):
             cycles.append(f"meas tran ic{i} avg i(vdd) from={P.edge_time(k):.1f}n to={P.edge_time(k) + P.T_NS:.1f}n")
@@ -209,7 +210,7 @@ def macro_lines(seq=None, name="macro", head=None, settle=0):
         "* clock edge after a quiet stretch; on this deck at fast the first 200 ns took the same time",
         "* with either (569 s against 566 s; design notes)",
         ".save v(clk) v(rdy) " + " ".join(f"v({q.lower()})" for q in PINS_Q)
-        + " v(xdut.sae) v(xdut.xcol15.bl) v(xdut.xcol15.blb) i(vdd)" + (" v(xdut.vddl)" if settle else ""),
+        + " v(xdut.sae) v(xdut.xcol15.bl) v(xdut.xcol15.blb) i(vdd)" + (" v(xdut.vddl)" if per_cycle else ""),
         f".tran 25p {t_end:.1f}n 0 0.2n uic",
         ".control",
         "run",
@@ -706,7 +707,8 @@ def hold_snm():
 
 
 def read_toggle_lines():
-    return macro_lines(P.toggle_sequence(), name="read_toggle", head=TOGGLE_HEAD, settle=P.TOGGLE_SETTLE)
+    return macro_lines(P.toggle_sequence(), name="read_toggle", head=TOGGLE_HEAD, settle=P.TOGGLE_SETTLE,
+                       per_cycle=True)
 
 
 DECKS = {"macro": lambda: macro_lines(), "read_toggle": read_toggle_lines, "ref": ref_lines, "retention": lambda: retention_lines(), "wake": wake, "hold_snm": hold_snm,

@@ -13,8 +13,8 @@ project's, so the reference moves a little with the circuit (36.3 s on the lande
 
 Shares written before adding: the reference run itself, one run of about 30 to 40 s, about 0.2%
 of a CI run; the short read (read_short) and the 200-sample offset run are benches with no row,
-not run by CI; the offset row's mean (sa_offset_mean) shares the sigma row's runs. The read current's worst
-sequence (bench read_toggle, row read_current_toggle, the read-current issue): one run at typ, 236
+not run by CI; the offset row's mean (sa_offset_mean) shares the sigma row's runs. The read current with every
+address and Q bit changing (bench read_toggle, row read_current_toggle, the read-current issue): one run at typ, 236
 ns of the whole macro; `signoff sim read_toggle --corner typ` took 7.9 minutes of one core with one
 other run on the machine, about 3% of CI-0856e9b's 278.6 core-minutes, run beside the macro
 bench's longer runs, so CI's wall time is not expected to grow. The wake bench's largest step, 1 ns to 0.2 ns (design notes,

@@ -766,7 +766,7 @@ that signoff wrote, said so where they are.
     macro and wake benches gave 28 to 30% with trapezoidal integration, the other benches
     nothing (signoff/pending, ci-budget).
 
-## Issue 21: the read current's worst sequence
+## Issue 21: the read current with every address and Q bit changing
 
 92. **The read current missed 250 uA when every address and Q bit changes at every read**
     (bench read_toggle, row read_current_toggle, typ). The specification's read current names

@@ -38,7 +38,8 @@ corners at the design's word-line-to-SAE time, its layout fault) and signoff/jar
 off. The stretch rows read_fail_prob and is_matches_mc are not measured in CI (design review
 R16): their records are below. The project's open items, the margin step's targets still
 missed among them, are on signoff/pending, which CI prints. The commits after 07034c7 change
-docs and the pending list only. Source per row: **extracted** means the bench simulated the drawn column's extraction
+docs, the pending list, comments, and gen_benches.py's code without changing any deck's
+simulation (gen_benches --check on the committed decks). Source per row: **extracted** means the bench simulated the drawn column's extraction
 (bitlines, wordline wires, devices; for sa_offset the drawn sense amplifier's own extraction)
 with the other blocks as schematics, which signoff's table words as "met on the schematic"
 because not every block is drawn; **schematic** means no drawn block is in the bench; **model**

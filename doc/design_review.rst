@@ -307,6 +307,13 @@ netlists; **column**, `signoff run signoff/column.toml`.
      - Write delay line quiet on reads (design notes 92)
      - ``read_toggle`` (row read_current_toggle)
      - 246.8 uA (CI-07034c7)
+   * - D during reads
+     - D changing at every read switches the D registers' master latches; reported above 250 uA
+       at typ
+     - high
+     - None: not repaired
+     - none: no bench drives D during reads
+     - not run here; signoff/pending (read_current-d-inputs)
    * - Wake edge
      - CE high at the edge releasing the wake reset starts an access; Q shows an unread word
        (sf_cold)

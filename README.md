@@ -51,8 +51,8 @@ margin step's design targets are in the last column.
 | function_typ / function: bits read wrong (0) | 0 | 0 | 0 | 0 | 0 | met | | extracted, macro |
 | access_time, ns (at most 4) | 1.793 | 3.197 | 1.210 | 2.363 | 2.402 | 20.1% (slow) | 3.2 (yes, 3 ps under) | extracted, macro |
 | bitline_split at SAE, far column, mV (at least 100) | 256.4 | 249.7 | 222.0 | 220.3 | 233.7 | 120.3 mV (sf_cold) | 150 to 250 at the worst corner (yes) | extracted, macro |
-| read_current, uA (at most 250, typ), checkerboard read in address order | 239.6 | | | | | 4.2% | 200 (no) | extracted, macro |
-| read_current_toggle, uA (at most 250, typ), words 0 and 15 read alternately: every address and Q bit changes each read | 246.8 | | | | | 1.3% | 200 (no) | extracted, read_toggle |
+| read_current, uA (at most 250, typ), checkerboard read in address order, D held | 239.6 | | | | | 4.2% | 200 (no) | extracted, macro |
+| read_current_toggle, uA (at most 250, typ), words 0 and 15 read alternately: every address and Q bit changes each read, D held | 246.8 | | | | | 1.3% | 200 (no) | extracted, read_toggle |
 | sa_offset_sigma, mV, 50 samples (at most 15) | 8.23 | 8.23 | 10.03 | 7.55 | 8.93 | 33% (fast) | 12 (yes) | extracted sense amplifier, sa_offset |
 | (sa_offset_mean, stretch, printed) mV | 2.69 | 1.71 | 3.18 | 2.09 | 1.91 | | | extracted sense amplifier |
 | retention_hold_snm, worst of 30 samples, mV (at least 60) | 271.6 | 139.4 | 154.5 | 167.7 | 121.5 | 61.5 mV (fs_hot) | 72 (yes) | extracted (VVSS from the whole array's retention point), hold_snm |
@@ -67,7 +67,8 @@ margin step's design targets are in the last column.
 | read_fail_prob (stretch, at most 1e-6, slow) | | not run at this timing | | | | | | make yield, runs/yield.csv |
 | is_matches_mc (stretch, 1) | | 1 (attempt 4, cv 0.03); 0 (attempt 3, cv 0.1) | | | | | | make yield-mc, runs/yield_mc.json and its history |
 
-The read current holds for every sequence of reads: the bench read_toggle (row
+The read current holds for every sequence of reads with D held. With D changing at every read
+it fails the specification's 250 uA (signoff/pending). The bench read_toggle (row
 read_current_toggle, signoff/jarrow.toml) reads words 0 and 15, holding complementary words,
 alternately, so that every address bit and every Q bit changes at every read (all the
 address and Q bits that a read can change); the locked row read_current keeps the macro bench's checkerboard read in address

@@ -12,7 +12,7 @@ configuration, whose benches simulate the drawn column's extraction inside the m
 drawn sense amplifier's own extraction in the offset row) with every other block as its
 schematic ("extracted" in the tables). Against CI-0856e9b before it, the control's write delay
 line takes DONE only on a write, the read current is also held for the read sequence that
-changes every address and Q bit (bench read_toggle), and the wake bench takes a largest time
+changes every address and Q bit with D held (bench read_toggle), and the wake bench takes a largest time
 step of 0.2 ns (design notes, notes 92 and 93). The macro bench integrates with the trapezoidal rule; on the
 short read at slow the transistor access is about 1.2% longer than with tight settings (note
 82). The model bench's figures are named model (the real-number SystemVerilog model in
@@ -125,14 +125,16 @@ step's aim is 20%).
 | retention_hold_snm, worst of 30 samples, mV (at least 60) | 271.6 | 139.4 | 154.5 | 167.7 | 121.5 | 61.5 mV (fs_hot) | extracted, hold_snm bench |
 | wake_up, any PD phase, ns (at most 50) | 37.68 | 41.31 | 37.33 | 37.52 | 40.51 | 8.69 ns, 17.4% (slow) | extracted, wake bench (worst phase from each run) |
 | retention_data, bits lost (0) | 0 | 0 | 0 | 0 | 0 | met | extracted, wake bench |
-| read_current, uA at 100 MHz (at most 250; typ), checkerboard read in address order | 239.6 | | | | | 10.4 uA, 4.2% | extracted, macro bench |
-| read_current_toggle, uA at 100 MHz (at most 250; typ), words 0 and 15 read alternately: every address and Q bit changes at every read | 246.8 | | | | | 3.2 uA, 1.3% | extracted, read_toggle bench |
+| read_current, uA at 100 MHz (at most 250; typ), checkerboard read in address order, D held | 239.6 | | | | | 10.4 uA, 4.2% | extracted, macro bench |
+| read_current_toggle, uA at 100 MHz (at most 250; typ), words 0 and 15 read alternately: every address and Q bit changes at every read, D held | 246.8 | | | | | 3.2 uA, 1.3% | extracted, read_toggle bench |
 | retention_current, nA (at most 150; fast) | | | 117.9 | | | 32.1 nA, 21.4% | extracted, retention bench |
 | model_access, % (at most 10) | 2.144 | 1.678 | 0.958 | 1.791 | 0.886 | 7.9 % (typ) | model bench: model against the transistors' short read (extracted) |
 | seq_bench, seq_reset (0) | 0, 0 | | | | | met | Icarus: RTL, netlist, and around the model |
 | seq_route (0); seq_slack_slow, seq_slack_fast (at least 0 ns) | 0; 0.293; 0.083 | | | | | 0.083 ns | the stock OpenROAD flow |
 | read_fail_prob, stretch (at most 1e-6, slow) | | not run at this timing | | | | | runs/yield.csv |
 | is_matches_mc, stretch (1) | | 1 (attempt 4, cv 0.03: 8.685e-3 in 7.09e-3 to 9.66e-3); 0 (attempt 3, cv 0.1: 9.674e-3) | | | | met in attempt 4 | schematic column, runs/yield_mc.json and its history |
+
+With D changing at every read the read current fails the specification's 250 uA at typ.
 
 The sense amplifier's mean offset over the same samples (a printed stretch row,
 sa_offset_mean): 2.69 / 1.71 / 3.18 / 2.09 / 1.91 mV; 200 samples at fast (make
@@ -144,7 +146,7 @@ limit 11.29 mV (runs/sa_offset_200.csv).
 | Target (at the worst corner) | Before (CI-424e059) | Now (CI-07034c7) | Met | The trade that holds it |
 |---|---|---|---|---|
 | access at most 3.2 ns (slow) | 3.568 | 3.197 | yes, 3 ps under | read timing from the short read (design notes, note 84); with the write delay line quiet on reads (note 92) the access at slow fell by 31 ps and VDDL after SAE rose from 0.896 to 0.902 V (model block runs); the cause of the 31 ps was not separated |
-| read current at most 200 uA (typ) | 241.0 | 239.6 in address order, 246.8 with every address and Q bit changing | no | the write delay line quiet on reads (note 92); the sense amplifiers, the bitlines' swing and the SAE and PRE_N lines hold most of the rest |
+| read current at most 200 uA (typ) | 241.0 | 239.6 in address order, 246.8 with every address and Q bit changing, both with D held | no | the write delay line quiet on reads (note 92); the sense amplifiers, the bitlines' swing and the SAE and PRE_N lines hold most of the rest |
 | wake-up at most 40 ns, any PD phase | 44.09 | 41.31 (slow), 40.51 (fs_hot) | no at slow, fs_hot | header width against retention (note 88) |
 | SA offset sigma at most 12 mV | 13.21 | 10.03 | yes | input pair 4.6 x 0.13 um, p and q capacitors 0.45 um (note 87) |
 | retention at most 120 nA (fast) | 129.5 | 117.9 | yes | clamp L 96 um against hold SNM at fs_hot (note 88) |

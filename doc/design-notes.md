@@ -770,7 +770,7 @@ that signoff wrote, said so where they are.
 
 92. **The read current missed 250 uA when every address and Q bit changes at every read**
     (bench read_toggle, row read_current_toggle, typ). The specification's read current names
-    no read pattern, so it holds for every sequence of reads; the macro bench reads in address
+    no read pattern, so it applies to every sequence of reads; the macro bench reads in address
     order (A3 changes at every eighth edge) and passed at 247.7 uA (CI-0856e9b). Reading word 0
     (0x5555) and word 15 (0xAAAA) alternately gave **254.9 uA** (`signoff sim read_toggle`,
     extracted column; 254.5 to 256.6 uA cycle by cycle, VDDL's drift over the window +0.3 mV).

@@ -30,16 +30,18 @@ sampling on the transistor column (highsigma/).
 
 ## Results
 
-Every figure below is from **CI-07034c7**: `.ci/run` on a clean clone of commit 07034c7 with an
-empty HOME, 8 cores, nothing else running, 2026-12-26 09:39 to 10:17, exit 0. Both configurations ended
+Every figure below is from **CI-9055b1e**: `.ci/run` on a clean clone of commit 9055b1e with an
+empty HOME, 8 cores, nothing else running, 2026-12-26 12:51 to 13:47, exit 0. Its circuit and
+decks are those of CI-07034c7 (09:39 to 10:17 the same day), and every figure of signoff's
+table, least and greatest included, came out the same; the sections below that name CI-07034c7
+take figures from that run's logs. Both configurations ended
 **SIGNOFF PASS**: signoff/column.toml (DRC, LVS, extraction, the drawn column's read at five
 corners at the design's word-line-to-SAE time, its layout fault) and signoff/jarrow.toml (spec
 17 of 17 rows met, faults 3 of 3 caught). Only a run whose last line is SIGNOFF PASS is signed
 off. The stretch rows read_fail_prob and is_matches_mc are not measured in CI (design review
 R16): their records are below. The project's open items, the margin step's targets still
-missed among them, are on signoff/pending, which CI prints. The commits after 07034c7 change
-docs, the pending list, comments, and gen_benches.py's code without changing any deck's
-simulation (gen_benches --check on the committed decks). Source per row: **extracted** means the bench simulated the drawn column's extraction
+missed among them, are on signoff/pending, which CI prints. The commit after 9055b1e changes only
+the docs and the pending list's ci-budget row, to name this run. Source per row: **extracted** means the bench simulated the drawn column's extraction
 (bitlines, wordline wires, devices; for sa_offset the drawn sense amplifier's own extraction)
 with the other blocks as schematics, which signoff's table words as "met on the schematic"
 because not every block is drawn; **schematic** means no drawn block is in the bench; **model**
@@ -102,6 +104,14 @@ the sequencer's wake count off by one (seq_wake_count_off_by_one) caught by seq_
 dropped via in the drawn column (wd_blb_via_dropped) caught by column.toml's LVS.
 
 ### CI's time
+
+CI-9055b1e: 55.1 minutes wall (3305 s) and 375.4 CPU core-minutes (373.6 user, 1.8 system);
+its reference run took 47.3 s, so CI cost **477 reference runs** (503 by the run folders'
+396.0 core-minutes). By bench: macro 202.6 core-minutes (the longest run 44.8 min), hold_snm
+45.3, wake 43.8, model 35.5, sa_offset 34.7, column_read 19.3, read_toggle 8.5, faults 4.0. The
+same circuit and decks as CI-07034c7 below cost 1.46 times its core-minutes while the
+reference run took 1.86 times as long, so the ratio fell from 605 to 477: on this machine the
+ratio moves by about a fifth between two runs of one circuit (signoff/pending, ci-budget).
 
 CI-07034c7: 37.1 minutes wall (2228 s) and 256.6 CPU core-minutes (bash `times`: 255.2 user,
 1.3 system). The reference run (bench/ref.sp: the macro deck's first 20 ns at typ with fixed

@@ -26,6 +26,12 @@ machine, against 5.7 minutes the longest in CI-dc1786a, so about 5 core-minutes 
 | CI-424e059 (landed circuit, gear) | 47.7 | 359.1 | (36.3 on this machine, alone) | about 594 | 215.2 | 47.4 | 39.8 | 28.7 | 24.7 | about 3 |
 | CI-0856e9b (margin step, trap on macro and wake) | 40.6 | 278.6 | 30.6 | 546 | 154.3 | 33.3 | 32.3 | 30.5 | 25.2 | 13.8 |
 | CI-07034c7 (read-current issue: read_toggle 5.7 core-minutes; wake with a 0.2 ns step) | 37.1 | 256.6 | 25.4 | 605 | 138.1 | 31.2 | 29.4 | 27.2 | 22.5 | 11.5 |
+| CI-9055b1e (documents only: the circuit and decks of CI-07034c7; read_toggle 8.5) | 55.1 | 375.4 | 47.3 | 477 | 202.6 | 43.8 | 45.3 | 35.5 | 34.7 | 19.3 |
+
+CI-07034c7 and CI-9055b1e ran the same decks on this machine, hours apart: the core-minutes
+rose 1.46 times and the reference run 1.86 times, so the ratio fell by a fifth. A single
+20 ns reference run does not follow the whole of CI's load closely enough to compare two
+ratios that differ by less than that.
 
 The margin step asked for a quarter off as a ratio; the trapezoidal rule took 28 to 30% off the
 macro and wake benches and nothing elsewhere, 22.4% of the core-minutes in all (signoff/pending,

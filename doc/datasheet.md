@@ -7,7 +7,9 @@ data-retaining power-down mode with a defined wake-up. One supply, VDD; VSS is a
 substrate.
 
 Sources of the figures. **CI-07034c7** is `.ci/run` on a clean clone of commit 07034c7
-(2026-12-26, exit 0, both configurations SIGNOFF PASS): `signoff run` of the whole
+(2026-12-26, exit 0, both configurations SIGNOFF PASS); CI-9055b1e, the same on commit 9055b1e
+(the same circuit and decks, only documents changed), gave every figure of signoff's table the
+same, least and greatest included: `signoff run` of the whole
 configuration, whose benches simulate the drawn column's extraction inside the macro (and the
 drawn sense amplifier's own extraction in the offset row) with every other block as its
 schematic ("extracted" in the tables). Against CI-0856e9b before it, the control's write delay

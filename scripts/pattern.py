@@ -31,8 +31,8 @@ def macro_sequence(first_edge=5):
     return seq
 
 
-# The read current with every address and Q bit changing (specification: the read current at 100 MHz holds for every
-# sequence of reads). Words 0 and 15 hold complementary words (the inverse checkerboard's 0x5555
+# The read current with every address and Q bit changing, D held (specification: the read current
+# at 100 MHz applies to every sequence of reads). Words 0 and 15 hold complementary words (the inverse checkerboard's 0x5555
 # and 0xAAAA), and reads alternate between them, so every address bit and every Q bit changes at
 # every edge; reading in address order changes A0 at every edge but A3 only at every eighth.
 # TOGGLE_SETTLE reads come before the measured ones, so that the first read's start (Q from the

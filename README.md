@@ -40,8 +40,8 @@ corners at the design's word-line-to-SAE time, its layout fault) and signoff/jar
 17 of 17 rows met, faults 3 of 3 caught). Only a run whose last line is SIGNOFF PASS is signed
 off. The stretch rows read_fail_prob and is_matches_mc are not measured in CI (design review
 R16): their records are below. The project's open items, the margin step's targets still
-missed among them, are on signoff/pending, which CI prints. The commit after 9055b1e changes only
-the docs and the pending list's ci-budget row, to name this run. Source per row: **extracted** means the bench simulated the drawn column's extraction
+missed among them, are on signoff/pending, which CI prints. The commits after 9055b1e change only
+the docs, the pending list's ci-budget row and a comment in scripts/pattern.py. Source per row: **extracted** means the bench simulated the drawn column's extraction
 (bitlines, wordline wires, devices; for sa_offset the drawn sense amplifier's own extraction)
 with the other blocks as schematics, which signoff's table words as "met on the schematic"
 because not every block is drawn; **schematic** means no drawn block is in the bench; **model**

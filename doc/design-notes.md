@@ -825,3 +825,12 @@ that signoff wrote, said so where they are.
     37.681 / 41.307 / 37.313 / 40.473 ns with 1 ns in the failed run, 0 bits lost and
     q_early_bits 0 everywhere; 6.5 to 7.3 minutes a corner with eight runs sharing the
     machine. Failed attempt: trap at xmu 0.3 with the 1 ns step (stopped at fs_hot).
+
+## Issue 25: the read current with D changing at every read
+
+94. **The read current fails 250 uA at typ when D changes at every read** (a case reported on
+    the issue: the read_toggle sequence with D switching between 0xFFFF and 0x0000 at every
+    read; not run here, so no figure of the project's own). Cause: on a read the write clock
+    gate holds DCLK low, so the 16 D registers' master latches are transparent and switch at
+    every change of D. Fix: none yet; the read-current rows now name D held, and the failure
+    stays open (signoff/pending, read_current-d-inputs).
